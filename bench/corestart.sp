@@ -1,0 +1,33 @@
+* iglrefcal core start-up
+
+.param vdd=1.8 ramp=10u
+
+* Supply ramp through the grid resistance
+vsupply supply 0 pwl(0 0 {ramp} {vdd})
+rsupply supply vdd 10
+
+* Macro with its inputs static: closed loop at mid-scale
+xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp iglrefcal_analog
+rcal cal 0 1k
+rt5 t5 vdd 1k
+rt4 t4 0 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+ccmp cmp 0 2f
+
+* Rated load
+cload vref 0 10p
+rload vref 0 100k
+
+.include ../netlist/iglrefcal_analog.spice
+
+.tran {ramp/2000} {ramp+80u} 0 {min(ramp/400, 100n)}
+
+.control
+save v(xdut.vcore)
+run
+wrdata corestart.txt v(xdut.vcore)
+.endc
+.end

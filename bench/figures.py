@@ -1,0 +1,312 @@
+#!/usr/bin/env python3
+"""Bench figures from ngspice data."""
+
+import cmath
+import math
+import os
+import pathlib
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    """Rows of floats from a wrdata file, which repeats the scale before every vector."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != columns:
+            raise MeasureError(f"{path}:{number} has {len(words)} columns, not {columns}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}:{number} is not numeric: {line[:60]}") from None
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number} holds a value that is not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two rows")
+    return rows
+
+
+def box_tc_ppm(temperatures, volts):
+    """Box method: the full spread over the range, per degree, relative to the mean."""
+    if len(temperatures) != len(volts) or len(volts) < 2:
+        raise MeasureError("the temperature sweep needs two or more points")
+    span = max(temperatures) - min(temperatures)
+    mean = sum(volts) / len(volts)
+    if span <= 0 or mean <= 0:
+        raise MeasureError("the sweep spans no temperature or the output is not positive")
+    return (max(volts) - min(volts)) / (mean * span) * 1e6
+
+
+def psrr_db(supply_step, output_step):
+    if output_step == 0:
+        raise MeasureError("the output did not move at all, so the supply step did not reach the circuit")
+    return 20 * math.log10(abs(supply_step / output_step))
+
+
+def last_outside(times, volts, final, tolerance):
+    """The last time at which the signal lies outside final +- tolerance * |final|, or None."""
+    band = tolerance * abs(final)
+    last = None
+    for time, volt in zip(times, volts):
+        if abs(volt - final) > band:
+            last = time
+    return last
+
+
+def settle_time(times, volts, done, tolerance=0.01, window=10e-6):
+    """Time from zero after which the signal stays within tolerance of its final mean and done is high."""
+    final = window_mean(times, volts, times[-1] - window, times[-1])
+    high = [time for time, level in zip(times, done) if level > 0.5]
+    if not high or done[-1] <= 0.5:
+        raise MeasureError("done never rose and stayed high")
+    rise = 0.0
+    for time, level in zip(times, done):
+        rise = time if level <= 0.5 else rise
+    outside = last_outside(times, volts, final, tolerance)
+    return max(rise, outside or 0.0)
+
+
+def start_time(times, volts, ramp_end, tolerance=0.01, window=10e-6):
+    """Time after the ramp's end at which the signal enters and stays within tolerance of its final mean."""
+    if times[-1] - window <= ramp_end:
+        raise MeasureError("the run ends too soon after the ramp to know the final value")
+    final = window_mean(times, volts, times[-1] - window, times[-1])
+    outside = last_outside(times, volts, final, tolerance)
+    return max(0.0, (outside or 0.0) - ramp_end)
+
+
+def window_mean(times, values, start, stop):
+    """Time-weighted mean over [start, stop], with the samples held by the trapezoid rule."""
+    if start >= stop or start < times[0] or stop > times[-1] * (1 + 1e-9):
+        raise MeasureError(f"the window {start:g} to {stop:g} lies outside the run")
+    area, length = 0.0, 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right <= left:
+            continue
+        step = times[index] - times[index - 1]
+        at = lambda time: values[index - 1] + (values[index] - values[index - 1]) * (time - times[index - 1]) / step
+        area += (at(left) + at(right)) / 2 * (right - left)
+        length += right - left
+    if length <= 0:
+        raise MeasureError("the window holds no samples")
+    return area / length
+
+
+def value_at(times, values, time):
+    for index in range(1, len(times)):
+        if times[index - 1] <= time <= times[index]:
+            step = times[index] - times[index - 1]
+            share = (time - times[index - 1]) / step if step else 0.0
+            return values[index - 1] + (values[index] - values[index - 1]) * share
+    raise MeasureError(f"{time:g} lies outside the run")
+
+
+def loop_gain(voltage_run, current_run):
+    """Middlebrook's loop gain from the voltage and the current injection.
+
+    Each run gives complex values (x, y, ix) a frequency: x is the driving side of the break, y the
+    driven side, and ix the current that flows from x into the break.
+    """
+    gains = []
+    for (x1, y1, _), (_, _, ix2, iy2) in zip(voltage_run, current_run):
+        if y1 == 0 or iy2 == 0:
+            raise MeasureError("an injection found no signal on the far side of the break")
+        voltage_ratio = -x1 / y1
+        current_ratio = -ix2 / iy2
+        denominator = voltage_ratio + current_ratio + 2
+        gains.append((voltage_ratio * current_ratio - 1) / denominator if denominator != 0 else complex("inf"))
+    return gains
+
+
+def phase_margin(frequencies, gains):
+    """Phase margin and crossover of a loop gain that is positive at DC."""
+    if abs(gains[0]) <= 1:
+        raise MeasureError("the loop gain is below one at the lowest frequency")
+    if gains[0].real <= 0:
+        raise MeasureError("the loop gain is not positive at DC, so the feedback is not negative")
+    phase, previous, phases = 0.0, cmath.phase(gains[0]), []
+    for gain in gains:
+        turn = cmath.phase(gain) - previous
+        turn -= 2 * math.pi * round(turn / (2 * math.pi))
+        phase += turn
+        previous = cmath.phase(gain)
+        phases.append(math.degrees(phase + cmath.phase(gains[0])))
+    for index in range(1, len(gains)):
+        high, low = abs(gains[index - 1]), abs(gains[index])
+        if high >= 1 > low:
+            share = math.log(high) / (math.log(high) - math.log(low))
+            crossing = math.exp(math.log(frequencies[index - 1]) + share * (math.log(frequencies[index]) - math.log(frequencies[index - 1])))
+            angle = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return 180 + angle, crossing
+    raise MeasureError("the loop gain never falls below one")
+
+
+def trim_range(codes, offsets):
+    """Input offset range nulled within half a step, with the offset of each code as measured.
+
+    The offset rises with the code. The low end covers positive offsets up to -offset(0) plus half
+    its local step, the high end negative offsets down to offset(63) plus half its step.
+    """
+    if len(codes) != len(offsets) or len(codes) < 3 or sorted(codes) != list(codes):
+        raise MeasureError("the code sweep needs three or more codes in rising order")
+    if offsets[-1] <= offsets[0]:
+        raise MeasureError("the offset does not rise with the code, so the DAC is steered the wrong way")
+    low_step = (offsets[1] - offsets[0]) / (codes[1] - codes[0])
+    high_step = (offsets[-1] - offsets[-2]) / (codes[-1] - codes[-2])
+    low = -offsets[0] + low_step / 2
+    high = offsets[-1] + high_step / 2
+    return min(low, high), low, high, (offsets[-1] - offsets[0]) / (codes[-1] - codes[0])
+
+
+def crossing(inputs, outputs, level):
+    """The input at which outputs first crosses level, by linear interpolation."""
+    for index in range(1, len(outputs)):
+        below, above = outputs[index - 1] - level, outputs[index] - level
+        if below == 0:
+            return inputs[index - 1]
+        if below * above < 0:
+            return inputs[index - 1] + (inputs[index] - inputs[index - 1]) * below / (below - above)
+    raise MeasureError(f"the output never crosses {level:g}")
+
+
+def slope_at(inputs, outputs, level, window=0.02):
+    """The slope of outputs over inputs where outputs first crosses level.
+
+    A least-squares line through the contiguous samples within window of level, so that
+    simulator noise on single samples does not set the figure.
+    """
+    for index in range(1, len(outputs)):
+        below, above = outputs[index - 1] - level, outputs[index] - level
+        if below == 0 or below * above < 0:
+            first, last = index - 1, index
+            while first > 0 and abs(outputs[first - 1] - level) <= window:
+                first -= 1
+            while last + 1 < len(outputs) and abs(outputs[last + 1] - level) <= window:
+                last += 1
+            xs, ys = inputs[first:last + 1], outputs[first:last + 1]
+            mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+            spread = sum((x - mean_x) ** 2 for x in xs)
+            if spread == 0:
+                raise MeasureError("the samples around the crossing share one input")
+            return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / spread
+    raise MeasureError(f"the output never crosses {level:g} V")
+
+
+# Benches
+
+def folder():
+    place = os.environ.get("SIGNOFF_DIR") or (sys.argv[2] if len(sys.argv) > 2 else "")
+    if not place:
+        raise MeasureError("no run folder: set SIGNOFF_DIR or give it after the bench name")
+    return pathlib.Path(place)
+
+
+def pairs(rows):
+    """Columns of a wrdata table: the scale and then each vector's value."""
+    return [[row[0] for row in rows]] + [[row[index] for row in rows] for index in range(1, len(rows[0]), 2)]
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def startup(place):
+    times, vref, vcore, fb, done, current = pairs(read_table(place / "startup.txt", 10))
+    final = window_mean(times, vref, times[-1] - 10e-6, times[-1])
+    wait_end = float((place / "wait_end.txt").read_text().split()[0]) if (place / "wait_end.txt").is_file() else 59.5e-6
+    report("vref_v", final)
+    report("settle_us", settle_time(times, vref, [level / max(done) if max(done) > 0 else 0 for level in done]) * 1e6)
+    report("idd_ua", -window_mean(times, current, times[-1] - 10e-6, times[-1]) * 1e6)
+    residual = window_mean(times, vcore, times[-1] - 10e-6, times[-1]) - window_mean(times, fb, times[-1] - 10e-6, times[-1])
+    report("vos_res_mv", abs(residual) * 1e3)
+    report("vos_res_signed_mv", residual * 1e3)
+    untrimmed = window_mean(times, vcore, wait_end - 3e-6, wait_end) - window_mean(times, fb, wait_end - 3e-6, wait_end)
+    report("vos_untrimmed_mv", untrimmed * 1e3)
+
+
+def tc(place):
+    temperatures, vref = pairs(read_table(place / "tc.txt", 2))
+    report("tc_ppm", box_tc_ppm(temperatures, vref))
+    report("vref_27c_v", value_at(temperatures, vref, 27) if min(temperatures) <= 27 <= max(temperatures) else vref[0])
+
+
+def psrr(place):
+    supply, vref = pairs(read_table(place / "psrr.txt", 2))
+    report("psrr_db", psrr_db(supply[-1] - supply[0], vref[-1] - vref[0]))
+
+
+def loop(place):
+    def complex_rows(name, count):
+        rows = read_table(place / name, 3 * count)
+        return [row[0] for row in rows], [[complex(row[3 * k + 1], row[3 * k + 2]) for k in range(count)] for row in rows]
+
+    frequencies, voltage_run = complex_rows("loop_voltage.txt", 4)
+    _, current_run = complex_rows("loop_current.txt", 4)
+    gains = loop_gain([row[:3] for row in voltage_run], current_run)
+    margin, crossover = phase_margin(frequencies, gains)
+    beta = abs(voltage_run[0][0] / voltage_run[0][3])
+    normal_db = 20 * math.log10(abs(gains[0]) / beta)
+    report("pm_deg", margin)
+    report("crossover_hz", crossover)
+    report("t0_db", 20 * math.log10(abs(gains[0])))
+    report("beta", beta)
+    report("a_normal_db", normal_db)
+
+    # Calibration-state gain near the trip point, referred to the input through the closed-loop shift
+    _, gap, ramp = pairs(read_table(place / "trip.txt", 4))
+    trip = crossing(ramp, gap, 0.0)
+    _, shift, injected = pairs(read_table(place / "inject_closed.txt", 4))
+    referred = (shift[-1] - shift[0]) / (injected[-1] - injected[0])
+    if referred <= 0:
+        raise MeasureError("the injected current does not raise the input-referred offset")
+    _, out, injected = pairs(read_table(place / "inject_cal.txt", 4))
+    calibration_db = 20 * math.log10(abs(slope_at(injected, out, trip)) / referred)
+    report("trip_v", trip)
+    report("gm1_us", 2e6 / referred)
+    report("a_cal_db", calibration_db)
+    report("a0_db", min(normal_db, calibration_db))
+
+
+def dac(place):
+    codes, offsets = pairs(read_table(place / "dac.txt", 2))
+    smallest, low, high, step = trim_range([round(code) for code in codes], [offset * 1e3 for offset in offsets])
+    report("trim_range_mv", smallest)
+    report("trim_low_mv", low)
+    report("trim_high_mv", high)
+    report("step_mv", step)
+    report("offset_code0_mv", offsets[0] * 1e3)
+    report("offset_code63_mv", offsets[-1] * 1e3)
+
+
+def corestart(place):
+    times, vcore = pairs(read_table(place / "corestart.txt", 2))
+    ramp_end = float(os.environ.get("SIGNOFF_RAMP") or (place / "ramp.txt").read_text().split()[0])
+    report("start_us", start_time(times, vcore, ramp_end) * 1e6)
+    report("vcore_v", window_mean(times, vcore, times[-1] - 10e-6, times[-1]))
+
+
+BENCHES = {"startup": startup, "tc": tc, "psrr": psrr, "loop": loop, "dac": dac, "corestart": corestart}
+
+
+def main():
+    if len(sys.argv) < 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: figures.py {{{'|'.join(BENCHES)}}} [run folder]")
+    try:
+        BENCHES[sys.argv[1]](folder())
+    except (MeasureError, OSError, ValueError, IndexError) as error:
+        sys.exit(f"figures: {sys.argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main()

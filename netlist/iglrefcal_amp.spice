@@ -1,0 +1,64 @@
+* iglrefcal buffer amplifier
+
+.subckt iglrefcal_amp VDD VSS INP FB OUT CMPIN CAL CAL_B IPTAT IZTC_AMP DACP DACN
+
+* bias mirrors
+xmbias1 IPTAT IPTAT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L=4 for matching, 0.25 uA/um at 1 uA, pin at VDD-0.66 V
+xmtail TAIL IPTAT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:8 copy gives the 8 uA tail
+xmbias2 IZTC_AMP IZTC_AMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same unit as the tail mirror
+xmsource OUT IZTC_AMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=18 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1:18 gives 18 uA, L=4 keeps ro near 2 MOhm
+
+* input pair and mirror load
+* The pair wells sit at VDD. The body effect lifts TAIL by about 0.15 V, which keeps 0.5 V across the pair at the fast corner, where its ro would otherwise set the gain.
+xm1 DACP INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=8 ad=29 as=29 pd=200.58 ps=200.58 $ 40 nA/um, gm/ID 13 gives gm1 near 55 uS, L=8 for ro and matching
+xm2 DACN INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=8 ad=29 as=29 pd=200.58 ps=200.58 $ matched to xm1
+xm3 DACN DACN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ L=8 for ro, 0.2 uA/um at 3.5 uA keeps DACN near 0.63 V
+xm4 DACP DACN VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matched to xm3
+
+* output stage
+xm5 OUT DACP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ VGS matches xm3 at 8 uA, short L keeps the DACP load small
+
+* swing clamps for calibration
+* In calibration the clamps hold OUT within about one threshold of DACP, so an overdriven trial never drives DACP to a rail and the next trial resolves from near balance. Their supply switches are open outside calibration.
+xmclamph CLAMPH OUT DACP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its leakage of 0.2 nA at most moves the input by a few uV
+xmclamphs CLAMPH CAL_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
+xmclampl CLAMPL OUT DACP DACP sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ own well at DACP for a low threshold
+xmclampls CLAMPL CAL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
+
+* Miller compensation
+xcc DACP CCR sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 7.9 pF puts the loop crossover near 0.4 MHz with gm1 of 55 uS
+xrz CCR CCS VSS sky130_fd_pr__res_high_po w=0.5 l=20 $ about 14 kOhm plus the gate, zero near the output pole
+xmccn CCS CAL_B OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xmccp 0.4 to 2 kOhm at 0.9 V over corners
+xmccp CCS CAL OUT VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries the switch at 1.6 V, where the nfet is near threshold
+
+* inverting input mux
+xmfbn INN CAL_B FB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives only the pair gate
+xmfbp INN CAL FB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum lvt
+xmcoren INN CAL INP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives only the pair gate
+xmcorep INN CAL_B INP VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum lvt
+
+* comparator readout
+xmreadn CMPIN CAL OUT VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one inverter input
+xmreadp CMPIN CAL_B OUT VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes 0.67 to 0.9 V at 1.6 V
+xmhold CMPIN CAL_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds CMPIN low outside calibration
+
+* wire loads
+cw_vdd VDD VSS 10f
+cw_inp INP VSS 5f
+cw_inn INN VSS 3f
+cw_fb FB VSS 3f
+cw_out OUT VSS 10f
+cw_tail TAIL VSS 4f
+cw_dacp DACP VSS 10f
+cw_dacn DACN VSS 10f
+cw_ccr CCR VSS 2f
+cw_ccs CCS VSS 2f
+cw_clamph CLAMPH VSS 1f
+cw_clampl CLAMPL VSS 1f
+cw_iptat IPTAT VSS 5f
+cw_iztc_amp IZTC_AMP VSS 5f
+cw_cmpin CMPIN VSS 3f
+cw_cal CAL VSS 5f
+cw_cal_b CAL_B VSS 5f
+
+.ends iglrefcal_amp

@@ -1,0 +1,199 @@
+"""Bench figures"""
+
+import cmath
+import math
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "bench"))
+import figures  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def test_box_tc_of_a_line():
+    temperatures = [-40 + 5 * k for k in range(26)]
+    volts = [0.9 + 0.02 * (temp + 40) / 125 - 0.01 for temp in temperatures]
+    assert figures.box_tc_ppm(temperatures, volts) == pytest.approx(0.02 / (0.9 * 125) * 1e6, rel=1e-3)
+
+
+def test_box_tc_of_a_bow_uses_the_full_spread():
+    temperatures = [-40 + 5 * k for k in range(26)]
+    volts = [0.9 - 1e-6 * (temp - 22.5) ** 2 for temp in temperatures]
+    spread = 1e-6 * (62.5 ** 2 - 2.5 ** 2)
+    assert figures.box_tc_ppm(temperatures, volts) == pytest.approx(spread / (sum(volts) / 26 * 125) * 1e6, rel=1e-3)
+
+
+def test_box_tc_needs_a_sweep():
+    with pytest.raises(figures.MeasureError):
+        figures.box_tc_ppm([27], [0.9])
+
+
+def test_psrr_of_a_known_step():
+    assert figures.psrr_db(0.04, 0.0004) == pytest.approx(40.0)
+    assert figures.psrr_db(0.04, -0.0004) == pytest.approx(40.0)
+    with pytest.raises(figures.MeasureError):
+        figures.psrr_db(0.04, 0.0)
+
+
+def exponential(tau, final=0.9, stop=200e-6, step=0.1e-6):
+    times = [k * step for k in range(int(round(stop / step)) + 1)]
+    return times, [final * (1 - math.exp(-time / tau)) for time in times]
+
+
+def test_settle_time_of_an_exponential():
+    times, volts = exponential(5e-6)
+    done = [1.0 if time >= 10e-6 else 0.0 for time in times]
+    assert figures.settle_time(times, volts, done) == pytest.approx(5e-6 * math.log(100), abs=0.2e-6)
+
+
+def test_settle_time_waits_for_done():
+    times, volts = exponential(5e-6)
+    done = [1.0 if time >= 50e-6 else 0.0 for time in times]
+    assert figures.settle_time(times, volts, done) == pytest.approx(50e-6, abs=0.2e-6)
+
+
+def test_settle_time_sees_a_late_excursion():
+    times, volts = exponential(5e-6)
+    volts = [volt + (0.05 if 80e-6 <= time <= 81e-6 else 0.0) for time, volt in zip(times, volts)]
+    done = [1.0 if time >= 10e-6 else 0.0 for time in times]
+    assert figures.settle_time(times, volts, done) == pytest.approx(81e-6, abs=0.2e-6)
+
+
+def test_settle_time_fails_without_done():
+    times, volts = exponential(5e-6)
+    with pytest.raises(figures.MeasureError):
+        figures.settle_time(times, volts, [0.0] * len(times))
+
+
+def test_start_time_counts_from_the_ramp_end():
+    times, volts = exponential(5e-6)
+    assert figures.start_time(times, volts, 10e-6) == pytest.approx(5e-6 * math.log(100) - 10e-6, abs=0.2e-6)
+    assert figures.start_time(times, volts, 40e-6) == 0.0
+
+
+def test_window_mean_of_a_ramp():
+    times = [0, 1, 2, 3, 4]
+    values = [0, 1, 2, 3, 4]
+    assert figures.window_mean(times, values, 1, 3) == pytest.approx(2.0)
+    assert figures.window_mean(times, values, 0.5, 1.5) == pytest.approx(1.0)
+    with pytest.raises(figures.MeasureError):
+        figures.window_mean(times, values, 3, 5)
+
+
+def break_point(frequency, gain, pole1, pole2, source_resistance, load_capacitance):
+    """Voltage and current injection at a break with a driving resistance and a capacitive load."""
+    s = 2j * math.pi * frequency
+    forward = -gain / ((1 + s / pole1) * (1 + s / pole2))
+    load = 1 / (s * load_capacitance)
+    x1 = forward - source_resistance / load
+    voltage = (x1, 1.0, 1.0 / load)
+    node = 1 / (1 / load - (forward - 1) / source_resistance)
+    current = (node, node, (forward - 1) * node / source_resistance, node / load)
+    truth = -forward * load / (source_resistance + load)
+    return voltage, current, truth
+
+
+def test_loop_gain_undoes_the_loading_of_the_break():
+    frequencies = [10 ** (k / 20) for k in range(0, 161)]
+    data = [break_point(f, 1e4, 2 * math.pi * 100, 2 * math.pi * 2e6, 250e3, 0.2e-12) for f in frequencies]
+    gains = figures.loop_gain([entry[0] for entry in data], [entry[1] for entry in data])
+    for gain, (_, _, truth) in zip(gains, data):
+        assert abs(gain - truth) <= 1e-6 * abs(truth)
+
+
+def test_phase_margin_of_two_poles():
+    crossover = 2 * math.pi * 1e6
+    frequencies = [10 ** (k / 40) for k in range(0, 321)]
+    gain = 1e5
+    pole1 = math.sqrt(2) * crossover / gain
+    gains = [gain / ((1 + 2j * math.pi * f / pole1) * (1 + 2j * math.pi * f / crossover)) for f in frequencies]
+    margin, found = figures.phase_margin(frequencies, gains)
+    assert margin == pytest.approx(45.0, abs=0.5)
+    assert found == pytest.approx(1e6, rel=0.02)
+
+
+def test_phase_margin_of_one_pole():
+    frequencies = [10 ** (k / 40) for k in range(0, 321)]
+    gains = [1e4 / (1 + 2j * math.pi * f / (2 * math.pi * 100)) for f in frequencies]
+    margin, found = figures.phase_margin(frequencies, gains)
+    assert margin == pytest.approx(90.0, abs=0.5)
+    assert found == pytest.approx(1e6, rel=0.02)
+
+
+def test_phase_margin_refuses_positive_feedback():
+    frequencies = [10 ** (k / 40) for k in range(0, 321)]
+    gains = [-1e4 / (1 + 2j * math.pi * f / (2 * math.pi * 100)) for f in frequencies]
+    with pytest.raises(figures.MeasureError):
+        figures.phase_margin(frequencies, gains)
+
+
+def test_trim_range_of_a_centred_transfer():
+    codes = list(range(64))
+    offsets = [-16.38 + 0.52 * code for code in codes]
+    smallest, low, high, step = figures.trim_range(codes, offsets)
+    assert low == pytest.approx(16.64)
+    assert high == pytest.approx(-16.38 + 0.52 * 63 + 0.26)
+    assert smallest == pytest.approx(min(low, high))
+    assert step == pytest.approx(0.52)
+
+
+def test_trim_range_of_an_off_centre_transfer_either_way():
+    codes = list(range(64))
+    high_side = [-15.5 + 0.5 * code for code in codes]
+    low_side = [-16.5 + 0.5 * code for code in codes]
+    assert figures.trim_range(codes, high_side)[0] == pytest.approx(15.75)
+    assert figures.trim_range(codes, low_side)[0] == pytest.approx(-16.5 + 31.5 + 0.25)
+
+
+def test_trim_range_refuses_a_reversed_dac():
+    codes = list(range(64))
+    with pytest.raises(figures.MeasureError):
+        figures.trim_range(codes, [16 - 0.5 * code for code in codes])
+
+
+def test_slope_at_a_crossing():
+    inputs = [k * 1e-9 for k in range(-50, 51)]
+    outputs = [0.8 + 2e7 * value for value in inputs]
+    assert figures.slope_at(inputs, outputs, 0.8) == pytest.approx(2e7)
+    with pytest.raises(figures.MeasureError):
+        figures.slope_at(inputs, outputs, 5.0)
+
+
+def test_read_table_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(figures.MeasureError):
+        figures.read_table(tmp_path / "absent.txt", 2)
+    with pytest.raises(figures.MeasureError):
+        figures.read_table(CASES / "garbled_wrdata.txt", 2)
+    with pytest.raises(figures.MeasureError):
+        figures.read_table(CASES / "short_wrdata.txt", 2)
+
+
+def test_psrr_bench_from_a_file(tmp_path):
+    (tmp_path / "psrr.txt").write_text(" 1.78 0.8990\n 1.80 0.8991\n 1.82 0.8992\n")
+    done = subprocess.run([sys.executable, str(pathlib.Path(figures.__file__)), "psrr", str(tmp_path)],
+                          capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0
+    assert done.stdout.strip() == "psrr_db = 46.0206"
+
+
+def test_bench_fails_on_a_missing_file(tmp_path):
+    done = subprocess.run([sys.executable, str(pathlib.Path(figures.__file__)), "tc", str(tmp_path)],
+                          capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0
+    assert "missing" in done.stderr
+
+
+def test_slope_at_ignores_sample_noise():
+    inputs = [k * 1e-9 for k in range(-50, 51)]
+    outputs = [0.8 + 2e7 * value + (1e-4 if k % 2 else -1e-4) for k, value in enumerate(inputs)]
+    assert figures.slope_at(inputs, outputs, 0.8) == pytest.approx(2e7, rel=0.02)
+
+
+def test_crossing_of_a_falling_transfer():
+    inputs = [k * 0.01 for k in range(181)]
+    outputs = [1.8 - 2 * value for value in inputs]
+    assert figures.crossing(inputs, [out - ramp for out, ramp in zip(outputs, inputs)], 0.0) == pytest.approx(0.6)

@@ -1,0 +1,71 @@
+# iglrefcal
+
+iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, where it serves the on-chip ADC and LDOs. A MOS-only subthreshold core makes VCORE, about 0.47 V, from the CTAT gate-source voltage of one subthreshold nfet and the PTAT difference of a subthreshold pair, set by res_high_po ratios. A two-stage Miller buffer with a pfet_01v8_lvt input pair and a res_high_po divider of 23/12 drives VREF. At every power-up the buffer is turned into an open-loop comparator, and SAR logic searches a 6-bit current trim DAC in its first stage, so that the buffer's own input offset is cancelled. The macro draws about 37 uA at 1.8 V and 27 C, the 9 uA of its rated load included, against a limit of 45 uA.
+
+```
+                          VDD, 1.6 to 2.0 V
+ +----------------------+ VCORE                        +---------------------------+  OUT
+ | iglrefcal_core       |----+------------------------>| INP                       |-------+----> VREF
+ |  current generator   |    |       CAL=0: FB ------->| INN mux    iglrefcal_amp  |       |     10 pF || 100 kOhm
+ |  and start-up leg    |    +------ CAL=1: VCORE ---->|                           |  +----+--------------+
+ |  I-VGS and I-V stage | IPTAT, IZTC_AMP ------------>| bias   Cc, Rz, switch     |  | iglrefcal_divider |
+ |                      |                              | DACP, DACN  readout gate  |  +----+--------------+
+ |                      | IZTC_DAC  +---------------+  |                           |       | FB, to the mux
+ +----------------------+---------->| iglrefcal_dac |->|                           |
+                                    +---------------+  +-------------+-------------+
+                                        ^ TRIM[5:0], CAL             | CMPIN
+                                        |                   sky130_fd_sc_hd__inv_1
+                                        |                            | CMP
+                            +-----------+----------------------+     |
+          CLK, RST_N ------>| iglrefcal_sar (SystemVerilog)    |<----+
+                            | CAL, TRIM[5:0], CAL_DONE         |
+                            +----------------------------------+
+```
+
+## Results
+
+The table below is spec/table.md of `signoff run signoff/iglrefcal.toml` (the command that `make test` runs) on 2026-12-25, with every analog block as a schematic netlist. Corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacitors high) and fast (ff, 2.0 V, 85 C, resistors and capacitors low). Mismatch rows hold 16 fixed-seed samples at each corner. The core is not drawn yet, so the temperature coefficient is that of the schematic, not of the extracted core.
+
+RESULTS_TABLE
+
+The rows of the model, the logic bench and the logic's flow are not built yet and stand in signoff/pending with every other open item.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.6 to 2.0 V |
+| VREF | analog output | 0.9 V once CAL_DONE is high, rated load 10 pF in parallel with 100 kOhm |
+| CLK | input | 1 MHz clock, which must run until CAL_DONE rises |
+| RST_N | input | Active-low reset. Its release starts a calibration. It may rise only once VDD has settled between 1.6 and 2.0 V. |
+| CAL_DONE | output | High once VREF is calibrated and settled |
+| TRIM[5:0] | output | The code found by the last calibration |
+
+VREF is not a reference while CAL_DONE is low. During the wait after reset it sits near its untrimmed value, and during the search (24 us) it is the comparator output and swings between about 0.1 V and 1.3 V (startup bench at tt and slow). The LDOs and the ADC must stay disabled, or run from another reference, until CAL_DONE is high.
+
+A calibration takes 80 cycles from the release of RST_N: 48 cycles of wait at mid-scale (100000) while the core settles, six bits of four cycles each, and 8 cycles of settling before CAL_DONE rises. With RST_N released at 12 us, CAL_DONE rises at 92 us.
+
+## Using it
+
+You need the machine's ngspice, Verilator, Python 3 and the `signoff` tool, and the PDK under `PDK_ROOT`.
+
+```
+make typ     # gm/ID tables, the SAR logic for d_cosim, then every bench at typical
+make test    # everything from source, signoff run, the unit tests, and the open items
+```
+
+`make corners` and `make mismatch` run the same benches at the three corners and with 16 mismatch samples. `make layout`, `make model`, `make logic` and `make datasheet` are not built yet and say so.
+
+`signoff` is a tool that the project needs: it is installed on the machine, not in this repository, and it judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in signoff/pending, which is printed at the end of `make test`.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| netlist/ | One subcircuit per block: iglrefcal_core, iglrefcal_amp, iglrefcal_dac (written by tools/gen_dac.py), iglrefcal_divider and the analog top iglrefcal_analog |
+| rtl/ | iglrefcal_sar and its d_cosim wrapper |
+| bench/ | ngspice decks (startup, tc, psrr, loop, dac, corestart) and bench/figures.py, which turns their data into figures |
+| signoff/ | The configuration, the copy of the locked limits and the open items |
+| tools/ | gm/ID table sweep, DAC netlist generator, co-simulation build, start-up plot |
+| tests/ | Unit tests of the figures, their cases and the planted faults |
+| doc/ | Design review and design notes |
