@@ -278,6 +278,29 @@ def loop(place):
     report("a0_db", min(normal_db, calibration_db))
 
 
+def recovery_time(times, out, trip, start, rising):
+    """Time from start until out crosses trip in the given direction."""
+    for index in range(1, len(times)):
+        if times[index - 1] < start:
+            continue
+        before, after = out[index - 1] - trip, out[index] - trip
+        if (before < 0 <= after) if rising else (before > 0 >= after):
+            share = before / (before - after)
+            return times[index - 1] + share * (times[index] - times[index - 1]) - start
+    raise MeasureError(f"the output never {'rises above' if rising else 'falls below'} {trip:g} V after {start:g} s")
+
+
+def overdrive(place):
+    trip = float((place / "trip.txt").read_text().split()[0])
+    times, falling = pairs(read_table(place / "overdrive_fall.txt", 2))
+    fall = recovery_time(times, falling, trip, 1e-6, rising=False)
+    times, rising = pairs(read_table(place / "overdrive_rise.txt", 2))
+    rise = recovery_time(times, rising, trip, 1e-6, rising=True)
+    report("recovery_fall_us", fall * 1e6)
+    report("recovery_rise_us", rise * 1e6)
+    report("recovery_us", max(fall, rise) * 1e6)
+
+
 def dac(place):
     codes, offsets = pairs(read_table(place / "dac.txt", 2))
     smallest, low, high, step = trim_range([round(code) for code in codes], [offset * 1e3 for offset in offsets])
@@ -296,7 +319,7 @@ def corestart(place):
     report("vcore_v", window_mean(times, vcore, times[-1] - 10e-6, times[-1]))
 
 
-BENCHES = {"startup": startup, "tc": tc, "psrr": psrr, "loop": loop, "dac": dac, "corestart": corestart}
+BENCHES = {"overdrive": overdrive, "startup": startup, "tc": tc, "psrr": psrr, "loop": loop, "dac": dac, "corestart": corestart}
 
 
 def main():

@@ -197,3 +197,21 @@ def test_crossing_of_a_falling_transfer():
     inputs = [k * 0.01 for k in range(181)]
     outputs = [1.8 - 2 * value for value in inputs]
     assert figures.crossing(inputs, [out - ramp for out, ramp in zip(outputs, inputs)], 0.0) == pytest.approx(0.6)
+
+
+def test_recovery_time_in_each_direction():
+    times = [k * 0.1e-6 for k in range(51)]
+    falling = [1.2 if time < 1e-6 else 1.2 - 0.5 * (time - 1e-6) / 1e-6 for time in times]
+    rising = [0.3 if time < 1e-6 else 0.3 + 0.25 * (time - 1e-6) / 1e-6 for time in times]
+    assert figures.recovery_time(times, falling, 0.8, 1e-6, rising=False) == pytest.approx(0.8e-6)
+    assert figures.recovery_time(times, rising, 0.8, 1e-6, rising=True) == pytest.approx(2.0e-6)
+    with pytest.raises(figures.MeasureError):
+        figures.recovery_time(times, falling, 0.8, 1e-6, rising=True)
+
+
+def test_recovery_ignores_crossings_before_the_step():
+    times = [k * 0.1e-6 for k in range(51)]
+    out = [0.2 if time < 0.45e-6 else 1.2 if time < 1.45e-6 else 0.2 for time in times]
+    assert figures.recovery_time(times, out, 0.8, 1e-6, rising=False) == pytest.approx(0.44e-6)
+    with pytest.raises(figures.MeasureError):
+        figures.recovery_time(times, out, 0.8, 1e-6, rising=True)
