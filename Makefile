@@ -1,7 +1,7 @@
 # iglrefcal build and verification
 
 CONFIG := signoff/iglrefcal.toml
-BENCHES := startup tc psrr loop dac corestart
+BENCHES := startup tc psrr loop dac corestart overdrive
 CORNERS := tt slow fast
 PYTHON ?= python3
 
@@ -25,14 +25,14 @@ build/cosim/iglrefcal_sar_cosim.so: rtl/iglrefcal_sar.sv rtl/iglrefcal_sar_cosim
 typ: gmid cosim
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
-		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 corners: gmid cosim
 	@for corner in $(CORNERS); do \
 		for bench in $(BENCHES); do \
 			echo "== $$bench at $$corner"; \
-			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 || exit 1; \
 		done; \
 	done
 

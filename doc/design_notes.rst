@@ -42,6 +42,12 @@ Phase margin of 47 degrees
 Comparator took over 4 us
    The 123 fF gate of the second-stage nfet loaded DACP, and an overdriven trial drove DACP to 0.14 V or 0.88 V, from where the next trial started. A smaller second-stage nfet (12/0.5) and clamps that hold OUT within about one threshold of DACP, enabled only in calibration, brought the worst case to 1.3 us at tt and 2.4 us at slow.
 
+Comparator recovery of 2.97 us at slow
+   The directed overdrive bench showed that a 0.1 mV trial after a 4 mV overdrive crossed the trip point only 2.97 us after the code step at the slow corner, against the 3 us capture. The clamp releases within 0.2 us, but DACP, about 20 mV from balance, is then charged by only 5 nA into 170 fF, much of it the gate-drain load of the second-stage nfet. A 9 fF capacitor from OUT to DACN returns the slope of OUT through the mirror against that load, and the slow corner resolves in 1.55 us. An ideal 16 fF overshot at slow, since the positive feedback nears latching at about 20 fF, so the capacitor is kept at the smallest MIM.
+
+Clamp too tight at fast
+   A high clamp of nfet_01v8_lvt cut the slow recovery to 2.48 us, but at fast it held OUT 50 mV above the 0.90 V trip point. The clamp level falls from slow to fast while the trip point rises with VDD, so no lower clamp suits every corner, and the plain nfet clamp was kept.
+
 Miller switch of 3 kOhm at slow
    At 1.6 V the nfet of the Miller transmission gate is near threshold at 0.9 V. A 12 um pfet_01v8_lvt brings the switch to 2 kOhm or less at every corner.
 

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and arithmetic, with device 
      - An always-on half-step unit shifts the searched and the held level alike, so the search truncates and the residual is one-signed, up to 0.98 mV.
      - Risks the residual offset, blocks its goal
      - The half-size DAC unit is steered by CAL to DACN during the search and to DACP afterwards (iglrefcal_dac), so the held level moves by half a step.
-     - startup prints the signed residual (vos_res_signed_mv) for every mismatch sample. The 16-sample runs at the three corners and the model sweep of codes 30 to 34 are not yet run.
+     - startup prints the signed residual (vos_res_signed_mv) for every mismatch sample. In `signoff run` of 2026-12-25 the 48 samples of the three corners gave residuals from -0.26 to +0.40 mV, of both signs at every corner. The model sweep of codes 30 to 34 is not yet run.
    * - DR2
      - 63 steps of 0.5 mV close the trim range at exactly 16.0 mV, and an off-centre transfer still prints 16.0 mV as half the span.
      - Blocks the trim range
@@ -47,3 +47,30 @@ The plan was reviewed before design work by reading and arithmetic, with device 
      - Risks the residual offset at fast
      - Cc is opened at OUT by a transmission gate of nfet_01v8 and pfet_01v8_lvt, so the free plate follows the first-stage node.
      - The plate voltage and switch current through the search at fast and at ff, 1.6 V, 85 C are not yet run.
+
+A second review of the plan, again by reading alone, gave three more cases. Each held for the plan and is entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR8
+     - A trial overdriven by 4 mV leaves the first-stage node about 0.5 V off balance. A following trial of 0.1 mV then needs more than 3 us, so decisions near such codes are wrong, and 16 random samples rarely land there.
+     - Risks the residual offset
+     - Clamps that act only in calibration hold OUT within about one threshold of DACP, so an overdriven trial no longer drives the first stage to a rail, and the second-stage nfet is small to keep DACP light. A 9 fF capacitor from OUT to DACN returns the slope of OUT to DACP through the mirror and speeds each decision (iglrefcal_amp). No switch across DACP and DACN was needed.
+     - The overdrive bench steps the code 7 codes (about 4 mV) past balance and then to 0.1 mV on the other side, in both directions, at every corner (row comparator_recovery, at most 3 us). `signoff sim` on 2026-12-25 gave 0.94 us at tt, 1.55 us at slow and 0.50 us at fast. Without the 9 fF capacitor the slow corner took 2.97 us.
+   * - DR9
+     - On a 1 ms supply ramp a power-on reset released at 1.3 V starts the search with VDD near 1.4 V, where the I-VGS branch has no headroom and the DAC step is 20% small, so a wrong code is held.
+     - Risks the residual offset
+     - The pin table states that RST_N may rise only once VDD has settled between 1.6 and 2.0 V.
+     - Row residual_offset_slow_ramp runs startup with a 1 ms ramp and RST_N released 2 us after the ramp, at every corner. At slow it gave a residual of 0.7 uV with code 31.
+   * - DR10
+     - During the search VREF is the comparator output and swings far from 0.9 V, while the pin table described VREF as 0.9 V, so an LDO that follows it can drop out or overshoot.
+     - Misuse at system level
+     - The pin table states that VREF is not a reference while CAL_DONE is low, and that the LDOs and the ADC must stay disabled or on another reference until CAL_DONE is high.
+     - The startup bench shows the swing: 0.21 to 1.15 V at tt and 0.07 to 1.30 V at slow during the search.

@@ -31,6 +31,10 @@ xrz CCR CCS VSS sky130_fd_pr__res_high_po w=0.5 l=20 $ about 14 kOhm plus the ga
 xmccn CCS CAL_B OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xmccp 0.4 to 2 kOhm at 0.9 V over corners
 xmccp CCS CAL OUT VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries the switch at 1.6 V, where the nfet is near threshold
 
+* comparator speed-up
+* xcx feeds the slope of OUT back to DACP through the mirror, against the gate-drain capacitance of xm5, which speeds each calibration decision. Keep it small, since 16 fF already rings at the slow corner.
+xcx OUT DACN sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, cuts the slow-corner recovery after an overdriven trial from 3.0 to 1.6 us
+
 * inverting input mux
 xmfbn INN CAL_B FB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, drives only the pair gate
 xmfbp INN CAL FB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum lvt
