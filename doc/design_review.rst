@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and arithmetic, with device 
      - An always-on half-step unit shifts the searched and the held level alike, so the search truncates and the residual is one-signed, up to 0.98 mV.
      - Risks the residual offset, blocks its goal
      - The half-size DAC unit is steered by CAL to DACN during the search and to DACP afterwards (iglrefcal_dac), so the held level moves by half a step.
-     - startup prints the signed residual (vos_res_signed_mv) for every mismatch sample. In `signoff run` of 2026-12-25 the 48 samples of the three corners gave residuals from -0.26 to +0.40 mV, of both signs at every corner. The model sweep of codes 30 to 34 is not yet run.
+     - startup prints the signed residual (vos_res_signed_mv) for every mismatch sample. In `signoff run` of 2026-12-25 the 48 samples of the three corners gave residuals from -0.28 to +0.33 mV, of both signs at every corner. The model sweep of codes 30 to 34 is not yet run.
    * - DR2
      - 63 steps of 0.5 mV close the trim range at exactly 16.0 mV, and an off-centre transfer still prints 16.0 mV as half the span.
      - Blocks the trim range
