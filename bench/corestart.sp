@@ -23,11 +23,15 @@ rload vref 0 100k
 
 .include ../netlist/iglrefcal_analog.spice
 
+.csparam ramp_end={ramp}
+
 .tran {ramp/2000} {ramp+80u} 0 {min(ramp/400, 100n)}
 
 .control
 save v(xdut.vcore)
 run
 wrdata corestart.txt v(xdut.vcore)
+* The ramp's end, from which the start-up time counts
+echo $&const.ramp_end > ramp.txt
 .endc
 .end

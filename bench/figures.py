@@ -36,6 +36,21 @@ def read_table(path, columns):
     return rows
 
 
+def read_number(path):
+    """The first number in a one-line file that a deck writes with echo."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    words = path.read_text().split()
+    try:
+        value = float(words[0])
+    except (IndexError, ValueError):
+        raise MeasureError(f"{path} does not start with a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return value
+
+
 def box_tc_ppm(temperatures, volts):
     """Box method: the full spread over the range, per degree, relative to the mean."""
     if len(temperatures) != len(volts) or len(volts) < 2:
@@ -224,7 +239,7 @@ def report(name, value):
 def startup(place):
     times, vref, vcore, fb, done, current = pairs(read_table(place / "startup.txt", 10))
     final = window_mean(times, vref, times[-1] - 10e-6, times[-1])
-    wait_end = float((place / "wait_end.txt").read_text().split()[0]) if (place / "wait_end.txt").is_file() else 59.5e-6
+    wait_end = read_number(place / "wait_end.txt")
     report("vref_v", final)
     report("settle_us", settle_time(times, vref, [level / max(done) if max(done) > 0 else 0 for level in done]) * 1e6)
     report("idd_ua", -window_mean(times, current, times[-1] - 10e-6, times[-1]) * 1e6)
@@ -238,7 +253,7 @@ def startup(place):
 def tc(place):
     temperatures, vref = pairs(read_table(place / "tc.txt", 2))
     report("tc_ppm", box_tc_ppm(temperatures, vref))
-    report("vref_27c_v", value_at(temperatures, vref, 27) if min(temperatures) <= 27 <= max(temperatures) else vref[0])
+    report("vref_27c_v", value_at(temperatures, vref, 27))
 
 
 def psrr(place):
@@ -291,7 +306,7 @@ def recovery_time(times, out, trip, start, rising):
 
 
 def overdrive(place):
-    trip = float((place / "trip.txt").read_text().split()[0])
+    trip = read_number(place / "trip.txt")
     times, falling = pairs(read_table(place / "overdrive_fall.txt", 2))
     fall = recovery_time(times, falling, trip, 1e-6, rising=False)
     times, rising = pairs(read_table(place / "overdrive_rise.txt", 2))
@@ -314,7 +329,7 @@ def dac(place):
 
 def corestart(place):
     times, vcore = pairs(read_table(place / "corestart.txt", 2))
-    ramp_end = float(os.environ.get("SIGNOFF_RAMP") or (place / "ramp.txt").read_text().split()[0])
+    ramp_end = read_number(place / "ramp.txt")
     report("start_us", start_time(times, vcore, ramp_end) * 1e6)
     report("vcore_v", window_mean(times, vcore, times[-1] - 10e-6, times[-1]))
 

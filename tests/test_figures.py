@@ -215,3 +215,24 @@ def test_recovery_ignores_crossings_before_the_step():
     assert figures.recovery_time(times, out, 0.8, 1e-6, rising=False) == pytest.approx(0.44e-6)
     with pytest.raises(figures.MeasureError):
         figures.recovery_time(times, out, 0.8, 1e-6, rising=True)
+
+
+def test_read_number_of_an_echoed_value(tmp_path):
+    (tmp_path / "wait_end.txt").write_text("6.0010000e-05\n")
+    assert figures.read_number(tmp_path / "wait_end.txt") == pytest.approx(60.01e-6)
+
+
+def test_read_number_refuses_missing_empty_and_garbled_files(tmp_path):
+    with pytest.raises(figures.MeasureError):
+        figures.read_number(tmp_path / "absent.txt")
+    (tmp_path / "empty.txt").write_text("\n")
+    with pytest.raises(figures.MeasureError):
+        figures.read_number(tmp_path / "empty.txt")
+    (tmp_path / "garbled.txt").write_text("cal_rise = failed\n")
+    with pytest.raises(figures.MeasureError):
+        figures.read_number(tmp_path / "garbled.txt")
+
+
+def test_value_at_refuses_a_point_outside_the_sweep():
+    with pytest.raises(figures.MeasureError):
+        figures.value_at([-40, 0, 25], [0.90, 0.901, 0.902], 27)
