@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first whole circuit was brought up, with its cause and the fix that is now in the design. The figures come from block runs in ngspice on the schematic netlists.
+Each entry is a failure met while the first whole circuit was brought up, with its cause and the fix that is now in the design. The figures come from ngspice runs on the schematic netlists made during bring-up: `signoff sim signoff/iglrefcal.toml BENCH` of the bench that an entry names, or a short deck around one block that was not kept. They record the failure, not a current result; current figures are in the results table of the README.
 
 Core
 ----

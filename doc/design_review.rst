@@ -26,7 +26,7 @@ The plan was reviewed before design work by reading and arithmetic, with device 
      - With the first synchroniser flop capturing early, the comparator gets 2 us, and at the slow corner the LSB is rejected for an input of -0.2 mV.
      - Risks the residual offset
      - The SAR keeps four cycles a bit. The first flop captures CMP on the rising edge that opens the fourth cycle and the second on the falling edge after it (iglrefcal_sar).
-     - The d_cosim run of the logic resolved a comparator delay of 2.9 us and failed at 3.1 us, which places the capture 3 us after the trial bit. The logic bench and the logged CMPIN crossings at slow and fast are not yet run.
+     - Every startup run of `signoff run` of 2026-12-25 searches all six bits with the transistor comparator through d_cosim and ends within 0.33 mV of balance, at every corner and mismatch sample. The capture edge itself is not yet measured against a comparator of known delay: the logic bench and the logged CMPIN crossings at slow and fast are not yet run.
    * - DR4
      - Cc of 2 to 4 pF and a PTAT second stage give 36 to 55 degrees of phase margin at the slow corner.
      - Blocks the phase margin at slow
@@ -63,14 +63,14 @@ A second review of the plan, again by reading alone, gave three more cases. Each
      - A trial overdriven by 4 mV leaves the first-stage node about 0.5 V off balance. A following trial of 0.1 mV then needs more than 3 us, so decisions near such codes are wrong, and 16 random samples rarely land there.
      - Risks the residual offset
      - Clamps that act only in calibration hold OUT within about one threshold of DACP, so an overdriven trial no longer drives the first stage to a rail, and the second-stage nfet is small to keep DACP light. A 9 fF capacitor from OUT to DACN returns the slope of OUT to DACP through the mirror and speeds each decision (iglrefcal_amp). No switch across DACP and DACN was needed.
-     - The overdrive bench steps the code 7 codes (about 4 mV) past balance and then to 0.1 mV on the other side, in both directions, at every corner (row comparator_recovery, at most 3 us). `signoff sim` on 2026-12-25 gave 0.94 us at tt, 1.55 us at slow and 0.50 us at fast. Without the 9 fF capacitor the slow corner took 2.97 us.
+     - The overdrive bench steps the code 7 codes (about 4 mV) past balance and then to 0.1 mV on the other side, in both directions, at every corner (row comparator_recovery, at most 3 us). `signoff run` of 2026-12-25 gave 0.94 us at tt, 1.55 us at slow and 0.50 us at fast. Without the 9 fF capacitor, `signoff sim` of the overdrive bench at slow took 2.97 us.
    * - DR9
      - On a 1 ms supply ramp a power-on reset released at 1.3 V starts the search with VDD near 1.4 V, where the I-VGS branch has no headroom and the DAC step is 20% small, so a wrong code is held.
      - Risks the residual offset
      - The pin table states that RST_N may rise only once VDD has settled between 1.6 and 2.0 V.
-     - Row residual_offset_slow_ramp runs startup with a 1 ms ramp and RST_N released 2 us after the ramp, at every corner. At slow it gave a residual of 0.7 uV with code 31.
+     - Row residual_offset_slow_ramp runs startup with a 1 ms ramp and RST_N released 2 us after the ramp, at every corner. In `signoff run` of 2026-12-25 it gave 0.13 mV at tt, 0.0007 mV at slow (code 31) and 0.25 mV at fast.
    * - DR10
      - During the search VREF is the comparator output and swings far from 0.9 V, while the pin table described VREF as 0.9 V, so an LDO that follows it can drop out or overshoot.
      - Misuse at system level
      - The pin table states that VREF is not a reference while CAL_DONE is low, and that the LDOs and the ADC must stay disabled or on another reference until CAL_DONE is high.
-     - The startup bench shows the swing: 0.21 to 1.15 V at tt and 0.07 to 1.30 V at slow during the search.
+     - The startup runs of `signoff run` of 2026-12-25 (no mismatch) show the swing of VREF from 60.2 to 84 us, during the search: 0.20 to 1.16 V at tt, 0.07 to 1.31 V at slow and 0.37 to 1.00 V at fast.

@@ -80,9 +80,9 @@ make test    # everything from source, signoff run, the unit tests, and the open
 | CAL_DONE | output | High once VREF is calibrated and settled |
 | TRIM[5:0] | output | The code found by the last calibration |
 
-VREF is not a reference while CAL_DONE is low. During the wait after reset it sits near its untrimmed value, and during the search (24 us) it is the comparator output and swings between about 0.1 V and 1.3 V (startup bench at tt and slow). The LDOs and the ADC must stay disabled, or run from another reference, until CAL_DONE is high.
+VREF is not a reference while CAL_DONE is low. During the wait after reset it sits near its untrimmed value, and during the search (24 us) it is the comparator output and swings far from 0.9 V: from 0.07 to 1.31 V at slow and 0.20 to 1.16 V at tt in the startup runs of the `signoff run` above. The LDOs and the ADC must stay disabled, or run from another reference, until CAL_DONE is high.
 
-A calibration takes 80 cycles from the release of RST_N: 48 cycles of wait at mid-scale (100000) while the core settles, six bits of four cycles each, and 8 cycles of settling before CAL_DONE rises. With RST_N released at 12 us, CAL_DONE rises at 92 us.
+A calibration takes 80 cycles from the release of RST_N: 48 cycles of wait at mid-scale (100000) while the core settles, six bits of four cycles each, and 8 cycles of settling before CAL_DONE rises. With RST_N released at 12 us, CAL_DONE rises at 92 us (settling row of the table above).
 
 ## Files
 
