@@ -27,7 +27,7 @@ xmclampls CLAMPL CAL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 
 * Miller compensation
 xcc DACP CCR sky130_fd_pr__cap_mim_m3_1 w=63 l=63 $ 7.9 pF puts the loop crossover near 0.4 MHz with gm1 of 55 uS
-xrz CCR CCS VSS sky130_fd_pr__res_high_po w=0.5 l=20 $ about 14 kOhm plus the gate, zero near the output pole
+xrz CCR CCS VSS sky130_fd_pr__res_high_po w=0.69 l=28 $ about 14 kOhm plus the gate, zero near the output pole
 xmccn CCS CAL_B OUT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xmccp 0.4 to 2 kOhm at 0.9 V over corners
 xmccp CCS CAL OUT VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries the switch at 1.6 V, where the nfet is near threshold
 

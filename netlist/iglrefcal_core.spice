@@ -2,7 +2,7 @@
 
 .subckt iglrefcal_core VDD VSS VCORE IPTAT IZTC_AMP IZTC_DAC
 
-* Resistors are one res_high_po unit (w=0.5 l=51, about 34 kOhm) repeated.
+* Resistors are one res_high_po unit (w=0.69 l=72, about 34 kOhm) repeated, at a width that the PDK characterises.
 * R1 is 2 units, R3 is 25 units and R4 is 16 units, so VCORE depends on their ratios only.
 
 * PTAT generator, 1:8 pair in weak inversion
@@ -15,8 +15,8 @@ xm2e drain_wide nbias source_wide VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as
 xm2f drain_wide nbias source_wide VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide side unit
 xm2g drain_wide nbias source_wide VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide side unit
 xm2h drain_wide nbias source_wide VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide side unit
-xr1_1 source_wide r1_1 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R1 unit 1 of 2
-xr1_2 r1_1 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R1 unit 2 of 2
+xr1_1 source_wide r1_1 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R1 unit 1 of 2
+xr1_2 r1_1 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R1 unit 2 of 2
 xmc2 pbias ncas drain_wide VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide and short for low VGS, holds the pair drain off VDD
 
 * Pfet mirror and its cascode
@@ -37,63 +37,63 @@ xm5 follower_gate vgs_node VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.
 xm6 ctat_gate follower_gate vgs_node VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide follower, low VGS for headroom
 * Compensate the VGS loop with 1 pF, because it rings and oscillates at the slow corner without it.
 xcy follower_gate VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ loop crossover well below the pole at vgs_node
-xr3_01 vgs_node r3_01 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit 1 of 25
-xr3_02 r3_01 r3_02 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_03 r3_02 r3_03 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_04 r3_03 r3_04 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_05 r3_04 r3_05 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_06 r3_05 r3_06 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_07 r3_06 r3_07 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_08 r3_07 r3_08 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_09 r3_08 r3_09 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_10 r3_09 r3_10 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_11 r3_10 r3_11 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_12 r3_11 r3_12 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_13 r3_12 r3_13 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_14 r3_13 r3_14 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_15 r3_14 r3_15 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_16 r3_15 r3_16 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_17 r3_16 r3_17 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_18 r3_17 r3_18 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_19 r3_18 r3_19 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_20 r3_19 r3_20 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_21 r3_20 r3_21 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_22 r3_21 r3_22 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_23 r3_22 r3_23 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_24 r3_23 r3_24 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit
-xr3_25 r3_24 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R3 unit 25 of 25
+xr3_01 vgs_node r3_01 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit 1 of 25
+xr3_02 r3_01 r3_02 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_03 r3_02 r3_03 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_04 r3_03 r3_04 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_05 r3_04 r3_05 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_06 r3_05 r3_06 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_07 r3_06 r3_07 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_08 r3_07 r3_08 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_09 r3_08 r3_09 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_10 r3_09 r3_10 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_11 r3_10 r3_11 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_12 r3_11 r3_12 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_13 r3_12 r3_13 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_14 r3_13 r3_14 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_15 r3_14 r3_15 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_16 r3_15 r3_16 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_17 r3_16 r3_17 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_18 r3_17 r3_18 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_19 r3_18 r3_19 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_20 r3_19 r3_20 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_21 r3_20 r3_21 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_22 r3_21 r3_22 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_23 r3_22 r3_23 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_24 r3_23 r3_24 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit
+xr3_25 r3_24 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit 25 of 25
 xmd ctat_gate ctat_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.60 as=11.60 pd=80.58 ps=80.58 $ lvt diode on the VGS stack, 0.015 uA/um, gm/ID 15
 
 * I-V conversion into R4
 * Trim VCORE and its TC with the widths of xmsp and xmsc. The DAC and amplifier copies keep the same PTAT to CTAT ratio.
-xmsp sum_drain pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.48 l=8 ad=2.17 as=2.17 pd=15.54 ps=15.54 $ PTAT share, 0.25 uA
-xmsc sum_drain ctat_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40.53 l=8 ad=11.75 as=11.75 pd=81.64 ps=81.64 $ CTAT share, 0.6 uA
+xmsp sum_drain pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7.46 l=8 ad=2.16 as=2.16 pd=15.50 ps=15.50 $ PTAT share, 0.25 uA
+xmsc sum_drain ctat_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40.45 l=8 ad=11.73 as=11.73 pd=81.48 ps=81.48 $ CTAT share, 0.6 uA
 xmc4 VCORE pcas sum_drain VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode for supply rejection
-xr4_01 VCORE r4_01 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit 1 of 16
-xr4_02 r4_01 r4_02 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit
-xr4_03 r4_02 r4_03 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit
-xr4_04 r4_03 r4_04 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit
-xr4_05 r4_04 r4_05 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit
-xr4_06 r4_05 r4_06 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit
-xr4_07 r4_06 r4_07 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit
-xr4_08 r4_07 r4_08 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit
-xr4_09 r4_08 r4_09 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit
-xr4_10 r4_09 r4_10 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit
-xr4_11 r4_10 r4_11 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit
-xr4_12 r4_11 r4_12 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit
-xr4_13 r4_12 r4_13 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit
-xr4_14 r4_13 r4_14 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit
-xr4_15 r4_14 r4_15 VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit
-xr4_16 r4_15 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=51 $ R4 unit 16 of 16
+xr4_01 VCORE r4_01 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit 1 of 16
+xr4_02 r4_01 r4_02 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit
+xr4_03 r4_02 r4_03 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit
+xr4_04 r4_03 r4_04 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit
+xr4_05 r4_04 r4_05 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit
+xr4_06 r4_05 r4_06 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit
+xr4_07 r4_06 r4_07 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit
+xr4_08 r4_07 r4_08 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit
+xr4_09 r4_08 r4_09 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit
+xr4_10 r4_09 r4_10 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit
+xr4_11 r4_10 r4_11 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit
+xr4_12 r4_11 r4_12 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit
+xr4_13 r4_12 r4_13 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit
+xr4_14 r4_13 r4_14 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit
+xr4_15 r4_14 r4_15 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit
+xr4_16 r4_15 VSS VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R4 unit 16 of 16
 
 * DAC bias, summed current sourced
-xmdp dac_drain pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.49 l=8 ad=1.30 as=1.30 pd=9.56 ps=9.56 $ 0.6 of the PTAT share
-xmdc dac_drain ctat_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24.32 l=8 ad=7.05 as=7.05 pd=49.22 ps=49.22 $ 0.6 of the CTAT share
+xmdp dac_drain pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.48 l=8 ad=1.30 as=1.30 pd=9.54 ps=9.54 $ 0.6 of the PTAT share
+xmdc dac_drain ctat_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24.27 l=8 ad=7.04 as=7.04 pd=49.12 ps=49.12 $ 0.6 of the CTAT share
 xmc5 IZTC_DAC pcas dac_drain VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode
 
 * Amplifier biases, sunk
-xmap amp_mirror pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.99 l=8 ad=0.87 as=0.87 pd=6.56 ps=6.56 $ 0.4 of the PTAT share
-xmac amp_mirror ctat_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16.21 l=8 ad=4.70 as=4.70 pd=33.00 ps=33.00 $ 0.4 of the CTAT share
+xmap amp_mirror pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.98 l=8 ad=0.86 as=0.86 pd=6.54 ps=6.54 $ 0.4 of the PTAT share
+xmac amp_mirror ctat_gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16.18 l=8 ad=4.69 as=4.69 pd=32.94 ps=32.94 $ 0.4 of the CTAT share
 xmas amp_mirror amp_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sum diode, 0.35 uA
 xmao IZTC_AMP amp_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1:3, about 1 uA
 xmip IPTAT nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xm1, 1 uA PTAT
@@ -105,67 +105,5 @@ xmq start_sense pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.3
 xmz start_sense pcas vgs_node VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak, 0.2 nA left at ff, 2 V, 85 C
 xmkn nbias start_sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick into the nfet gate line
 xmkc ncas start_sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick into the cascode gate
-
-* Wire loads
-cw_nbias nbias VSS 5f
-cw_pbias pbias VSS 5f
-cw_ncas ncas VSS 3f
-cw_pcas pcas VSS 3f
-cw_source_wide source_wide VSS 3f
-cw_drain_wide drain_wide VSS 3f
-cw_drain_narrow drain_narrow VSS 2f
-cw_r1_1 r1_1 VSS 1f
-cw_follower_gate follower_gate VSS 2f
-cw_vgs_node vgs_node VSS 3f
-cw_ctat_gate ctat_gate VSS 5f
-cw_sum_drain sum_drain VSS 2f
-cw_vcore VCORE VSS 5f
-cw_dac_drain dac_drain VSS 2f
-cw_amp_mirror amp_mirror VSS 2f
-cw_start_sense start_sense VSS 2f
-cw_iptat IPTAT VSS 10f
-cw_iztc_amp IZTC_AMP VSS 10f
-cw_iztc_dac IZTC_DAC VSS 10f
-
-* Resistor string joints
-cw_r3_01 r3_01 VSS 1f
-cw_r3_02 r3_02 VSS 1f
-cw_r3_03 r3_03 VSS 1f
-cw_r3_04 r3_04 VSS 1f
-cw_r3_05 r3_05 VSS 1f
-cw_r3_06 r3_06 VSS 1f
-cw_r3_07 r3_07 VSS 1f
-cw_r3_08 r3_08 VSS 1f
-cw_r3_09 r3_09 VSS 1f
-cw_r3_10 r3_10 VSS 1f
-cw_r3_11 r3_11 VSS 1f
-cw_r3_12 r3_12 VSS 1f
-cw_r3_13 r3_13 VSS 1f
-cw_r3_14 r3_14 VSS 1f
-cw_r3_15 r3_15 VSS 1f
-cw_r3_16 r3_16 VSS 1f
-cw_r3_17 r3_17 VSS 1f
-cw_r3_18 r3_18 VSS 1f
-cw_r3_19 r3_19 VSS 1f
-cw_r3_20 r3_20 VSS 1f
-cw_r3_21 r3_21 VSS 1f
-cw_r3_22 r3_22 VSS 1f
-cw_r3_23 r3_23 VSS 1f
-cw_r3_24 r3_24 VSS 1f
-cw_r4_01 r4_01 VSS 1f
-cw_r4_02 r4_02 VSS 1f
-cw_r4_03 r4_03 VSS 1f
-cw_r4_04 r4_04 VSS 1f
-cw_r4_05 r4_05 VSS 1f
-cw_r4_06 r4_06 VSS 1f
-cw_r4_07 r4_07 VSS 1f
-cw_r4_08 r4_08 VSS 1f
-cw_r4_09 r4_09 VSS 1f
-cw_r4_10 r4_10 VSS 1f
-cw_r4_11 r4_11 VSS 1f
-cw_r4_12 r4_12 VSS 1f
-cw_r4_13 r4_13 VSS 1f
-cw_r4_14 r4_14 VSS 1f
-cw_r4_15 r4_15 VSS 1f
 
 .ends iglrefcal_core
