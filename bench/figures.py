@@ -334,7 +334,75 @@ def corestart(place):
     report("vcore_v", window_mean(times, vcore, times[-1] - 10e-6, times[-1]))
 
 
-BENCHES = {"overdrive": overdrive, "startup": startup, "tc": tc, "psrr": psrr, "loop": loop, "dac": dac, "corestart": corestart}
+def supplydip(place):
+    times, vcore, _ = pairs(read_table(place / "supplydip.txt", 4))
+    return_end = read_number(place / "return.txt")
+    dip_start = read_number(place / "dip.txt")
+    if not times[0] + 10e-6 <= dip_start < return_end:
+        raise MeasureError("the dip does not start after 10 us of run and end before its return")
+    before = window_mean(times, vcore, dip_start - 10e-6, dip_start)
+    final = window_mean(times, vcore, times[-1] - 10e-6, times[-1])
+    if before <= 0 or abs(final - before) > 0.01 * before:
+        raise MeasureError(f"VCORE settles at {final:.4g} V after the dip and at {before:.4g} V before it, so the core did not restart")
+    report("return_us", start_time(times, vcore, return_end) * 1e6)
+    report("vcore_v", final)
+    report("vcore_dip_v", min(volt for time, volt in zip(times, vcore) if dip_start <= time <= return_end))
+
+
+BOLTZMANN = 1.380649e-23
+NOISE_BAND = (1.0, 1e9)
+
+
+def integrated_noise(frequencies, densities, low, high):
+    """The rms of a noise density over [low, high], by the trapezoid rule in log frequency."""
+    if len(frequencies) < 2 or frequencies[0] > low * (1 + 1e-9) or frequencies[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"the spectrum does not span {low:g} to {high:g} Hz")
+    if any(density < 0 for density in densities) or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise MeasureError("the spectrum holds a negative density or frequencies out of order")
+    power = 0.0
+    for index in range(1, len(frequencies)):
+        left, right = frequencies[index - 1], frequencies[index]
+        if left < low * (1 - 1e-9) or right > high * (1 + 1e-9):
+            continue
+        power += (densities[index - 1] ** 2 * left + densities[index] ** 2 * right) / 2 * math.log(right / left)
+    return math.sqrt(power)
+
+
+def noise(place):
+    first = read_table(place / "noise_referral.txt", 3)[0]
+    referred = abs(complex(first[1], first[2]))
+    if referred == 0:
+        raise MeasureError("the injected current does not move the closed-loop input")
+    held = read_number(place / "noise_held.txt")
+    if abs(held) > 1e-3:
+        raise MeasureError(f"CMPIN sits {held * 1e3:.3g} mV from the trip point, so the servo did not hold it")
+    frequencies, output, injected = pairs(read_table(place / "noise_spectrum.txt", 4))
+    if any(density <= 0 for density in injected):
+        raise MeasureError("the input-referred noise is not positive")
+    transimpedance = [out / into for out, into in zip(output, injected)]
+    gain = transimpedance[0] / referred
+    low, high = NOISE_BAND
+    out_rms = integrated_noise(frequencies, output, low, high)
+    report("noise_uv_rms", out_rms / gain * 1e6)
+    report("noise_10k_uv_rms", integrated_noise(frequencies, output, 1e4, high) / gain * 1e6)
+    report("noise_out_mv_rms", out_rms * 1e3)
+    report("a_cal_db", 20 * math.log10(gain))
+    report("referred_kohm", referred / 1e3)
+    report("bandwidth_khz", crossing(frequencies, transimpedance, transimpedance[0] / math.sqrt(2)) / 1e3)
+    report("density_100k_nv", value_at(frequencies, injected, 1e5) * referred * 1e9)
+    report("trip_v", read_number(place / "noise_trip.txt"))
+
+    # Kit resistor against 4kTR
+    _, resistor_output, resistor_input = pairs(read_table(place / "noise_resistor.txt", 4))
+    if resistor_input[0] <= 0:
+        raise MeasureError("the resistor check found no transfer")
+    ohms = resistor_output[0] / resistor_input[0]
+    kelvin = read_number(place / "noise_kelvin.txt")
+    report("res_noise_ratio", resistor_output[0] / math.sqrt(4 * BOLTZMANN * kelvin * ohms))
+
+
+BENCHES = {"overdrive": overdrive, "startup": startup, "tc": tc, "psrr": psrr, "loop": loop, "dac": dac, "corestart": corestart,
+           "supplydip": supplydip, "noise": noise}
 
 
 def main():

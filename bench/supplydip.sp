@@ -1,0 +1,40 @@
+* iglrefcal supply dip
+
+.param vdd=1.8 dip=0 ramp=10u settle=60u edge=1u hold=20u
+
+* Supply ramp, settle, dip and return through the grid resistance
+.param fall={ramp+settle} low={ramp+settle+edge} rise={ramp+settle+edge+hold} back={ramp+settle+2*edge+hold}
+vsupply supply 0 pwl(0 0 {ramp} {vdd} {fall} {vdd} {low} {dip} {rise} {dip} {back} {vdd})
+rsupply supply vdd 10
+
+* Macro with its inputs static: closed loop at mid-scale
+xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp iglrefcal_analog
+rcal cal 0 1k
+rt5 t5 vdd 1k
+rt4 t4 0 1k
+rt3 t3 0 1k
+rt2 t2 0 1k
+rt1 t1 0 1k
+rt0 t0 0 1k
+ccmp cmp 0 2f
+
+* Rated load
+cload vref 0 10p
+rload vref 0 100k
+
+.include ../netlist/iglrefcal_analog.spice
+
+.csparam return_end={back}
+.csparam dip_start={fall}
+
+.tran 50n {back+80u} 0 100n
+
+.control
+save v(xdut.vcore) v(vdd)
+run
+wrdata supplydip.txt v(xdut.vcore) v(vdd)
+* The supply's return, from which the recovery counts, and the start of the dip
+echo $&const.return_end > return.txt
+echo $&const.dip_start > dip.txt
+.endc
+.end
