@@ -1,11 +1,13 @@
 # iglrefcal build and verification
 
 CONFIG := signoff/iglrefcal.toml
-BENCHES := startup tc psrr loop dac corestart overdrive
+CORE_CONFIG := signoff/core.toml
+BENCHES := startup tc psrr loop dac corestart overdrive coreloop supplydip noise
 CORNERS := tt slow fast
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all gmid cosim typ corners mismatch test unit layout model logic datasheet clean
+.PHONY: all gmid cosim gds typ corners mismatch crossings headroom test unit layout model logic datasheet clean
 
 all: typ
 
@@ -21,14 +23,20 @@ cosim: build/cosim/iglrefcal_sar_cosim.so
 build/cosim/iglrefcal_sar_cosim.so: rtl/iglrefcal_sar.sv rtl/iglrefcal_sar_cosim.v tools/build_cosim.sh
 	bash tools/build_cosim.sh
 
+# Drawn reference core
+gds: build/gds/iglrefcal_core.gds
+
+build/gds/iglrefcal_core.gds: layout/core.py netlist/iglrefcal_core.spice
+	$(PYTHON) layout/core.py --out $@
+
 # Whole circuit at typical, then every bench there
-typ: gmid cosim
+typ: gmid cosim gds
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
 
-corners: gmid cosim
+corners: gmid cosim gds
 	@for corner in $(CORNERS); do \
 		for bench in $(BENCHES); do \
 			echo "== $$bench at $$corner"; \
@@ -36,21 +44,33 @@ corners: gmid cosim
 		done; \
 	done
 
-mismatch: gmid cosim
-	@for corner in $(CORNERS); do \
-		echo "== startup at $$corner, 16 samples"; \
-		signoff sim $(CONFIG) startup --corner $$corner --samples 16 || exit 1; \
-	done
+# Long mismatch record, 100 samples a corner under a seed of its own
+mismatch: gmid cosim gds
+	$(PYTHON) tools/mismatch_record.py --samples 100 --seed 300 -j 4
+
+# Shortest bench of each block at the crossings of the supply, temperature and process ranges
+crossings: gmid cosim gds
+	$(PYTHON) tools/crossings.py -j 3
+
+# Operating point and supply sweep of the core at the slow corner
+headroom:
+	$(PYTHON) tools/headroom_record.py
+
+# Drawn core alone: DRC, LVS, extraction and its own row
+layout: gds
+	signoff run $(CORE_CONFIG)
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/iglrefcal_core.gds --out doc/core_layout.png
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: gmid cosim unit
+test: gmid cosim gds unit
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-layout model logic datasheet:
+model logic datasheet:
 	@echo "make $@: not built yet; see signoff/pending"
 	@exit 1
 
