@@ -7,7 +7,7 @@ CORNERS := tt slow fast
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all gmid cosim gds typ corners mismatch crossings headroom test unit layout model logic datasheet clean
+.PHONY: all gmid cosim gds typ corners mismatch crossings calibration-log headroom test unit layout model logic datasheet clean
 
 all: typ
 
@@ -51,6 +51,10 @@ mismatch: gmid cosim gds
 # Shortest bench of each block at the crossings of the supply, temperature and process ranges
 crossings: gmid cosim gds
 	$(PYTHON) tools/crossings.py -j 3
+
+# Calibrations with an offset near a code boundary, logged against the capture edges
+calibration-log: gmid cosim gds
+	$(PYTHON) tools/calibration_log.py
 
 # Operating point and supply sweep of the core at the slow corner
 headroom:

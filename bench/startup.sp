@@ -1,6 +1,6 @@
 * iglrefcal power-up, calibration and settled output
 
-.param vdd=1.8 ramp=10u release=12.01u
+.param vdd=1.8 ramp=10u release=12.01u inject=0 search_log=0
 
 * Supplies of the macro and of the logic, both ramped together
 vsupply supply 0 pwl(0 0 {ramp} {vdd})
@@ -43,15 +43,31 @@ cload vref 0 10p
 rload vref 0 100k
 cdone done 0 5f
 
+* Offset source for the logged calibration runs, off by default
+* A differential current into the first-stage drains moves the input offset by about 0.03 mV per nA.
+iinject xdut.dacp xdut.dacn {inject}
+
 .include ../netlist/iglrefcal_analog.spice
 
 .tran 20n {ramp+190u} 0 50n
 .csparam half={vdd/2}
+.csparam logging={search_log}
 
 .control
 save v(vref) v(xdut.vcore) v(xdut.fb) v(done) i(vsupply) v(cal) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
+if const.logging > 0
+  save v(clock) v(xdut.cmpin) v(cmp) v(xdut.dacp) v(xdut.xamp.ccr) v(xdut.xamp.ccs)
+  save @m.xdut.xamp.xmccn.msky130_fd_pr__nfet_01v8[id] @m.xdut.xamp.xmccp.msky130_fd_pr__pfet_01v8_lvt[id]
+end
 run
 wrdata startup.txt v(vref) v(xdut.vcore) v(xdut.fb) v(done) i(vsupply)
+
+* Write the search signals of a logged run
+if const.logging > 0
+  let switch_n = @m.xdut.xamp.xmccn.msky130_fd_pr__nfet_01v8[id]
+  let switch_p = @m.xdut.xamp.xmccp.msky130_fd_pr__pfet_01v8_lvt[id]
+  wrdata startup_log.txt v(clock) v(cal) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xdut.cmpin) v(cmp) v(vref) v(xdut.dacp) v(xdut.xamp.ccr) v(xdut.xamp.ccs) switch_n switch_p
+end
 
 * Mark the end of the wait and the code that was found
 meas tran cal_rise when v(cal)=$&const.half rise=1

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first whole circuit was brought up, with its cause and the fix that is now in the design. The figures come from ngspice runs on the schematic netlists made during bring-up: `signoff sim signoff/iglrefcal.toml BENCH` of the bench that an entry names, or a short deck around one block that was not kept. They record the failure, not a current result; current figures are in the results table of the README.
+Each entry is a failure met while the circuit was brought up and its core drawn, with its cause and the fix that is now in the design. The figures come from ngspice runs, `signoff sim signoff/iglrefcal.toml BENCH` of the bench that an entry names or a short deck around one block that was not kept, on the schematic netlists unless an entry names the extracted core. They record the failure, not a current result. Current figures are in the results table of the README.
 
 Core
 ----
@@ -27,6 +27,15 @@ Mismatch overstated by m=
 VCORE 2 mV high after tuning
    R4 was tuned as one long resistor, while the netlist uses a string of units that each add their own head resistance. The ratios were retuned on the unit strings.
 
+Resistors at widths the PDK does not characterise
+   res_high_po is characterised only at 0.35, 0.69, 1.41, 2.85 and 5.73 um, and the core's units and Rz were 0.5 um wide and the divider's 1 um. The core's units and Rz are now 0.69 um wide and the divider's 1.41 um, each at the length that keeps its squares. The head resistance changes with the width, so VREF at tt and 27 C rose from 0.9009 to 0.9017 V (tc bench). The PTAT and CTAT shares and their DAC and buffer copies were scaled by 0.998 together, which gives 0.8997 V on the schematic.
+
+Extracted VCORE 2.3 mV above the schematic
+   The drawn pfets are split into fingers of about 8 um, and the PDK's models are binned by finger width, so the extracted core gives 0.4717 V at tt where the schematic gives 0.4694 V (coretc bench of the core configuration). Splitting one schematic device at a time into its drawn fingers moved VCORE by +6.0 mV (xmd), -5.8 mV (xmsc), +3.6 mV (xm4) and -1.4 mV (xm3). Every bench of the macro now simulates the extracted core, so the offset is in every figure. The schematic keeps its single wide devices.
+
+Diffusion too far from a tap
+   Magic's latch-up rules (LU.2 and LU.3) flagged 61 diffusions more than 15 um from a tap, because the inner rows of each group sat far from its guard ring. A tap bar now crosses each ring between rows.
+
 Buffer
 ------
 
@@ -47,6 +56,9 @@ Comparator recovery of 2.97 us at slow
 
 Clamp too tight at fast
    A high clamp of nfet_01v8_lvt cut the slow recovery to 2.48 us, but at fast it held OUT 50 mV above the 0.90 V trip point. The clamp level falls from slow to fast while the trip point rises with VDD, so no lower clamp suits every corner, and the plain nfet clamp was kept.
+
+Calibration-state gain of 58.5 dB at 1.6 V
+   At ff, 1.6 V and 85 C the inverter trips at 0.753 V, only 0.15 V above DACP. The low clamp (pfet_01v8_lvt, 1/0.5, gate on OUT and source on DACP) then conducted 1.5 nA with a transconductance of 32 nS from OUT into DACP. Through the 2.6 MOhm of the first-stage node and the second stage's gain of 18, it closed a local loop with a gain of 1.5, which took 8 dB off the comparator's gain (operating point of the loop bench's blocks in calibration at that corner). The clamp is now 0.42/1. The calibration-state gain at that corner rose from 58.5 to 66.6 dB (63.6 dB with the resistors and capacitors high), and the overdrive recovery at slow stayed at 1.55 us.
 
 Miller switch of 3 kOhm at slow
    At 1.6 V the nfet of the Miller transmission gate is near threshold at 0.9 V. A 12 um pfet_01v8_lvt brings the switch to 2 kOhm or less at every corner.
@@ -77,3 +89,13 @@ DC sweeps of the whole macro
 
 RST_N released just before a clock edge
    Released just before the 12 us edge, the logic counts that edge and every event of the search comes 1 us early. The startup bench releases RST_N 10 ns after a rising edge.
+
+False operating point of the noise bench
+   The noise bench holds CMPIN at the inverter's trip point with a slow DC servo. With a leak of 1 TOhm across its integrator, the operating point at slow converged to a false state with the self-biased inverter copy at 2.4 V on a 1.6 V supply. The leak is 1 GOhm (100 dB of servo gain) and a .nodeset starts the copy at VDD/2, so CMPIN sits within 10 uV of the trip point at every corner.
+
+.noise ends silently under KLU
+   With the KLU solver ngspice ends a .noise analysis with no error and no output. The noise bench selects the sparse solver, and a missing spectrum fails the figure.
+
+Parameter named after a function
+   A startup parameter named log gave "Expression err" in a .csparam, because log is a built-in function of ngspice's expressions. The logging switch is search_log.
+
