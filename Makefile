@@ -2,7 +2,7 @@
 
 CONFIG := signoff/iglrefcal.toml
 CORE_CONFIG := signoff/core.toml
-BENCHES := startup tc psrr loop dac corestart overdrive coreloop supplydip noise
+BENCHES := startup tc psrr loop dac corestart overdrive coreloop supplydip noise psrrac vrefnoise
 CORNERS := tt slow fast
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -68,15 +68,33 @@ layout: gds
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: gmid cosim gds unit
+test: gmid cosim gds build/model/iglrefcal.osdi unit
 	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-model logic datasheet:
-	@echo "make $@: not built yet; see signoff/pending"
-	@exit 1
+# Datasheet curves at every corner and the power-up at tt
+# startup runs at tt alone, because signoff sim judges the supply current row at every corner it is given.
+datasheet: gmid cosim gds build/model/iglrefcal.osdi
+	signoff sim $(CONFIG) tc loop psrrac vrefnoise --corner tt,slow,fast --samples 0 -j 2 --out build/datasheet/curves
+	signoff sim $(CONFIG) startup --corner tt --samples 0 -j 2 --out build/datasheet/startup
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out build/datasheet/model
+	$(PYTHON) tools/plot_datasheet.py build/datasheet/curves --startup build/datasheet/startup \
+		--residuals build/datasheet/model/spec/model/tt/model_residuals.txt --residual-source "behavioural model at tt, model bench" --out doc
+
+# SAR logic: testbench and reset test in Icarus, then the OpenROAD flow
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+	signoff sim $(CONFIG) flow --corner tt
+
+# Behavioural model, compiled, then its bench at every corner
+model: gds build/model/iglrefcal.osdi
+	signoff sim $(CONFIG) model --corner tt,slow,fast --samples 0 -j 3
+
+build/model/iglrefcal.osdi: model/iglrefcal.va
+	mkdir -p build/model
+	openvaf model/iglrefcal.va -o $@
 
 clean:
 	rm -rf build spec

@@ -99,3 +99,15 @@ False operating point of the noise bench
 Parameter named after a function
    A startup parameter named log gave "Expression err" in a .csparam, because log is a built-in function of ngspice's expressions. The logging switch is search_log.
 
+
+Mismatch samples that repeated the first draw
+   The model bench draws its own mismatch samples of the core and the divider for the untrimmed spread of VREF. Re-read with mc_source, the corner's header set its fixed seed again, so every sample repeated the first draw. The bench's mismatch header drops that seed line and seeds each sample itself.
+
+Silent failure of a long write
+   A write of about 10,000 vectors, one for each offset draw of the model, printed "too many args" without the word "error" and left the raw file of an earlier run in place. The model bench removes stale raw files before each run and fails on that message.
+
+Temperature lost on reset
+   A reset in a .control block returns the circuit to the deck's temperature, so the first calibration-state gain run meant for 85 C ran at 27 C. The model bench sets the temperature again after every reset.
+
+Supply ripple near the buffer crossover
+   The psrrac bench shows the rejection falling by 20 dB a decade from about 500 Hz and reaching 1.3 to 1.8 dB at 250 to 320 kHz, near the loop crossover. No limit of the specification covers it, so the circuit is unchanged and the datasheet tells you to filter VDD where ripple in that band matters.

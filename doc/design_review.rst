@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, with device facts from the PDK's model files. Each finding below was worked as a concrete failing case, and the plan was fixed before the circuits were drawn up. The table gives the fix that is now in the circuits, the logic or the benches, and the run that covers it. A run marked "not yet run" belongs to the behavioural model and the logic bench, which are not built yet.
+The plan was reviewed before design work by reading and arithmetic, with device facts from the PDK's model files. Each finding below was worked as a concrete failing case, and the plan was fixed before the circuits were drawn up. The table gives the fix that is now in the circuits, the logic or the benches, and the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before design work by reading and arithmetic, with device 
      - An always-on half-step unit shifts the searched and the held level alike, so the search truncates and the residual is one-signed, up to 0.98 mV.
      - Risks the residual offset, blocks its goal
      - The half-size DAC unit is steered by CAL to DACN during the search and to DACP afterwards (iglrefcal_dac), so the held level moves by half a step.
-     - startup prints the signed residual (vos_res_signed_mv) for every mismatch sample. In `signoff run` of 2026-12-25 with the extracted core, the 48 samples of the three corners gave residuals from -0.26 to +0.32 mV, of both signs at every corner. The model sweep of codes 30 to 34 is not yet run.
+     - startup prints the signed residual (vos_res_signed_mv) for every mismatch sample. In `signoff run` of 2026-12-25 with the extracted core, the 48 samples of the three corners gave residuals from -0.26 to +0.32 mV, of both signs at every corner. The model bench sweeps the input offset in 0.05 mV steps across codes 30 to 34 at every corner (row model_centred_transfer). In `signoff run` of 2026-12-25 every code held residuals of both signs, and the largest residual of the sweep was 0.303 mV at tt, 0.345 mV at slow and 0.296 mV at fast.
    * - DR2
      - 63 steps of 0.5 mV close the trim range at exactly 16.0 mV, and an off-centre transfer still prints 16.0 mV as half the span.
      - Blocks the trim range
      - The unit is 1/31 of IZTC_DAC for a step of about 0.54 mV at typical. trim_range_mv is the smaller of the two covered ends, each measured from zero with the systematic offset and half its local step (bench/figures.py).
-     - dac at the three corners prints the step and both ends. tests/test_figures.py checks the measurement with an off-centre transfer in both directions. `make crossings` (crossing record of 2026-12-25) ran dac at ten crossings, with a trim range of 16.88 to 20.33 mV, the least at ff, 2.0 V, 85 C with the resistors and capacitors high (step 0.528 mV).
+     - dac at the three corners prints the step and both ends. tests/test_figures.py checks the measurement with an off-centre transfer in both directions. `make crossings` (crossing record of 2026-12-25) ran dac at ten crossings, with a trim range of 16.88 to 20.33 mV, the least at ff, 2.0 V, 85 C with the resistors and capacitors high (step 0.528 mV). The model bench fits the step at every corner (row model_step, at least 0.51 mV): 0.583, 0.603 and 0.582 mV in `signoff run` of 2026-12-25. The planted fault dac_reference_full_scale, a reference diode of 63 units, halves it to 0.287 to 0.297 mV and fails that row.
    * - DR3
      - With the first synchroniser flop capturing early, the comparator gets 2 us, and at the slow corner the LSB is rejected for an input of -0.2 mV.
      - Risks the residual offset
      - The SAR keeps four cycles a bit. The first flop captures CMP on the rising edge that opens the fourth cycle and the second on the falling edge after it (iglrefcal_sar).
-     - Every startup run of `signoff run` of 2026-12-25 searches all six bits with the transistor comparator through d_cosim and ends within 0.33 mV of balance, at every corner and mismatch sample (0.32 mV at most with the extracted core). `make calibration-log` (record of 2026-12-25) ran startup at slow, fast, ff with 1.6 V and 85 C, and ss with 1.6 V and 85 C, with an offset placed 0.15 mV past the boundary of codes 33 and 31 by a current into the first-stage drains, in both directions. Every run found the expected code, and every CMPIN crossing came before its capture edge, the latest 1.90 us after its trial and 1.10 us before the capture edge (ss, 1.6 V, 85 C, OUT falling). The logic bench, which checks the capture edge against a comparator of known delay, is not yet built.
+     - Every startup run of `signoff run` of 2026-12-25 searches all six bits with the transistor comparator through d_cosim and ends within 0.33 mV of balance, at every corner and mismatch sample (0.32 mV at most with the extracted core). `make calibration-log` (record of 2026-12-25) ran startup at slow, fast, ff with 1.6 V and 85 C, and ss with 1.6 V and 85 C, with an offset placed 0.15 mV past the boundary of codes 33 and 31 by a current into the first-stage drains, in both directions. Every run found the expected code, and every CMPIN crossing came before its capture edge, the latest 1.90 us after its trial and 1.10 us before the capture edge (ss, 1.6 V, 85 C, OUT falling). The logic bench (row logic_bench) checks the capture edge against a comparator that settles 2.75 us after each trial and, in nine cases, against one that is right only within 250 ns of the rising edge 3 us after the trial. It fails when the first flop captures one edge early or late, and the planted faults sar_decision_early and sar_sync_rising gave 2,671 and 27,967 failed checks in runs of patched copies. In `signoff run` of 2026-12-25 the clean logic gave no failed check and both faults were caught.
    * - DR4
      - Cc of 2 to 4 pF and a PTAT second stage give 36 to 55 degrees of phase margin at the slow corner.
      - Blocks the phase margin at slow

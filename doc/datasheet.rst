@@ -1,0 +1,360 @@
+iglrefcal datasheet
+===================
+
+iglrefcal is a 0.9 V voltage reference hard macro for SKY130 microcontrollers. It is meant to serve an on-chip ADC and LDOs. A MOS-only subthreshold core makes VCORE, about 0.47 V, from the CTAT gate-source voltage of one subthreshold nfet and the PTAT difference of a subthreshold pair, set by res_high_po ratios. A two-stage Miller buffer with a pfet_01v8_lvt input pair amplifies VCORE through a res_high_po divider of 23/12 and drives the VREF pin.
+
+The buffer cancels its own input offset at every power-up. After reset its internal logic turns the buffer into an open-loop comparator, searches a 6-bit current trim DAC in the first stage, closes the loop again and raises CAL_DONE. You supply a 1 MHz clock and a reset, and the macro does the rest. It draws about 37 uA at 1.8 V and 27 C, the 9 uA of its rated load included.
+
+Every figure in this datasheet comes from simulation. No silicon has been measured.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.6 to 2.0 V
+   * - VREF
+     - analog output
+     - 0.9 V once CAL_DONE is high. Not a reference while CAL_DONE is low.
+   * - CLK
+     - input
+     - 1 MHz clock. It must run until CAL_DONE rises.
+   * - RST_N
+     - input
+     - Active-low reset. Its release starts a calibration. Release it only once VDD has settled between 1.6 and 2.0 V.
+   * - CAL_DONE
+     - output
+     - High once VREF is calibrated and settled
+   * - TRIM[5:0]
+     - output
+     - The trim code found by the last calibration, mid-scale 100000 after reset
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply voltage
+     - 1.6 to 2.0 V
+     -
+   * - Temperature
+     - -40 to 85 C
+     -
+   * - Load on VREF
+     - 10 pF in parallel with 100 kOhm
+     - The rated load, the only one simulated
+   * - Clock
+     - 1 MHz
+     - Needed from the release of RST_N until CAL_DONE rises
+
+The stability, the settling and the calibration were simulated with the rated load only. A different capacitance or resistance on VREF changes the phase margin and the comparator's decision time during calibration, so you should buffer VREF before you load it further.
+
+Power-up and calibration
+------------------------
+
+When RST_N rises, the logic holds the trim code at mid-scale for 48 clock cycles while the core settles. During this wait the buffer runs in closed loop and VREF sits within a few millivolts of its untrimmed value. The logic then raises its internal CAL signal. Both buffer inputs are tied to VCORE, the divider is disconnected, and the buffer output is read by an inverter. The six bits of the trim code are searched from the MSB down, four clock cycles each. The logic then lowers CAL, holds the code, and raises CAL_DONE 8 cycles later. A whole calibration takes 80 cycles from the release of RST_N.
+
+The timing below is that of the startup bench, which ramps the supply in 10 us and releases RST_N at 12 us.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Event
+     - Time from the start of the supply ramp
+   * - Supply ramp
+     - 0 to 10 us
+   * - RST_N released
+     - 12 us
+   * - Wait at mid-scale, VREF near its untrimmed value
+     - 12 to 60 us
+   * - Search of six bits, VREF is the comparator output
+     - 60 to 84 us
+   * - Closed loop with the held code, VREF settling
+     - 84 to 92 us
+   * - CAL_DONE high, VREF within 1% of final
+     - 92 us
+
+During the search VREF swings far from 0.9 V. In the curve runs below it went from 0.03 to 1.16 V at tt, from 0.01 to 1.30 V at slow and from 0.11 to 1.00 V at fast. Keep the LDOs and the ADC disabled, or running from another reference, until CAL_DONE is high.
+
+A reset at any time returns the macro to the wait with the mid-scale code, and a new calibration follows its release. If RST_N rises while VDD is still ramping, the search runs on a supply where the core has no headroom and a wrong code can be held. With a 1 ms supply ramp and RST_N released 2 us after the ramp ends, the residual offset was 0.13 mV at tt, 0.010 mV at slow and 0.25 mV at fast in the sign-off run.
+
+.. figure:: datasheet_startup.png
+
+   Power-up and calibration at tt (1.8 V, 27 C), startup bench without mismatch, from the curve runs of 2026-12-25. The reference core is its extracted layout. The logic runs through d_cosim and Verilator. The peaks of supply current during the search come from the swings of VREF across its load.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacitors high) and fast (ff, 2.0 V, 85 C, resistors and capacitors low). Every figure comes from one of the following ngspice runs. In each of them the reference core is simulated from its extracted layout, and the buffer, trim DAC, divider and standard cells from their schematic netlists with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 50 34
+
+   * - Run
+     - Command
+     - Contents
+   * - Sign-off run
+     - `signoff run signoff/iglrefcal.toml` of 2026-12-25 (`make test`)
+     - Every bench at the three corners, with 16 mismatch samples a corner for the offset and spread rows
+   * - Mismatch record
+     - `make mismatch` of 2026-12-25
+     - startup with 100 mismatch samples a corner under a seed of its own (300)
+   * - Curve runs
+     - `make datasheet` of 2026-12-25: tc, loop, psrrac and vrefnoise at the three corners, startup and model at tt, all without mismatch
+     - The curves below, the supply rejection over frequency, the output noise, the supply current at slow and fast, and the histogram of the residual offset
+
+The figures marked "model" come from the behavioural model (Verilog-A, compiled by OpenVAF), whose model bench fits it at each corner from block runs of the transistors and compares it with them. Every other figure comes from transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 9 9 9 9 22
+
+   * - Parameter
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Run
+   * - VREF after calibration, without mismatch
+     - 0.891 to 0.909 at tt, 0.855 to 0.945 at every corner
+     - 0.9030
+     - 0.9085
+     - 0.9063
+     - V
+     - Sign-off run
+   * - Standard deviation of calibrated VREF over mismatch
+     -
+     - 10.2
+     - 12.7
+     - 8.9
+     - mV
+     - Mismatch record
+   * - Supply current with the rated load
+     - at most 45 at 1.8 V and 27 C
+     - 36.96
+     - 30.45
+     - 45.32
+     - uA
+     - Sign-off run (tt), curve runs
+   * - VREF within 1% of final with CAL_DONE high, from the start of a 10 us supply ramp
+     - at most 150
+     - 92.0
+     - 92.0
+     - 92.0
+     - us
+     - Sign-off run
+   * - Temperature coefficient of VREF, box method, -40 to 85 C, mid-scale code
+     - at most 220, and 120 at tt as a goal
+     - 26.3
+     - 20.8
+     - 43.5
+     - ppm/C
+     - Sign-off run
+   * - Input-referred residual offset after calibration, largest sample
+     - at most 1, and 0.6 as a goal
+     - 0.338
+     - 0.384
+     - 0.333
+     - mV
+     - Mismatch record
+   * - Input-referred offset before calibration, code at mid-scale, standard deviation
+     -
+     - 0.58
+     - 0.58
+     - 0.57
+     - mV
+     - Mismatch record
+   * - Input-referred offset before calibration, least and greatest sample
+     -
+     - -2.01 to 0.86
+     - -2.15 to 0.76
+     - -1.87 to 0.95
+     - mV
+     - Mismatch record
+   * - Trim range, input-referred, either sign
+     - at least 16
+     - 18.50
+     - 18.99
+     - 18.57
+     - mV
+     - Sign-off run
+   * - PSRR at DC
+     - at least 26
+     - 52.4
+     - 47.9
+     - 54.3
+     - dB
+     - Sign-off run
+   * - PSRR at 1 kHz
+     -
+     - 45.7
+     - 43.3
+     - 47.7
+     - dB
+     - Curve runs
+   * - PSRR at 100 kHz
+     -
+     - 7.1
+     - 5.8
+     - 8.7
+     - dB
+     - Curve runs
+   * - Least PSRR from 1 Hz to 10 MHz
+     -
+     - 1.5 at 282 kHz
+     - 1.8 at 251 kHz
+     - 1.3 at 316 kHz
+     - dB
+     - Curve runs
+   * - Buffer phase margin with the rated load
+     - at least 55
+     - 68.6
+     - 76.2
+     - 62.2
+     - deg
+     - Sign-off run
+   * - Buffer loop crossover with the rated load
+     -
+     - 336
+     - 308
+     - 377
+     - kHz
+     - Curve runs
+   * - Buffer open-loop DC gain with the rated load
+     - at least 60
+     - 69.4
+     - 68.8
+     - 68.3
+     - dB
+     - Sign-off run
+   * - Output noise, 0.1 to 10 Hz, rms, estimate from .noise
+     -
+     - 31.9
+     - 31.9
+     - 32.6
+     - uV
+     - Curve runs
+   * - Output noise, 10 Hz to 100 kHz, rms, estimate from .noise
+     -
+     - 231
+     - 222
+     - 235
+     - uV
+     - Curve runs
+   * - Output noise density at 1 kHz, estimate from .noise
+     -
+     - 1.05
+     - 1.03
+     - 1.07
+     - uV/rtHz
+     - Curve runs
+   * - Input-referred DAC step, model fit of the code runs
+     - at least 0.51 (design target)
+     - 0.583
+     - 0.603
+     - 0.582
+     - mV
+     - Sign-off run, model
+   * - Residual offset after calibration, largest of 10,000 offset draws
+     - at most 1
+     - 0.306
+     - 0.357
+     - 0.308
+     - mV
+     - Sign-off run, model
+   * - Residual offset after calibration, standard deviation of 10,000 offset draws
+     -
+     - 0.168
+     - 0.173
+     - 0.169
+     - mV
+     - Sign-off run, model
+   * - Residual offset over -40 to 85 C after a calibration at 27 C, largest of 10,000 draws
+     -
+     - 0.446
+     - 0.518
+     - 0.450
+     - mV
+     - Sign-off run, model
+   * - Standard deviation of VREF over mismatch, untrimmed absolute value
+     -
+     - 10.9
+     - 13.4
+     - 9.6
+     - mV
+     - Sign-off run, model
+   * - Largest difference in VREF between model and transistors, -40 to 85 C
+     - at most 1.5
+     - 0.059
+     - 0.073
+     - 0.058
+     - mV
+     - Sign-off run, model and transistors
+
+The limits are the specification's, and an empty limit means that the figure is reported only. The specification states the supply current at 1.8 V and 27 C. At the fast corner the macro draws 45.3 uA, and 43.3 to 47.2 uA over the mismatch samples of the mismatch record.
+
+The 16 mismatch samples a corner of the sign-off run agree with the mismatch record. Their largest residual offset is 0.307 mV at tt, 0.323 mV at slow and 0.287 mV at fast, and their standard deviations of calibrated VREF are 7.6, 9.4 and 6.8 mV.
+
+The calibration cancels the buffer's offset only. The spread of VREF comes from the core, and VREF is not trimmed to an absolute value. Over mismatch its standard deviation is at most 12.7 mV (1.4%). When the resistors and capacitors are moved against the transistors, outside the three corners, VREF at 27 C lies between 0.877 and 0.934 V (crossing record of 2026-12-25).
+
+Offset after calibration
+------------------------
+
+The calibration leaves a residual input offset of at most half a DAC step plus the comparator's decision error. The model bench runs the SAR search of the logic on the compiled model for 10,000 draws of the untrimmed input offset, with the standard deviation of 0.58 mV of the mismatch record. The residual is then spread evenly between about -0.28 and +0.31 mV at tt, and its largest value at any corner is 0.357 mV (slow). The model leaves out the DAC's nonlinearity and the comparator's dynamics, so it reads about 0.03 mV below the 100 transistor samples a corner of the mismatch record (0.338, 0.384 and 0.333 mV). At the output the residual is multiplied by the divider's ratio of 1.917, so the largest transistor sample, 0.384 mV at the input, moves VREF by 0.74 mV.
+
+The same model bench sweeps the input offset in 0.05 mV steps across codes 30 to 34. Every code of the sweep holds residuals of both signs, so the search rounds to the nearest code, and the largest residual of the sweep is 0.345 mV (slow).
+
+The code is found once, at power-up. If the temperature then moves across the whole range, the residual grows to at most 0.518 mV (slow) in the model, because the DAC step and the buffer's systematic offset follow the temperature while the code is held. The model holds the random part of the offset constant over temperature, so this figure leaves out the drift of the mismatch itself. If your system needs a smaller residual after a large change of temperature, pull RST_N low and release it to calibrate again. VREF is not a reference again until CAL_DONE rises, 80 cycles later.
+
+.. figure:: datasheet_residual.png
+
+   Residual offset after calibration over 10,000 draws of the untrimmed offset, behavioural model at tt, from the model run of `make datasheet` of 2026-12-25. The model's parameters were fitted from block runs with the extracted core.
+
+The untrimmed spread of VREF comes from the core and the divider, which the calibration does not trim. The model bench draws 100 seeded mismatch samples of the core and the divider and combines them with the residual offset, which gives a standard deviation of VREF of 10.9 mV at tt, 13.4 mV at slow and 9.6 mV at fast. The 100 transistor samples a corner of the mismatch record give 10.2, 12.7 and 8.9 mV.
+
+The PSRR, the noise and the temperature coefficient were simulated in closed loop with the code held at mid-scale (100000), not at the calibrated code. Without mismatch the calibration found code 31 (011111) at every corner, one step from mid-scale.
+
+Typical curves
+--------------
+
+The plots are drawn by tools/plot_datasheet.py from the run folders of the curve runs.
+
+.. figure:: datasheet_tc.png
+
+   VREF over temperature at the three corners with the code at mid-scale, tc bench, from the curve runs of 2026-12-25. The reference core is its extracted layout. The legend gives the box-method coefficient of each corner.
+
+.. figure:: datasheet_psrr.png
+
+   PSRR of VREF over frequency at the three corners, psrrac bench, from the curve runs of 2026-12-25 with the extracted core. A 1 V AC signal is applied to the supply source, which reaches VDD through 10 Ohm, and the macro runs in closed loop at mid-scale with the rated load.
+
+The rejection falls by 20 dB a decade above about 500 Hz as the loop gain of the buffer falls, and it is least, under 2 dB, near the loop crossover between 250 and 320 kHz. Supply ripple in that band reaches VREF almost unattenuated. If your supply carries ripple there, filter VDD of the macro.
+
+.. figure:: datasheet_loop.png
+
+   Loop gain and phase of the buffer with the rated load at the three corners, loop bench, from the curve runs of 2026-12-25 with the extracted core. The legend gives the phase margin and the crossover of each corner.
+
+.. figure:: datasheet_noise.png
+
+   Output noise density of VREF at tt, vrefnoise bench, from the curve runs of 2026-12-25 with the extracted core. This is an estimate from a .noise analysis, because ngspice transient runs are noiseless.
+
+At 1 kHz the core makes about 95% of the output noise power, and the narrow device of the subthreshold pair alone makes 35 to 39%. Below about 1 kHz the flicker noise of the core transistors dominates. The poly resistors of the core and the divider make 8 to 9% of the noise power at 1 kHz. The macro has no filter pin, so if your ADC needs less wideband noise than the table gives, you should filter VREF outside the macro. The vrefnoise bench checks that the kit's poly resistors are noisy in .noise. A lone res_high_po unit gave 1.000 times its thermal noise, and the resistors of the core and the divider appear in the breakdown of the output noise with 262 to 297 nV/rtHz and 108 to 120 nV/rtHz at 1 kHz.
+
+Simulation status
+-----------------
+
+Every figure above comes from ngspice with the PDK's models, either from transistors or from the behavioural model that was fitted to them at the same corner. Only the reference core is simulated from its drawn layout, and its extraction holds capacitance only. The buffer, the DAC, the divider and the standard cells are schematic netlists, and the SAR logic runs as RTL through d_cosim. The logic itself was simulated with its own testbench and reset test in Icarus, and the OpenROAD flow places and routes it in the PDK's standard cells with no routing violation and no negative slack at the slow and fast corners with a 5% derate (sign-off run). The noise figures are estimates from .noise and were not seen in any transient run. The PSRR over frequency and the noise were not run with mismatch, and none of the curves was run at other loads or at supplies and temperatures other than those of the three corners.

@@ -1,0 +1,138 @@
+// iglrefcal SAR reset test
+
+`timescale 1ns / 1ps
+
+module iglrefcal_sar_reset_tb;
+
+    // DAC step at tt from the dac bench, in mV
+    localparam real STEP_MV = 0.58;
+    localparam real PERIOD_NS = 1000.0;
+    localparam real SAMPLE_NS = 250.0;
+    localparam real SETTLE_NS = 2750.0;
+    localparam int CALIBRATION_EDGES = 80;
+    localparam int MAX_PRINTED = 20;
+
+    // Every register and input starts unknown, as at power-up
+    logic       clk;
+    logic       rst_n;
+    logic       cmp;
+    logic       cal;
+    logic [5:0] trim;
+    logic       done;
+
+    iglrefcal_sar dut (
+        .clk   (clk),
+        .rst_n (rst_n),
+        .cmp   (cmp),
+        .cal   (cal),
+        .trim  (trim),
+        .done  (done)
+    );
+
+    bit clock_running = 1'b0;
+
+    always begin
+        #(PERIOD_NS / 2.0);
+        if (clock_running) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
+    end
+
+    // Comparator unknown outside calibration and until it settles after each change
+    real  offset_mv = 0.0;
+    logic comparator_out;
+    real  changed_ns = 0.0;
+
+    always @(trim or cal or offset_mv) begin
+        changed_ns = $realtime;
+        comparator_out = (offset_mv + (int'(trim) - 32) * STEP_MV - STEP_MV / 2.0) < 0.0;
+    end
+
+    always begin
+        #1;
+        if (cal !== 1'b1 || $realtime < changed_ns + SETTLE_NS) cmp = 1'bx;
+        else cmp = comparator_out;
+    end
+
+    // Count unknown output bits from the first assertion of reset on
+    bit sampling = 1'b0;
+    int samples = 0;
+    int unknown_outputs = 0;
+
+    // Sample between clock edges
+    initial begin
+        #(SAMPLE_NS / 2.0);
+        forever begin
+            #(SAMPLE_NS);
+            if (sampling) begin
+                samples++;
+                foreach (trim[index])
+                    if (trim[index] !== 1'b0 && trim[index] !== 1'b1) unknown_outputs++;
+                if (cal !== 1'b0 && cal !== 1'b1) unknown_outputs++;
+                if (done !== 1'b0 && done !== 1'b1) unknown_outputs++;
+                if (^{done, cal, trim} === 1'bx && unknown_outputs <= MAX_PRINTED)
+                    $display("unknown output at %0.3f us: cal %b trim %b done %b",
+                             $realtime / 1000.0, cal, trim, done);
+            end
+        end
+    end
+
+    task automatic release_reset();
+        @(negedge clk);
+        #(PERIOD_NS / 4.0);
+        rst_n = 1'b1;
+    endtask
+
+    initial begin
+        $display("iglrefcal_sar reset test");
+
+        // Power-on reset with the clock not yet running
+        $display("power-up with every register unknown");
+        #(200.0);
+        rst_n = 1'b0;
+        sampling = 1'b1;
+        #(5000.0);
+        clk = 1'b0;
+        clock_running = 1'b1;
+        repeat (3) @(posedge clk);
+        offset_mv = 3.1;
+        release_reset();
+        repeat (CALIBRATION_EDGES + 10) @(posedge clk);
+
+        // Reset in the middle of the third bit
+        $display("reset asserted during a search");
+        offset_mv = -7.4;
+        @(negedge clk);
+        rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        release_reset();
+        repeat (58) @(posedge clk);
+        #(PERIOD_NS / 4.0);
+        rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        offset_mv = 12.2;
+        release_reset();
+        repeat (CALIBRATION_EDGES + 10) @(posedge clk);
+
+        // Reset while the clock is stopped in the middle of a search
+        $display("reset asserted during a search with the clock stopped");
+        @(negedge clk);
+        rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        offset_mv = -15.0;
+        release_reset();
+        repeat (63) @(posedge clk);
+        #1;
+        clock_running = 1'b0;
+        #(3000.0);
+        rst_n = 1'b0;
+        #(7000.0);
+        clock_running = 1'b1;
+        repeat (3) @(posedge clk);
+        offset_mv = 0.4;
+        release_reset();
+        repeat (CALIBRATION_EDGES + 10) @(posedge clk);
+
+        $display("summary: samples %0d unknown_outputs %0d", samples, unknown_outputs);
+        $finish;
+    end
+
+endmodule

@@ -24,7 +24,7 @@ iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, 
 
 ## Results
 
-The table below is the specification table of `signoff run signoff/iglrefcal.toml` (the command that `make test` runs) on 2026-12-25. Corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacitors high) and fast (ff, 2.0 V, 85 C, resistors and capacitors low). Mismatch rows hold 16 fixed-seed samples at each corner. In every row the reference core is its extracted layout, and the buffer, DAC, divider and standard cells are schematic netlists. The status column is signoff's own, which calls a row "met on the schematic" while any block of it is a schematic. The comparator noise is an estimate from .noise, because transient runs are noiseless.
+`signoff run signoff/iglrefcal.toml` (the command that `make test` runs) ends SIGNOFF PASS on 2026-12-25, with every row met and its four planted faults caught, and `signoff run signoff/core.toml` of the same day ends SIGNOFF PASS too. The table below is the specification table of that run. Corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacitors high) and fast (ff, 2.0 V, 85 C, resistors and capacitors low). Mismatch rows hold 16 fixed-seed samples at each corner. In every row the reference core is its extracted layout, and the buffer, DAC, divider and standard cells are schematic netlists. The status column is signoff's own, which calls a row "met on the schematic" while any block of it is a schematic. Rows whose about text says "model" come from the behavioural model, fitted at the same corner from block runs of those netlists. Noise figures are estimates from .noise, because transient runs are noiseless. Rows marked "(reported)" have no limit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,22 +43,44 @@ The table below is the specification table of `signoff run signoff/iglrefcal.tom
 | Buffer open-loop DC gain with the rated load | at least 60 | 68.333 | dB | fast | 68.333 | 69.441 | met on the schematic |
 | Largest input offset, either sign, that the trim nulls to within half a step | at least 16 | 18.503 | mV | tt | 18.503 | 18.99 | met on the schematic |
 | Core output within 1% of final after the supply settles, 10 us and 1 ms ramps | at most 40 | 11.6 | us | slow ramp=1e-05 | 0 | 11.6 | met on the schematic |
-| Largest difference between model and transistors in VREF over -40 to 85 C | at most 1.5 |  | mV |  |  |  | not measured |
-| Failed checks in the self-checking bench of the SAR logic | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing and DRC violations of the SAR logic after the OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the SAR logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the SAR logic, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Largest difference between model and transistors in VREF over -40 to 85 C | at most 1.5 | 0.072506 | mV | slow | 0.057844 | 0.072506 | met on the schematic |
+| Failed checks in the self-checking bench of the SAR logic | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing and DRC violations of the SAR logic after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the SAR logic, slow and fast corners, 5% derate | at least 0 | 299.51 | ns | tt | 299.51 | 299.51 | met |
+| Worst hold slack of the SAR logic, slow and fast corners, 5% derate | at least 0 | 0.1655 | ns | tt | 0.1655 | 0.1655 | met |
 | OUT across the inverter's trip point after a 0.1 mV trial that follows a 4 mV overdrive, either sign | at most 3 | 1.5699 | us | slow | 0.65639 | 1.5699 | met on the schematic |
 | Input-referred buffer offset after calibration, 1 ms supply ramp, RST_N released 2 us after the ramp | at most 1 | 0.25378 | mV | fast ramp=0.001 release=0.00100201 | 0.0099987 | 0.25378 | met on the schematic |
 | Buffer open-loop DC gain with the rated load, 1.6 V supply | at least 60 | 66.573 | dB | fast vdd=1.6 | 66.573 | 68.866 | met on the schematic |
 | Phase margin of the core's VGS loop with the macro's loads | at least 60 | 83.464 | deg | fast | 83.464 | 86.221 | met on the schematic |
 | VCORE within 1% of final after the supply returns from 20 us at 0 V or 1.0 V | at most 40 | 11.893 | us | slow dip=0 | 1.85 | 11.893 | met on the schematic |
 | Input-referred comparator noise in calibration, 1 Hz to 1 GHz, estimate from .noise | at most 50 | 25.035 | uV | fast | 21.533 | 25.035 | met on the schematic |
+| PSRR at 1 kHz, rated load (reported) | no limit | 45.747 | dB | tt | 43.312 | 47.706 | measured on the schematic (stretch) |
+| PSRR at 100 kHz, rated load (reported) | no limit | 7.1126 | dB | tt | 5.825 | 8.7405 | measured on the schematic (stretch) |
+| Least PSRR from 1 Hz to 10 MHz, rated load (reported) | no limit | 1.5288 | dB | tt | 1.278 | 1.786 | measured on the schematic (stretch) |
+| VREF noise, 0.1 to 10 Hz, rms, estimate from .noise (reported) | no limit | 31.925 | uV | tt | 31.911 | 32.647 | measured on the schematic (stretch) |
+| VREF noise, 10 Hz to 100 kHz, rms, estimate from .noise (reported) | no limit | 231.37 | uV | tt | 221.85 | 235.27 | measured on the schematic (stretch) |
+| VREF noise density at 1 kHz, estimate from .noise (reported) | no limit | 1047.5 | nV/rtHz | tt | 1027.5 | 1068.1 | measured on the schematic (stretch) |
+| Input-referred DAC step, fitted from the closed-loop code runs of the model bench | at least 0.51 | 0.58179 | mV | fast | 0.58179 | 0.60279 | met on the schematic |
+| Residual offset after calibration, model, worst of 10,000 offset draws (reported) | no limit | 0.3063 | mV | tt | 0.3063 | 0.35733 | measured on the schematic (stretch) |
+| Standard deviation of the residual offset after calibration, model, 10,000 offset draws (reported) | no limit | 0.16831 | mV | tt | 0.16831 | 0.17315 | measured on the schematic (stretch) |
+| Standard deviation of VREF over mismatch, untrimmed absolute value, model (reported) | no limit | 10.893 | mV | tt | 9.5579 | 13.441 | measured on the schematic (stretch) |
+| Residual offset over -40 to 85 C after a calibration at 27 C, model, worst of 10,000 draws (reported) | no limit | 0.44565 | mV | tt | 0.44565 | 0.51763 | measured on the schematic (stretch) |
+| Worst residual offset of the model's sweep of the input offset in 0.05 mV steps across codes 30 to 34 (reported) | no limit | 0.30325 | mV | tt | 0.29644 | 0.34511 | measured on the schematic (stretch) |
+| Codes 30 to 34 whose residuals keep one sign in the model's sweep of the input offset in 0.05 mV steps | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
-doc/startup_tt.png is the startup bench at tt without mismatch (`signoff sim signoff/iglrefcal.toml startup --corner tt --samples 0`, plotted by tools/plot_startup.py), run before the core was drawn, with its schematic: the 10 us supply ramp, the core start-up, the 48-cycle wait, the six searched bits with VREF as the comparator output, the return to closed loop and the settled VREF, with the SAR logic running through d_cosim and Verilator.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives these figures corner by corner for the integrator, with the power-up sequence, the residual offset distribution and drift from the model, and the curves that `make datasheet` draws (VREF over temperature, start-up and calibration, loop gain and phase, PSRR over frequency, output noise density and the model's residual histogram).
 
-The rows of the model, the logic bench and the logic's flow are not built yet and stand in signoff/pending with every other open item. `signoff run signoff/core.toml` of the same day ends SIGNOFF PASS: the drawn core has no DRC error and matches its schematic, its VCORE temperature coefficient is 23.4 to 46.3 ppm/C on the extraction against the 150 ppm/C of the core's budget, and its planted layout fault is caught. The mismatch record of the same day (`make mismatch`, 100 samples a corner under a seed that CI does not use) gives a worst residual offset of 0.384 mV at slow, an untrimmed offset with a standard deviation of 0.58 mV, and a standard deviation of calibrated VREF of 8.9 mV at fast to 12.7 mV at slow. At fast the supply current is 45.3 uA without mismatch and 43.3 to 47.2 uA over the samples. The specification states the supply current at 1.8 V and 27 C only.
+The drawn core in `signoff run signoff/core.toml` has no DRC error and matches its schematic, its VCORE temperature coefficient is 23.4 to 46.3 ppm/C on the extraction against the 150 ppm/C of the core's budget, and its planted layout fault is caught. The mismatch record of the same day (`make mismatch`, 100 samples a corner under a seed that CI does not use) gives a worst residual offset of 0.384 mV at slow, an untrimmed offset with a standard deviation of 0.58 mV, and a standard deviation of calibrated VREF of 8.9 mV at fast to 12.7 mV at slow. At fast the supply current is 45.3 uA without mismatch and 43.3 to 47.2 uA over the samples. The specification states the supply current at 1.8 V and 27 C only.
+
+The planted faults, each a patch under tests/faults that signoff applies to a copy of the project, are caught in those runs:
+
+| Fault | Block | Row that catches it |
+|---|---|---|
+| Miller capacitor drawn ten times too small | buffer | phase_margin |
+| DAC reference diode with 63 units in place of 31, which halves the step | DAC | model_step, a figure of the model |
+| Dummy gates of the core tied to live nets | core layout | LVS of signoff/core.toml |
+| SAR decision one edge early, and the second synchroniser flop on the rising edge | logic | logic_bench |
 
 ## Layout
 
@@ -68,7 +90,7 @@ The reference core is drawn by layout/core.py from the PDK's layers, with the de
 
 ## Using it
 
-You need the machine's ngspice, Verilator, Magic, Netgen, KLayout, Python 3 with gdstk and the `signoff` tool, and the PDK under `PDK_ROOT`.
+You need the machine's ngspice, OpenVAF, Verilator, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, Magic, Netgen, KLayout, Python 3 with gdstk and matplotlib, and the `signoff` tool, and the PDK under `PDK_ROOT`.
 
 ```
 make typ     # gm/ID tables, the SAR logic for d_cosim, the core's GDS, then every bench at typical
@@ -83,8 +105,11 @@ make test    # everything from source, the unit tests, signoff run of the core a
 | `make crossings` | The shortest bench of each block at ten crossings of process, supply, temperature and passives, into the crossing record |
 | `make calibration-log` | Calibrations with an offset near a code boundary, logged against the capture edges, and the Miller plate through the search |
 | `make headroom` | The core's operating point at the slow corner, with vds - vdsat of every device, and a supply sweep from 1.2 V |
+| `make model` | Compiles the Verilog-A model into build/model and runs the model bench at tt, slow and fast |
+| `make logic` | The SAR logic's testbench and reset test in Icarus, then its OpenROAD flow (flow/flow.py into build/flow) |
+| `make datasheet` | The curve runs of the datasheet and its plots in doc/ (tools/plot_datasheet.py) |
 
-The records in doc/records name the command and the date of the run that wrote them. `make model`, `make logic` and `make datasheet` are not built yet and say so.
+The records in doc/records name the command and the date of the run that wrote them.
 
 `signoff` is a tool that the project needs: it is installed on the machine, not in this repository, and it judges the benches against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on items listed in signoff/pending, which is printed at the end of `make test`.
 
@@ -109,10 +134,12 @@ A calibration takes 80 cycles from the release of RST_N: 48 cycles of wait at mi
 |---|---|
 | netlist/ | One subcircuit per block: iglrefcal_core, iglrefcal_amp, iglrefcal_dac (written by tools/gen_dac.py), iglrefcal_divider and the analog top iglrefcal_analog |
 | rtl/ | iglrefcal_sar and its d_cosim wrapper |
-| bench/ | ngspice decks (startup, tc, psrr, loop, dac, corestart, overdrive, supplydip, noise, coretc, headroom), the core-loop command bench coreloop.py, and figures.py, which turns their data into figures |
+| model/ | The Verilog-A behavioural model and its notes |
+| flow/ | The OpenROAD flow's configuration, SDC and flow.py, which runs the flow of iglrefcal_sar and reads its reports |
+| bench/ | ngspice decks (startup, tc, psrr, loop, dac, corestart, overdrive, supplydip, noise, psrrac, vrefnoise, coretc, headroom), the command benches coreloop.py, model.py (with modelfit.py), logic.py and flow.py, and figures.py and plotdata.py, which turn the decks' data into figures |
 | layout/ | core.py, the gdstk script that draws iglrefcal_core, and plot.py, which draws doc/core_layout.png |
 | signoff/ | The configurations of the macro (iglrefcal.toml) and of the drawn core (core.toml), the copy of the locked limits and the open items |
 | crossings/ | The configuration of the crossing corners, kept out of signoff/ because CI runs every configuration there |
-| tools/ | gm/ID table sweep, DAC netlist generator, co-simulation build, start-up plot, and the scripts of the crossing, mismatch, calibration and headroom records |
-| tests/ | Unit tests of the figures, their cases and the planted faults |
-| doc/ | Design review, design notes, plots and the records of the runs outside CI (doc/records) |
+| tools/ | gm/ID table sweep, DAC netlist generator, co-simulation build, the datasheet's plots, and the scripts of the crossing, mismatch, calibration and headroom records |
+| tests/ | Unit tests of the figures, the logic's testbench and reset test (tests/logic), their cases and the planted faults |
+| doc/ | Datasheet, design review, design notes, plots and the records of the runs outside CI (doc/records) |
