@@ -10,6 +10,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import figures  # noqa: E402
+import macro  # noqa: E402
 from figures import MeasureError  # noqa: E402
 
 CORE = "iglrefcal_core"
@@ -26,19 +27,7 @@ rsupply supply vdd 10
 
 * Macro blocks in normal mode, core broken at the gate of xm5
 xcore vdd 0 vcore iptat iztc_amp iztc_dac loop_drive loop_gate {probed}
-xamp vdd 0 vcore fb vref cmpin cal cal_b iptat iztc_amp dacp dacn iglrefcal_amp
-xdac vdd 0 iztc_dac cal cal_b t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 dacp dacn iglrefcal_dac
-xdivider vref fb 0 iglrefcal_divider
-xread cmpin 0 0 vdd vdd cmp sky130_fd_sc_hd__inv_1
-xcalb cal 0 0 vdd vdd cal_b sky130_fd_sc_hd__inv_1
-xtb5 t5 0 0 vdd vdd tb5 sky130_fd_sc_hd__inv_1
-xtb4 t4 0 0 vdd vdd tb4 sky130_fd_sc_hd__inv_1
-xtb3 t3 0 0 vdd vdd tb3 sky130_fd_sc_hd__inv_1
-xtb2 t2 0 0 vdd vdd tb2 sky130_fd_sc_hd__inv_1
-xtb1 t1 0 0 vdd vdd tb1 sky130_fd_sc_hd__inv_1
-xtb0 t0 0 0 vdd vdd tb0 sky130_fd_sc_hd__inv_1
-ccmp cmp 0 2f
-
+{periphery}
 * Mid-scale code, calibration off
 rcal cal 0 1k
 rt5 t5 vdd 1k
@@ -212,7 +201,7 @@ def simulate(place, netlist):
     (place / "coreloop_cells.spice").write_text(text)
     print(f"coreloop: moved the gate of {moved} device(s) onto {BROKEN}", flush=True)
     header = os.environ["SIGNOFF_HEADER"]
-    (place / "coreloop.sp").write_text(DECK.format(header=header, probed=PROBED))
+    (place / "coreloop.sp").write_text(DECK.format(header=header, probed=PROBED, periphery=macro.PERIPHERY))
     for stale in ("coreloop_op.txt", "coreloop_voltage.txt", "coreloop_current.txt"):
         (place / stale).unlink(missing_ok=True)
     print("coreloop: running ngspice", flush=True)

@@ -10,6 +10,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import macro  # noqa: E402
 import modelfit  # noqa: E402
 from figures import MeasureError, report  # noqa: E402
 
@@ -55,20 +56,7 @@ TOP = """xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp iglrefcal_analog
 ccmp cmp 0 2f
 """
 
-BLOCKS = """xcore vdd 0 vcore iptat iztc_amp iztc_dac iglrefcal_core
-xamp vdd 0 vcore fb vref cmpin cal cal_b iptat iztc_amp dacp dacn iglrefcal_amp
-xdac vdd 0 iztc_dac cal cal_b t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 dacp dacn iglrefcal_dac
-xdivider vref fb 0 iglrefcal_divider
-xread cmpin 0 0 vdd vdd cmp sky130_fd_sc_hd__inv_1
-xcalb cal 0 0 vdd vdd cal_b sky130_fd_sc_hd__inv_1
-xtb5 t5 0 0 vdd vdd tb5 sky130_fd_sc_hd__inv_1
-xtb4 t4 0 0 vdd vdd tb4 sky130_fd_sc_hd__inv_1
-xtb3 t3 0 0 vdd vdd tb3 sky130_fd_sc_hd__inv_1
-xtb2 t2 0 0 vdd vdd tb2 sky130_fd_sc_hd__inv_1
-xtb1 t1 0 0 vdd vdd tb1 sky130_fd_sc_hd__inv_1
-xtb0 t0 0 0 vdd vdd tb0 sky130_fd_sc_hd__inv_1
-ccmp cmp 0 2f
-"""
+BLOCKS = "xcore vdd 0 vcore iptat iztc_amp iztc_dac iglrefcal_core\n" + macro.PERIPHERY
 
 MIDSCALE_PINS = """rt5 t5 vdd 1k
 rt4 t4 0 1k

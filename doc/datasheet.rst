@@ -3,7 +3,7 @@ iglrefcal datasheet
 
 iglrefcal is a 0.9 V voltage reference hard macro for SKY130 microcontrollers. It is meant to serve an on-chip ADC and LDOs. A MOS-only subthreshold core makes VCORE, about 0.47 V, from the CTAT gate-source voltage of one subthreshold nfet and the PTAT difference of a subthreshold pair, set by res_high_po ratios. A two-stage Miller buffer with a pfet_01v8_lvt input pair amplifies VCORE through a res_high_po divider of 23/12 and drives the VREF pin.
 
-The buffer cancels its own input offset at every power-up. After reset its internal logic turns the buffer into an open-loop comparator, searches a 6-bit current trim DAC in the first stage, closes the loop again and raises CAL_DONE. You supply a 1 MHz clock and a reset, and the macro does the rest. It draws about 37 uA at 1.8 V and 27 C, the 9 uA of its rated load included.
+The buffer cancels its own input offset at every power-up. After reset its internal logic turns the buffer into an open-loop comparator, searches a 6-bit current trim DAC in the first stage, closes the loop again and raises CAL_DONE. You supply a 1 MHz clock and a reset, and the macro does the rest. It draws 37.0 uA at 1.8 V and 27 C, the 9 uA of its rated load included (sign-off run, table below).
 
 Every figure in this datasheet comes from simulation. No silicon has been measured.
 

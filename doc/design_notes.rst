@@ -111,3 +111,15 @@ Temperature lost on reset
 
 Supply ripple near the buffer crossover
    The psrrac bench shows the rejection falling by 20 dB a decade from about 500 Hz and reaching 1.3 to 1.8 dB at 250 to 320 kHz, near the loop crossover. No limit of the specification covers it, so the circuit is unchanged and the datasheet tells you to filter VDD where ripple in that band matters.
+
+One operating point for every mismatch sample
+   The model bench first solved 100 extracted cores with their dividers in one operating point, which took 6 minutes because expansion and convergence grow faster than the count. It now solves one core and divider a sample, re-read under its own seed, in about 0.17 s a sample.
+
+Save list of 10,000 vectors
+   A .save list naming every model instance made each operating point of the calibration search take 5 s. The bench saves everything and writes the vectors that it reads, 0.8 s a point.
+
+Vectors lost between analyses
+   Vectors computed after an analysis belong to its plot, so destroy all removed them before the next run read them. The model bench keeps them in the const plot.
+
+Noise breakdown without data
+   With a save list, a .noise run that prints the contribution of each device ended with "no data saved", and without an AC value on the supply source the analysis aborted. The vrefnoise deck has no save list, and its supply source carries ac 1.

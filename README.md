@@ -1,6 +1,6 @@
 # iglrefcal
 
-iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, where it serves the on-chip ADC and LDOs. A MOS-only subthreshold core makes VCORE, about 0.47 V, from the CTAT gate-source voltage of one subthreshold nfet and the PTAT difference of a subthreshold pair, set by res_high_po ratios. A two-stage Miller buffer with a pfet_01v8_lvt input pair and a res_high_po divider of 23/12 drives VREF. At every power-up the buffer is turned into an open-loop comparator, and SAR logic searches a 6-bit current trim DAC in its first stage, so that the buffer's own input offset is cancelled. The core is drawn by a gdstk script, and every bench of the macro simulates its extracted netlist. The macro draws about 37 uA at 1.8 V and 27 C, the 9 uA of its rated load included, against a limit of 45 uA.
+iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, where it serves the on-chip ADC and LDOs. A MOS-only subthreshold core makes VCORE, about 0.47 V, from the CTAT gate-source voltage of one subthreshold nfet and the PTAT difference of a subthreshold pair, set by res_high_po ratios. A two-stage Miller buffer with a pfet_01v8_lvt input pair and a res_high_po divider of 23/12 drives VREF. At every power-up the buffer is turned into an open-loop comparator, and SAR logic searches a 6-bit current trim DAC in its first stage, so that the buffer's own input offset is cancelled. The core is drawn by a gdstk script, and every bench of the macro simulates its extracted netlist. The macro draws 37.0 uA at 1.8 V and 27 C, the 9 uA of its rated load included, against a limit of 45 uA (results table below).
 
 ```
                           VDD, 1.6 to 2.0 V
@@ -136,7 +136,7 @@ A calibration takes 80 cycles from the release of RST_N: 48 cycles of wait at mi
 | rtl/ | iglrefcal_sar and its d_cosim wrapper |
 | model/ | The Verilog-A behavioural model and its notes |
 | flow/ | The OpenROAD flow's configuration, SDC and flow.py, which runs the flow of iglrefcal_sar and reads its reports |
-| bench/ | ngspice decks (startup, tc, psrr, loop, dac, corestart, overdrive, supplydip, noise, psrrac, vrefnoise, coretc, headroom), the command benches coreloop.py, model.py (with modelfit.py), logic.py and flow.py, and figures.py and plotdata.py, which turn the decks' data into figures |
+| bench/ | ngspice decks (startup, tc, psrr, loop, dac, corestart, overdrive, supplydip, noise, psrrac, vrefnoise, coretc, headroom), the command benches coreloop.py, model.py (with modelfit.py), logic.py and flow.py, macro.py with the blocks around the core that coreloop.py and model.py share, and figures.py and plotdata.py, which turn the decks' data into figures |
 | layout/ | core.py, the gdstk script that draws iglrefcal_core, and plot.py, which draws doc/core_layout.png |
 | signoff/ | The configurations of the macro (iglrefcal.toml) and of the drawn core (core.toml), the copy of the locked limits and the open items |
 | crossings/ | The configuration of the crossing corners, kept out of signoff/ because CI runs every configuration there |
