@@ -2,7 +2,7 @@
 
 CONFIG := signoff/iglrefcal.toml
 CORE_CONFIG := signoff/core.toml
-BENCHES := startup tc psrr loop dac corestart overdrive coreloop supplydip noise psrrac vrefnoise
+BENCHES := startup tc psrr loop dac trim corestart overdrive coreloop supplydip noise psrrac vrefnoise
 CORNERS := tt slow fast
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -44,11 +44,11 @@ corners: gmid cosim gds
 		done; \
 	done
 
-# Long mismatch record, 100 samples a corner under a seed of its own
-mismatch: gmid cosim gds
+# Long mismatch record, 100 samples a corner under a seed of its own, with each part's trim search and the model's calibrations
+mismatch: gmid cosim gds build/model/iglrefcal.osdi
 	$(PYTHON) tools/mismatch_record.py --samples 100 --seed 300 -j 4
 
-# Shortest bench of each block at the crossings of the supply, temperature and process ranges
+# Shortest bench of each block at the crossings of the supply, temperature and process ranges, skewed process corners included
 crossings: gmid cosim gds
 	$(PYTHON) tools/crossings.py -j 3
 

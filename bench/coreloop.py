@@ -201,7 +201,7 @@ def simulate(place, netlist):
     (place / "coreloop_cells.spice").write_text(text)
     print(f"coreloop: moved the gate of {moved} device(s) onto {BROKEN}", flush=True)
     header = os.environ["SIGNOFF_HEADER"]
-    (place / "coreloop.sp").write_text(DECK.format(header=header, probed=PROBED, periphery=macro.PERIPHERY))
+    (place / "coreloop.sp").write_text(DECK.format(header=header, probed=PROBED, periphery=macro.PERIPHERY + macro.SELECT_MIDSCALE))
     for stale in ("coreloop_op.txt", "coreloop_voltage.txt", "coreloop_current.txt"):
         (place / stale).unlink(missing_ok=True)
     print("coreloop: running ngspice", flush=True)

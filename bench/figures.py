@@ -236,24 +236,82 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def edge_time(times, levels, start, rising):
+    """First time after start at which a logic level crosses half its high level in the given direction."""
+    for index in range(1, len(times)):
+        if times[index] <= start:
+            continue
+        before, after = levels[index - 1] - 0.5, levels[index] - 0.5
+        if (before < 0 <= after) if rising else (before >= 0 > after):
+            return times[index - 1] + (times[index] - times[index - 1]) * before / (before - after)
+    raise MeasureError(f"done never {'rises' if rising else 'falls'} after {start:g} s")
+
+
+def trim_change(times, vref, done, select, change, window=10e-6):
+    """CAL_DONE and the divider's select code after a change of the VTRIM pins.
+
+    Returns CAL_DONE's fall from the change, the select's change from that fall, CAL_DONE's rise
+    from the select's change, VREF's worst error once CAL_DONE is high in percent of its final
+    mean, and that mean.
+    """
+    if times[-1] - window <= change:
+        raise MeasureError("the run ends too soon after the VTRIM change to know the new VREF")
+    last = max((index for index, time in enumerate(times) if time <= change), default=None)
+    if last is None or done[last] <= 0.5:
+        raise MeasureError("done is not high when the VTRIM pins change")
+    moved = next((time for time, code in zip(times, select) if time > change and round(code) != round(select[last])), None)
+    if moved is None:
+        raise MeasureError("the divider's select code never changes after the VTRIM pins")
+    fall = edge_time(times, done, change, rising=False)
+    rise = edge_time(times, done, max(fall, moved), rising=True)
+    if any(level <= 0.5 for time, level in zip(times, done) if time > rise):
+        raise MeasureError("done falls again after it rose for the new code")
+    final = window_mean(times, vref, times[-1] - window, times[-1])
+    error = max(abs(volt - final) for time, volt in zip(times, vref) if time >= rise) / final * 100
+    return fall - change, moved - fall, rise - moved, error, final
+
+
 def startup(place):
-    times, vref, vcore, fb, done, current = pairs(read_table(place / "startup.txt", 10))
-    final = window_mean(times, vref, times[-1] - 10e-6, times[-1])
+    times, vref, vcore, fb, done, current, select = pairs(read_table(place / "startup.txt", 12))
+    change = read_number(place / "change.txt")
     wait_end = read_number(place / "wait_end.txt")
+    if not wait_end + 20e-6 < change < times[-1]:
+        raise MeasureError("the VTRIM change must come after the search and before the run ends")
+    before = [index for index, time in enumerate(times) if time <= change]
+    head = lambda values: [values[index] for index in before]
+    high = max(done)
+    level = [value / high if high > 0 else 0 for value in done]
+
+    # Calibrated output at the first code, up to the change of the pins
+    final = window_mean(times, vref, change - 10e-6, change)
     report("vref_v", final)
-    report("settle_us", settle_time(times, vref, [level / max(done) if max(done) > 0 else 0 for level in done]) * 1e6)
-    report("idd_ua", -window_mean(times, current, times[-1] - 10e-6, times[-1]) * 1e6)
-    residual = window_mean(times, vcore, times[-1] - 10e-6, times[-1]) - window_mean(times, fb, times[-1] - 10e-6, times[-1])
+    report("settle_us", settle_time(head(times), head(vref), head(level)) * 1e6)
+    report("idd_ua", -window_mean(times, current, change - 10e-6, change) * 1e6)
+    residual = window_mean(times, vcore, change - 10e-6, change) - window_mean(times, fb, change - 10e-6, change)
     report("vos_res_mv", abs(residual) * 1e3)
     report("vos_res_signed_mv", residual * 1e3)
     untrimmed = window_mean(times, vcore, wait_end - 3e-6, wait_end) - window_mean(times, fb, wait_end - 3e-6, wait_end)
     report("vos_untrimmed_mv", untrimmed * 1e3)
 
+    # New VTRIM code after CAL_DONE
+    low, order, high, error, moved = trim_change(times, vref, level, select, change)
+    report("vtrim_done_low_us", low * 1e6)
+    report("vtrim_select_after_done_us", order * 1e6)
+    report("vtrim_done_high_us", high * 1e6)
+    report("vtrim_settle_error_pct", error)
+    report("vref_new_v", moved)
+    report("vtrim_step_pct", (moved / final - 1) * 100)
+
 
 def tc(place):
     temperatures, vref = pairs(read_table(place / "tc.txt", 2))
-    report("tc_ppm", box_tc_ppm(temperatures, vref))
+    middle_temperatures, middle = pairs(read_table(place / "tc_mid.txt", 2))
+    if middle_temperatures != temperatures:
+        raise MeasureError("the sweep at code 100000 covers other temperatures")
+    coefficient = box_tc_ppm(temperatures, vref)
+    report("tc_ppm", coefficient)
     report("vref_27c_v", value_at(temperatures, vref, 27))
+    report("tc_shift_ppm", abs(coefficient - box_tc_ppm(temperatures, middle)))
 
 
 def psrr(place):
@@ -325,6 +383,32 @@ def dac(place):
     report("step_mv", step)
     report("offset_code0_mv", offsets[0] * 1e3)
     report("offset_code63_mv", offsets[-1] * 1e3)
+
+
+def trim_transfer(codes, volts, centre=32):
+    """Steps in percent of the lower code's VREF, the range either side of centre, and the reversals."""
+    if list(codes) != list(range(len(codes))) or len(codes) <= centre:
+        raise MeasureError(f"the trim sweep must hold the codes 0 to {len(codes) - 1} in order, and code {centre}")
+    if min(volts) <= 0:
+        raise MeasureError("VREF is not positive at every code")
+    steps = [(upper / lower - 1) * 100 for lower, upper in zip(volts, volts[1:])]
+    reversals = sum(1 for step in steps if step <= 0)
+    down = (1 - volts[0] / volts[centre]) * 100
+    up = (volts[-1] / volts[centre] - 1) * 100
+    return steps, down, up, reversals
+
+
+def trim(place):
+    codes, volts = pairs(read_table(place / "trim.txt", 2))
+    steps, down, up, reversals = trim_transfer([round(code) for code in codes], volts)
+    report("step_min_pct", min(steps))
+    report("step_max_pct", max(steps))
+    report("range_down_pct", down)
+    report("range_up_pct", up)
+    report("reversals", reversals)
+    report("vref_code0_v", volts[0])
+    report("vref_code32_v", volts[32])
+    report("vref_code63_v", volts[-1])
 
 
 def corestart(place):
@@ -402,7 +486,7 @@ def noise(place):
 
 
 BENCHES = {"overdrive": overdrive, "startup": startup, "tc": tc, "psrr": psrr, "loop": loop, "dac": dac, "corestart": corestart,
-           "supplydip": supplydip, "noise": noise}
+           "supplydip": supplydip, "noise": noise, "trim": trim}
 
 
 def main():

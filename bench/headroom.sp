@@ -1,13 +1,13 @@
 * iglrefcal core headroom
 
-.param vdd=1.8 ramp=10u hold=50u sweep=2m vstart={vdd} vstop={vdd}
+.param vdd=1.8 vtrim=32 ramp=10u hold=50u sweep=2m vstart={vdd} vstop={vdd}
 
 * Supply ramp through the grid resistance, then held or swept
 vsupply supply 0 pwl(0 0 {ramp} {vstart} {ramp+hold} {vstart} {ramp+hold+sweep} {vstop})
 rsupply supply vdd 10
 
 * Macro with its inputs static: closed loop at mid-scale
-xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp iglrefcal_analog
+xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp vs5 vs4 vs3 vs2 vs1 vs0 iglrefcal_analog
 rcal cal 0 1k
 rt5 t5 vdd 1k
 rt4 t4 0 1k
@@ -20,6 +20,20 @@ ccmp cmp 0 2f
 * Rated load
 cload vref 0 10p
 rload vref 0 100k
+
+* Trim select, VTRIM code {vtrim}
+vselect5 select5 0 {vdd*(floor(vtrim/32)-2*floor(vtrim/64))}
+vselect4 select4 0 {vdd*(floor(vtrim/16)-2*floor(vtrim/32))}
+vselect3 select3 0 {vdd*(floor(vtrim/8)-2*floor(vtrim/16))}
+vselect2 select2 0 {vdd*(floor(vtrim/4)-2*floor(vtrim/8))}
+vselect1 select1 0 {vdd*(floor(vtrim/2)-2*floor(vtrim/4))}
+vselect0 select0 0 {vdd*(vtrim-2*floor(vtrim/2))}
+rselect5 select5 vs5 1k
+rselect4 select4 vs4 1k
+rselect3 select3 vs3 1k
+rselect2 select2 vs2 1k
+rselect1 select1 vs1 1k
+rselect0 select0 vs0 1k
 
 .include ../netlist/iglrefcal_analog.spice
 

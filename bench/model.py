@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Behavioural model against the transistors"""
 
+import collections
 import math
 import os
 import pathlib
@@ -18,12 +19,23 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "iglrefcal.va"
 ANALOG = ROOT / "netlist" / "iglrefcal_analog.spice"
 
-# Block runs
+# Block runs. The fits see neither the compared sweep (-40 to 85 C in 5 C steps) nor the
+# compared codes (DAC codes 8, 24, 32, 40 and 56, select codes 0 and 63).
 REFERENCE_TEMP = 27.0
-END_TEMPS = (-40.0, 85.0)
+FIT_TEMPS = (-40.0, -10.0, 20.0, 50.0, 85.0)
 SWEEP = (-40, 85, 5)
-CODES = (0, 16, 32, 48, 63)
+CODES = (0, 16, 48, 63)
+DIVIDER_CODES = (16, 48)
 MIDSCALE = 32
+
+# Comparisons of the whole macro outside the fit
+CHECK_CODES = (8, 24, 40, 56)
+CHECK_SELECTS = (0, 63)
+CHECK_TEMPS = (-40.0, -15.0, 10.0, 27.0, 35.0, 60.0, 85.0)
+
+# Offsets about the model's decision at the first trial
+DECISION_SPAN = 2e-3
+DECISION_STEP = 0.01e-3
 
 # Offset draws. The untrimmed offset of the mismatch record (100 samples a corner, seed 300,
 # extracted core) has a standard deviation of 0.58 mV.
@@ -43,6 +55,11 @@ DR1_CODES = (30, 34)
 # Temperatures after a calibration at 27 C
 DRIFT_SWEEP = (-40, 85, 12.5)
 
+# One-point trim at 27 C. Core and ratio errors come from their own generator, so that the
+# offset draws stay those of the calibration figures.
+TARGET = 0.9
+TRIM_SEED = 2
+
 LOAD = """* Rated load
 cload vref 0 10p
 rload vref 0 100k
@@ -52,11 +69,11 @@ SUPPLY = """vsupply supply 0 {vdd}
 rsupply supply vdd 10
 """
 
-TOP = """xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp iglrefcal_analog
+TOP = """xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp vs5 vs4 vs3 vs2 vs1 vs0 iglrefcal_analog
 ccmp cmp 0 2f
 """
 
-BLOCKS = "xcore vdd 0 vcore iptat iztc_amp iztc_dac iglrefcal_core\n" + macro.PERIPHERY
+BLOCKS = "xcore vdd 0 vcore iptat iztc_amp iztc_dac iglrefcal_core\n" + macro.PERIPHERY + macro.SELECT_MIDSCALE
 
 MIDSCALE_PINS = """rt5 t5 vdd 1k
 rt4 t4 0 1k
@@ -77,6 +94,43 @@ def code_pins():
 
 def set_code(code):
     return [f"alterparam b{bit} = {code >> bit & 1}" for bit in reversed(range(modelfit.BITS))]
+
+
+def select_bits(code):
+    return " ".join(f"s{bit}={code >> bit & 1}" for bit in reversed(range(modelfit.BITS)))
+
+
+def select_pins():
+    """Select lines vs5 to vs0 of the analog top, set by the parameters s5 to s0, mid-scale first."""
+    lines = [".param " + select_bits(MIDSCALE)]
+    for bit in reversed(range(modelfit.BITS)):
+        lines += [f"vselect{bit} select{bit} 0 {{vdd*s{bit}}}", f"rselect{bit} select{bit} vs{bit} 1k"]
+    return "\n".join(lines) + "\n"
+
+
+def select_sources():
+    """Select lines of the divider alone and their complements, set by s5 to s0, mid-scale first."""
+    lines = [".param " + select_bits(MIDSCALE)]
+    for bit in reversed(range(modelfit.BITS)):
+        lines += [f"vvs{bit} vs{bit} 0 {{vdd*s{bit}}}", f"vvsb{bit} vsb{bit} 0 {{vdd*(1-s{bit})}}"]
+    return "\n".join(lines) + "\n"
+
+
+def set_select(code):
+    return [f"alterparam s{bit} = {code >> bit & 1}" for bit in reversed(range(modelfit.BITS))]
+
+
+def nominal_ratio(select):
+    """VREF over FB of the drawn divider: 500 equal segments, 230 + (63 - select) of them below the tap."""
+    return 500 / (293 - select)
+
+
+def temperature_points(temps, tag, vectors):
+    """One operating point a temperature, each written to its own raw file."""
+    control = []
+    for index, temp in enumerate(temps):
+        control += [f"dc temp {temp:g} {temp:g} 1", f"write {tag}_{index}.raw {' '.join(vectors)}"]
+    return control
 
 
 def includes(place):
@@ -100,7 +154,7 @@ class Place:
         except ValueError:
             raise MeasureError("SIGNOFF_TEMP and SIGNOFF_VDD must be numbers") from None
         self.corner = environment.get("SIGNOFF_CORNER", "")
-        self.temps = sorted({REFERENCE_TEMP, *END_TEMPS, self.temp})
+        self.temps = sorted({*FIT_TEMPS, self.temp})
 
 
 # ngspice goes on after most of these, and a write with too many vectors says so without an error
@@ -152,30 +206,28 @@ def compile_model(place):
 # Block runs on the transistors
 
 def core_run(place):
-    """VCORE over temperature, with the buffer in calibration so that it loads the core but closes no loop."""
+    """VCORE at the fit temperatures, with the buffer in calibration so that it loads the core but closes no loop."""
     deck = f"""* iglrefcal core over temperature
 {includes(place)}.include {ANALOG}
 
 {SUPPLY}
 * Macro in calibration at mid-scale
-{TOP}rcal cal vdd 1k
+{TOP}{macro.SELECT_MIDSCALE}rcal cal vdd 1k
 {MIDSCALE_PINS}
 {LOAD}
 .control
 set filetype=ascii
 save v(xdut.vcore)
-dc temp {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}
-write core.raw v(xdut.vcore)
+{chr(10).join(temperature_points(FIT_TEMPS, "core", ["v(xdut.vcore)"]))}
 .endc
 .end
 """
     ngspice(place, "core", deck)
-    vectors = raw(place, "core")
-    temps = modelfit.vector(vectors, "temp-sweep", "core.raw")
-    vcore = modelfit.vector(vectors, "v(xdut.vcore)", "core.raw")
+    vcore = [modelfit.vector(raw(place, f"core_{index}"), "v(xdut.vcore)", f"core_{index}.raw")[0]
+             for index in range(len(FIT_TEMPS))]
     if min(vcore) < 0.3:
         raise MeasureError(f"VCORE falls to {min(vcore):.3g} V, so the core did not start")
-    return temps, vcore
+    return list(FIT_TEMPS), vcore
 
 
 CODE_VECTORS = ["v(xdut.fb)", "v(xdut.vcore)", "v(vref)", "v(xdut.iptat)", "v(xdut.iztc_amp)", "v(xdut.iztc_dac)",
@@ -183,18 +235,16 @@ CODE_VECTORS = ["v(xdut.fb)", "v(xdut.vcore)", "v(vref)", "v(xdut.iptat)", "v(xd
 
 
 def codes_run(place):
-    """Closed loop at a few codes, at 27 C, at both ends of the range and at the corner."""
+    """Closed loop at the fit codes, at the fit temperatures and at the corner."""
     control = []
     for code in CODES:
-        control += set_code(code) + ["reset"]
-        for index, temp in enumerate(place.temps):
-            control += [f"dc temp {temp:g} {temp:g} 1", f"write codes_{code}_{index}.raw {' '.join(CODE_VECTORS)}"]
+        control += set_code(code) + ["reset"] + temperature_points(place.temps, f"codes_{code}", CODE_VECTORS)
     deck = f"""* iglrefcal closed loop over codes
 {includes(place)}.include {ANALOG}
 
 {SUPPLY}
 * Closed loop, half-size source in its held position
-{TOP}rcal cal 0 1k
+{TOP}{macro.SELECT_MIDSCALE}rcal cal 0 1k
 {code_pins()}
 {LOAD}
 .control
@@ -211,6 +261,12 @@ save {' '.join(CODE_VECTORS)}
             vectors = raw(place, f"codes_{code}_{index}")
             table[code, temp] = {name: modelfit.vector(vectors, name, f"codes_{code}_{index}.raw")[0] for name in CODE_VECTORS}
     return table
+
+
+def bias_levels(codes, temp):
+    """Closed-loop levels midway between codes 16 and 48, which stand for mid-scale in the other block runs."""
+    low, high = codes[16, temp], codes[48, temp]
+    return {name: (low[name] + high[name]) / 2 for name in low}
 
 
 def dac_run(place, levels):
@@ -316,26 +372,35 @@ save v(fb) v(vcore) v(cmpin) v(trip) v(servo)
     return results
 
 
-def divider_run(place, level):
+def divider_run(place, fb_level):
+    """FB over OUT of the divider alone at the fit's select codes, driven so that FB sits near its closed-loop level."""
+    control = []
+    for select in DIVIDER_CODES:
+        control += set_select(select) + [f"alterparam drive = {fb_level * nominal_ratio(select):.6f}", "reset"]
+        control += temperature_points(FIT_TEMPS, f"divider_{select}", ["v(out)", "v(fb)"])
     deck = f"""* iglrefcal divider ratio over temperature
 {includes(place)}
-vout out 0 {level:.6f}
-xdivider out fb 0 iglrefcal_divider
-
+.param drive=0.9
+vout out 0 {{drive}}
+xdivider out fb 0 vs5 vs4 vs3 vs2 vs1 vs0 vsb5 vsb4 vsb3 vsb2 vsb1 vsb0 iglrefcal_divider
+{select_sources()}
 .control
 set filetype=ascii
 save v(out) v(fb)
-dc temp {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}
-write divider.raw v(out) v(fb)
+{chr(10).join(control)}
 .endc
 .end
 """
     ngspice(place, "divider", deck)
-    vectors = raw(place, "divider")
-    out, fb = modelfit.vector(vectors, "v(out)"), modelfit.vector(vectors, "v(fb)")
-    if min(fb) <= 0:
-        raise MeasureError("FB of the divider is not positive")
-    return modelfit.vector(vectors, "temp-sweep"), [a / b for a, b in zip(out, fb)]
+    attenuations = {}
+    for select in DIVIDER_CODES:
+        for index, temp in enumerate(FIT_TEMPS):
+            vectors = raw(place, f"divider_{select}_{index}")
+            out, fb = modelfit.vector(vectors, "v(out)")[0], modelfit.vector(vectors, "v(fb)")[0]
+            if not 0 < fb < out:
+                raise MeasureError(f"FB of the divider reads {fb:.4g} V for {out:.4g} V at select {select}, {temp:g} C")
+            attenuations[select, temp] = fb / out
+    return attenuations
 
 
 def mismatch_header(text):
@@ -361,10 +426,10 @@ viptat iptat 0 {levels['v(xdut.iptat)']:.6f}
 viztc_amp iztc_amp 0 {levels['v(xdut.iztc_amp)']:.6f}
 viztc_dac iztc_dac 0 {levels['v(xdut.iztc_dac)']:.6f}
 
-* Divider alone, driven at the closed-loop VREF
+* Divider alone at mid-scale, driven at the closed-loop VREF
 vout out 0 {levels['v(vref)']:.6f}
-xdivider out fb 0 iglrefcal_divider
-
+xdivider out fb 0 vs5 vs4 vs3 vs2 vs1 vs0 vsb5 vsb4 vsb3 vsb2 vsb1 vsb0 iglrefcal_divider
+{select_sources()}
 .control
 set filetype=ascii
 setplot const
@@ -411,7 +476,7 @@ def transistor_run(place):
 
 {SUPPLY}
 * Closed loop at mid-scale
-{TOP}rcal cal 0 1k
+{TOP}{macro.SELECT_MIDSCALE}rcal cal 0 1k
 {MIDSCALE_PINS}
 {LOAD}
 .control
@@ -427,6 +492,36 @@ write transistors.raw v(vref)
     return modelfit.vector(vectors, "temp-sweep"), modelfit.vector(vectors, "v(vref)")
 
 
+# DAC codes at mid-scale select, then select codes at mid-scale DAC code
+CHECKS = [(code, MIDSCALE) for code in CHECK_CODES] + [(MIDSCALE, select) for select in CHECK_SELECTS]
+
+
+def check_run(place):
+    """VREF of the macro in closed loop at the compared codes, at the check temperatures."""
+    control = []
+    for code, select in CHECKS:
+        control += set_code(code) + set_select(select) + ["reset"]
+        control += temperature_points(CHECK_TEMPS, f"check_{code}_{select}", ["v(vref)"])
+    deck = f"""* iglrefcal VREF at other codes
+{includes(place)}.include {ANALOG}
+
+{SUPPLY}
+* Closed loop, half-size source in its held position
+{TOP}rcal cal 0 1k
+{code_pins()}{select_pins()}
+{LOAD}
+.control
+set filetype=ascii
+save v(vref)
+{chr(10).join(control)}
+.endc
+.end
+"""
+    ngspice(place, "check", deck)
+    return {(code, select): [modelfit.vector(raw(place, f"check_{code}_{select}_{index}"), "v(vref)")[0]
+                             for index in range(len(CHECK_TEMPS))] for code, select in CHECKS}
+
+
 # Parameters
 
 def fit(place, core, codes, dac, gain, divider):
@@ -436,9 +531,12 @@ def fit(place, core, codes, dac, gain, divider):
     parameters = {"tref": REFERENCE_TEMP + 273.15, "half": half}
     for power, value in enumerate(modelfit.polynomial_fit(dt, vcore, 3)):
         parameters[f"vcore{power}"] = value
-    ratio_temps, ratios = divider
-    for power, value in enumerate(modelfit.polynomial_fit([temp - REFERENCE_TEMP for temp in ratio_temps], ratios, 2)):
-        parameters[f"ratio{power}"] = value
+
+    # Divider line through the select codes at each fit temperature
+    ratios, segments = {}, {}
+    for temp in FIT_TEMPS:
+        attenuations = [divider[select, temp] for select in DIVIDER_CODES]
+        ratios[temp], segments[temp] = modelfit.divider_line(list(DIVIDER_CODES), attenuations, MIDSCALE)
 
     # Step and systematic offset at each temperature of the code runs
     steps, offsets = {}, {}
@@ -446,12 +544,11 @@ def fit(place, core, codes, dac, gain, divider):
         shifts = [codes[code, temp]["v(xdut.fb)"] - codes[code, temp]["v(xdut.vcore)"] for code in CODES]
         steps[temp], offsets[temp] = modelfit.dac_fit(list(CODES), shifts, half)
 
-    # Quadratics through 27 C and both ends of the range
-    fitted = [REFERENCE_TEMP, *END_TEMPS]
-    dt = [temp - REFERENCE_TEMP for temp in fitted]
-    for name, values in (("vos", offsets), ("step", steps), ("trip", {t: gain[t]["trip"] for t in gain}),
-                         ("gain", {t: gain[t]["gain"] for t in gain})):
-        for power, value in enumerate(modelfit.polynomial_fit(dt, [values[temp] for temp in fitted], 2)):
+    # Quadratics over the fit temperatures alone
+    dt = [temp - REFERENCE_TEMP for temp in FIT_TEMPS]
+    for name, values in (("ratio", ratios), ("segment", segments), ("vos", offsets), ("step", steps),
+                         ("trip", {t: gain[t]["trip"] for t in gain}), ("gain", {t: gain[t]["gain"] for t in gain})):
+        for power, value in enumerate(modelfit.polynomial_fit(dt, [values[temp] for temp in FIT_TEMPS], 2)):
             parameters[f"{name}{power}"] = value
     return parameters, steps, offsets
 
@@ -469,6 +566,34 @@ def model_card(parameters):
     return "\n".join(lines) + "\n"
 
 
+def read_card(path):
+    """Parameters of a model card that model_card wrote."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ".model iglrefcal_fit iglrefcal":
+        raise MeasureError(f"{path} does not start with the model line of iglrefcal_fit")
+    parameters = {}
+    for line in lines[1:]:
+        if not line.startswith("+ "):
+            raise MeasureError(f"{path}: '{line[:60]}' is not a continuation line")
+        for word in line[2:].split():
+            name, equals, value = word.partition("=")
+            try:
+                number = float(value)
+            except ValueError:
+                number = math.nan
+            if not equals or not re.fullmatch(r"[a-z]+\d?", name) or not math.isfinite(number):
+                raise MeasureError(f"{path}: '{word[:60]}' is not a parameter")
+            parameters[name] = number
+    missing = [name for name in ("tref", "vcore0", "ratio0", "segment0", "vos0", "step0", "half", "trip0", "gain0")
+               if name not in parameters]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    return parameters
+
+
 def model_head(title, osdi, parameters, temp, vdd):
     return f"""* iglrefcal model {title}
 .options klu
@@ -482,17 +607,21 @@ vdd vdd 0 {vdd:g}
 
 
 def code_buses(vdd):
-    """Every code as six fixed pins, code{code}_{bit}, that the instances pick from."""
+    """Every code as six fixed pins, code{code}_{bit}, that the instances pick from for the DAC and the select."""
     lines = []
     for code in range(modelfit.UNITS + 1):
         lines += [f"vcode{code}_{bit} code{code}_{bit} 0 {vdd if code >> bit & 1 else 0:g}" for bit in range(modelfit.BITS)]
     return "\n".join(lines) + "\n"
 
 
-def instance(index, code, offset):
+def instance(index, code, offset, select=MIDSCALE, core_offset=0.0, ratio_error=0.0):
     pins = " ".join(f"code{code}_{bit}" for bit in reversed(range(modelfit.BITS)))
-    return (f"n{index} vdd 0 cal {pins} vref{index} cmpin{index} cmp{index} vcore{index} fb{index} "
+    selects = " ".join(f"code{select}_{bit}" for bit in reversed(range(modelfit.BITS)))
+    line = (f"n{index} vdd 0 cal {pins} {selects} vref{index} cmpin{index} cmp{index} vcore{index} fb{index} "
             f"iglrefcal_fit offset={offset:.9g}")
+    if core_offset or ratio_error:
+        line += f" core_offset={core_offset:.9g} ratio_error={ratio_error:.9g}"
+    return line
 
 
 def model_vref(place, osdi, parameters):
@@ -509,6 +638,37 @@ write model_vref.raw v(vref0)
     ngspice(place, "model_vref", deck)
     vectors = raw(place, "model_vref")
     return modelfit.vector(vectors, "temp-sweep"), modelfit.vector(vectors, "v(vref0)")
+
+
+def model_check(place, osdi, parameters):
+    """The model's VREF at the compared codes, at the check temperatures."""
+    body = "".join(instance(index, code, 0.0, select) + "\n" for index, (code, select) in enumerate(CHECKS))
+    names = [f"v(vref{index})" for index in range(len(CHECKS))]
+    deck = model_head("VREF at other codes", osdi, parameters, REFERENCE_TEMP, place.vdd) + f"""vcal cal 0 0
+{code_buses(place.vdd)}{body}
+.control
+set filetype=ascii
+{chr(10).join(temperature_points(CHECK_TEMPS, "model_check", names))}
+.endc
+.end
+"""
+    ngspice(place, "model_check", deck)
+    points = [raw(place, f"model_check_{index}") for index in range(len(CHECK_TEMPS))]
+    return {check: [modelfit.vector(vectors, name)[0] for vectors in points] for check, name in zip(CHECKS, names)}
+
+
+def compare_checks(model_values, transistor_values):
+    """Largest difference of the DAC codes and of the select codes, each over the check temperatures."""
+    largest = {"dac": 0.0, "select": 0.0}
+    for code, select in CHECKS:
+        group = "dac" if select == MIDSCALE else "select"
+        difference = modelfit.largest_difference(CHECK_TEMPS, model_values[code, select], CHECK_TEMPS,
+                                                 transistor_values[code, select])
+        largest[group] = max(largest[group], difference)
+        for temp, a, b in zip(CHECK_TEMPS, model_values[code, select], transistor_values[code, select]):
+            progress(f"VREF at code {code}, select {select}, {temp:6.1f} C: model {a:.6f} V, transistors {b:.6f} V, "
+                     f"{(a - b) * 1e3:+.3f} mV")
+    return largest["dac"], largest["select"]
 
 
 def search(place, osdi, parameters, offsets, temp, tag):
@@ -536,9 +696,12 @@ write {tag}_bit{bit}.raw
     return codes
 
 
-def held(place, osdi, parameters, offsets, codes, temp, tag, sweep=None):
-    """Residual VCORE - FB of every instance at its code, CAL low, at one temperature or over a sweep."""
-    body = "".join(instance(index, code, offset) + "\n" for index, (code, offset) in enumerate(zip(codes, offsets)))
+Unit = collections.namedtuple("Unit", "code offset select core_offset ratio_error", defaults=(MIDSCALE, 0.0, 0.0))
+
+
+def closed_loop(place, osdi, parameters, units, temp, tag, sweep=None):
+    """VCORE, FB and VREF of every instance with CAL low, at one temperature or over a sweep."""
+    body = "".join(instance(index, *unit) + "\n" for index, unit in enumerate(units))
     analysis = f"dc temp {sweep[0]:g} {sweep[1]:g} {sweep[2]:g}" if sweep else "op"
     deck = model_head("held codes", osdi, parameters, temp, place.vdd) + f"""vcal cal 0 0
 {code_buses(place.vdd)}{body}
@@ -551,11 +714,15 @@ write {tag}.raw
 """
     ngspice(place, tag, deck)
     vectors = raw(place, tag, keep=False)
-    residuals = []
-    for index in range(len(offsets)):
-        vcore, fb = modelfit.vector(vectors, f"v(vcore{index})"), modelfit.vector(vectors, f"v(fb{index})")
-        residuals.append([a - b for a, b in zip(vcore, fb)])
-    return residuals
+    return [{node: modelfit.vector(vectors, f"v({node}{index})") for node in ("vcore", "fb", "vref")}
+            for index in range(len(units))]
+
+
+def held(place, osdi, parameters, offsets, codes, temp, tag, sweep=None):
+    """Residual VCORE - FB of every instance at its code, CAL low, at one temperature or over a sweep."""
+    levels = closed_loop(place, osdi, parameters, [Unit(code, offset) for code, offset in zip(codes, offsets)],
+                         temp, tag, sweep)
+    return [[a - b for a, b in zip(level["vcore"], level["fb"])] for level in levels]
 
 
 def calibrate(place, osdi, parameters, vos):
@@ -577,18 +744,89 @@ def calibrate(place, osdi, parameters, vos):
     return draws, found[:DRAWS], residuals[:DRAWS], found[DRAWS:], residuals[DRAWS:]
 
 
-def drift(place, osdi, parameters, draws, found, residuals):
-    """Residuals over temperature with the codes of a calibration at 27 C.
+def decision(place, osdi, parameters):
+    """Offset at which the model's comparator trips on the first trial, mid-scale with CAL high."""
+    count = round(DECISION_SPAN / DECISION_STEP)
+    offsets = [step * DECISION_STEP for step in range(-count, count + 1)]
+    trial = modelfit.sar_trial(0, modelfit.BITS - 1)
+    body = "".join(instance(index, trial, offset) + "\n" for index, offset in enumerate(offsets))
+    deck = model_head("decision point", osdi, parameters, place.temp, place.vdd) + f"""vcal cal 0 {place.vdd:g}
+{code_buses(place.vdd)}{body}
+.control
+set filetype=ascii
+op
+write decision.raw
+.endc
+.end
+"""
+    ngspice(place, "decision", deck)
+    vectors = raw(place, "decision", keep=False)
+    trip = at(parameters, "trip", place.temp)
+    above = [modelfit.vector(vectors, f"v(cmpin{index})")[0] - trip for index in range(len(offsets))]
+    return modelfit.crossing(offsets, above)
 
-    Returns every residual, 27 C included, and every change from 27 C.
+
+def select_ratios(place, osdi, parameters, temp):
+    """The model's VREF over FB at every select code, without mismatch."""
+    count = modelfit.UNITS + 1
+    body = "".join(instance(select, MIDSCALE, 0.0, select) + "\n" for select in range(count))
+    deck = model_head("VREF against the select code", osdi, parameters, temp, place.vdd) + f"""vcal cal 0 0
+{code_buses(place.vdd)}{body}
+.control
+set filetype=ascii
+op
+write select.raw
+.endc
+.end
+"""
+    ngspice(place, "select", deck)
+    vectors = raw(place, "select")
+    ratios = [modelfit.vector(vectors, f"v(vref{select})")[0] / modelfit.vector(vectors, f"v(fb{select})")[0]
+              for select in range(count)]
+    if any(later <= earlier for earlier, later in zip(ratios, ratios[1:])):
+        raise MeasureError("the model's VREF does not rise with every select code")
+    return ratios
+
+
+def trim(place, osdi, parameters, draws, found, core_sigma, ratio_sigma):
+    """Calibration and one-point trim at 27 C of every draw, then VREF and the residual held over temperature.
+
+    Returns the residuals at 27 C and over the sweep, their changes from 27 C, VREF at 27 C and over
+    the sweep after the trim, and the chosen select codes.
     """
+    generator = random.Random(TRIM_SEED)
+    core_offsets = [generator.gauss(0.0, core_sigma) for _ in draws]
+    ratio_errors = [generator.gauss(0.0, ratio_sigma) for _ in draws]
     if place.temp != REFERENCE_TEMP:
         found = search(place, osdi, parameters, draws, REFERENCE_TEMP, "search27")
-        residuals = [values[0] for values in held(place, osdi, parameters, draws, found, REFERENCE_TEMP, "held27")]
-    moved = held(place, osdi, parameters, draws, found, REFERENCE_TEMP, "drift", DRIFT_SWEEP)
-    every = residuals + [value for row in moved for value in row]
-    changes = [value - start for start, row in zip(residuals, moved) for value in row]
-    return every, changes
+
+    # Untrimmed VREF at 27 C, and the select code nearest the target from the model's own ratios
+    untrimmed = closed_loop(place, osdi, parameters,
+                            [Unit(*unit) for unit in zip(found, draws, [MIDSCALE] * len(draws), core_offsets, ratio_errors)],
+                            REFERENCE_TEMP, "untrimmed")
+    ratios = select_ratios(place, osdi, parameters, REFERENCE_TEMP)
+    selects = [modelfit.nearest_select(level["vref"][0], ratios, MIDSCALE, TARGET) for level in untrimmed]
+    worst = modelfit.worst([level["vref"][0] - TARGET for level in untrimmed])[1]
+    progress(f"untrimmed VREF at 27 C lies up to {worst * 1e3:+.2f} mV from {TARGET:g} V, "
+             f"select codes {min(selects)} to {max(selects)} chosen")
+
+    # Trimmed draws at 27 C, checked against the choice, and over temperature
+    units = [Unit(*unit) for unit in zip(found, draws, selects, core_offsets, ratio_errors)]
+    trimmed = closed_loop(place, osdi, parameters, units, REFERENCE_TEMP, "trimmed")
+    for level, select, before in zip(trimmed, selects, untrimmed):
+        expected = before["vref"][0] * ratios[select] / ratios[MIDSCALE]
+        if abs(level["vref"][0] - expected) > 1e-6:
+            raise MeasureError(f"a trimmed draw reads {level['vref'][0]:.6f} V at 27 C, not the {expected:.6f} V "
+                               "that its select code was chosen for")
+    moved = closed_loop(place, osdi, parameters, units, REFERENCE_TEMP, "drift", DRIFT_SWEEP)
+
+    start = [level["vcore"][0] - level["fb"][0] for level in untrimmed]
+    residuals = [[a - b for a, b in zip(level["vcore"], level["fb"])] for level in moved]
+    every = start + [value for row in residuals for value in row]
+    changes = [value - first for first, row in zip(start, residuals) for value in row]
+    at_reference = [level["vref"][0] for level in trimmed]
+    over_temperature = at_reference + [value for level in moved for value in level["vref"]]
+    return every, changes, at_reference, over_temperature, selects
 
 
 def main():
@@ -600,48 +838,58 @@ def main():
         # Block runs and the fit
         core = core_run(place)
         codes = codes_run(place)
-        levels = codes[MIDSCALE, place.temp]
+        levels = bias_levels(codes, place.temp)
         dac = dac_run(place, levels)
         gain = gain_run(place)
-        divider = divider_run(place, levels["v(vref)"])
+        divider = divider_run(place, levels["v(xdut.fb)"])
         mismatch_vcore, mismatch_ratio = mismatch_run(place, levels)
         parameters, steps, offsets = fit(place, core, codes, dac, gain, divider)
         (place.folder / "model_parameters.txt").write_text(model_card(parameters))
+        (place.folder / "model_corner.txt").write_text(f"corner = {place.corner}\nvdd = {place.vdd:g}\ntemp = {place.temp:g}\n")
         progress("fitted " + model_card(parameters).replace("\n+", ""))
 
-        # Model against the transistors over temperature
+        # Model against the transistors over temperature at mid-scale
         model_temps, model_volts = model_vref(place, osdi, parameters)
         transistor_temps, transistor_volts = transistor_run(place)
         error = modelfit.largest_difference(model_temps, model_volts, transistor_temps, transistor_volts)
         for temp, a, b in zip(model_temps, model_volts, transistor_volts):
             progress(f"VREF at {temp:6.1f} C: model {a:.6f} V, transistors {b:.6f} V, {(a - b) * 1e3:+.3f} mV")
 
+        # Model against the transistors at the other DAC and select codes
+        dac_error, select_error = compare_checks(model_check(place, osdi, parameters), check_run(place))
+
         # Calibrations on the model
-        vos = offsets[place.temp]
+        vos = at(parameters, "vos", place.temp)
         draws, found, population, sweep_codes, sweep_residuals = calibrate(place, osdi, parameters, vos)
         sweep_worst, one_signed = modelfit.centred_codes(sweep_codes, sweep_residuals, *DR1_CODES)
         (place.folder / "model_residuals.txt").write_text("".join(f"{value * 1e3:.6f}\n" for value in population))
-        drift_values, drift_changes = drift(place, osdi, parameters, draws, found, population)
 
         # Untrimmed spread: VCORE and the ratio from the mismatch run, the residual from the draws above
         ratio = at(parameters, "ratio", place.temp)
         vcore = at(parameters, "vcore", place.temp)
+        vcore_sigma = modelfit.sigma(mismatch_vcore)
+        ratio_sigma = modelfit.sigma(mismatch_ratio) / ratio
         residual_sigma = modelfit.sigma(population)
         residual_mean = sum(population) / len(population)
-        spread = modelfit.vref_spread(ratio, vcore - residual_mean, modelfit.sigma(mismatch_vcore), residual_sigma,
-                                      modelfit.sigma(mismatch_ratio))
+        spread = modelfit.vref_spread(ratio, vcore - residual_mean, vcore_sigma, residual_sigma, ratio * ratio_sigma)
+
+        # One-point trim at 27 C, then the residual and VREF over temperature
+        drift_values, drift_changes, trimmed, trimmed_over, selects = trim(place, osdi, parameters, draws, found,
+                                                                            vcore_sigma, ratio_sigma)
 
         # Decision point of the transistors' comparator at mid-scale against the model's
         state = gain[place.temp]
-        search_level = vos + steps[place.temp] * (MIDSCALE - modelfit.CENTRE - parameters["half"] / 2)
-        model_decision = (state["trip"] - levels["v(vref)"]) / state["gain"] - search_level
+        model_decision = decision(place, osdi, parameters)
         transistor_decision = state["servo"] * state["referral"]
+        progress(f"decision at mid-scale: model {model_decision * 1e3:+.4f} mV, transistors {transistor_decision * 1e3:+.4f} mV")
     except (MeasureError, OSError) as error_text:
         sys.exit(f"model: {error_text}")
 
     report("vref_error_mv", error * 1e3)
+    report("dac_codes_error_mv", dac_error * 1e3)
+    report("trim_codes_error_mv", select_error * 1e3)
     report("step_mv", steps[place.temp] * 1e3)
-    report("vos_mv", vos * 1e3)
+    report("vos_mv", offsets[place.temp] * 1e3)
     report("half_units", parameters["half"])
     report("unit_na", dac[0] * 1e9)
     report("trip_v", state["trip"])
@@ -653,13 +901,17 @@ def main():
     report("residual_signed_mv", modelfit.worst(population)[1] * 1e3)
     report("residual_mean_mv", residual_mean * 1e3)
     report("residual_sigma_mv", residual_sigma * 1e3)
-    report("vcore_sigma_mv", modelfit.sigma(mismatch_vcore) * 1e3)
-    report("ratio_sigma_ppm", modelfit.sigma(mismatch_ratio) / ratio * 1e6)
+    report("vcore_sigma_mv", vcore_sigma * 1e3)
+    report("ratio_sigma_ppm", ratio_sigma * 1e6)
     report("vref_spread_mv", spread * 1e3)
     report("dr1_residual_mv", sweep_worst * 1e3)
     report("dr1_one_signed_codes", len(one_signed))
     report("drift_residual_mv", abs(modelfit.worst(drift_values)[1]) * 1e3)
     report("drift_mv", abs(modelfit.worst(drift_changes)[1]) * 1e3)
+    report("trimmed_27c_mv", abs(modelfit.worst([value - TARGET for value in trimmed])[1]) * 1e3)
+    report("trimmed_percent", abs(modelfit.worst([value - TARGET for value in trimmed_over])[1]) / TARGET * 100)
+    report("trim_select_least", min(selects))
+    report("trim_select_greatest", max(selects))
 
 
 if __name__ == "__main__":

@@ -120,6 +120,40 @@ def dac_fit(codes, offsets, half):
     return step, intercept + step * (CENTRE - half / 2)
 
 
+def divider_line(selects, attenuations, centre):
+    """VREF over FB at the centre code, and the fall of FB over VREF a select code, from FB over OUT at two or more codes."""
+    intercept, slope = polynomial_fit(selects, attenuations, 1)
+    if slope >= 0:
+        raise MeasureError("FB over OUT does not fall as the select code rises, so the tap order is reversed")
+    middle = intercept + slope * centre
+    if not 0 < middle < 1:
+        raise MeasureError(f"FB over OUT at the centre code is {middle:.4g}, not between 0 and 1")
+    return 1 / middle, -slope
+
+
+def nearest_select(vref, ratios, centre, target):
+    """The select code whose VREF lies nearest the target, from VREF at the centre code and VREF over FB at every code.
+
+    On a tie the lower code is chosen.
+    """
+    if vref <= 0 or min(ratios) <= 0:
+        raise MeasureError("the trim needs a positive VREF and positive ratios")
+    levels = [vref * ratio / ratios[centre] for ratio in ratios]
+    return min(range(len(levels)), key=lambda code: (abs(levels[code] - target), code))
+
+
+def crossing(xs, ys):
+    """The x at which y crosses zero by linear interpolation, which must happen exactly once."""
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise MeasureError("a crossing needs two or more points, as many x as y")
+    found = [index for index in range(len(ys) - 1) if (ys[index] < 0) != (ys[index + 1] < 0)]
+    if len(found) != 1:
+        raise MeasureError(f"the curve crosses zero {len(found)} times, not once")
+    index = found[0]
+    share = ys[index] / (ys[index] - ys[index + 1])
+    return xs[index] + share * (xs[index + 1] - xs[index])
+
+
 def unit_currents(bottom, top, held, search):
     """Unit current and the half-size source over one unit, from the current that the DAC draws from DACP.
 

@@ -1,13 +1,13 @@
 * iglrefcal comparator recovery after an overdriven trial
 
-.param vdd=1.8 calstate=0 ilow=-20n ihigh=20n tsweep=200u
+.param vdd=1.8 vtrim=32 calstate=0 ilow=-20n ihigh=20n tsweep=200u
 .param a5=1 a4=0 a3=0 a2=0 a1=0 a0=0 b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 
 * Macro with the code stepped from a to b at 1 us
-xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp iglrefcal_analog
+xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp vs5 vs4 vs3 vs2 vs1 vs0 iglrefcal_analog
 vcal calsource 0 {vdd*calstate}
 rcal calsource cal 1k
 vt5 code5 0 pwl(0 {vdd*a5} 1u {vdd*a5} 1.005u {vdd*b5})
@@ -37,6 +37,20 @@ vtrip tripin 0 pwl(0 0 200u {vdd})
 cload vref 0 10p
 rload vref 0 100k
 
+* Trim select, VTRIM code {vtrim}
+vselect5 select5 0 {vdd*(floor(vtrim/32)-2*floor(vtrim/64))}
+vselect4 select4 0 {vdd*(floor(vtrim/16)-2*floor(vtrim/32))}
+vselect3 select3 0 {vdd*(floor(vtrim/8)-2*floor(vtrim/16))}
+vselect2 select2 0 {vdd*(floor(vtrim/4)-2*floor(vtrim/8))}
+vselect1 select1 0 {vdd*(floor(vtrim/2)-2*floor(vtrim/4))}
+vselect0 select0 0 {vdd*(vtrim-2*floor(vtrim/2))}
+rselect5 select5 vs5 1k
+rselect4 select4 vs4 1k
+rselect3 select3 vs3 1k
+rselect2 select2 vs2 1k
+rselect1 select1 vs1 1k
+rselect0 select0 vs0 1k
+
 .include ../netlist/iglrefcal_analog.spice
 
 .control
@@ -44,6 +58,10 @@ save v(vref) v(xdut.fb) v(xdut.vcore) v(tripin) v(tripout) v(sweep)
 let trip = 0
 let referred = 0
 let balance = 0
+let low = 0
+let high = 0
+let side = 0
+let middle = 0
 let level = 0
 
 * Find the trip point and the input-referred shift per injected current, in closed loop at mid-scale
@@ -58,14 +76,31 @@ let const.trip[0] = trip_v
 let const.referred[0] = (shift_high - shift_low) / 39.6n
 
 * Find the balance current at mid-scale in the calibration state
+* Bisect it with single-point DC runs. A transient ramp from far off balance lags by some
+* nanoamperes, which is a large part of a 0.1 mV trial at some corners.
 alterparam calstate = 1
-alterparam ilow = -1u
-alterparam ihigh = 1u
-alterparam tsweep = 2m
 reset
-tran 0.5u 2m 0 0.5u
-meas tran balance_time when v(vref)=$&const.trip cross=1
-let const.balance[0] = -1u + 2u * balance_time / 2m
+let const.low[0] = -1u
+let const.high[0] = 1u
+dc vsweep $&const.low $&const.low 1
+let const.side[0] = v(vref) gt const.trip
+dc vsweep $&const.high $&const.high 1
+if (v(vref) gt const.trip) eq const.side
+  echo "the output does not cross the trip point between -1 and 1 uA"
+  quit 1
+end
+while const.high - const.low > 0.05n
+  let const.middle[0] = (const.low + const.high) / 2
+  dc vsweep $&const.middle $&const.middle 1
+  if (v(vref) gt const.trip) eq const.side
+    let const.low[0] = const.middle
+  else
+    let const.high[0] = const.middle
+  end
+end
+let const.balance[0] = (const.low + const.high) / 2
+let balance_current = const.balance
+print balance_current
 
 * Trial of -0.1 mV after a trial 7 codes (about 4 mV) above
 let const.level[0] = const.balance - 0.1m / const.referred

@@ -1,7 +1,7 @@
 iglrefcal datasheet
 ===================
 
-iglrefcal is a 0.9 V voltage reference hard macro for SKY130 microcontrollers. It is meant to serve an on-chip ADC and LDOs. A MOS-only subthreshold core makes VCORE, about 0.47 V, from the CTAT gate-source voltage of one subthreshold nfet and the PTAT difference of a subthreshold pair, set by res_high_po ratios. A two-stage Miller buffer with a pfet_01v8_lvt input pair amplifies VCORE through a res_high_po divider of 23/12 and drives the VREF pin.
+iglrefcal is a 0.9 V voltage reference hard macro for SKY130 microcontrollers. It is meant to serve an on-chip ADC and LDOs. A MOS-only subthreshold core makes VCORE, about 0.47 V, from the CTAT gate-source voltage of one subthreshold nfet and the PTAT difference of a subthreshold pair, set by res_high_po ratios. A two-stage Miller buffer with a pfet_01v8_lvt input pair amplifies VCORE through a res_high_po divider and drives the VREF pin. Six pins, VTRIM[5:0], choose the divider's tap and so trim the absolute value of VREF.
 
 The buffer cancels its own input offset at every power-up. After reset its internal logic turns the buffer into an open-loop comparator, searches a 6-bit current trim DAC in the first stage, closes the loop again and raises CAL_DONE. You supply a 1 MHz clock and a reset, and the macro does the rest. It draws 37.0 uA at 1.8 V and 27 C, the 9 uA of its rated load included (sign-off run, table below).
 
@@ -35,6 +35,9 @@ Pins
    * - TRIM[5:0]
      - output
      - The trim code found by the last calibration, mid-scale 100000 after reset
+   * - VTRIM[5:0]
+     - input
+     - Absolute trim of VREF, from your trim register. 100000 is the untrimmed value. Sampled on every rising edge of CLK.
 
 Operating conditions
 --------------------
@@ -87,13 +90,118 @@ The timing below is that of the startup bench, which ramps the supply in 10 us a
    * - CAL_DONE high, VREF within 1% of final
      - 92 us
 
-During the search VREF swings far from 0.9 V. In the curve runs below it went from 0.03 to 1.16 V at tt, from 0.01 to 1.30 V at slow and from 0.11 to 1.00 V at fast. Keep the LDOs and the ADC disabled, or running from another reference, until CAL_DONE is high.
+During the search VREF swings far from 0.9 V. In the startup runs of the sign-off run it went from 0.04 to 1.16 V at tt, from 0.02 to 1.30 V at slow and from 0.12 to 0.99 V at fast. Keep the LDOs and the ADC disabled, or running from another reference, until CAL_DONE is high.
 
-A reset at any time returns the macro to the wait with the mid-scale code, and a new calibration follows its release. If RST_N rises while VDD is still ramping, the search runs on a supply where the core has no headroom and a wrong code can be held. With a 1 ms supply ramp and RST_N released 2 us after the ramp ends, the residual offset was 0.13 mV at tt, 0.010 mV at slow and 0.25 mV at fast in the sign-off run.
+A reset at any time returns the macro to the wait with the mid-scale code, and a new calibration follows its release. If RST_N rises while VDD is still ramping, the search runs on a supply where the core has no headroom and a wrong code can be held. With a 1 ms supply ramp and RST_N released 2 us after the ramp ends, the residual offset was 0.13 mV at tt, 0.009 mV at slow and 0.25 mV at fast in the sign-off run.
 
 .. figure:: datasheet_startup.png
 
    Power-up and calibration at tt (1.8 V, 27 C), startup bench without mismatch, from the curve runs of 2026-12-25. The reference core is its extracted layout. The logic runs through d_cosim and Verilator. The peaks of supply current during the search come from the swings of VREF across its load.
+
+Absolute trim
+-------------
+
+The calibration cancels the buffer's offset only. The untrimmed VREF still carries the spread of the core and the divider, and the skewed process corners move it further (see below). VTRIM[5:0] moves the divider's tap to take this out. Code c puts VREF at 500/(293 - c) times FB, which the loop holds at VCORE. Code 100000 is the untrimmed value, and VREF rises with the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 8
+
+   * - Figure (trim bench, sign-off run)
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - VREF at 000000, calibration at mid-scale
+     - 0.8050
+     - 0.8095
+     - 0.8085
+     - V
+   * - VREF at 100000
+     - 0.9037
+     - 0.9092
+     - 0.9071
+     - V
+   * - VREF at 111111
+     - 1.0254
+     - 1.0325
+     - 1.0286
+     - V
+   * - Range below 100000
+     - -10.92
+     - -10.97
+     - -10.87
+     - %
+   * - Range above 100000
+     - +13.47
+     - +13.56
+     - +13.39
+     - %
+   * - Smallest and largest step
+     - 0.342 to 0.435
+     - 0.344 to 0.437
+     - 0.341 to 0.432
+     - %
+   * - Change of the temperature coefficient at 000000 and 111111 from 100000 (tc bench)
+     - 0.81, 0.12
+     - 0.81, 0.95
+     - 0.89, 1.21
+     - ppm/C
+
+Every code is in order at every corner. The trim bench runs the buffer in closed loop with the calibration DAC held at mid-scale, so its VREF differs from the calibrated VREF of the startup runs by the residual offset times the divider's ratio.
+
+To trim a part, measure VREF at 27 C with CAL_DONE high and VTRIM at 100000, and choose
+
+    c = 293 - 261 x VREF(100000) / 0.9 V
+
+rounded to the nearest integer from 0 to 63. Write the code to VTRIM before or after RST_N is released. The logic samples the pins into a stage register on every rising edge of CLK, and only its own select register drives the divider, so a pin that moves between edges never reaches the tap. Before CAL_DONE has risen, the new code goes to the divider on the next edge and a change in the last 8 cycles restarts them. After CAL_DONE has risen, a new code makes CAL_DONE fall on the second rising edge, the divider takes the code on the third, and CAL_DONE rises 8 cycles after that. There is no new search, because the calibration ties both buffer inputs to VCORE and does not depend on the tap. VREF never moves while CAL_DONE is high. In every startup run of the sign-off run CAL_DONE fell 1.71 us after the pins changed, the tap moved 1.00 us later, and CAL_DONE rose 8.00 us after the tap, with VREF within 0.05% of its new value, for a change from 000000 to 111111 too. CLK must run for a new code to take effect.
+
+A part trimmed once at 27 C lands within half a step of 0.9 V there. The mismatch record searches the trim of 100 parts a corner at 27 C, at the corner's process, supply and passives, and sweeps each trimmed part from -40 to 85 C:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 12 12 8 12
+
+   * - Trimmed VREF
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Run
+   * - Largest error at 27 C
+     - 1.69
+     - 1.70
+     - 1.69
+     - mV
+     - Mismatch record
+   * - Largest error from -40 to 85 C
+     - 0.96
+     - 0.88
+     - 0.89
+     - %
+     - Mismatch record
+   * - Parts of 100 outside 0.6% from -40 to 85 C
+     - 24
+     - 13
+     - 37
+     -
+     - Mismatch record
+   * - Largest error at 27 C, 10,000 draws
+     - 1.75
+     - 1.79
+     - 1.75
+     - mV
+     - Sign-off run, model
+   * - Largest error from -40 to 85 C, 10,000 draws
+     - 0.54
+     - 0.48
+     - 0.73
+     - %
+     - Sign-off run, model
+
+The trim takes out the value of VREF at one temperature, not its temperature coefficient. Mismatch in the core's mirrors moves each part's coefficient as well as its value, so after the trim some parts still drift by up to 0.96% over the whole range. The model holds the coefficient of its draws fixed and reads lower. If your system needs 0.6% over temperature, trim at the temperature where the ADC must be most accurate, or calibrate the ADC against an outside reference.
+
+The untrimmed VREF moves furthest at the skewed process corners, because the CTAT share of the core is the VGS of one nfet_01v8 and its mirrors are pfet_01v8_lvt, whose thresholds move apart there. In the crossing record of 2026-12-26 VREF at 27 C, without mismatch, lies from 0.851 V (sf, resistors and capacitors high) to 0.959 V (fs, low), against 0.902 to 0.907 V at the three corners, and codes 000000 and 111111 bracket 0.9 V at every one of its 26 crossings. With three standard deviations of mismatch (a standard deviation of at most 13.0 mV in the mismatch record) the parts span about 0.81 to 1.00 V, which the trim's range covers.
 
 Electrical characteristics
 --------------------------
@@ -111,8 +219,11 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacito
      - `signoff run signoff/iglrefcal.toml` of 2026-12-25 (`make test`)
      - Every bench at the three corners, with 16 mismatch samples a corner for the offset and spread rows
    * - Mismatch record
-     - `make mismatch` of 2026-12-25
-     - startup with 100 mismatch samples a corner under a seed of its own (300)
+     - The steps of `make mismatch` on 2026-12-25 and 26: the signoff sim commands that the record names, with -j 6, then tools/mismatch_record.py --reread
+     - startup and the trim search, each with 100 mismatch samples a corner under a seed of its own (300), and the model's calibration of every startup sample
+   * - Crossing record
+     - `make crossings` of 2026-12-26
+     - The short benches at 26 crossings of process, supply, temperature and passives, sf and fs included, without mismatch
    * - Curve runs
      - `make datasheet` of 2026-12-25: tc, loop, psrrac and vrefnoise at the three corners, startup and model at tt, all without mismatch
      - The curves below, the supply rejection over frequency, the output noise, the supply current at slow and fast, and the histogram of the residual offset
@@ -132,16 +243,16 @@ The figures marked "model" come from the behavioural model (Verilog-A, compiled 
      - Run
    * - VREF after calibration, without mismatch
      - 0.891 to 0.909 at tt, 0.855 to 0.945 at every corner
-     - 0.9030
-     - 0.9085
-     - 0.9063
+     - 0.9026
+     - 0.9081
+     - 0.9060
      - V
      - Sign-off run
    * - Standard deviation of calibrated VREF over mismatch
      -
-     - 10.2
-     - 12.7
-     - 8.9
+     - 10.7
+     - 13.0
+     - 9.6
      - mV
      - Mismatch record
    * - Supply current with the rated load
@@ -160,30 +271,30 @@ The figures marked "model" come from the behavioural model (Verilog-A, compiled 
      - Sign-off run
    * - Temperature coefficient of VREF, box method, -40 to 85 C, mid-scale code
      - at most 220, and 120 at tt as a goal
-     - 26.3
-     - 20.8
-     - 43.5
+     - 26.9
+     - 21.8
+     - 44.3
      - ppm/C
      - Sign-off run
    * - Input-referred residual offset after calibration, largest sample
      - at most 1, and 0.6 as a goal
-     - 0.338
-     - 0.384
-     - 0.333
+     - 0.284
+     - 0.354
+     - 0.324
      - mV
      - Mismatch record
    * - Input-referred offset before calibration, code at mid-scale, standard deviation
      -
-     - 0.58
-     - 0.58
-     - 0.57
+     - 0.60
+     - 0.60
+     - 0.59
      - mV
      - Mismatch record
    * - Input-referred offset before calibration, least and greatest sample
      -
-     - -2.01 to 0.86
-     - -2.15 to 0.76
-     - -1.87 to 0.95
+     - -1.91 to 0.99
+     - -2.01 to 0.90
+     - -1.77 to 1.08
      - mV
      - Mismatch record
    * - Trim range, input-referred, either sign
@@ -202,44 +313,44 @@ The figures marked "model" come from the behavioural model (Verilog-A, compiled 
      - Sign-off run
    * - PSRR at 1 kHz
      -
-     - 45.7
-     - 43.3
-     - 47.7
+     - 48.5
+     - 45.3
+     - 50.7
      - dB
      - Curve runs
    * - PSRR at 100 kHz
      -
-     - 7.1
-     - 5.8
-     - 8.7
+     - 6.8
+     - 4.7
+     - 9.5
      - dB
      - Curve runs
    * - Least PSRR from 1 Hz to 10 MHz
      -
-     - 1.5 at 282 kHz
-     - 1.8 at 251 kHz
-     - 1.3 at 316 kHz
+     - -0.3 at 282 kHz
+     - -0.3 at 251 kHz
+     - -0.3 at 316 kHz
      - dB
      - Curve runs
    * - Buffer phase margin with the rated load
      - at least 55
-     - 68.6
-     - 76.2
-     - 62.2
+     - 76.0
+     - 83.6
+     - 69.7
      - deg
      - Sign-off run
    * - Buffer loop crossover with the rated load
      -
-     - 336
-     - 308
-     - 377
+     - 323
+     - 297
+     - 363
      - kHz
      - Curve runs
    * - Buffer open-loop DC gain with the rated load
      - at least 60
-     - 69.4
+     - 69.5
      - 68.8
-     - 68.3
+     - 68.5
      - dB
      - Sign-off run
    * - Output noise, 0.1 to 10 Hz, rms, estimate from .noise
@@ -251,9 +362,9 @@ The figures marked "model" come from the behavioural model (Verilog-A, compiled 
      - Curve runs
    * - Output noise, 10 Hz to 100 kHz, rms, estimate from .noise
      -
-     - 231
-     - 222
-     - 235
+     - 238
+     - 230
+     - 240
      - uV
      - Curve runs
    * - Output noise density at 1 kHz, estimate from .noise
@@ -286,9 +397,9 @@ The figures marked "model" come from the behavioural model (Verilog-A, compiled 
      - Sign-off run, model
    * - Residual offset over -40 to 85 C after a calibration at 27 C, largest of 10,000 draws
      -
-     - 0.446
-     - 0.518
-     - 0.450
+     - 0.440
+     - 0.512
+     - 0.454
      - mV
      - Sign-off run, model
    * - Standard deviation of VREF over mismatch, untrimmed absolute value
@@ -300,32 +411,32 @@ The figures marked "model" come from the behavioural model (Verilog-A, compiled 
      - Sign-off run, model
    * - Largest difference in VREF between model and transistors, -40 to 85 C
      - at most 1.5
-     - 0.059
-     - 0.073
-     - 0.058
+     - 0.107
+     - 0.114
+     - 0.099
      - mV
      - Sign-off run, model and transistors
 
-The limits are the specification's, and an empty limit means that the figure is reported only. The specification states the supply current at 1.8 V and 27 C. At the fast corner the macro draws 45.3 uA, and 43.3 to 47.2 uA over the mismatch samples of the mismatch record.
+The limits are the specification's, and an empty limit means that the figure is reported only. The specification states the supply current at 1.8 V and 27 C. At the fast corner the macro draws 45.3 uA, and 43.6 to 47.7 uA over the mismatch samples of the mismatch record.
 
-The 16 mismatch samples a corner of the sign-off run agree with the mismatch record. Their largest residual offset is 0.307 mV at tt, 0.323 mV at slow and 0.287 mV at fast, and their standard deviations of calibrated VREF are 7.6, 9.4 and 6.8 mV.
+The 16 mismatch samples a corner of the sign-off run agree with the mismatch record. Their largest residual offset is 0.322 mV at tt, 0.374 mV at slow and 0.280 mV at fast, and their standard deviations of calibrated VREF are 8.7, 10.2 and 7.9 mV.
 
-The calibration cancels the buffer's offset only. The spread of VREF comes from the core, and VREF is not trimmed to an absolute value. Over mismatch its standard deviation is at most 12.7 mV (1.4%). When the resistors and capacitors are moved against the transistors, outside the three corners, VREF at 27 C lies between 0.877 and 0.934 V (crossing record of 2026-12-25).
+The calibration cancels the buffer's offset only. The untrimmed spread of VREF comes from the core and the divider, and the absolute trim (section above) takes it out.
 
 Offset after calibration
 ------------------------
 
-The calibration leaves a residual input offset of at most half a DAC step plus the comparator's decision error. The model bench runs the SAR search of the logic on the compiled model for 10,000 draws of the untrimmed input offset, with the standard deviation of 0.58 mV of the mismatch record. The residual is then spread evenly between about -0.28 and +0.31 mV at tt, and its largest value at any corner is 0.357 mV (slow). The model leaves out the DAC's nonlinearity and the comparator's dynamics, so it reads about 0.03 mV below the 100 transistor samples a corner of the mismatch record (0.338, 0.384 and 0.333 mV). At the output the residual is multiplied by the divider's ratio of 1.917, so the largest transistor sample, 0.384 mV at the input, moves VREF by 0.74 mV.
+The calibration leaves a residual input offset of at most half a DAC step plus the comparator's decision error. The model bench runs the SAR search of the logic on the compiled model for 10,000 draws of the untrimmed input offset, with a standard deviation of 0.58 mV (0.59 to 0.60 mV in the mismatch record). The residual is then spread evenly between about -0.28 and +0.31 mV at tt, and its largest value at any corner is 0.357 mV (slow). The model leaves out the DAC's nonlinearity and the comparator's dynamics. The 100 transistor samples a corner of the mismatch record give 0.284, 0.354 and 0.324 mV. At the output the residual is multiplied by the divider's ratio of 1.916 at VTRIM 100000, so the largest transistor sample, 0.354 mV at the input, moves VREF by 0.68 mV.
 
 The same model bench sweeps the input offset in 0.05 mV steps across codes 30 to 34. Every code of the sweep holds residuals of both signs, so the search rounds to the nearest code, and the largest residual of the sweep is 0.345 mV (slow).
 
-The code is found once, at power-up. If the temperature then moves across the whole range, the residual grows to at most 0.518 mV (slow) in the model, because the DAC step and the buffer's systematic offset follow the temperature while the code is held. The model holds the random part of the offset constant over temperature, so this figure leaves out the drift of the mismatch itself. If your system needs a smaller residual after a large change of temperature, pull RST_N low and release it to calibrate again. VREF is not a reference again until CAL_DONE rises, 80 cycles later.
+The code is found once, at power-up. If the temperature then moves across the whole range, the residual grows to at most 0.512 mV (slow) in the model, because the DAC step and the buffer's systematic offset follow the temperature while the code is held. The model holds the random part of the offset constant over temperature, so this figure leaves out the drift of the mismatch itself. If your system needs a smaller residual after a large change of temperature, pull RST_N low and release it to calibrate again. VREF is not a reference again until CAL_DONE rises, 80 cycles later.
 
 .. figure:: datasheet_residual.png
 
    Residual offset after calibration over 10,000 draws of the untrimmed offset, behavioural model at tt, from the model run of `make datasheet` of 2026-12-25. The model's parameters were fitted from block runs with the extracted core.
 
-The untrimmed spread of VREF comes from the core and the divider, which the calibration does not trim. The model bench draws 100 seeded mismatch samples of the core and the divider and combines them with the residual offset, which gives a standard deviation of VREF of 10.9 mV at tt, 13.4 mV at slow and 9.6 mV at fast. The 100 transistor samples a corner of the mismatch record give 10.2, 12.7 and 8.9 mV.
+The untrimmed spread of VREF comes from the core and the divider, which the calibration does not trim. The model bench draws 100 seeded mismatch samples of the core and the divider and combines them with the residual offset, which gives a standard deviation of VREF of 10.9 mV at tt, 13.4 mV at slow and 9.6 mV at fast. The 100 transistor samples a corner of the mismatch record give 10.7, 13.0 and 9.6 mV.
 
 The PSRR, the noise and the temperature coefficient were simulated in closed loop with the code held at mid-scale (100000), not at the calibrated code. Without mismatch the calibration found code 31 (011111) at every corner, one step from mid-scale.
 
@@ -342,7 +453,7 @@ The plots are drawn by tools/plot_datasheet.py from the run folders of the curve
 
    PSRR of VREF over frequency at the three corners, psrrac bench, from the curve runs of 2026-12-25 with the extracted core. A 1 V AC signal is applied to the supply source, which reaches VDD through 10 Ohm, and the macro runs in closed loop at mid-scale with the rated load.
 
-The rejection falls by 20 dB a decade above about 500 Hz as the loop gain of the buffer falls, and it is least, under 2 dB, near the loop crossover between 250 and 320 kHz. Supply ripple in that band reaches VREF almost unattenuated. If your supply carries ripple there, filter VDD of the macro.
+The rejection falls by 20 dB a decade above about 500 Hz as the loop gain of the buffer falls, and it is least near the loop crossover between 250 and 320 kHz, where it reaches -0.3 dB. Supply ripple in that band reaches VREF unattenuated, and slightly amplified. If your supply carries ripple there, filter VDD of the macro.
 
 .. figure:: datasheet_loop.png
 

@@ -81,6 +81,30 @@ Verilator options taken by ngspice
 Unknown test in Icarus 13
    `$isunknown` on a concatenation returned 1 with every bit known. A reduction XOR compared with `1'bx` gives the right answer.
 
+Absolute trim
+-------------
+
+Phase margin of 44.6 degrees with the trim section
+   With the 63 wide segments between the legs, the loop bench gave 44.6 degrees at fast, code 100000, against 62.2 degrees with the plain divider (loop bench of the same day, scratch copy with the old divider). Each 5.73 by 32 um segment brings about 17 fF of poly-to-substrate capacitance in the PDK's res_high_po model, so about 1 pF sits at the taps behind the switch tree, and the 0.97 pF feed-forward capacitor no longer cancels the pole at FB. The capacitor is now 36 by 36 um (2.6 pF), which gives 69.7 degrees at code 100000 and 70.8 and 72.6 degrees at codes 000000 and 111111 at fast.
+
+Open-loop gain of 58.1 dB at code 111111
+   At fast and code 111111 VREF sits at 1.03 V, and the loop gain at DC fell by 11 dB. The calibration clamp's supply switch, a minimum pfet_01v8, leaks at ff and 85 C into the high clamp, and with OUT above 1 V the clamp device conducts that leakage into DACP, which closes a local loop around the second stage. The switch is now 1/1, and the gain at that code and corner is 69.2 dB.
+
+A shorted segment that reads as monotonic
+   With taps 39 and 40 joined, codes 23 and 24 select the same node through two switch paths whose leakage differs, so the step between them reads 3.6e-5 % and not zero or less. The planted fault of a shorted segment is therefore caught by the row of the smallest step, not by the monotonic row.
+
+VREF moved while CAL_DONE was high
+   The first register of VTRIM fed the divider on the same edge that it saw the change, and CAL_DONE fell only on the next edge, so the new tap moved VREF for one cycle under a high CAL_DONE. The pins are now sampled into a stage register first. CAL_DONE falls on the edge that sees the stage differ from the select, and the select takes the new code on the next edge, when CAL_DONE is already low.
+
+Trimmed VREF 0.73% off at fast
+   The model's one-point trim at 27 C leaves VREF within 0.54% of 0.9 V over -40 to 85 C at tt and 0.48% at slow, but 0.73% at fast, against the target of 0.6% (model bench of `signoff run` of 2026-12-25). The untrimmed VREF at fast is a bowl with its bottom near 10 C and rises by 0.52% from 27 to 85 C, and the trim adds up to half a step (0.22%). Only a lower curvature of the core at the ff corner or finer steps would meet the target, so the figure stands in the open items.
+
+Comparator recovery of 16.4 us at fs, 85 C, 1.6 V
+   The crossing runs with low passives found the 0.1 mV trial after a 4 mV overdrive crossing the trip point 16.4 us after the code step, against 3 us. The pfet half of the Miller switch (xmccp, 12/0.35) is off with only 0.23 V of VSG, because the free plate was left at 1.37 V by the overdriven OUT, and at fs and 85 C it leaks 7.5 to 8 nA into OUT. Through Cc that reaches DACP as about 0.25 mV at the input, more than the trial, and it decays over tens of microseconds. The circuit is unchanged for now and the case stands in the open items. Holding the free plate at a fixed level in calibration, or a T-switch, would remove the leak.
+
+Trimmed parts that drift past 0.6%
+   In the mismatch record's trim search every part lands within 2.5 mV of 0.9 V at 27 C, but 24, 13 and 37 of the 100 parts at tt, slow and fast leave 0.6% somewhere from -40 to 85 C, the worst by 0.96% (mismatch record of 2026-12-26). Mismatch in the pfet_01v8_lvt mirrors that set the PTAT and CTAT shares changes each part's temperature coefficient as well as its value, and a trim at one temperature takes out only the value. The model holds the coefficient fixed over its draws, so it does not see this. Larger mirror devices, or a second trim of the PTAT share, would narrow it. Both change the drawn core, so the figure stands in the open items.
+
 Benches
 -------
 

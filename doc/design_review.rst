@@ -16,22 +16,22 @@ The plan was reviewed before design work by reading and arithmetic, with device 
      - An always-on half-step unit shifts the searched and the held level alike, so the search truncates and the residual is one-signed, up to 0.98 mV.
      - Risks the residual offset, blocks its goal
      - The half-size DAC unit is steered by CAL to DACN during the search and to DACP afterwards (iglrefcal_dac), so the held level moves by half a step.
-     - startup prints the signed residual (vos_res_signed_mv) for every mismatch sample. In `signoff run` of 2026-12-25 with the extracted core, the 48 samples of the three corners gave residuals from -0.26 to +0.32 mV, of both signs at every corner. The model bench sweeps the input offset in 0.05 mV steps across codes 30 to 34 at every corner (row model_centred_transfer). In `signoff run` of 2026-12-25 every code held residuals of both signs, and the largest residual of the sweep was 0.303 mV at tt, 0.345 mV at slow and 0.296 mV at fast.
+     - startup prints the signed residual (vos_res_signed_mv) for every mismatch sample. In `signoff run` of 2026-12-25 with the extracted core, the 48 samples of the three corners gave residuals from -0.28 to +0.37 mV, of both signs at every corner. The model bench sweeps the input offset in 0.05 mV steps across codes 30 to 34 at every corner (row model_centred_transfer). In `signoff run` of 2026-12-25 every code held residuals of both signs, and the largest residual of the sweep was 0.303 mV at tt, 0.345 mV at slow and 0.296 mV at fast.
    * - DR2
      - 63 steps of 0.5 mV close the trim range at exactly 16.0 mV, and an off-centre transfer still prints 16.0 mV as half the span.
      - Blocks the trim range
      - The unit is 1/31 of IZTC_DAC for a step of about 0.54 mV at typical. trim_range_mv is the smaller of the two covered ends, each measured from zero with the systematic offset and half its local step (bench/figures.py).
-     - dac at the three corners prints the step and both ends. tests/test_figures.py checks the measurement with an off-centre transfer in both directions. `make crossings` (crossing record of 2026-12-25) ran dac at ten crossings, with a trim range of 16.88 to 20.33 mV, the least at ff, 2.0 V, 85 C with the resistors and capacitors high (step 0.528 mV). The model bench fits the step at every corner (row model_step, at least 0.51 mV): 0.583, 0.603 and 0.582 mV in `signoff run` of 2026-12-25. The planted fault dac_reference_full_scale, a reference diode of 63 units, halves it to 0.287 to 0.297 mV and fails that row.
+     - dac at the three corners prints the step and both ends. tests/test_figures.py checks the measurement with an off-centre transfer in both directions. `make crossings` (crossing record of 2026-12-26) ran dac at 26 crossings, with a trim range of 16.08 to 21.64 mV, the least at sf, 2.0 V, 85 C with the resistors and capacitors high (step 0.502 mV). The model bench fits the step at every corner (row model_step, at least 0.51 mV): 0.583, 0.603 and 0.582 mV in `signoff run` of 2026-12-25. The planted fault dac_reference_full_scale, a reference diode of 63 units, halves it to 0.287 to 0.297 mV and fails that row.
    * - DR3
      - With the first synchroniser flop capturing early, the comparator gets 2 us, and at the slow corner the LSB is rejected for an input of -0.2 mV.
      - Risks the residual offset
      - The SAR keeps four cycles a bit. The first flop captures CMP on the rising edge that opens the fourth cycle and the second on the falling edge after it (iglrefcal_sar).
-     - Every startup run of `signoff run` of 2026-12-25 searches all six bits with the transistor comparator through d_cosim and ends within 0.33 mV of balance, at every corner and mismatch sample (0.32 mV at most with the extracted core). `make calibration-log` (record of 2026-12-25) ran startup at slow, fast, ff with 1.6 V and 85 C, and ss with 1.6 V and 85 C, with an offset placed 0.15 mV past the boundary of codes 33 and 31 by a current into the first-stage drains, in both directions. Every run found the expected code, and every CMPIN crossing came before its capture edge, the latest 1.90 us after its trial and 1.10 us before the capture edge (ss, 1.6 V, 85 C, OUT falling). The logic bench (row logic_bench) checks the capture edge against a comparator that settles 2.75 us after each trial and, in nine cases, against one that is right only within 250 ns of the rising edge 3 us after the trial. It fails when the first flop captures one edge early or late, and the planted faults sar_decision_early and sar_sync_rising gave 2,671 and 27,967 failed checks in runs of patched copies. In `signoff run` of 2026-12-25 the clean logic gave no failed check and both faults were caught.
+     - Every startup run of `signoff run` of 2026-12-25 searches all six bits with the transistor comparator through d_cosim and ends within 0.33 mV of balance, at every corner and mismatch sample (0.37 mV at most with the extracted core). `make calibration-log` (record of 2026-12-25) ran startup at slow, fast, ff with 1.6 V and 85 C, and ss with 1.6 V and 85 C, with an offset placed 0.15 mV past the boundary of codes 33 and 31 by a current into the first-stage drains, in both directions. Every run found the expected code, and every CMPIN crossing came before its capture edge, the latest 1.90 us after its trial and 1.10 us before the capture edge (ss, 1.6 V, 85 C, OUT falling). The logic bench (row logic_bench) checks the capture edge against a comparator that settles 2.75 us after each trial and, in nine cases, against one that is right only within 250 ns of the rising edge 3 us after the trial. It fails when the first flop captures one edge early or late, and the planted faults sar_decision_early and sar_sync_rising gave 2,895 and 30,435 failed checks in runs of patched copies. In `signoff run` of 2026-12-25 the clean logic gave no failed check and both faults were caught.
    * - DR4
      - Cc of 2 to 4 pF and a PTAT second stage give 36 to 55 degrees of phase margin at the slow corner.
      - Blocks the phase margin at slow
      - The second stage takes 18 uA mirrored from IZTC_AMP, with Cc and Rz sized for a crossover below 0.8 MHz (iglrefcal_amp).
-     - loop at the three corners prints gm1, the crossover and pm_deg. `make crossings` (2026-12-25) ran it at ten crossings, with ss, 1.6 V, 85 C and ff, 1.6 V, -40 C among them, and every phase margin met its row.
+     - loop at the three corners prints gm1, the crossover and pm_deg. `make crossings` (2026-12-26) ran it at 26 crossings, with ss, 1.6 V, 85 C and ff, 1.6 V, -40 C among them, and every phase margin met its row (69.0 degrees at least).
    * - DR5
      - The stability probe returns the loop gain, 5.6 dB below the amplifier's own gain, so a 65 dB amplifier fails the 60 dB row.
      - Minor, a false failure
@@ -90,29 +90,81 @@ The first whole circuit was then reviewed again from its netlists, benches and w
      - At ff, 1.6 V, 85 C the calibration-state gain near the inverter's trip point was 58.5 dB, and 58.0 dB with the resistors and capacitors high, against the 60 dB of the open-loop gain row.
      - Misses the open-loop gain inside the ranges
      - The low clamp of the calibration state conducted near the trip point and closed a local loop around the second stage. It is now a narrow, longer device (0.42/1), so it leaks little there, and the gain at that corner is 66.6 dB.
-     - Row open_loop_gain_low_supply runs loop at 1.6 V at every corner. In `signoff run` of 2026-12-25 it gave 66.6 to 68.9 dB, the least at fast, and the crossing record's least is 63.5 dB (ff, 1.6 V, 85 C, resistors and capacitors high).
+     - Row open_loop_gain_low_supply runs loop at 1.6 V at every corner. In `signoff run` of 2026-12-25 it gave 66.5 to 68.9 dB, the least at fast, and the crossing record's least at 1.6 V is 60.3 dB (sf, 85 C, resistors and capacitors high). At 2.0 V the same crossing gives 59.89 dB and misses the open-loop gain row, which stands in the open items.
    * - DR12
      - The core's VGS follower loop had no stability run, although it oscillated at ss, -40 C before its 1 pF capacitor was added.
      - Unshown stability at every corner
      - bench/coreloop.py breaks the loop at the gate of xm5 inside the netlist that signoff simulates, the extracted core included, and injects a voltage and a current there.
-     - Row core_loop_phase_margin, at least 60 degrees at every corner. In `signoff run` of 2026-12-25 on the extracted core it gave 83.5 to 86.2 degrees, and 84 to 86 degrees at the ten crossings of the crossing record. Without the 1 pF capacitor the same bench gives -0.1 degrees at slow.
+     - Row core_loop_phase_margin, at least 60 degrees at every corner. In `signoff run` of 2026-12-25 on the extracted core it gave 83.5 to 86.2 degrees, and 83.5 to 86.2 degrees at the 26 crossings of the crossing record. Without the 1 pF capacitor the same bench gives -0.1 degrees at slow.
    * - DR13
      - The core's resistor units and Rz were 0.5 um wide and the divider's 1 um, widths at which the PDK does not characterise res_high_po.
      - A device width that the foundry does not model
      - The core's units and Rz are 0.69 um wide and the divider's 1.41 um. The core's PTAT and CTAT shares were retuned once on those units, before the core was drawn.
-     - The core is drawn with these units and its LVS matches. The tc bench gives VREF of 0.8997 V at tt and 27 C on the retuned schematic, and the temperature coefficient row holds on the extracted core at 20.8 to 43.5 ppm/C in `signoff run` of 2026-12-25.
+     - The core is drawn with these units and its LVS matches. The tc bench gave VREF of 0.8997 V at tt and 27 C on the retuned schematic, and the temperature coefficient row holds on the extracted core at 21.8 to 44.3 ppm/C in `signoff run` of 2026-12-25.
    * - DR14
      - make mismatch repeated CI's 16 samples a corner, so the untrimmed spread that the datasheet must state was known only roughly.
      - Spread of VREF known only roughly
      - make mismatch runs startup with 100 samples at each corner under a seed of its own (300) and writes the mismatch record, failures included.
-     - The mismatch record of 2026-12-25 (100 samples a corner, extracted core) holds every sample. The worst residual is 0.338 mV at tt, 0.384 mV at slow and 0.333 mV at fast, of both signs at every corner. The untrimmed offset lies within -2.15 to +0.96 mV with a standard deviation of 0.57 to 0.58 mV, and the standard deviation of calibrated VREF is 10.2 mV at tt, 12.7 mV at slow and 8.9 mV at fast. The one failure listed is the supply current row, which the specification states at 1.8 V and 27 C only. At fast it read 45.3 uA, because signoff sim judges every row of the bench at the corner it is given.
+     - The mismatch record of 2026-12-26 (100 samples a corner, extracted core) holds every sample. The worst residual is 0.284 mV at tt, 0.354 mV at slow and 0.324 mV at fast, of both signs at every corner. The untrimmed offset lies within -2.01 to +1.08 mV with a standard deviation of 0.59 to 0.60 mV, and the standard deviation of calibrated VREF is 10.7 mV at tt, 13.0 mV at slow and 9.6 mV at fast. Its failures are the supply current at fast (45.3 uA without mismatch, up to 47.7 uA over the samples, design review DR16, not built yet), the trimmed parts that leave 0.6% over temperature (DR22) and the row supply_current, which the specification states at 1.8 V and 27 C only but signoff sim judges at every corner it is given.
 
-Some runs of that review held without a change, and two of them are now rows. A supply dip of 20 us to 0 V or to 1.0 V is a start-up too, so row supply_dip_recovery holds VCORE back within 1% of final within 40 us of the supply's return at every corner (1.9 to 11.9 us in `signoff run` of 2026-12-25, the longest at slow after the dip to 0 V). During a 1 us fall of the supply to 0 V, VCORE goes 0.38 to 0.59 V below ground. The core alone, loaded by diodes in place of the buffer and the DAC, stays within 1 mV of ground in the same dip, so the charge comes from the buffer, most likely through the large gates of its input pair. It does not delay the recovery. The comparator noise of the calibration state is an estimate from .noise, because transient runs are noiseless. Row comparator_noise holds it to the 50 uV rms of the offset budget (21.5 to 25.0 uV rms in `signoff run` of 2026-12-25).
+Some runs of that review held without a change, and two of them are now rows. A supply dip of 20 us to 0 V or to 1.0 V is a start-up too, so row supply_dip_recovery holds VCORE back within 1% of final within 40 us of the supply's return at every corner (2.3 to 12.0 us in `signoff run` of 2026-12-25, the longest at slow after the dip to 0 V). During a 1 us fall of the supply to 0 V, VCORE goes 0.38 to 0.59 V below ground. The core alone, loaded by diodes in place of the buffer and the DAC, stays within 1 mV of ground in the same dip, so the charge comes from the buffer, most likely through the large gates of its input pair. It does not delay the recovery. The comparator noise of the calibration state is an estimate from .noise, because transient runs are noiseless. Row comparator_noise holds it to the 50 uV rms of the offset budget (20.8 to 24.4 uV rms in `signoff run` of 2026-12-25).
 
-The crossing record of 2026-12-25 ran loop, psrr, tc, dac, overdrive, corestart and coreloop at ten crossings, and no row was missed there. These figures moved far from their corner values:
+The crossing record of 2026-12-26 ran loop, psrr, tc, dac, overdrive, corestart, coreloop and trim at 26 crossings, 16 of them at the skewed sf and fs corners (design review DR23 below). These figures moved far from their corner values:
 
-- VREF and VCORE against the passives. VCORE is 0.486 V with ss devices and low passives and 0.457 V with ff devices and high passives, against 0.470 to 0.474 V at the corners. The VGS of xm5 follows the absolute current, which goes as 1/R, and the process and resistor shifts that cancel at the corners add here. VREF at 27 C stays between 0.877 and 0.934 V.
-- PSRR of 34.3 dB at ff, 2.0 V, 85 C with high passives, against 48 to 54 dB at the corners. The start-up sense device xmz leaks from start_sense into vgs_node, and its gate (pcas) follows VDD, so its current rises from 0.52 to 1.20 nA over the 40 mV step. It is taken from the CTAT share. The row's 26 dB is still met.
-- The DAC step (0.527 to 0.647 mV) and the trim range. The tail current follows the supply through its uncascoded mirror while the DAC's reference is cascoded, so gm1 and with it the step move with the supply and the passives. The least trim range is 16.88 mV.
-- The calibration-state gain, from 63.5 dB hot with high passives to 73 dB cold with low passives, because high passives cut the second stage's current and heat lowers the output resistance.
+- VREF and VCORE against the process and the passives. VCORE runs from 0.445 to 0.504 V, against 0.471 to 0.474 V at the corners, and VREF at 27 C from 0.851 to 0.959 V. The VGS of xm5 follows the absolute current, which goes as 1/R, and the nfet threshold, and the process and resistor shifts that cancel at the corners add at the crossings. The absolute trim brings every crossing back to 0.9 V.
+- PSRR of 33.3 dB at ff, 2.0 V, 85 C with high passives, against 47 to 55 dB at the corners. The start-up sense device xmz leaks from start_sense into vgs_node, and its gate (pcas) follows VDD, so its current rises with the supply step and is taken from the CTAT share. The row's 26 dB is still met.
+- The DAC step (0.502 to 0.689 mV) and the trim range (16.08 to 21.64 mV). The tail current follows the supply through its uncascoded mirror while the DAC's reference is cascoded, so gm1 and with it the step move with the supply and the passives.
+- The calibration-state gain, from 59.9 dB at sf, 2.0 V, 85 C with high passives to 73 dB cold with low passives, because high passives cut the second stage's current and heat lowers the output resistance. The least misses the open-loop gain row by 0.11 dB and stands in the open items.
 
+
+The absolute trim was reviewed the same way before it was built, with the signed-off macro's netlists, records and curves. Each finding below was worked as a failing case on those netlists, and the fix is in the trim, the logic, the model or the records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR18
+     - With the feed-forward capacitor on a fixed tap and a switch pole at 5 MHz, the feedback factor at code 000000 turns by -6.8 degrees at the fast crossover, and the phase margin falls to about 55.6 degrees at fast and 54.6 degrees at ff, 1.6 V, 85 C.
+     - Misses the phase margin inside the ranges
+     - The feed-forward capacitor stays from OUT to FB, on the pair side of the switch tree, so the tree and its off switches sit inside the compensated path. The trim section's own poly capacitance (about 1 pF) took the margin to 44.6 degrees with the old 0.97 pF, and the capacitor is now 2.6 pF (36 by 36 um).
+     - Rows vtrim_ends_phase_margin and vtrim_ends_open_loop_gain run loop at codes 000000 and 111111 at every corner, beside the locked rows at 100000. In `signoff run` of 2026-12-25 the margin was 69.7 to 83.6 degrees at 100000 and 70.8 to 89.2 degrees at the end codes, and the gain at least 67.5 dB. The crossing record of 2026-12-26 gives 70.4 and 72.2 degrees at codes 000000 and 111111 at ff, 1.6 V, 85 C, and at least 69.0 degrees at every one of its 26 crossings and codes.
+   * - DR19
+     - At code 000000 VREF is 0.831 V and at 111111 0.973 V, outside both locked VREF rows, and every code at every mismatch sample would take 81.6 CPU-hours.
+     - A release could never be cut, and CI would pass its time
+     - The locked VREF rows are judged at code 100000, the untrimmed value that they name. Codes 000000 and 111111 run in loop, tc, psrr and dac at every corner and in one startup run a corner without mismatch (VTRIM 000000 from power-up, then 111111 after CAL_DONE). The change of VTRIM is folded into every startup run.
+     - Rows vtrim_ends_* in `signoff run` of 2026-12-25. That run took 24 min 19 s on 8 cores (945 s of rows and 514 s of planted faults) while other runs shared the cores, against 12 min 20 s before the trim. The fault of the model bench runs its three corners one after another and takes most of the 514 s.
+   * - DR20
+     - Equal segments of 1/705 of the string leave code 000000 at -7.41% and a part at 0.978 V untrimmable, and 1.41 um segments 3.9 um long carry heads that give the ratio +5.8 ppm/C at code 000000 and -7.5 ppm/C at 111111.
+     - The trim misses its range, and its ends take the TC budget
+     - 63 segments of 1/500 of the string (tools/gen_divider.py), 5.73 by 32 um with heads of about 4% of a segment, between legs of 9 and 10 units of 23 segments each. Code c selects tap 63 - c, so VREF goes as 500/(293 - c) of FB, from -10.9% to +13.5% of code 100000 in steps of 0.34 to 0.44%. Code 100000 is 500/261, 0.05% below 23/12.
+     - Bench trim runs every code at every corner (rows vtrim_step_least, vtrim_step_greatest, vtrim_range_down, vtrim_range_up and vtrim_monotonic). In `signoff run` of 2026-12-25 the steps were 0.341 to 0.437%, the range -10.87 to -10.97% and +13.39 to +13.56%, and no code was out of order. Row vtrim_ends_tc_shift holds the TC at the end codes within 5 ppm/C of code 100000, and it moved by 0.12 to 1.21 ppm/C. The planted fault vtrim_segment_shorted joins taps 39 and 40 and fails vtrim_step_least.
+   * - DR21
+     - Boot code writes VTRIM after RST_N. The calibration then finishes at the reset code, CAL_DONE rises, and the new code moves VREF by up to 72 mV while CAL_DONE stays high.
+     - A valid flag over an invalid reference
+     - The logic samples the pins into a stage register and hands the divider its own select register. When the stage differs from the select after CAL_DONE, CAL_DONE falls on that edge, the select takes the new code on the next edge, and CAL_DONE rises 8 cycles later, without a new search.
+     - The logic bench changes VTRIM before RST_N, in the wait, in the search, in the final settle and after CAL_DONE, and checks that the select never moves on an edge where CAL_DONE was high. The planted fault sar_vtrim_done_held fails it. Every startup run changes VTRIM after CAL_DONE (rows vtrim_change_done_low, vtrim_change_order, vtrim_change_done_high and vtrim_change_settled). In `signoff run` of 2026-12-25 CAL_DONE fell 1.71 us after the pins, the select moved 1.00 us after that, CAL_DONE rose 8.00 us after the select, and VREF was then within 0.05% of its new value, the step from 000000 to 111111 included.
+   * - DR22
+     - The VREF rows have no samples, so they are judged on the run without mismatch, while the mismatch record has 39 samples at tt and 55 at slow outside 1% of 0.9 V.
+     - The results table reads as the part's accuracy
+     - The locked rows say that they are judged without mismatch and untrimmed. The absolute trim gives the accuracy, stated as the VREF of a part trimmed once at 27 C.
+     - The mismatch record of 2026-12-26 searches the trim of 100 parts a corner at 27 C and sweeps each trimmed part from -40 to 85 C. Every part lands within 1.70 mV of 0.9 V at 27 C, against the target of 2.5 mV. Over temperature the worst part leaves 0.96% at tt, 0.88% at slow and 0.89% at fast, and 24, 13 and 37 parts of 100 miss the target of 0.6%, because mismatch changes each part's temperature coefficient too. The figure stands in the open items. The model bench reports the same figure over 10,000 draws (rows model_trimmed_27c and model_trimmed_temperature): within 1.75 to 1.79 mV of 0.9 V at 27 C, and within 0.54% at tt, 0.48% at slow and 0.73% at fast over -40 to 85 C. The fast corner misses the 0.6% target, because its untrimmed VREF rises by 0.52% from 27 to 85 C and half a step adds up to 0.22%.
+   * - DR23
+     - At the skewed process corners, without mismatch, VREF at 27 C is 0.8515 V at sf, -40 C, 1.6 V and 0.959 V at fs, 85 C.
+     - Parts up to 7% off before mismatch
+     - The crossing record adds sf and fs with both passive corners at both temperature ends and both supplies, and the trim's range covers them with three standard deviations of mismatch.
+     - The crossing record of 2026-12-26 runs the eight benches at 26 crossings, 16 of them at sf and fs. VREF at 27 C lies from 0.851 V (sf, resistors and capacitors high) to 0.959 V (fs, low), and codes 000000 and 111111 bracket 0.9 V at every crossing, with room for three standard deviations of mismatch (13 mV at most). The record traces the move to the CTAT share, an absolute nfet_01v8 VGS, and the pfet_01v8_lvt mirrors, whose thresholds move apart at the skewed corners. A core whose CTAT share does not follow one threshold would be another core and another layout, so the core is unchanged and the trim takes the move out. The same runs missed the open-loop gain row at sf, 2.0 V, 85 C with high passives (calibration-state gain 59.89 dB) and could not measure the comparator recovery at fs, 1.6 V, 85 C with low passives. Both stand in the open items.
+   * - DR24
+     - The model's agreement row compared the model with the very sweep and mid-scale state that it was fitted on.
+     - The agreement row proved nothing
+     - The model is fitted at -40, -10, 20, 50 and 85 C, the systematic offset and step from DAC codes 0, 16, 48 and 63, and the divider from select codes 16 and 48. It is compared over -40 to 85 C in 5 C steps at mid-scale (row model_agreement), at DAC codes 8, 24, 40 and 56 (row model_dac_codes) and at VTRIM 000000 and 111111 (row model_trim_codes), and its decision point on the first trial is compared with the transistors' (row model_decision, within 0.1 mV).
+     - In `signoff run` of 2026-12-25 the differences were at most 0.114, 0.128 and 0.254 mV against 1.5 mV, and the decision error -0.015 to -0.032 mV. The mismatch record of 2026-12-26 calibrates the model from each startup sample's untrimmed offset: its code differs from the transistors' in 2, 8 and 5 of 100 samples at tt, slow and fast, each time by one code, and where the codes agree the residuals differ by at most 0.15, 0.19 and 0.13 mV.
+   * - DR25
+     - The overdrive bench took its balance current from a slow ramp that starts about 30 mV overdriven, so at sf, 85 C, 1.6 V the -0.1 mV trial was really +0.08 mV.
+     - The recovery row measured a trial of unknown size
+     - bench/overdrive.sp finds the balance current by bisection of single operating points in the calibration state, from -1 to +1 uA down to 0.05 nA, and fails if OUT never crosses the trip point. A DC sweep would need gmin stepping at every point.
+     - Row comparator_recovery at every corner: 0.74 to 1.43 us in `signoff run` of 2026-12-25, the same as before at the three corners. At sf, 85 C, 1.6 V the bench now measures 0.99 us with low passives and 1.30 us with high passives (scratch runs of the crossing configuration). In the crossing record of 2026-12-26 it measured 1.70 us at most at 25 of the 26 crossings. At fs, 1.6 V, 85 C with low passives the trial never crossed the trip point, because the pfet of the Miller switch leaks into OUT there (design notes), and that case stands in the open items.

@@ -21,7 +21,7 @@ xm5 OUT DACP VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58
 * swing clamps for calibration
 * In calibration the clamps hold OUT within about one threshold of DACP, so an overdriven trial never drives DACP to a rail and the next trial resolves from near balance. Their supply switches are open outside calibration.
 xmclamph CLAMPH OUT DACP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its leakage of 0.2 nA at most moves the input by a few uV
-xmclamphs CLAMPH CAL_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
+xmclamphs CLAMPH CAL_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ L=1, because a minimum switch leaks at ff 85 C into a clamp that OUT above 1 V turns on
 xmclampl CLAMPL OUT DACP DACP sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ own well at DACP for a low threshold, narrow and long so that it leaks little near the trip point
 xmclampls CLAMPL CAL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch
 

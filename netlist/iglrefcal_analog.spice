@@ -1,6 +1,6 @@
 * iglrefcal analog top
 
-.subckt iglrefcal_analog VDD VSS VREF CAL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP
+.subckt iglrefcal_analog VDD VSS VREF CAL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0
 
 * Reference core and bias currents
 xcore VDD VSS VCORE IPTAT IZTC_AMP IZTC_DAC iglrefcal_core
@@ -11,8 +11,8 @@ xamp VDD VSS VCORE FB VREF CMPIN CAL CAL_B IPTAT IZTC_AMP DACP DACN iglrefcal_am
 * Trim DAC into the first-stage drains
 xdac VDD VSS IZTC_DAC CAL CAL_B TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TB5 TB4 TB3 TB2 TB1 TB0 DACP DACN iglrefcal_dac
 
-* Feedback divider
-xdivider VREF FB VSS iglrefcal_divider
+* Feedback divider, tap chosen by the registered VTRIM code
+xdivider VREF FB VSS VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0 VSELB5 VSELB4 VSELB3 VSELB2 VSELB1 VSELB0 iglrefcal_divider
 
 * Comparator readout, input held low outside calibration
 xread CMPIN VSS VSS VDD VDD CMP sky130_fd_sc_hd__inv_1
@@ -25,6 +25,12 @@ xtb3 TRIM3 VSS VSS VDD VDD TB3 sky130_fd_sc_hd__inv_1
 xtb2 TRIM2 VSS VSS VDD VDD TB2 sky130_fd_sc_hd__inv_1
 xtb1 TRIM1 VSS VSS VDD VDD TB1 sky130_fd_sc_hd__inv_1
 xtb0 TRIM0 VSS VSS VDD VDD TB0 sky130_fd_sc_hd__inv_1
+xvselb5 VSEL5 VSS VSS VDD VDD VSELB5 sky130_fd_sc_hd__inv_1
+xvselb4 VSEL4 VSS VSS VDD VDD VSELB4 sky130_fd_sc_hd__inv_1
+xvselb3 VSEL3 VSS VSS VDD VDD VSELB3 sky130_fd_sc_hd__inv_1
+xvselb2 VSEL2 VSS VSS VDD VDD VSELB2 sky130_fd_sc_hd__inv_1
+xvselb1 VSEL1 VSS VSS VDD VDD VSELB1 sky130_fd_sc_hd__inv_1
+xvselb0 VSEL0 VSS VSS VDD VDD VSELB0 sky130_fd_sc_hd__inv_1
 
 * Estimated wire loads between blocks
 * VCORE runs from the core to the pair and the mux, about 150 um of metal 2
@@ -45,5 +51,11 @@ cw_tb3 TB3 VSS 4f
 cw_tb2 TB2 VSS 4f
 cw_tb1 TB1 VSS 4f
 cw_tb0 TB0 VSS 4f
+cw_vselb5 VSELB5 VSS 4f
+cw_vselb4 VSELB4 VSS 4f
+cw_vselb3 VSELB3 VSS 4f
+cw_vselb2 VSELB2 VSS 4f
+cw_vselb1 VSELB1 VSS 4f
+cw_vselb0 VSELB0 VSS 4f
 
 .ends iglrefcal_analog

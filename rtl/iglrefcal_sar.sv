@@ -4,9 +4,11 @@ module iglrefcal_sar (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cmp,
+    input  logic [5:0] vtrim,
     output logic       cal,
     output logic [5:0] trim,
-    output logic       done
+    output logic       done,
+    output logic [5:0] vsel
 );
 
     localparam int WAIT_CYCLES = 48;
@@ -25,6 +27,8 @@ module iglrefcal_sar (
     logic [1:0] cycle;
     logic       cmp_capture;
     logic       cmp_sync;
+    logic [5:0] vtrim_sample;
+    logic       vtrim_changed;
 
     // Synchronise the comparator
     // The second flop runs on the falling edge, so a decision on a rising edge
@@ -37,6 +41,24 @@ module iglrefcal_sar (
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) cmp_sync <= 1'b0;
         else        cmp_sync <= cmp_capture;
+    end
+
+    // Sample the trim pins
+    // Only this stage reads the pins, because a pin that moves at a clock edge
+    // could reach some flops and not others.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) vtrim_sample <= 6'b100000;
+        else        vtrim_sample <= vtrim;
+    end
+
+    assign vtrim_changed = (vtrim_sample != vsel);
+
+    // Register the output tap
+    // The tap is held while CAL_DONE is high, so VREF never moves under it. A new
+    // code clears CAL_DONE first and reaches the tap one edge later.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)                 vsel <= 6'b100000;
+        else if (state != FINISHED) vsel <= vtrim_sample;
     end
 
     // Sequence the wait, search and settle phases
@@ -76,8 +98,11 @@ module iglrefcal_sar (
                     end
                 end
 
+                // Restart the count on every change of the tap
                 SETTLING: begin
-                    if (count == 6'(SETTLE_CYCLES - 1)) begin
+                    if (vtrim_changed) begin
+                        count <= '0;
+                    end else if (count == 6'(SETTLE_CYCLES - 1)) begin
                         done  <= 1'b1;
                         state <= FINISHED;
                     end else begin
@@ -85,7 +110,17 @@ module iglrefcal_sar (
                     end
                 end
 
-                default: state <= FINISHED;
+                // Settle again on a new tap without a new search
+                // The count keeps its end value, so a code that is gone again before it
+                // reaches the tap clears CAL_DONE for one cycle only.
+                default: begin
+                    if (vtrim_changed) begin
+                        done  <= 1'b0;
+                        state <= SETTLING;
+                    end else begin
+                        state <= FINISHED;
+                    end
+                end
             endcase
         end
     end

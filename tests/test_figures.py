@@ -236,3 +236,128 @@ def test_read_number_refuses_missing_empty_and_garbled_files(tmp_path):
 def test_value_at_refuses_a_point_outside_the_sweep():
     with pytest.raises(figures.MeasureError):
         figures.value_at([-40, 0, 25], [0.90, 0.901, 0.902], 27)
+
+
+def ideal_trim(codes=64):
+    """VREF of the nominal string: 500 segments over the 293 - code below the tap."""
+    return [0.47 * 500 / (293 - code) for code in range(codes)]
+
+
+def test_trim_transfer_of_the_nominal_string():
+    steps, down, up, reversals = figures.trim_transfer(list(range(64)), ideal_trim())
+    assert min(steps) == pytest.approx(100 / 292, rel=1e-9)
+    assert max(steps) == pytest.approx(100 / 230, rel=1e-9)
+    assert down == pytest.approx((1 - 261 / 293) * 100, rel=1e-9)
+    assert up == pytest.approx((261 / 230 - 1) * 100, rel=1e-9)
+    assert reversals == 0
+
+
+def test_trim_transfer_counts_a_flat_step_and_a_reversal():
+    volts = ideal_trim()
+    volts[24] = volts[23]
+    volts[41], volts[42] = volts[42], volts[41]
+    steps, _, _, reversals = figures.trim_transfer(list(range(64)), volts)
+    assert reversals == 2
+    assert steps[23] == 0
+
+
+def test_trim_transfer_of_a_reversed_string_is_all_reversals():
+    steps, down, up, reversals = figures.trim_transfer(list(range(64)), ideal_trim()[::-1])
+    assert reversals == 63
+    assert down < 0 and up < 0
+
+
+def test_trim_transfer_refuses_missing_codes():
+    with pytest.raises(figures.MeasureError):
+        figures.trim_transfer(list(range(32)), ideal_trim(32))
+    with pytest.raises(figures.MeasureError):
+        figures.trim_transfer([0, 2, 1] + list(range(3, 64)), ideal_trim())
+
+
+def test_trim_bench_from_a_file(tmp_path):
+    (tmp_path / "trim.txt").write_text("".join(f" {code} {volt:.9f}\n" for code, volt in enumerate(ideal_trim())))
+    done = subprocess.run([sys.executable, str(pathlib.Path(figures.__file__)), "trim", str(tmp_path)],
+                          capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0
+    values = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
+    assert float(values["step_min_pct"]) == pytest.approx(0.342466, rel=1e-5)
+    assert float(values["range_down_pct"]) == pytest.approx(10.9215, rel=1e-5)
+    assert float(values["reversals"]) == 0
+
+
+def test_tc_bench_reports_the_shift_from_code_100000(tmp_path):
+    temperatures = [-40, 27, 85]
+    (tmp_path / "tc.txt").write_text("".join(f" {t} {0.9 + 2e-5 * t}\n" for t in temperatures))
+    (tmp_path / "tc_mid.txt").write_text("".join(f" {t} {0.9 + 1e-5 * t}\n" for t in temperatures))
+    done = subprocess.run([sys.executable, str(pathlib.Path(figures.__file__)), "tc", str(tmp_path)],
+                          capture_output=True, text=True, env={"PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0
+    values = dict(line.split(" = ") for line in done.stdout.strip().splitlines())
+    tc_code = 2e-5 * 125 / (0.9 + 2e-5 * 24) / 125 * 1e6
+    tc_mid = 1e-5 * 125 / (0.9 + 1e-5 * 24) / 125 * 1e6
+    assert float(values["tc_ppm"]) == pytest.approx(tc_code, rel=1e-4)
+    assert float(values["tc_shift_ppm"]) == pytest.approx(tc_code - tc_mid, rel=1e-4)
+
+
+def test_tc_bench_refuses_a_missing_or_other_sweep_at_code_100000(tmp_path):
+    (tmp_path / "tc.txt").write_text(" -40 0.9\n 27 0.9001\n 85 0.9002\n")
+    command = [sys.executable, str(pathlib.Path(figures.__file__)), "tc", str(tmp_path)]
+    assert subprocess.run(command, capture_output=True, text=True).returncode != 0
+    (tmp_path / "tc_mid.txt").write_text(" -40 0.9\n 30 0.9001\n 85 0.9002\n")
+    assert subprocess.run(command, capture_output=True, text=True).returncode != 0
+
+
+def change_run(fall=152e-6, moved=153e-6, rise=161e-6, new=0.93, late=None):
+    """A run with done high from 92 us, the pins changed at 150.3 us, the select moved and VREF settling to new."""
+    times = [index * 0.1e-6 for index in range(2001)]
+    done, vref, select = [], [], []
+    for time in times:
+        high = 92e-6 <= time < fall or time >= rise
+        if late is not None and late <= time < late + 1e-6:
+            high = False
+        done.append(1.0 if high else 0.0)
+        select.append(32.0 if time < moved else 40.0)
+        vref.append(0.9 if time < moved else new - (new - 0.9) * math.exp(-(time - moved) / 1e-6))
+    return times, vref, done, select
+
+
+def test_trim_change_times_from_the_pin_change():
+    times, vref, done, select = change_run()
+    low, order, high, error, final = figures.trim_change(times, vref, done, select, 150.3e-6)
+    assert low == pytest.approx(1.7e-6, abs=0.2e-6)
+    assert order == pytest.approx(1.0e-6, abs=0.2e-6)
+    assert high == pytest.approx(8.0e-6, abs=0.2e-6)
+    assert final == pytest.approx(0.93, rel=1e-6)
+    assert error == pytest.approx(0.03 * math.exp(-8.0) / 0.93 * 100, rel=0.2)
+
+
+def test_trim_change_gives_a_negative_order_when_the_select_moves_first():
+    times, vref, done, select = change_run(fall=153e-6, moved=152e-6, rise=160e-6)
+    low, order, high, _, _ = figures.trim_change(times, vref, done, select, 150.3e-6)
+    assert low == pytest.approx(2.7e-6, abs=0.2e-6)
+    assert order == pytest.approx(-1.0e-6, abs=0.2e-6)
+    assert high == pytest.approx(8.0e-6, abs=0.2e-6)
+
+
+def test_trim_change_sees_vref_still_moving_when_done_rises():
+    times, vref, done, select = change_run(fall=151.2e-6, moved=151.3e-6, rise=151.8e-6)
+    _, _, _, error, _ = figures.trim_change(times, vref, done, select, 150.3e-6)
+    assert error > 1
+
+
+def test_trim_change_refuses_done_low_at_the_change_or_falling_again():
+    times, vref, done, select = change_run(fall=140e-6)
+    with pytest.raises(figures.MeasureError):
+        figures.trim_change(times, vref, done, select, 150.3e-6)
+    times, vref, done, select = change_run(late=170e-6)
+    with pytest.raises(figures.MeasureError):
+        figures.trim_change(times, vref, done, select, 150.3e-6)
+
+
+def test_trim_change_refuses_a_run_without_the_rise_or_the_new_select():
+    times, vref, done, select = change_run(rise=1)
+    with pytest.raises(figures.MeasureError):
+        figures.trim_change(times, vref, done, select, 150.3e-6)
+    times, vref, done, select = change_run(moved=1)
+    with pytest.raises(figures.MeasureError):
+        figures.trim_change(times, vref, done, select, 150.3e-6)

@@ -94,6 +94,28 @@ def test_dac_fit_refuses_a_falling_transfer():
         modelfit.dac_fit(codes, offsets, 0.53)
 
 
+def attenuations(selects, middle=0.522, segment=0.002):
+    return [middle - segment * (select - 32) for select in selects]
+
+
+def test_divider_line_recovers_ratio_and_segment():
+    ratio, segment = modelfit.divider_line([16, 48], attenuations([16, 48]), 32)
+    assert ratio == pytest.approx(1 / 0.522)
+    assert segment == pytest.approx(0.002)
+    assert modelfit.divider_line([48, 16], attenuations([48, 16]), 32) == pytest.approx((1 / 0.522, 0.002))
+
+
+def test_divider_line_sees_a_doubled_segment():
+    assert modelfit.divider_line([16, 48], attenuations([16, 48], segment=0.004), 32)[1] == pytest.approx(0.004)
+
+
+def test_divider_line_refuses_a_reversed_tap():
+    with pytest.raises(MeasureError, match="reversed"):
+        modelfit.divider_line([16, 48], attenuations([16, 48], segment=-0.002), 32)
+    with pytest.raises(MeasureError, match="between 0 and 1"):
+        modelfit.divider_line([16, 48], attenuations([16, 48], middle=1.2), 32)
+
+
 def test_unit_currents():
     unit, half = modelfit.unit_currents(1.0e-6, 1.0e-6 + 63 * 16e-9, 1.0e-6, 1.0e-6 - 0.53 * 16e-9)
     assert unit == pytest.approx(16e-9)
@@ -129,6 +151,40 @@ def sar(level):
 @pytest.mark.parametrize("level, found", [(0.5, 0), (1.0, 0), (31.2, 31), (32.0, 31), (32.01, 32), (63.5, 63), (99, 63)])
 def test_search_finds_the_last_code_below_balance(level, found):
     assert sar(level) == found
+
+
+DRAWN = [500 / (293 - select) for select in range(64)]
+
+
+@pytest.mark.parametrize("vref, select", [(0.93, 23), (0.87, 41), (500 / 261 * 0.9 * 261 / 500, 32), (2.0, 0), (0.5, 63)])
+def test_nearest_select(vref, select):
+    assert modelfit.nearest_select(vref, DRAWN, 32, 0.9) == select
+
+
+def test_nearest_select_takes_the_lower_code_on_a_tie():
+    assert modelfit.nearest_select(2.0, [1.0, 2.0, 3.0], 1, 1.5) == 0
+    assert modelfit.nearest_select(2.0, [1.0, 2.0, 3.0], 1, 2.5) == 1
+
+
+def test_nearest_select_refuses_a_negative_level():
+    with pytest.raises(MeasureError, match="positive"):
+        modelfit.nearest_select(-0.9, DRAWN, 32, 0.9)
+
+
+def test_crossing_either_way():
+    xs = [step * 0.1 for step in range(-5, 6)]
+    assert modelfit.crossing(xs, [3 * (x - 0.23) for x in xs]) == pytest.approx(0.23)
+    assert modelfit.crossing(xs, [-(x + 0.17) for x in xs]) == pytest.approx(-0.17)
+
+
+def test_crossing_must_happen_once():
+    xs = [0.0, 1.0, 2.0, 3.0]
+    with pytest.raises(MeasureError, match="0 times"):
+        modelfit.crossing(xs, [1.0, 2.0, 3.0, 4.0])
+    with pytest.raises(MeasureError, match="2 times"):
+        modelfit.crossing(xs, [-1.0, 1.0, -1.0, -2.0])
+    with pytest.raises(MeasureError, match="as many"):
+        modelfit.crossing(xs, [-1.0, 1.0])
 
 
 def test_logic_level():
@@ -178,6 +234,67 @@ def test_largest_difference_either_way():
         modelfit.largest_difference(temps, [0.9] * 3, [-40.0, 30.0, 85.0], [0.9] * 3)
 
 
+# Comparisons
+
+def check_values(offsets):
+    return {check: [0.9 + offsets.get(check, 0.0) * (index == 2) for index in range(len(model.CHECK_TEMPS))]
+            for check in model.CHECKS}
+
+
+def test_checks_are_grouped_by_dac_and_select():
+    transistors = check_values({})
+    assert model.compare_checks(check_values({(8, 32): 0.4e-3, (32, 63): -0.7e-3}), transistors) == \
+        pytest.approx((0.4e-3, 0.7e-3))
+    assert model.compare_checks(check_values({(56, 32): -0.9e-3, (32, 0): 0.2e-3}), transistors) == \
+        pytest.approx((0.9e-3, 0.2e-3))
+    assert model.compare_checks(transistors, check_values({(24, 32): 0.3e-3, (40, 32): -0.5e-3})) == \
+        pytest.approx((0.5e-3, 0.0))
+
+
+def test_compared_codes_stay_out_of_the_fit():
+    assert not set(model.CHECK_CODES + (model.MIDSCALE,)) & set(model.CODES)
+    assert not set(model.CHECK_SELECTS + (model.MIDSCALE,)) & set(model.DIVIDER_CODES)
+    compared = set(range(model.SWEEP[0], model.SWEEP[1] + 1, model.SWEEP[2]))
+    assert len(model.FIT_TEMPS) < len(compared) / 4
+
+
+def test_bias_levels_lie_midway():
+    codes = {(16, 27.0): {"v(vref)": 0.88, "v(xdut.dacp)": 0.60}, (48, 27.0): {"v(vref)": 0.92, "v(xdut.dacp)": 0.64}}
+    assert model.bias_levels(codes, 27.0) == pytest.approx({"v(vref)": 0.90, "v(xdut.dacp)": 0.62})
+
+
+def test_nominal_ratio():
+    assert model.nominal_ratio(32) == pytest.approx(500 / 261)
+    assert model.nominal_ratio(0) < 500 / 261 < model.nominal_ratio(63)
+
+
+# Model card
+
+def test_card_is_read_back(tmp_path):
+    parameters = dict(PARAMETERS, segment0=2.1e-3, vcore1=-1.25e-5)
+    path = tmp_path / "card.txt"
+    path.write_text(model.model_card(parameters))
+    assert model.read_card(path) == pytest.approx(parameters, rel=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* nothing\n", "model line"),
+    (".model iglrefcal_fit iglrefcal\n+ tref=300.15 vcore0=0.4x7\n", "not a parameter"),
+    (".model iglrefcal_fit iglrefcal\ntref=300.15\n", "continuation"),
+    (".model iglrefcal_fit iglrefcal\n+ tref=300.15 vcore0=0.47\n", "lacks ratio0"),
+])
+def test_bad_card_fails(tmp_path, text, message):
+    path = tmp_path / "card.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        model.read_card(path)
+
+
+def test_missing_card_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        model.read_card(tmp_path / "card.txt")
+
+
 # Bench set-up
 
 HEADER = """* tt
@@ -210,14 +327,19 @@ def test_place_needs_the_environment():
 
 # Compiled model
 
-PARAMETERS = {"tref": 300.15, "vcore0": 0.47, "ratio0": 23 / 12, "vos0": 0.0, "step0": 0.5e-3, "half": 0.5,
-              "trip0": 0.75, "gain0": 1e7}
+PARAMETERS = {"tref": 300.15, "vcore0": 0.47, "ratio0": 23 / 12, "segment0": 0.002, "vos0": 0.0, "step0": 0.5e-3,
+              "half": 0.5, "trip0": 0.75, "gain0": 1e7}
 
 
 class Folder:
     def __init__(self, folder):
         self.folder = folder
         self.vdd = 1.8
+        self.temp = 27.0
+
+
+def tap(select, ratio=23 / 12, segment=0.002):
+    return 1 / (1 / ratio - segment * (select - 32))
 
 
 @pytest.fixture(scope="module")
@@ -284,3 +406,59 @@ def test_stale_raw_is_removed(compiled):
     (place.folder / "stale.raw").write_text("old")
     model.ngspice(place, "stale", "* stale\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
     assert not (place.folder / "stale.raw").exists()
+
+
+def test_vref_against_the_select_code(compiled):
+    place, osdi = compiled
+    ratios = model.select_ratios(place, osdi, PARAMETERS, 27)
+    assert ratios == pytest.approx([tap(select) for select in range(64)], rel=1e-9)
+    assert ratios[0] / ratios[32] == pytest.approx((12 / 23) / (12 / 23 + 0.064))
+
+
+def test_select_codes_at_the_macro_level(compiled):
+    place, osdi = compiled
+    values = model.model_check(place, osdi, dict(PARAMETERS, segment1=1e-6))
+    fb = 0.47 + 0.375e-3
+    assert values[32, 0][0] == pytest.approx(fb * tap(0, segment=0.002 - 67e-6), abs=1e-9)
+    assert values[32, 63][-1] == pytest.approx(fb * tap(63, segment=0.002 + 58e-6), abs=1e-9)
+    assert values[8, 32][3] == pytest.approx(23 / 12 * (0.47 + 0.5e-3 * (8 - 31.25)), abs=1e-9)
+    assert values[56, 32][3] == pytest.approx(23 / 12 * (0.47 + 0.5e-3 * (56 - 31.25)), abs=1e-9)
+
+
+def test_core_and_ratio_errors_move_vref_alone(compiled):
+    place, osdi = compiled
+    units = [model.Unit(31, 0.3e-3), model.Unit(31, 0.3e-3, 40, 2e-3, 1e-3)]
+    plain, moved = model.closed_loop(place, osdi, PARAMETERS, units, 27, "errors")
+    fb = 0.47 + 0.3e-3 - 0.125e-3
+    assert plain["vref"][0] == pytest.approx(fb * 23 / 12, abs=1e-9)
+    assert moved["vref"][0] == pytest.approx((fb + 2e-3) * tap(40) * 1.001, abs=1e-9)
+    assert moved["vcore"][0] - moved["fb"][0] == pytest.approx(plain["vcore"][0] - plain["fb"][0], abs=1e-12)
+
+
+def test_decision_of_the_model(compiled):
+    place, osdi = compiled
+    # 1000 V/V and a trip 0.2 V below balance put the decision about 0.2 mV below, less the tanh's bend
+    trip = 23 / 12 * 0.47 - 0.2
+    parameters = dict(PARAMETERS, gain0=1000.0, trip0=trip)
+    vin = 0.0
+    for _ in range(5):
+        balance = 23 / 12 * (0.47 + vin)
+        vin = balance / 1000.0 * math.atanh((trip - balance) / balance)
+    expected = vin - 0.5e-3 * (32 - 31.5 - 0.25)
+    assert model.decision(place, osdi, parameters) == pytest.approx(expected, abs=2e-8)
+
+
+def test_one_point_trim(compiled):
+    place, osdi = compiled
+    parameters = dict(PARAMETERS, vcore0=0.46)
+    draws, found = [0.0, -0.4e-3, 0.7e-3], [31, 32, 30]
+    every, changes, at_reference, over, selects = model.trim(place, osdi, parameters, draws, found, 0.0, 0.0)
+    for draw, code, select, value in zip(draws, found, selects, at_reference):
+        fb = 0.46 + draw + 0.5e-3 * (code - 31.25)
+        best = min(range(64), key=lambda candidate: abs(fb * tap(candidate) - 0.9))
+        assert select == best
+        assert value == pytest.approx(fb * tap(best), abs=1e-9)
+    assert selects[0] == 37
+    assert over == pytest.approx(at_reference + [value for value in at_reference for _ in range(11)], abs=1e-9)
+    assert changes == pytest.approx([0.0] * 33, abs=1e-12)
+    assert every[:3] == pytest.approx([0.125e-3, 0.025e-3, -0.075e-3], abs=1e-9)

@@ -68,10 +68,12 @@ def write_run(run, corners=("tt", "slow", "fast"), cells=EXTRACTED):
     rows = []
     for step in range(2001):
         time = step * 0.1e-6
-        done = 1.8 if time >= 92e-6 else 0.0
+        done = 1.8 if time >= 92e-6 and not 152e-6 <= time < 161e-6 else 0.0
         vref = 0.9 * (1 - math.exp(-time / 5e-6))
-        rows.append(" ".join(f"{time:.9e} {value:.9e}" for value in (vref, 0.47, 0.47, done, -37e-6)))
-    write_bench(run, "startup", "tt", {"startup.txt": "\n".join(rows) + "\n", "wait_end.txt": "6.0e-05\n"}, cells)
+        select = 32 if time < 153e-6 else 40
+        rows.append(" ".join(f"{time:.9e} {value:.9e}" for value in (vref, 0.47, 0.47, done, -37e-6, select)))
+    write_bench(run, "startup", "tt", {"startup.txt": "\n".join(rows) + "\n", "wait_end.txt": "6.0e-05\n",
+                                       "change.txt": "1.503e-04\n"}, cells)
 
 
 def test_unwrapped_phase_passes_minus_180():
@@ -105,6 +107,13 @@ def test_startup_trace_finds_its_edges(tmp_path):
     *_, cal_rise, done_rise = plot_datasheet.startup_trace(tmp_path)
     assert cal_rise == pytest.approx(60e-6)
     assert done_rise == pytest.approx(91.9e-6, abs=0.11e-6)
+
+
+def test_startup_trace_refuses_a_run_without_its_change_time(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "spec" / "startup" / "tt" / "change.txt").unlink()
+    with pytest.raises(MeasureError):
+        plot_datasheet.startup_trace(tmp_path)
 
 
 def test_netlist_label(tmp_path):

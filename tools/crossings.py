@@ -3,6 +3,7 @@
 
 import argparse
 import datetime
+import itertools
 import pathlib
 import re
 import subprocess
@@ -11,9 +12,11 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "crossings/iglrefcal_crossings.toml"
-BENCHES = ["loop", "psrr", "tc", "dac", "overdrive", "corestart", "coreloop"]
+BENCHES = ["loop", "psrr", "tc", "dac", "overdrive", "corestart", "coreloop", "trim"]
 REFERENCES = ["tt", "slow", "fast"]
 FAR = 2.0
+TARGET_V = 0.9
+TRIM_ENDS = (0, 63)
 
 FIGURE_LINE = re.compile(r"^(\w+) (\w+)((?: \w+=\S+)*): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), ([^:]+): (.*)$")
@@ -162,16 +165,41 @@ def run_corner(config, corner, benches, out, jobs):
     return output
 
 
-def read_corner(text, corner, benches):
-    """Results of one corner, with a failure for each bench that printed nothing."""
+def variants(specs, bench):
+    """Settings such as {'vtrim': 0} at which the rows of a bench run, from their at, rows with samples left out."""
+    found = []
+    for spec in specs:
+        if not spec["figure"].startswith(f"{bench}.") or not spec.get("at") or spec.get("samples"):
+            continue
+        names = sorted(spec["at"])
+        choices = [value if isinstance(value, list) else [value] for value in (spec["at"][name] for name in names)]
+        for combination in itertools.product(*choices):
+            variant = dict(zip(names, combination))
+            if variant not in found:
+                found.append(variant)
+    return found
+
+
+def settings_text(variant):
+    return " ".join(f"{name}={value:g}" if isinstance(value, (int, float)) else f"{name}={value}" for name, value in variant.items())
+
+
+def read_corner(text, corner, benches, specs=()):
+    """Results of one corner, with a failure for each bench, and each of its rows' at settings, that printed nothing."""
     try:
         figures, failures, rows, missing = parse_output(text)
     except CrossingError as error:
         return {}, {(bench, corner, ""): f"the output could not be read ({error})" for bench in benches}, [], {}
     for bench in benches:
-        printed = any(case[:2] == (bench, corner) for case in list(figures) + list(failures))
-        if not printed and bench not in missing:
+        if bench in missing:
+            continue
+        printed = [case for case in list(figures) + list(failures) if case[:2] == (bench, corner)]
+        if not printed:
             failures[(bench, corner, "")] = "signoff sim printed nothing for this bench"
+            continue
+        for variant in variants(specs, bench):
+            if not any(settings_match({"at": variant}, case[2]) for case in printed):
+                failures[(bench, corner, settings_text(variant))] = "signoff sim printed nothing at these settings"
     return figures, failures, rows, missing
 
 
@@ -239,7 +267,51 @@ def figure_table(bench, name, figures, rows, held, stretch, results):
     return lines, missed, far
 
 
-def write_record(path, date, config, benches, crossings, results, specs, netlists=()):
+def tc_value(results, name, trim=None):
+    """VREF at 27 C from the tc bench at one corner, at the untrimmed code or at a VTRIM code of the rows' at."""
+    figures = results[name][0]
+    for (bench, corner, settings), values in sorted(figures.items()):
+        if bench != "tc" or corner != name:
+            continue
+        if (trim is None and settings == "") or (trim is not None and settings_match({"at": {"vtrim": trim}}, settings)):
+            if "vref_27c_v" not in values:
+                raise CrossingError(f"tc at {name}{' ' + settings if settings else ''} printed no vref_27c_v")
+            return values["vref_27c_v"]
+    return None
+
+
+def vref_section(names, processes, results):
+    """Lines of the VREF table at 27 C, with the figures that could not be read and the corners out of the trim's reach."""
+    lines = ["| Corner | Process | VREF at 27 C (V) | From 0.9 V (mV) | From 0.9 V (%) | Code 0 (V) | Code 63 (V) | 0.9 V within the trim |",
+             "|---|---|---|---|---|---|---|---|"]
+    problems, unreached, by_process = [], [], {}
+    for name in names:
+        try:
+            untrimmed = tc_value(results, name)
+            ends = [tc_value(results, name, trim) for trim in TRIM_ENDS]
+        except CrossingError as error:
+            problems.append(str(error))
+            lines.append(f"| {name} | {processes[name]} | unreadable | | | | | |")
+            continue
+        if untrimmed is None:
+            lines.append(f"| {name} | {processes[name]} | no value | | | | | |")
+            continue
+        by_process.setdefault(processes[name], []).append(untrimmed)
+        cells = [format_value(end) if end is not None else "not run" for end in ends]
+        if None in ends:
+            reach = "codes 0 and 63 not run"
+        elif min(ends) <= TARGET_V <= max(ends):
+            reach = "yes"
+        else:
+            reach = "no"
+            unreached.append(f"{name}: VREF at 27 C is {format_value(untrimmed)} V, and codes 0 and 63 give {cells[0]} and {cells[1]} V")
+        lines.append(f"| {name} | {processes[name]} | {format_value(untrimmed)} | {(untrimmed - TARGET_V) * 1e3:+.1f} "
+                     f"| {(untrimmed / TARGET_V - 1) * 100:+.2f} | {cells[0]} | {cells[1]} | {reach} |")
+    spans = [f"{min(values):.4f} to {max(values):.4f} V at {process}" for process, values in sorted(by_process.items())]
+    return lines, spans, problems, unreached
+
+
+def write_record(path, date, config, benches, crossings, results, specs, netlists=(), jobs=3, out="build/crossings"):
     """Markdown record of every case, failures included."""
     held = rows_of_figures(specs)
     stretch = {spec["name"] for spec in specs if spec.get("stretch")}
@@ -273,16 +345,24 @@ def write_record(path, date, config, benches, crossings, results, specs, netlist
             if row["verdict"] not in OK and row["row"] not in stretch and entry not in missed:
                 missed.append(entry)
 
+    # Tabulate VREF at 27 C
+    names = REFERENCES + [corner["name"] for corner in crossings]
+    processes = {**{name: name for name in REFERENCES}, **{corner["name"]: corner["process"] for corner in crossings}}
+    vref_lines, spans, problems, unreached = vref_section(names, processes, results)
+    broken += problems
+
     lines = [
         "# Crossing runs",
         "",
-        "The short benches of iglrefcal are run here, outside CI, at the crossings of process, supply and temperature that the specification's ranges allow. "
+        "The short benches of iglrefcal are run here, outside CI, at the crossings of process, supply and temperature that the specification's ranges allow, "
+        "and at the kit's skewed process corners sf and fs, each with both passive corners. "
         "Each row's verdict names the netlist it was judged on. "
         "Beside each figure stand the same bench's figures at tt, slow and fast, "
-        f"and a figure is marked as moved far when it lies more than {FAR:g} times the spread of those three values outside their range.",
+        f"and a figure is marked as moved far when it lies more than {FAR:g} times the spread of those three values outside their range. "
+        "A bench whose rows run at more than one setting (such as VTRIM codes 0 and 63) is listed at each setting.",
         "",
         f"This file is written by tools/crossings.py (`make crossings`), last run on {date}. "
-        f"Each corner is one call of `signoff sim {config} {' '.join(benches)} --corner CORNER --samples 0 -j 3 --out build/crossings/CORNER`. "
+        f"Each corner is one call of `signoff sim {config} {' '.join(benches)} --corner CORNER --samples 0 -j {jobs} --out {out}/CORNER`. "
         "A bench that the configuration lacks is left out of the call and listed as a failed run.",
         "",
         *[f"{entry}, as the closing line of signoff sim puts it. A cell that it does not name there, such as a drawn iglrefcal_core, is simulated from its extracted layout." for entry in netlists],
@@ -296,9 +376,30 @@ def write_record(path, date, config, benches, crossings, results, specs, netlist
     lines += ["", "## Missed rows", ""] + ([f"- {entry}" for entry in missed] or ["None."])
     lines += ["", "## Failed runs", ""] + ([f"- {entry}" for entry in broken] or ["None."])
     lines += ["", "## Figures that moved far", ""] + ([f"- {entry}" for entry in far] or ["None."])
+    lines += [
+        "",
+        "## VREF at 27 C",
+        "",
+        "VCORE adds a PTAT share, the VGS difference of the subthreshold pair over a resistor ratio, "
+        "to a CTAT share, the VGS of one subthreshold nfet_01v8 over R3. "
+        "The CTAT share is an absolute VGS and follows the nfet_01v8 threshold, "
+        "while pfet_01v8_lvt mirrors set how much of each share reaches R4, so VCORE also follows the pfet_01v8_lvt threshold. "
+        "In the ss and ff corners both thresholds move the same way and the two effects largely cancel. "
+        "The skewed corners move them apart (in the kit's fs corner the nfet_01v8 threshold rises by about 27 mV while the pfet_01v8_lvt threshold falls by about 155 mV), "
+        "so the effects add there and the untrimmed VREF moves furthest. The absolute trim (VTRIM) must bring every corner back to 0.9 V.",
+        "",
+        "The table gives the tc bench's VREF at 27 C at the untrimmed code 100000 and, where the rows run them, at codes 0 and 63. "
+        + (f"VREF at 27 C lies from {', from '.join(spans)}." if spans else "No corner gave VREF at 27 C."),
+        "",
+        *vref_lines,
+        "",
+        "Corners where 0.9 V lies outside the VREF of codes 0 and 63:",
+        "",
+        *([f"- {entry}" for entry in unreached] or ["None."]),
+    ]
     lines += ["", "## Cases", ""] + sections
     pathlib.Path(path).write_text("\n".join(lines).rstrip() + "\n")
-    return missed, broken, far
+    return missed, broken, far, unreached
 
 
 def main():
@@ -307,7 +408,7 @@ def main():
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--record", default="doc/records/crossings.md")
     parser.add_argument("--bench", action="append", help="these benches only (default: every short bench)")
-    parser.add_argument("--corner", action="append", help="these crossings only (default: every corner of the configuration's own)")
+    parser.add_argument("--corner", action="append", help="this crossing only, repeated for more (default: every corner that the configuration adds)")
     parser.add_argument("-j", "--jobs", type=int, default=3)
     parser.add_argument("--reread", action="store_true", help="write the record again from the output saved by the last run")
     arguments = parser.parse_args()
@@ -318,6 +419,9 @@ def main():
         specs = load_config(config_path)["specs"]
     except (CrossingError, OSError, tomllib.TOMLDecodeError) as error:
         sys.exit(f"crossings: {error}")
+    unknown = sorted(set(arguments.corner or []) - {corner["name"] for corner in added})
+    if unknown:
+        sys.exit(f"crossings: {arguments.config} adds no corner {', '.join(unknown)}")
     crossings = [corner for corner in added if not arguments.corner or corner["name"] in arguments.corner]
     if not crossings:
         sys.exit(f"crossings: {arguments.config} adds no corner to run")
@@ -335,7 +439,7 @@ def main():
                 sys.exit(f"crossings: {saved} is missing, so {corner} cannot be reread")
         else:
             saved.write_text(run_corner(arguments.config, corner, benches, arguments.out, arguments.jobs))
-        results[corner] = read_corner(saved.read_text(), corner, benches)
+        results[corner] = read_corner(saved.read_text(), corner, benches, specs)
         figures, failures, rows, missing = results[corner]
         print(f"crossings: {corner}: {len(figures)} runs with figures, {len(failures)} failed, "
               f"{sum(row['verdict'] not in OK for row in rows)} rows not met, {len(missing)} benches missing", flush=True)
@@ -343,14 +447,14 @@ def main():
     # Write the record
     date = datetime.date.today().isoformat()
     netlists = sorted({entry for corner in results for entry in netlists_of((out / f"{corner}.out").read_text())})
-    missed, broken, far = write_record(ROOT / arguments.record, date, arguments.config, benches, crossings, results,
-                                       specs, netlists)
+    missed, broken, far, unreached = write_record(ROOT / arguments.record, date, arguments.config, benches, crossings,
+                                                  results, specs, netlists, arguments.jobs, arguments.out)
     print(f"crossings: wrote {arguments.record}")
-    for title, entries in (("missed", missed), ("failed", broken), ("moved far", far)):
+    for title, entries in (("missed", missed), ("failed", broken), ("moved far", far), ("outside the trim", unreached)):
         for entry in entries:
             print(f"crossings: {title}: {entry}")
-    if missed or broken:
-        sys.exit(f"crossings: {len(missed)} rows missed and {len(broken)} runs failed")
+    if missed or broken or unreached:
+        sys.exit(f"crossings: {len(missed)} rows missed, {len(broken)} runs failed and {len(unreached)} corners outside the trim")
 
 
 if __name__ == "__main__":

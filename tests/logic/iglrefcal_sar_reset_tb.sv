@@ -19,14 +19,18 @@ module iglrefcal_sar_reset_tb;
     logic       cal;
     logic [5:0] trim;
     logic       done;
+    logic [5:0] vtrim;
+    logic [5:0] vsel;
 
     iglrefcal_sar dut (
         .clk   (clk),
         .rst_n (rst_n),
         .cmp   (cmp),
+        .vtrim (vtrim),
         .cal   (cal),
         .trim  (trim),
-        .done  (done)
+        .done  (done),
+        .vsel  (vsel)
     );
 
     bit clock_running = 1'b0;
@@ -68,9 +72,11 @@ module iglrefcal_sar_reset_tb;
                     if (trim[index] !== 1'b0 && trim[index] !== 1'b1) unknown_outputs++;
                 if (cal !== 1'b0 && cal !== 1'b1) unknown_outputs++;
                 if (done !== 1'b0 && done !== 1'b1) unknown_outputs++;
-                if (^{done, cal, trim} === 1'bx && unknown_outputs <= MAX_PRINTED)
-                    $display("unknown output at %0.3f us: cal %b trim %b done %b",
-                             $realtime / 1000.0, cal, trim, done);
+                foreach (vsel[index])
+                    if (vsel[index] !== 1'b0 && vsel[index] !== 1'b1) unknown_outputs++;
+                if (^{vsel, done, cal, trim} === 1'bx && unknown_outputs <= MAX_PRINTED)
+                    $display("unknown output at %0.3f us: cal %b trim %b done %b vsel %b",
+                             $realtime / 1000.0, cal, trim, done, vsel);
             end
         end
     end
@@ -89,13 +95,26 @@ module iglrefcal_sar_reset_tb;
         #(200.0);
         rst_n = 1'b0;
         sampling = 1'b1;
-        #(5000.0);
+        #(1700.0);
+
+        // Drive VTRIM once the microcontroller is out of its own reset
+        vtrim = 6'b011010;
+        #(3300.0);
         clk = 1'b0;
         clock_running = 1'b1;
         repeat (3) @(posedge clk);
         offset_mv = 3.1;
         release_reset();
-        repeat (CALIBRATION_EDGES + 10) @(posedge clk);
+        repeat (CALIBRATION_EDGES + 2) @(posedge clk);
+
+        // VTRIM moved after CAL_DONE and again before CAL_DONE rises
+        $display("VTRIM moved after CAL_DONE");
+        #(PERIOD_NS / 3.0);
+        vtrim = 6'b100111;
+        repeat (4) @(posedge clk);
+        #(PERIOD_NS / 3.0);
+        vtrim = 6'b000101;
+        repeat (12) @(posedge clk);
 
         // Reset in the middle of the third bit
         $display("reset asserted during a search");
@@ -106,6 +125,7 @@ module iglrefcal_sar_reset_tb;
         release_reset();
         repeat (58) @(posedge clk);
         #(PERIOD_NS / 4.0);
+        vtrim = 6'b111001;
         rst_n = 1'b0;
         repeat (2) @(posedge clk);
         offset_mv = 12.2;

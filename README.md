@@ -1,6 +1,6 @@
 # iglrefcal
 
-iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, where it serves the on-chip ADC and LDOs. A MOS-only subthreshold core makes VCORE, about 0.47 V, from the CTAT gate-source voltage of one subthreshold nfet and the PTAT difference of a subthreshold pair, set by res_high_po ratios. A two-stage Miller buffer with a pfet_01v8_lvt input pair and a res_high_po divider of 23/12 drives VREF. At every power-up the buffer is turned into an open-loop comparator, and SAR logic searches a 6-bit current trim DAC in its first stage, so that the buffer's own input offset is cancelled. The core is drawn by a gdstk script, and every bench of the macro simulates its extracted netlist. The macro draws 37.0 uA at 1.8 V and 27 C, the 9 uA of its rated load included, against a limit of 45 uA (results table below).
+iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, where it serves the on-chip ADC and LDOs. A MOS-only subthreshold core makes VCORE, about 0.47 V, from the CTAT gate-source voltage of one subthreshold nfet and the PTAT difference of a subthreshold pair, set by res_high_po ratios. A two-stage Miller buffer with a pfet_01v8_lvt input pair and a res_high_po divider drives VREF. At every power-up the buffer is turned into an open-loop comparator, and SAR logic searches a 6-bit current trim DAC in its first stage, so that the buffer's own input offset is cancelled. The divider's tap is chosen by six pins, VTRIM[5:0], which trim the absolute value of VREF from -10.9% to +13.5% of its untrimmed value in steps of 0.34 to 0.44%, so a part trimmed once at 27 C holds 0.9 V within about 2 mV there. The core is drawn by a gdstk script, and every bench of the macro simulates its extracted netlist. The macro draws 37.0 uA at 1.8 V and 27 C, the 9 uA of its rated load included, against a limit of 45 uA (results table below).
 
 ```
                           VDD, 1.6 to 2.0 V
@@ -11,67 +11,91 @@ iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, 
  |  I-VGS and I-V stage | IPTAT, IZTC_AMP ------------>| bias   Cc, Rz, switch     |  | iglrefcal_divider |
  |                      |                              | DACP, DACN  readout gate  |  +----+--------------+
  |                      | IZTC_DAC  +---------------+  |                           |       | FB, to the mux
- +----------------------+---------->| iglrefcal_dac |->|                           |
-                                    +---------------+  +-------------+-------------+
-                                        ^ TRIM[5:0], CAL             | CMPIN
-                                        |                   sky130_fd_sc_hd__inv_1
-                                        |                            | CMP
-                            +-----------+----------------------+     |
-          CLK, RST_N ------>| iglrefcal_sar (SystemVerilog)    |<----+
-                            | CAL, TRIM[5:0], CAL_DONE         |
+ +----------------------+---------->| iglrefcal_dac |->|                           |       ^ tap select
+                                    +---------------+  +-------------+-------------+       |
+                                        ^ TRIM[5:0], CAL             | CMPIN               |
+                                        |                   sky130_fd_sc_hd__inv_1         |
+                                        |                            | CMP                 |
+                            +-----------+----------------------+     |                     |
+          CLK, RST_N ------>| iglrefcal_sar (SystemVerilog)    |<----+                     |
+          VTRIM[5:0] ------>| CAL, TRIM[5:0], CAL_DONE, VSEL   |---------------------------+
                             +----------------------------------+
 ```
 
 ## Results
 
-`signoff run signoff/iglrefcal.toml` (the command that `make test` runs) ends SIGNOFF PASS on 2026-12-25, with every row met and its four planted faults caught, and `signoff run signoff/core.toml` of the same day ends SIGNOFF PASS too. The table below is the specification table of that run. Corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacitors high) and fast (ff, 2.0 V, 85 C, resistors and capacitors low). Mismatch rows hold 16 fixed-seed samples at each corner. In every row the reference core is its extracted layout, and the buffer, DAC, divider and standard cells are schematic netlists. The status column is signoff's own, which calls a row "met on the schematic" while any block of it is a schematic. Rows whose about text says "model" come from the behavioural model, fitted at the same corner from block runs of those netlists. Noise figures are estimates from .noise, because transient runs are noiseless. Rows marked "(reported)" have no limit.
+`signoff run signoff/iglrefcal.toml` (the command that `make test` runs) ends SIGNOFF PASS on 2026-12-25, with every row met and its six planted faults caught, and `signoff run signoff/core.toml` of the same day ends SIGNOFF PASS too. The table below is the specification table of that run. Corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacitors high) and fast (ff, 2.0 V, 85 C, resistors and capacitors low). Mismatch rows hold 16 fixed-seed samples at each corner. The VREF rows are judged at VTRIM 100000 without mismatch, and rows that name VTRIM 000000 and 111111 run those codes in place of 100000. In every row the reference core is its extracted layout, and the buffer, DAC, divider and standard cells are schematic netlists. The status column is signoff's own, which calls a row "met on the schematic" while any block of it is a schematic. Rows whose about text says "model" come from the behavioural model, fitted at the same corner from block runs of those netlists. Noise figures are estimates from .noise, because transient runs are noiseless. Rows marked "(reported)" have no limit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF after calibration, typical corner | at least 0.891, at most 0.909 | 0.90297 | V | tt | 0.90297 | 0.90297 | met on the schematic |
-| VREF after calibration, untrimmed absolute value, every corner | at least 0.855, at most 0.945 | 0.90848 | V | slow | 0.90297 | 0.90848 | met on the schematic |
+| VREF after calibration, typical corner, without mismatch, untrimmed (VTRIM 100000 once the trim exists) | at least 0.891, at most 0.909 | 0.90258 | V | tt | 0.90258 | 0.90258 | met on the schematic |
+| VREF after calibration, untrimmed absolute value (VTRIM 100000 once the trim exists), every corner, without mismatch | at least 0.855, at most 0.945 | 0.90813 | V | slow | 0.90258 | 0.90813 | met on the schematic |
 | VREF within 1% of final with calibration done, from the start of a 10 us supply ramp | at most 150 | 92.006 | us | slow | 92.005 | 92.006 | met on the schematic |
 | Supply current with the rated load, 1.8 V and 27 C | at most 45 | 36.961 | uA | tt | 36.961 | 36.961 | met on the schematic |
-| Input-referred buffer offset after calibration, every mismatch sample | at most 1 | 0.32292 | mV | slow sample 4 | 0.0059878 | 0.32292 | met on the schematic |
-| Input-referred buffer offset after calibration (stretch) | at most 0.6 | 0.32292 | mV | slow sample 4 | 0.0059878 | 0.32292 | met on the schematic (stretch) |
-| Input-referred buffer offset before calibration, trim at mid-scale (reported) | no limit | -0.24016 | mV | tt sample 1 | -1.979 | 1.1061 | measured on the schematic (stretch) |
-| Standard deviation of calibrated VREF over mismatch, untrimmed absolute value (reported) | no limit | 0.0075798 | V | tt, sigma of 16 samples | 0.0068054 | 0.0094356 | measured on the schematic (stretch) |
-| VREF temperature coefficient, box method, -40 to 85 C, untrimmed, extracted core | at most 220 | 43.542 | ppm/C | fast | 20.755 | 43.542 | met on the schematic |
-| VREF temperature coefficient at the typical corner (stretch) | at most 120 | 26.326 | ppm/C | tt | 26.326 | 26.326 | met on the schematic (stretch) |
-| PSRR at DC | at least 26 | 47.933 | dB | slow | 47.933 | 54.278 | met on the schematic |
-| Buffer phase margin, 10 pF in parallel with 100 kOhm | at least 55 | 62.195 | deg | fast | 62.195 | 76.227 | met on the schematic |
-| Buffer open-loop DC gain with the rated load | at least 60 | 68.333 | dB | fast | 68.333 | 69.441 | met on the schematic |
-| Largest input offset, either sign, that the trim nulls to within half a step | at least 16 | 18.503 | mV | tt | 18.503 | 18.99 | met on the schematic |
-| Core output within 1% of final after the supply settles, 10 us and 1 ms ramps | at most 40 | 11.6 | us | slow ramp=1e-05 | 0 | 11.6 | met on the schematic |
-| Largest difference between model and transistors in VREF over -40 to 85 C | at most 1.5 | 0.072506 | mV | slow | 0.057844 | 0.072506 | met on the schematic |
+| Input-referred buffer offset after calibration, every mismatch sample | at most 1 | 0.37363 | mV | slow sample 9 | 0.0021911 | 0.37363 | met on the schematic |
+| Input-referred buffer offset after calibration (stretch) | at most 0.6 | 0.37363 | mV | slow sample 9 | 0.0021911 | 0.37363 | met on the schematic (stretch) |
+| Input-referred buffer offset before calibration, trim at mid-scale (reported) | no limit | 1.3063 | mV | tt sample 1 | -1.5843 | 1.4028 | measured on the schematic (stretch) |
+| Standard deviation of calibrated VREF over mismatch, untrimmed absolute value (reported) | no limit | 0.0087233 | V | tt, sigma of 16 samples | 0.0078993 | 0.010246 | measured on the schematic (stretch) |
+| VREF temperature coefficient, box method, -40 to 85 C, untrimmed, extracted core | at most 220 | 44.337 | ppm/C | fast | 21.784 | 44.337 | met on the schematic |
+| VREF temperature coefficient at the typical corner (stretch) | at most 120 | 26.913 | ppm/C | tt | 26.913 | 26.913 | met on the schematic (stretch) |
+| PSRR at DC | at least 26 | 47.937 | dB | slow | 47.937 | 54.271 | met on the schematic |
+| Buffer phase margin, 10 pF in parallel with 100 kOhm | at least 55 | 69.674 | deg | fast | 69.674 | 83.609 | met on the schematic |
+| Buffer open-loop DC gain with the rated load | at least 60 | 68.467 | dB | fast | 68.467 | 69.519 | met on the schematic |
+| Largest input offset, either sign, that the trim nulls to within half a step | at least 16 | 18.502 | mV | tt | 18.502 | 18.989 | met on the schematic |
+| Core output within 1% of final after the supply settles, 10 us and 1 ms ramps | at most 40 | 11.654 | us | slow ramp=1e-05 | 0 | 11.654 | met on the schematic |
+| Largest difference between model and transistors in VREF over -40 to 85 C | at most 1.5 | 0.11354 | mV | slow | 0.099388 | 0.11354 | met on the schematic |
 | Failed checks in the self-checking bench of the SAR logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the SAR logic after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the SAR logic, slow and fast corners, 5% derate | at least 0 | 299.51 | ns | tt | 299.51 | 299.51 | met |
-| Worst hold slack of the SAR logic, slow and fast corners, 5% derate | at least 0 | 0.1655 | ns | tt | 0.1655 | 0.1655 | met |
-| OUT across the inverter's trip point after a 0.1 mV trial that follows a 4 mV overdrive, either sign | at most 3 | 1.5699 | us | slow | 0.65639 | 1.5699 | met on the schematic |
-| Input-referred buffer offset after calibration, 1 ms supply ramp, RST_N released 2 us after the ramp | at most 1 | 0.25378 | mV | fast ramp=0.001 release=0.00100201 | 0.0099987 | 0.25378 | met on the schematic |
-| Buffer open-loop DC gain with the rated load, 1.6 V supply | at least 60 | 66.573 | dB | fast vdd=1.6 | 66.573 | 68.866 | met on the schematic |
-| Phase margin of the core's VGS loop with the macro's loads | at least 60 | 83.464 | deg | fast | 83.464 | 86.221 | met on the schematic |
-| VCORE within 1% of final after the supply returns from 20 us at 0 V or 1.0 V | at most 40 | 11.893 | us | slow dip=0 | 1.85 | 11.893 | met on the schematic |
-| Input-referred comparator noise in calibration, 1 Hz to 1 GHz, estimate from .noise | at most 50 | 25.035 | uV | fast | 21.533 | 25.035 | met on the schematic |
-| PSRR at 1 kHz, rated load (reported) | no limit | 45.747 | dB | tt | 43.312 | 47.706 | measured on the schematic (stretch) |
-| PSRR at 100 kHz, rated load (reported) | no limit | 7.1126 | dB | tt | 5.825 | 8.7405 | measured on the schematic (stretch) |
-| Least PSRR from 1 Hz to 10 MHz, rated load (reported) | no limit | 1.5288 | dB | tt | 1.278 | 1.786 | measured on the schematic (stretch) |
-| VREF noise, 0.1 to 10 Hz, rms, estimate from .noise (reported) | no limit | 31.925 | uV | tt | 31.911 | 32.647 | measured on the schematic (stretch) |
-| VREF noise, 10 Hz to 100 kHz, rms, estimate from .noise (reported) | no limit | 231.37 | uV | tt | 221.85 | 235.27 | measured on the schematic (stretch) |
-| VREF noise density at 1 kHz, estimate from .noise (reported) | no limit | 1047.5 | nV/rtHz | tt | 1027.5 | 1068.1 | measured on the schematic (stretch) |
-| Input-referred DAC step, fitted from the closed-loop code runs of the model bench | at least 0.51 | 0.58179 | mV | fast | 0.58179 | 0.60279 | met on the schematic |
-| Residual offset after calibration, model, worst of 10,000 offset draws (reported) | no limit | 0.3063 | mV | tt | 0.3063 | 0.35733 | measured on the schematic (stretch) |
-| Standard deviation of the residual offset after calibration, model, 10,000 offset draws (reported) | no limit | 0.16831 | mV | tt | 0.16831 | 0.17315 | measured on the schematic (stretch) |
-| Standard deviation of VREF over mismatch, untrimmed absolute value, model (reported) | no limit | 10.893 | mV | tt | 9.5579 | 13.441 | measured on the schematic (stretch) |
-| Residual offset over -40 to 85 C after a calibration at 27 C, model, worst of 10,000 draws (reported) | no limit | 0.44565 | mV | tt | 0.44565 | 0.51763 | measured on the schematic (stretch) |
-| Worst residual offset of the model's sweep of the input offset in 0.05 mV steps across codes 30 to 34 (reported) | no limit | 0.30325 | mV | tt | 0.29644 | 0.34511 | measured on the schematic (stretch) |
+| Worst setup slack of the SAR logic, slow and fast corners, 5% derate | at least 0 | 298.33 | ns | tt | 298.33 | 298.33 | met |
+| Worst hold slack of the SAR logic, slow and fast corners, 5% derate | at least 0 | 0.2339 | ns | tt | 0.2339 | 0.2339 | met |
+| OUT across the inverter's trip point after a 0.1 mV trial that follows a 4 mV overdrive, either sign | at most 3 | 1.4327 | us | slow | 0.73645 | 1.4327 | met on the schematic |
+| Input-referred buffer offset after calibration, 1 ms supply ramp, RST_N released 2 us after the ramp | at most 1 | 0.2503 | mV | fast ramp=0.001 release=0.00100201 | 0.0087365 | 0.2503 | met on the schematic |
+| Buffer open-loop DC gain with the rated load, 1.6 V supply | at least 60 | 66.501 | dB | fast vdd=1.6 | 66.501 | 68.947 | met on the schematic |
+| Phase margin of the core's VGS loop with the macro's loads | at least 60 | 83.463 | deg | fast | 83.463 | 86.222 | met on the schematic |
+| VCORE within 1% of final after the supply returns from 20 us at 0 V or 1.0 V | at most 40 | 12.042 | us | slow dip=0 | 2.25 | 12.042 | met on the schematic |
+| Input-referred comparator noise in calibration, 1 Hz to 1 GHz, estimate from .noise | at most 50 | 24.433 | uV | fast | 20.822 | 24.433 | met on the schematic |
+| PSRR at 1 kHz, rated load (reported) | no limit | 48.47 | dB | tt | 45.322 | 50.74 | measured on the schematic (stretch) |
+| PSRR at 100 kHz, rated load (reported) | no limit | 6.8333 | dB | tt | 4.7439 | 9.5059 | measured on the schematic (stretch) |
+| Least PSRR from 1 Hz to 10 MHz, rated load (reported) | no limit | -0.33361 | dB | tt | -0.33361 | -0.27489 | measured on the schematic (stretch) |
+| VREF noise, 0.1 to 10 Hz, rms, estimate from .noise (reported) | no limit | 31.912 | uV | tt | 31.898 | 32.634 | measured on the schematic (stretch) |
+| VREF noise, 10 Hz to 100 kHz, rms, estimate from .noise (reported) | no limit | 238.24 | uV | tt | 230.27 | 240.07 | measured on the schematic (stretch) |
+| VREF noise density at 1 kHz, estimate from .noise (reported) | no limit | 1047.6 | nV/rtHz | tt | 1027.6 | 1068.3 | measured on the schematic (stretch) |
+| Input-referred DAC step, fitted from the closed-loop code runs of the model bench | at least 0.51 | 0.58187 | mV | fast | 0.58187 | 0.60281 | met on the schematic |
+| Residual offset after calibration, model, worst of 10,000 offset draws (reported) | no limit | 0.30614 | mV | tt | 0.30614 | 0.35706 | measured on the schematic (stretch) |
+| Standard deviation of the residual offset after calibration, model, 10,000 offset draws (reported) | no limit | 0.16835 | mV | tt | 0.16835 | 0.17322 | measured on the schematic (stretch) |
+| Standard deviation of VREF over mismatch, untrimmed absolute value, model (reported) | no limit | 10.889 | mV | tt | 9.5546 | 13.441 | measured on the schematic (stretch) |
+| Residual offset over -40 to 85 C after a calibration at 27 C, model, worst of 10,000 draws (reported) | no limit | 0.43971 | mV | tt | 0.43971 | 0.51162 | measured on the schematic (stretch) |
+| Worst residual offset of the model's sweep of the input offset in 0.05 mV steps across codes 30 to 34 (reported) | no limit | 0.30314 | mV | tt | 0.29635 | 0.34547 | measured on the schematic (stretch) |
 | Codes 30 to 34 whose residuals keep one sign in the model's sweep of the input offset in 0.05 mV steps | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Smallest VREF step of the absolute trim, every code, in percent of VREF | at least 0.3 | 0.34078 | % | fast | 0.34078 | 0.34409 | met on the schematic |
+| Largest VREF step of the absolute trim, every code, in percent of VREF | at most 0.45 | 0.4373 | % | slow | 0.43197 | 0.4373 | met on the schematic |
+| VREF range of the absolute trim below code 100000, at code 000000 | at least 10.5 | 10.868 | % | fast | 10.868 | 10.973 | met on the schematic |
+| VREF range of the absolute trim above code 100000, at code 111111 | at least 10.5 | 13.392 | % | fast | 13.392 | 13.558 | met on the schematic |
+| VTRIM codes whose VREF does not rise above the code below | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Change of the VREF temperature coefficient from code 100000, VTRIM 000000 and 111111 | at most 5 | 1.2076 | ppm/C | fast vtrim=63 | 0.11694 | 1.2076 | met on the schematic |
+| VREF temperature coefficient, box method, -40 to 85 C, VTRIM 000000 and 111111 | at most 220 | 45.224 | ppm/C | fast vtrim=0 | 20.835 | 45.224 | met on the schematic |
+| Buffer phase margin, 10 pF in parallel with 100 kOhm, VTRIM 000000 and 111111 | at least 55 | 70.768 | deg | fast vtrim=0 | 70.768 | 89.178 | met on the schematic |
+| Buffer open-loop DC gain with the rated load, VTRIM 000000 and 111111 | at least 60 | 67.479 | dB | slow vtrim=63 | 67.479 | 69.846 | met on the schematic |
+| PSRR at DC, VTRIM 000000 and 111111 | at least 26 | 46.812 | dB | slow vtrim=63 | 46.812 | 55.178 | met on the schematic |
+| Largest input offset, either sign, that the offset trim nulls to within half a step, VTRIM 000000 and 111111 | at least 16 | 18.476 | mV | tt vtrim=0 | 18.476 | 19.028 | met on the schematic |
+| CAL_DONE low after a change of the VTRIM pins, from the change, 1 MHz clock | at most 2 | 1.7067 | us | slow | 1.7053 | 1.7067 | met on the schematic |
+| Time from CAL_DONE falling to the divider's new select after a change of VTRIM, so that VREF never moves under a high CAL_DONE | at least 0 | 0.99988 | us | fast | 0.99988 | 1.0001 | met on the schematic |
+| CAL_DONE high again after a change of VTRIM, from the divider's new select: eight cycles of the 1 MHz clock and the buffers' delays | at most 8.1 | 8 | us | fast | 7.9998 | 8 | met on the schematic |
+| Largest error of VREF from its new value while CAL_DONE is high again after a change of VTRIM | at most 1 | 0.0047955 | % | slow | 0.00016368 | 0.0047955 | met on the schematic |
+| VREF within 1% of final with calibration done, from the start of a 10 us supply ramp, VTRIM 000000 | at most 150 | 92.006 | us | slow vtrim=0 vtrim_new=63 | 92.005 | 92.006 | met on the schematic |
+| Input-referred buffer offset after calibration, VTRIM 000000, without mismatch | at most 1 | 0.21909 | mV | fast vtrim=0 vtrim_new=63 | 0.026093 | 0.21909 | met on the schematic |
+| CAL_DONE high again after VTRIM changes from 000000 to 111111, from the divider's new select | at most 8.1 | 8.0002 | us | slow vtrim=0 vtrim_new=63 | 7.9999 | 8.0002 | met on the schematic |
+| Largest error of VREF from its new value while CAL_DONE is high again after VTRIM changes from 000000 to 111111 | at most 1 | 0.047714 | % | slow vtrim=0 vtrim_new=63 | 0.0013022 | 0.047714 | met on the schematic |
+| Largest difference between model and transistors in VREF at DAC codes 8, 24, 40 and 56, closed loop, -40 to 85 C | at most 1.5 | 0.12762 | mV | slow | 0.11007 | 0.12762 | met on the schematic |
+| Largest difference between model and transistors in VREF at VTRIM 000000 and 111111, closed loop, -40 to 85 C | at most 1.5 | 0.25426 | mV | slow | 0.18732 | 0.25426 | met on the schematic |
+| Model's decision point on the first SAR trial at mid-scale less the transistors', referred to FB minus VCORE | at least -0.1, at most 0.1 | -0.032432 | mV | slow | -0.032432 | -0.015443 | met on the schematic |
+| Largest VREF minus 0.9 V at 27 C after a one-point trim at 27 C, model, worst of 10,000 draws (reported) | no limit | 1.7512 | mV | tt | 1.7512 | 1.786 | measured on the schematic (stretch) |
+| Largest VREF minus 0.9 V over -40 to 85 C after a one-point trim at 27 C, model, worst of 10,000 draws, percent of 0.9 V (reported) | no limit | 0.53752 | % | tt | 0.47729 | 0.72977 | measured on the schematic (stretch) |
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives these figures corner by corner for the integrator, with the power-up sequence, the residual offset distribution and drift from the model, and the curves that `make datasheet` draws (VREF over temperature, start-up and calibration, loop gain and phase, PSRR over frequency, output noise density and the model's residual histogram).
 
-The drawn core in `signoff run signoff/core.toml` has no DRC error and matches its schematic, its VCORE temperature coefficient is 23.4 to 46.3 ppm/C on the extraction against the 150 ppm/C of the core's budget, and its planted layout fault is caught. The mismatch record of the same day (`make mismatch`, 100 samples a corner under a seed that CI does not use) gives a worst residual offset of 0.384 mV at slow, an untrimmed offset with a standard deviation of 0.58 mV, and a standard deviation of calibrated VREF of 8.9 mV at fast to 12.7 mV at slow. At fast the supply current is 45.3 uA without mismatch and 43.3 to 47.2 uA over the samples. The specification states the supply current at 1.8 V and 27 C only.
+The drawn core in `signoff run signoff/core.toml` has no DRC error and matches its schematic, its VCORE temperature coefficient is 23.4 to 46.3 ppm/C on the extraction against the 150 ppm/C of the core's budget, and its planted layout fault is caught. The mismatch record of 2026-12-26 (the steps of `make mismatch`, 100 samples a corner under a seed that CI does not use) gives a worst residual offset of 0.354 mV at slow, an untrimmed offset with a standard deviation of 0.59 to 0.60 mV, and a standard deviation of calibrated VREF of 9.6 mV at fast to 13.0 mV at slow. Its trim search brings every part within 1.70 mV of 0.9 V at 27 C, but 24, 13 and 37 of the 100 parts at tt, slow and fast then leave 0.6% of 0.9 V somewhere from -40 to 85 C, the worst by 0.96%, because mismatch moves each part's temperature coefficient too. The model, calibrated from each sample's untrimmed offset, finds another code than the transistors in 2, 8 and 5 of the 100 samples, each one code off. At fast the supply current is 45.3 uA without mismatch and 43.6 to 47.7 uA over the samples. The specification states the supply current at 1.8 V and 27 C only. The crossing record of 2026-12-26 (`make crossings`, 26 crossings with the skewed sf and fs corners) puts VREF at 27 C between 0.851 and 0.959 V without mismatch, inside the trim's reach everywhere, and misses two rows at single crossings: the calibration-state gain at sf, 2.0 V, 85 C with high passives (59.89 dB) and the comparator recovery at fs, 1.6 V, 85 C with low passives. These misses and the trimmed accuracy over temperature stand in signoff/pending, which `make test` prints.
 
 The planted faults, each a patch under tests/faults that signoff applies to a copy of the project, are caught in those runs:
 
@@ -81,6 +105,8 @@ The planted faults, each a patch under tests/faults that signoff applies to a co
 | DAC reference diode with 63 units in place of 31, which halves the step | DAC | model_step, a figure of the model |
 | Dummy gates of the core tied to live nets | core layout | LVS of signoff/core.toml |
 | SAR decision one edge early, and the second synchroniser flop on the rising edge | logic | logic_bench |
+| Taps 39 and 40 of the trim section drawn as one net, which shorts a segment | divider | vtrim_step_least |
+| CAL_DONE left high through a change of VTRIM | logic | logic_bench |
 
 ## Layout
 
@@ -101,8 +127,8 @@ make test    # everything from source, the unit tests, signoff run of the core a
 |---|---|
 | `make layout` | Draws the core (layout/core.py into build/gds), runs `signoff run signoff/core.toml` (DRC in KLayout and Magic, LVS, extraction and the core's own row) and redraws doc/core_layout.png |
 | `make corners` | Every bench at tt, slow and fast, without mismatch |
-| `make mismatch` | startup with 100 samples at each corner under seed 300, which CI does not use, into the mismatch record in doc/records |
-| `make crossings` | The shortest bench of each block at ten crossings of process, supply, temperature and passives, into the crossing record |
+| `make mismatch` | startup with 100 samples at each corner under seed 300, which CI does not use, each part's trim search (records/iglrefcal_records.toml) and the model's calibration of every sample, into the mismatch record in doc/records |
+| `make crossings` | The shortest bench of each block at 26 crossings of process, supply, temperature and passives, the skewed sf and fs corners included, into the crossing record |
 | `make calibration-log` | Calibrations with an offset near a code boundary, logged against the capture edges, and the Miller plate through the search |
 | `make headroom` | The core's operating point at the slow corner, with vds - vdsat of every device, and a supply sweep from 1.2 V |
 | `make model` | Compiles the Verilog-A model into build/model and runs the model bench at tt, slow and fast |
@@ -123,23 +149,35 @@ The records in doc/records name the command and the date of the run that wrote t
 | RST_N | input | Active-low reset. Its release starts a calibration. It may rise only once VDD has settled between 1.6 and 2.0 V. |
 | CAL_DONE | output | High once VREF is calibrated and settled |
 | TRIM[5:0] | output | The code found by the last calibration |
+| VTRIM[5:0] | input | Absolute trim of VREF, from the microcontroller's trim register. 100000 is the untrimmed value, and each code above it raises VREF by one step. |
 
-VREF is not a reference while CAL_DONE is low. During the wait after reset it sits near its untrimmed value, and during the search (24 us) it is the comparator output and swings far from 0.9 V: from 0.01 to 1.30 V at slow and 0.03 to 1.16 V at tt in the startup runs of the `signoff run` above. The LDOs and the ADC must stay disabled, or run from another reference, until CAL_DONE is high.
+VREF is not a reference while CAL_DONE is low. During the wait after reset it sits near its untrimmed value, and during the search (24 us) it is the comparator output and swings far from 0.9 V: from 0.02 to 1.30 V at slow and 0.04 to 1.16 V at tt in the startup runs of the `signoff run` above. The LDOs and the ADC must stay disabled, or run from another reference, until CAL_DONE is high.
 
 A calibration takes 80 cycles from the release of RST_N: 48 cycles of wait at mid-scale (100000) while the core settles, six bits of four cycles each, and 8 cycles of settling before CAL_DONE rises. With RST_N released at 12 us, CAL_DONE rises at 92 us (settling row of the table above).
+
+## Absolute trim
+
+VTRIM[5:0] selects one of 64 taps of the divider. Code c puts VREF at 500/(293 - c) times VCORE, so code 100000 is the untrimmed value, 000000 lowers VREF by 10.9% and 111111 raises it by 13.5%, and each step is 0.34% at the low end to 0.44% at the high end (row vtrim_step_least and the rows after it in the table above). The trim is a ratio of identical res_high_po segments, so it moves the temperature coefficient by at most 1.2 ppm/C (row vtrim_ends_tc_shift).
+
+To trim a part, measure VREF at 27 C with CAL_DONE high and VTRIM at 100000, and write the code nearest to
+
+    c = 293 - 261 x VREF(100000) / 0.9 V
+
+into the microcontroller's trim register, rounded to an integer from 0 to 63. You can write VTRIM before or after RST_N is released. The logic samples the pins on every rising edge of CLK. Before CAL_DONE rises the new code simply reaches the divider. After CAL_DONE, a new code makes CAL_DONE fall on the second edge, the divider takes the code one edge later, and CAL_DONE rises again 8 cycles after that, with VREF settled at its new value and no new search. VREF never moves while CAL_DONE is high. CLK must run for the new code to take effect.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| netlist/ | One subcircuit per block: iglrefcal_core, iglrefcal_amp, iglrefcal_dac (written by tools/gen_dac.py), iglrefcal_divider and the analog top iglrefcal_analog |
+| netlist/ | One subcircuit per block: iglrefcal_core, iglrefcal_amp, iglrefcal_dac (written by tools/gen_dac.py), iglrefcal_divider (written by tools/gen_divider.py) and the analog top iglrefcal_analog |
 | rtl/ | iglrefcal_sar and its d_cosim wrapper |
 | model/ | The Verilog-A behavioural model and its notes |
 | flow/ | The OpenROAD flow's configuration, SDC and flow.py, which runs the flow of iglrefcal_sar and reads its reports |
-| bench/ | ngspice decks (startup, tc, psrr, loop, dac, corestart, overdrive, supplydip, noise, psrrac, vrefnoise, coretc, headroom), the command benches coreloop.py, model.py (with modelfit.py), logic.py and flow.py, macro.py with the blocks around the core that coreloop.py and model.py share, and figures.py and plotdata.py, which turn the decks' data into figures |
+| bench/ | ngspice decks (startup, tc, psrr, loop, dac, trim, corestart, overdrive, supplydip, noise, psrrac, vrefnoise, coretc, headroom, and trimsearch with its post script trimsearch.py for the mismatch record), the command benches coreloop.py, model.py (with modelfit.py), logic.py and flow.py, macro.py with the blocks around the core that coreloop.py and model.py share, and figures.py and plotdata.py, which turn the decks' data into figures |
 | layout/ | core.py, the gdstk script that draws iglrefcal_core, and plot.py, which draws doc/core_layout.png |
 | signoff/ | The configurations of the macro (iglrefcal.toml) and of the drawn core (core.toml), the copy of the locked limits and the open items |
 | crossings/ | The configuration of the crossing corners, kept out of signoff/ because CI runs every configuration there |
-| tools/ | gm/ID table sweep, DAC netlist generator, co-simulation build, the datasheet's plots, and the scripts of the crossing, mismatch, calibration and headroom records |
+| records/ | The configuration of the mismatch record's trim search, kept out of signoff/ for the same reason |
+| tools/ | gm/ID table sweep, DAC and divider netlist generators, co-simulation build, the model's calibration of the mismatch record's samples (model_calibration.py), the datasheet's plots, and the scripts of the crossing, mismatch, calibration and headroom records |
 | tests/ | Unit tests of the figures, the logic's testbench and reset test (tests/logic), their cases and the planted faults |
 | doc/ | Datasheet, design review, design notes, plots and the records of the runs outside CI (doc/records) |
