@@ -105,6 +105,9 @@ Comparator recovery of 16.4 us at fs, 85 C, 1.6 V
 Trimmed parts that drift past 0.6%
    In the mismatch record's trim search every part lands within 2.5 mV of 0.9 V at 27 C, but 24, 13 and 37 of the 100 parts at tt, slow and fast leave 0.6% somewhere from -40 to 85 C, the worst by 0.96% (mismatch record of 2026-12-26). Mismatch in the pfet_01v8_lvt mirrors that set the PTAT and CTAT shares changes each part's temperature coefficient as well as its value, and a trim at one temperature takes out only the value. The model holds the coefficient fixed over its draws, so it does not see this. Larger mirror devices, or a second trim of the PTAT share, would narrow it. Both change the drawn core, so the figure stands in the open items.
 
+Calibration-state gain of 59.89 dB at sf, 2.0 V, 85 C
+   The crossing record of 2026-12-26 gives 59.89 dB against 60 dB at sf, 2.0 V, 85 C with high passives, 0.11 dB short. It is the calibration-state gain at the inverter's trip point (0.82 V), while the normal-mode open-loop gain there is 67.0 dB. High passives cut the second stage's current and heat lowers its output resistance, the same trend that set the least gain of the earlier crossings. The cause inside the second stage has not been isolated yet, so the circuit is unchanged and the case stands in the open items.
+
 Benches
 -------
 
@@ -147,3 +150,9 @@ Vectors lost between analyses
 
 Noise breakdown without data
    With a save list, a .noise run that prints the contribution of each device ended with "no data saved", and without an AC value on the supply source the analysis aborted. The vrefnoise deck has no save list, and its supply source carries ac 1.
+
+Overdrive trial placed from a lagging ramp
+   The overdrive bench took its balance current from a slow ramp that started about 30 mV overdriven. At sf, 85 C, 1.6 V the ramp read +2.8 nA where the static balance is -2.5 nA, so the -0.1 mV trial was really +0.08 mV and the row could not be measured. The bench now bisects the balance current with single operating points in the calibration state, down to 0.05 nA, and fails if OUT never crosses the trip point (0.99 us at that crossing in a scratch run of the crossing configuration).
+
+Model's calibration lost its compiled model
+   The mismatch record's comparison with the model first failed at every corner with "Error opening osdi lib", because it was given a relative folder and ngspice runs in the search folder below it. tools/model_calibration.py resolves the folder before it writes any path into a deck.

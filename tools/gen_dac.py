@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Trim DAC netlist generator."""
 
-import argparse
-import pathlib
+import netlist_writer
 
 BITS = 6
 DEVICE = "sky130_fd_pr__nfet_01v8"
@@ -20,11 +19,7 @@ PORTS += ["DACP", "DACN"]
 
 
 def nfet(name, drain, gate, source, size, reason):
-    width, length = size
-    junction = 0.29 * width
-    perimeter = 2 * (width + 0.29)
-    return (f"{name} {drain} {gate} {source} VSS {DEVICE} w={width:g} l={length:g} "
-            f"ad={junction:.3f} as={junction:.3f} pd={perimeter:.2f} ps={perimeter:.2f} $ {reason}")
+    return netlist_writer.nfet(name, drain, gate, source, DEVICE, size, reason)
 
 
 def netlist():
@@ -83,15 +78,7 @@ def netlist():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    root = pathlib.Path(__file__).resolve().parent.parent
-    parser.add_argument("--output", type=pathlib.Path, default=root / "netlist" / "iglrefcal_dac.spice")
-    arguments = parser.parse_args()
-
-    text = netlist()
-    arguments.output.write_text(text)
-    devices = sum(1 for line in text.split("\n") if line.startswith("x"))
-    print(f"gen_dac: wrote {devices} devices to {arguments.output}")
+    netlist_writer.run("gen_dac", __doc__, "iglrefcal_dac.spice", netlist)
 
 
 if __name__ == "__main__":

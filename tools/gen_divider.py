@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Feedback divider netlist generator."""
 
-import argparse
-import pathlib
+import netlist_writer
 
 BITS = 6
 TAPS = 2 ** BITS
@@ -32,12 +31,7 @@ def resistor(name, plus, minus, size, reason=None):
 
 
 def switch(name, drain, gate, source, reason=None):
-    width, length = SWITCH
-    junction = 0.29 * width
-    perimeter = 2 * (width + 0.29)
-    line = (f"{name} {drain} {gate} {source} VSS {SWITCH_DEVICE} w={width:g} l={length:g} "
-            f"ad={junction:.3f} as={junction:.3f} pd={perimeter:.2f} ps={perimeter:.2f}")
-    return line + (f" $ {reason}" if reason else "")
+    return netlist_writer.nfet(name, drain, gate, source, SWITCH_DEVICE, SWITCH, reason)
 
 
 def tap(index):
@@ -137,15 +131,7 @@ def netlist():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    root = pathlib.Path(__file__).resolve().parent.parent
-    parser.add_argument("--output", type=pathlib.Path, default=root / "netlist" / "iglrefcal_divider.spice")
-    arguments = parser.parse_args()
-
-    text = netlist()
-    arguments.output.write_text(text)
-    devices = sum(1 for line in text.split("\n") if line.startswith("x"))
-    print(f"gen_divider: wrote {devices} devices to {arguments.output}")
+    netlist_writer.run("gen_divider", __doc__, "iglrefcal_divider.spice", netlist)
 
 
 if __name__ == "__main__":
