@@ -453,7 +453,7 @@ The plots are drawn by tools/plot_datasheet.py from the run folders of the curve
 
    PSRR of VREF over frequency at the three corners, psrrac bench, from the curve runs of 2026-12-25 with the extracted core. A 1 V AC signal is applied to the supply source, which reaches VDD through 10 Ohm, and the macro runs in closed loop at mid-scale with the rated load.
 
-The rejection falls by 20 dB a decade above about 500 Hz as the loop gain of the buffer falls, and it is least near the loop crossover between 250 and 320 kHz, where it reaches -0.3 dB. Supply ripple in that band reaches VREF unattenuated, and slightly amplified. If your supply carries ripple there, filter VDD of the macro.
+The rejection falls by 20 dB a decade above about 500 Hz as the loop gain of the buffer falls, and it is least near the loop crossover between 250 and 320 kHz, where it reaches -0.3 dB in the curve runs. Supply ripple in that band reaches VREF unattenuated, and slightly amplified. If your supply carries ripple there, filter VDD of the macro.
 
 .. figure:: datasheet_loop.png
 

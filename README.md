@@ -1,6 +1,6 @@
 # iglrefcal
 
-iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, where it serves the on-chip ADC and LDOs. A MOS-only subthreshold core makes VCORE, about 0.47 V, from the CTAT gate-source voltage of one subthreshold nfet and the PTAT difference of a subthreshold pair, set by res_high_po ratios. A two-stage Miller buffer with a pfet_01v8_lvt input pair and a res_high_po divider drives VREF. At every power-up the buffer is turned into an open-loop comparator, and SAR logic searches a 6-bit current trim DAC in its first stage, so that the buffer's own input offset is cancelled. The divider's tap is chosen by six pins, VTRIM[5:0], which trim the absolute value of VREF from -10.9% to +13.5% of its untrimmed value in steps of 0.34 to 0.44%, so a part trimmed once at 27 C holds 0.9 V within about 2 mV there. The core is drawn by a gdstk script, and every bench of the macro simulates its extracted netlist. The macro draws 37.0 uA at 1.8 V and 27 C, the 9 uA of its rated load included, against a limit of 45 uA (results table below).
+iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, where it serves the on-chip ADC and LDOs. A MOS-only subthreshold core makes VCORE, about 0.47 V, from the CTAT gate-source voltage of one subthreshold nfet and the PTAT difference of a subthreshold pair, set by res_high_po ratios. A two-stage Miller buffer with a pfet_01v8_lvt input pair and a res_high_po divider drives VREF. At every power-up the buffer is turned into an open-loop comparator, and SAR logic searches a 6-bit current trim DAC in its first stage, so that the buffer's own input offset is cancelled. The divider's tap is chosen by six pins, VTRIM[5:0], which trim the absolute value of VREF from -10.9% to +13.5% of its untrimmed value in steps of 0.34 to 0.44% (trim rows of the sign-off run below), so a part trimmed once at 27 C holds 0.9 V within 1.70 mV there (trim search of the mismatch record of 2026-12-26). The core is drawn by a gdstk script, and every bench of the macro simulates its extracted netlist. The macro draws 37.0 uA at 1.8 V and 27 C, the 9 uA of its rated load included, against a limit of 45 uA (results table below).
 
 ```
                           VDD, 1.6 to 2.0 V
