@@ -69,7 +69,7 @@ SUPPLY = """vsupply supply 0 {vdd}
 rsupply supply vdd 10
 """
 
-TOP = """xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp vs5 vs4 vs3 vs2 vs1 vs0 iglrefcal_analog
+TOP = """xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp vs5 vs4 vs3 vs2 vs1 vs0 0 iglrefcal_analog
 ccmp cmp 0 2f
 """
 

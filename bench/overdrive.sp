@@ -7,7 +7,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 10
 
 * Macro with the code stepped from a to b at 1 us
-xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp vs5 vs4 vs3 vs2 vs1 vs0 iglrefcal_analog
+xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp vs5 vs4 vs3 vs2 vs1 vs0 0 iglrefcal_analog
 vcal calsource 0 {vdd*calstate}
 rcal calsource cal 1k
 vt5 code5 0 pwl(0 {vdd*a5} 1u {vdd*a5} 1.005u {vdd*b5})

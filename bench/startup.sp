@@ -66,7 +66,7 @@ xvs1buffer vs1_raw 0 0 vlogic vlogic vs1 sky130_fd_sc_hd__buf_1
 xvs0buffer vs0_raw 0 0 vlogic vlogic vs0 sky130_fd_sc_hd__buf_1
 
 * Macro with its rated load
-xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp vs5 vs4 vs3 vs2 vs1 vs0 iglrefcal_analog
+xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp vs5 vs4 vs3 vs2 vs1 vs0 0 iglrefcal_analog
 cload vref 0 10p
 rload vref 0 100k
 cdone done 0 5f

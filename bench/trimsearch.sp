@@ -7,7 +7,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 10
 
 * Closed loop, half-size unit in its held position
-xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp vs5 vs4 vs3 vs2 vs1 vs0 iglrefcal_analog
+xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp vs5 vs4 vs3 vs2 vs1 vs0 0 iglrefcal_analog
 rcal cal 0 1k
 vt5 code5 0 {vdd*b5}
 vt4 code4 0 {vdd*b4}

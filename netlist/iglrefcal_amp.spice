@@ -1,6 +1,6 @@
 * iglrefcal buffer amplifier
 
-.subckt iglrefcal_amp VDD VSS INP FB OUT CMPIN CAL CAL_B IPTAT IZTC_AMP DACP DACN
+.subckt iglrefcal_amp VDD VSS INP FB OUT CMPIN CAL CAL_B IPTAT IZTC_AMP DACP DACN SLEEP SLEEP_B
 
 * bias mirrors
 xmbias1 IPTAT IPTAT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L=4 for matching, 0.25 uA/um at 1 uA, pin at VDD-0.66 V

@@ -1,12 +1,12 @@
 * iglrefcal analog top
 
-.subckt iglrefcal_analog VDD VSS VREF CAL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0
+.subckt iglrefcal_analog VDD VSS VREF CAL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0 SLEEP
 
 * Reference core and bias currents
 xcore VDD VSS VCORE IPTAT IZTC_AMP IZTC_DAC iglrefcal_core
 
 * Buffer, with the core output on both inputs in calibration
-xamp VDD VSS VCORE FB VREF CMPIN CAL CAL_B IPTAT IZTC_AMP DACP DACN iglrefcal_amp
+xamp VDD VSS VCORE FB VREF CMPIN CAL CAL_B IPTAT IZTC_AMP DACP DACN SLEEP SLEEP_B iglrefcal_amp
 
 * Trim DAC into the first-stage drains
 xdac VDD VSS IZTC_DAC CAL CAL_B TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TB5 TB4 TB3 TB2 TB1 TB0 DACP DACN iglrefcal_dac
@@ -18,6 +18,7 @@ xdivider VREF FB VSS VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0 VSELB5 VSELB4 VSELB3 VS
 xread CMPIN VSS VSS VDD VDD CMP sky130_fd_sc_hd__inv_1
 
 * Complements for the switches and the steering pairs
+xsleepb SLEEP VSS VSS VDD VDD SLEEP_B sky130_fd_sc_hd__inv_1
 xcalb CAL VSS VSS VDD VDD CAL_B sky130_fd_sc_hd__inv_1
 xtb5 TRIM5 VSS VSS VDD VDD TB5 sky130_fd_sc_hd__inv_1
 xtb4 TRIM4 VSS VSS VDD VDD TB4 sky130_fd_sc_hd__inv_1
@@ -45,6 +46,8 @@ cw_iztc_dac IZTC_DAC VSS 6f
 cw_dacp DACP VSS 10f
 cw_dacn DACN VSS 10f
 cw_cal_b CAL_B VSS 8f
+cw_sleep SLEEP VSS 4f
+cw_sleep_b SLEEP_B VSS 8f
 cw_tb5 TB5 VSS 4f
 cw_tb4 TB4 VSS 4f
 cw_tb3 TB3 VSS 4f
