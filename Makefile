@@ -2,7 +2,7 @@
 
 CONFIG := signoff/iglrefcal.toml
 CORE_CONFIG := signoff/core.toml
-BENCHES := startup tc psrr loop dac trim corestart overdrive coreloop supplydip noise psrrac vrefnoise
+BENCHES := startup powerdown tc psrr loop dac trim corestart overdrive coreloop supplydip noise psrrac vrefnoise
 CORNERS := tt slow fast
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

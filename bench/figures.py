@@ -271,16 +271,81 @@ def trim_change(times, vref, done, select, change, window=10e-6):
     return fall - change, moved - fall, rise - moved, error, final
 
 
+def read_numbers(path, count):
+    """The first count numbers of a one-line file that a deck writes with echo."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    words = path.read_text().split()
+    if len(words) < count:
+        raise MeasureError(f"{path} holds {len(words)} numbers, not {count}")
+    try:
+        values = [float(word) for word in words[:count]]
+    except ValueError:
+        raise MeasureError(f"{path} does not start with {count} numbers") from None
+    if not all(map(math.isfinite, values)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return values
+
+
+def rising_edges(times, levels, start, stop=math.inf):
+    """Count of the logic level's crossings of one half upward between start and stop."""
+    count = 0
+    for index in range(1, len(times)):
+        if start < times[index] <= stop and levels[index - 1] < 0.5 <= levels[index]:
+            count += 1
+    return count
+
+
+def window_peak(times, values, start, stop):
+    """Largest magnitude of the samples within [start, stop]."""
+    inside = [abs(value) for time, value in zip(times, values) if start <= time <= stop]
+    if not inside:
+        raise MeasureError(f"no sample lies between {start:g} and {stop:g} s")
+    return max(inside)
+
+
+def wake_time(times, vref, done, wake, tolerance=0.01, window=10e-6):
+    """Time from PD falling until VREF stays within tolerance of its final mean with CAL_DONE high."""
+    if times[-1] - window <= wake:
+        raise MeasureError("the run ends too soon after the wake to know the final value")
+    after = [index for index, time in enumerate(times) if time >= wake]
+    if done[-1] <= 0.5:
+        raise MeasureError("done is not high at the end of the run")
+    final = window_mean(times, vref, times[-1] - window, times[-1])
+    rise = max(times[index] for index in after if done[index] <= 0.5) if any(done[index] <= 0.5 for index in after) else wake
+    outside = last_outside([times[index] for index in after], [vref[index] for index in after], final, tolerance)
+    return max(rise, outside or wake) - wake
+
+
+def power_down(times, vref, done, level, sleep, wake):
+    """CAL_DONE's fall from PD rising, and VREF's largest magnitude over the last 5 us of the sleep."""
+    before = max((index for index, time in enumerate(times) if time <= sleep), default=None)
+    if before is None or done[before] <= 0.5:
+        raise MeasureError("done is not high when PD rises")
+    if any(value <= 0.5 for time, value in zip(times, level) if sleep + 50e-9 <= time <= wake):
+        raise MeasureError("PD is not high through the sleep")
+    fall = edge_time(times, done, sleep, rising=False)
+    if fall > wake:
+        raise MeasureError("done does not fall while PD is high")
+    return fall - sleep, window_peak(times, vref, wake - 5e-6, wake)
+
+
 def startup(place):
-    times, vref, vcore, fb, done, current, select = pairs(read_table(place / "startup.txt", 12))
+    times, vref, vcore, fb, done, current, select, cal, code, pd = pairs(read_table(place / "startup.txt", 18))
     change = read_number(place / "change.txt")
     wait_end = read_number(place / "wait_end.txt")
-    if not wait_end + 20e-6 < change < times[-1]:
-        raise MeasureError("the VTRIM change must come after the search and before the run ends")
+    sleep, wake = read_numbers(place / "powerdown.txt", 2)
+    if not wait_end + 20e-6 < change < sleep - 15e-6 < wake < times[-1]:
+        raise MeasureError("the VTRIM change must come after the search, and PD after the new code has settled")
     before = [index for index, time in enumerate(times) if time <= change]
     head = lambda values: [values[index] for index in before]
+    awake = [index for index, time in enumerate(times) if time <= sleep]
+    first = lambda values: [values[index] for index in awake]
     high = max(done)
     level = [value / high if high > 0 else 0 for value in done]
+    cal_level = [value / high if high > 0 else 0 for value in cal]
+    pd_level = [value / high if high > 0 else 0 for value in pd]
 
     # Calibrated output at the first code, up to the change of the pins
     final = window_mean(times, vref, change - 10e-6, change)
@@ -293,14 +358,57 @@ def startup(place):
     untrimmed = window_mean(times, vcore, wait_end - 3e-6, wait_end) - window_mean(times, fb, wait_end - 3e-6, wait_end)
     report("vos_untrimmed_mv", untrimmed * 1e3)
 
-    # New VTRIM code after CAL_DONE
-    low, order, high, error, moved = trim_change(times, vref, level, select, change)
+    # New VTRIM code after CAL_DONE, up to PD
+    low, order, high, error, moved = trim_change(first(times), first(vref), first(level), first(select), change)
     report("vtrim_done_low_us", low * 1e6)
     report("vtrim_select_after_done_us", order * 1e6)
     report("vtrim_done_high_us", high * 1e6)
     report("vtrim_settle_error_pct", error)
     report("vref_new_v", moved)
     report("vtrim_step_pct", (moved / final - 1) * 100)
+
+    # Power-down pulse with the clock running
+    done_low, asleep = power_down(times, vref, level, pd_level, sleep, wake)
+    report("pd_done_low_us", done_low * 1e6)
+    report("vref_asleep_mv", asleep * 1e3)
+
+    # Wake with the held code
+    held = code[max(awake)]
+    report("wake_us", wake_time(times, vref, level, wake) * 1e6)
+    report("wake_searches", rising_edges(times, cal_level, sleep))
+    report("wake_code_change", abs(code[-1] - held))
+    residual = window_mean(times, vcore, times[-1] - 10e-6, times[-1]) - window_mean(times, fb, times[-1] - 10e-6, times[-1])
+    report("vos_wake_mv", abs(residual) * 1e3)
+    report("vos_wake_signed_mv", residual * 1e3)
+
+
+def powerdown(place):
+    times, vref, vcore, fb, done, current, cal, code, pd, sleep_flop = pairs(read_table(place / "powerdown.txt", 18))
+    sleep, wake = read_numbers(place / "powerdown_times.txt", 2)
+    if not sleep + 100e-6 < wake < times[-1] - 90e-6:
+        raise MeasureError("PD must stay high 100 us and the run must hold a whole calibration after it")
+    high = max(pd)
+    if high <= 0:
+        raise MeasureError("PD never rose")
+    level = lambda values: [value / high for value in values]
+    before = max(index for index, time in enumerate(times) if time <= sleep)
+    if level(cal)[before] <= 0.5:
+        raise MeasureError("PD does not fall inside a search, since CAL is low when it rises")
+    if any(value > 0.5 for time, value in zip(times, level(cal)) if sleep + 50e-9 <= time <= wake):
+        raise MeasureError("CAL stays high while the macro sleeps")
+
+    # Current and VREF 100 us into the sleep
+    report("idd_pd_ua", -window_mean(times, current, sleep + 99e-6, sleep + 100e-6) * 1e6)
+    report("vref_pd_mv", window_peak(times, vref, sleep + 90e-6, sleep + 100e-6) * 1e3)
+
+    # Whole calibration after the wake, once the logic has seen PD fall
+    report("sleep_release_us", (edge_time(times, level(sleep_flop), wake, rising=False) - wake) * 1e6)
+    report("recal_searches", rising_edges(times, level(cal), wake))
+    report("recal_us", wake_time(times, vref, level(done), wake) * 1e6)
+    residual = window_mean(times, vcore, times[-1] - 10e-6, times[-1]) - window_mean(times, fb, times[-1] - 10e-6, times[-1])
+    report("vos_res_mv", abs(residual) * 1e3)
+    report("vos_res_signed_mv", residual * 1e3)
+    report("idd_ua", -window_mean(times, current, times[-1] - 10e-6, times[-1]) * 1e6)
 
 
 def tc(place):
@@ -485,7 +593,7 @@ def noise(place):
     report("res_noise_ratio", resistor_output[0] / math.sqrt(4 * BOLTZMANN * kelvin * ohms))
 
 
-BENCHES = {"overdrive": overdrive, "startup": startup, "tc": tc, "psrr": psrr, "loop": loop, "dac": dac, "corestart": corestart,
+BENCHES = {"overdrive": overdrive, "startup": startup, "powerdown": powerdown, "tc": tc, "psrr": psrr, "loop": loop, "dac": dac, "corestart": corestart,
            "supplydip": supplydip, "noise": noise, "trim": trim}
 
 

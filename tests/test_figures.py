@@ -361,3 +361,212 @@ def test_trim_change_refuses_a_run_without_the_rise_or_the_new_select():
     times, vref, done, select = change_run(moved=1)
     with pytest.raises(figures.MeasureError):
         figures.trim_change(times, vref, done, select, 150.3e-6)
+
+
+def test_rising_edges_counts_only_inside_the_window():
+    times = [k * 1e-6 for k in range(10)]
+    levels = [0, 1, 0, 1, 1, 0, 1, 0, 0, 1]
+    assert figures.rising_edges(times, levels, 0) == 4
+    assert figures.rising_edges(times, levels, 2.5e-6) == 3
+    assert figures.rising_edges(times, levels, 2.5e-6, stop=7e-6) == 2
+
+
+def test_window_peak_takes_either_sign_in_either_order():
+    times = [0, 1e-6, 2e-6, 3e-6]
+    assert figures.window_peak(times, [0, -3e-3, 2e-3, 9], 0.5e-6, 2.5e-6) == pytest.approx(3e-3)
+    assert figures.window_peak(times, [0, 2e-3, -3e-3, 9], 0.5e-6, 2.5e-6) == pytest.approx(3e-3)
+    with pytest.raises(figures.MeasureError):
+        figures.window_peak(times, [0, 1, 2, 3], 1.2e-6, 1.8e-6)
+
+
+def test_read_numbers_of_an_echoed_pair(tmp_path):
+    (tmp_path / "pair.txt").write_text("1.7022e-04 1.9022e-04\n")
+    assert figures.read_numbers(tmp_path / "pair.txt", 2) == [1.7022e-04, 1.9022e-04]
+    (tmp_path / "one.txt").write_text("1.7e-04\n")
+    (tmp_path / "garbled.txt").write_text("1.7e-04 soon\n")
+    for name in ("one.txt", "garbled.txt", "missing.txt"):
+        with pytest.raises(figures.MeasureError):
+            figures.read_numbers(tmp_path / name, 2)
+
+
+def sleep_run(sleep=170.22e-6, wake=190.22e-6, fall_delay=20e-9, done_rise=224e-6, tau=2e-6, stop=245.22e-6, step=0.05e-6):
+    """VREF, CAL_DONE and PD of a power-down pulse: VREF falls to zero in the sleep and returns from the wake."""
+    times = [k * step for k in range(int(round(stop / step)) + 1)]
+    vref, done, pd = [], [], []
+    for time in times:
+        if time < sleep:
+            vref.append(0.9)
+        elif time < wake:
+            vref.append(0.9 * math.exp(-(time - sleep) / 0.5e-6))
+        else:
+            vref.append(0.9 * (1 - math.exp(-(time - wake) / tau)))
+        done.append(1.0 if time < sleep + fall_delay or time >= done_rise else 0.0)
+        pd.append(1.0 if sleep < time < wake else 0.0)
+    return times, vref, done, pd
+
+
+def test_wake_time_waits_for_done():
+    times, vref, done, _ = sleep_run()
+    assert figures.wake_time(times, vref, done, 190.22e-6) == pytest.approx(224e-6 - 190.22e-6, abs=0.1e-6)
+
+
+def test_wake_time_sees_vref_still_moving():
+    times, vref, done, _ = sleep_run(tau=6e-6, done_rise=200e-6)
+    assert figures.wake_time(times, vref, done, 190.22e-6) == pytest.approx(6e-6 * math.log(100), abs=0.3e-6)
+
+
+def test_wake_time_refuses_done_low_at_the_end():
+    times, vref, done, _ = sleep_run()
+    done[-1] = 0.0
+    with pytest.raises(figures.MeasureError):
+        figures.wake_time(times, vref, done, 190.22e-6)
+
+
+def test_power_down_times_the_fall_from_pd():
+    times, vref, done, pd = sleep_run(fall_delay=0.3e-6)
+    fall, asleep = figures.power_down(times, vref, done, pd, 170.22e-6, 190.22e-6)
+    assert fall == pytest.approx(0.3e-6, abs=0.06e-6)
+    assert asleep == pytest.approx(0.9 * math.exp(-15e-6 / 0.5e-6), rel=1e-3)
+
+
+def test_power_down_refuses_done_low_before_or_high_through_the_sleep():
+    times, vref, done, pd = sleep_run()
+    early = [0.0 if 160e-6 < time < 224e-6 else level for time, level in zip(times, done)]
+    with pytest.raises(figures.MeasureError):
+        figures.power_down(times, vref, early, pd, 170.22e-6, 190.22e-6)
+    held = [1.0] * len(done)
+    with pytest.raises(figures.MeasureError):
+        figures.power_down(times, vref, held, pd, 170.22e-6, 190.22e-6)
+
+
+def write_wrdata(path, times, columns):
+    """A wrdata table, with the scale before every vector as ngspice writes it."""
+    lines = []
+    for index, time in enumerate(times):
+        lines.append(" ".join(f"{time:.9e} {column[index]:.9e}" for column in columns))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def startup_run(place, wake_code=31, searches_after=0):
+    """A whole startup table: calibration to code 31, VTRIM change, PD pulse and wake."""
+    step = 0.05e-6
+    times = [k * step for k in range(int(round(245.22e-6 / step)) + 1)]
+    columns = [[] for _ in range(10)]
+    for time in times:
+        done = 1.0 if 92e-6 <= time < 151.9e-6 or 160.9e-6 <= time < 170.24e-6 or time >= 224e-6 else 0.0
+        cal = 1.0 if 60e-6 <= time < 84e-6 or (searches_after and 200e-6 <= time < 210e-6) else 0.0
+        if time < 152.9e-6:
+            vref = 0.9
+        elif time < 170.22e-6:
+            vref = 0.93
+        elif time < 190.22e-6:
+            vref = 0.0
+        else:
+            vref = 0.93 * (1 - math.exp(-(time - 190.22e-6) / 2e-6))
+        vcore = 0.47
+        fb = vcore - (0.2e-3 if time < 200e-6 else -0.3e-3)
+        select = 32 if time < 152.9e-6 else 40
+        code = 31 if time < 190.22e-6 else wake_code
+        pd = 1.0 if 170.22e-6 < time < 190.22e-6 else 0.0
+        current = -37e-6 if time < 170.22e-6 or time > 195e-6 else -0.05e-6
+        for column, value in zip(columns, (vref, vcore, fb, done * 1.8, current, select, cal * 1.8, code, pd * 1.8)):
+            column.append(value)
+        columns[9].append(0.0)
+    write_wrdata(place / "startup.txt", times, columns[:9])
+    (place / "change.txt").write_text("1.503e-04\n")
+    (place / "wait_end.txt").write_text("6.0e-05\n")
+    (place / "powerdown.txt").write_text("1.7022e-04 1.9022e-04\n")
+
+
+def bench_figures(bench, place):
+    result = subprocess.run([sys.executable, str(pathlib.Path(figures.__file__)), bench, str(place)], capture_output=True, text=True)
+    values = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return result.returncode, values, result.stderr
+
+
+def test_startup_bench_reports_the_power_down_and_wake(tmp_path):
+    startup_run(tmp_path)
+    code, values, error = bench_figures("startup", tmp_path)
+    assert code == 0, error
+    assert values["vos_res_mv"] == pytest.approx(0.2, rel=1e-3)
+    assert values["pd_done_low_us"] == pytest.approx(0.02, abs=0.06)
+    assert values["vref_asleep_mv"] == 0
+    assert values["wake_us"] == pytest.approx(224 - 190.22, abs=0.1)
+    assert values["wake_searches"] == 0
+    assert values["wake_code_change"] == 0
+    assert values["vos_wake_mv"] == pytest.approx(0.3, rel=1e-3)
+    assert values["vos_wake_signed_mv"] == pytest.approx(-0.3, rel=1e-3)
+    assert values["vtrim_done_high_us"] == pytest.approx(8.0, abs=0.1)
+
+
+def test_startup_bench_counts_a_search_and_a_new_code_after_the_wake(tmp_path):
+    startup_run(tmp_path, wake_code=33, searches_after=1)
+    code, values, error = bench_figures("startup", tmp_path)
+    assert code == 0, error
+    assert values["wake_searches"] == 1
+    assert values["wake_code_change"] == 2
+
+
+def test_startup_bench_fails_without_the_power_down_times(tmp_path):
+    startup_run(tmp_path)
+    (tmp_path / "powerdown.txt").unlink()
+    code, _, error = bench_figures("startup", tmp_path)
+    assert code != 0 and "powerdown.txt" in error
+
+
+def powerdown_run(place, pd_in_search=True, searches=1):
+    """A powerdown table: PD in the search at 70.22 us for 101 us, then a whole calibration."""
+    step = 0.1e-6
+    times = [k * step for k in range(int(round(271.22e-6 / step)) + 1)]
+    columns = [[] for _ in range(9)]
+    start, stop = (60e-6, 70.3e-6) if pd_in_search else (40e-6, 60e-6)
+    for time in times:
+        asleep = 70.22e-6 < time < 171.22e-6
+        cal = 1.0 if start <= time < stop or (searches and 221e-6 <= time < 245e-6) or (searches > 1 and 246e-6 <= time < 250e-6) else 0.0
+        done = 1.0 if time >= 253e-6 else 0.0
+        vref = 0.004 if asleep else 0.9
+        current = -0.08e-6 if asleep else -37e-6
+        fb = 0.47 - (0.4e-3 if time > 250e-6 else 5e-3)
+        sleep_flop = 1.0 if 70.22e-6 < time < 173e-6 else 0.0
+        for column, value in zip(columns, (vref, 0.47, fb, done * 1.8, current, cal * 1.8, 30, 1.8 if asleep else 0.0, sleep_flop * 1.8)):
+            column.append(value)
+    write_wrdata(place / "powerdown.txt", times, columns)
+    (place / "powerdown_times.txt").write_text("7.022e-05 1.7122e-04\n")
+
+
+def test_powerdown_bench_of_a_known_run(tmp_path):
+    powerdown_run(tmp_path)
+    code, values, error = bench_figures("powerdown", tmp_path)
+    assert code == 0, error
+    assert values["idd_pd_ua"] == pytest.approx(0.08, rel=1e-3)
+    assert values["vref_pd_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert values["sleep_release_us"] == pytest.approx(173 - 171.22, abs=0.15)
+    assert values["recal_searches"] == 1
+    assert values["recal_us"] == pytest.approx(253 - 171.22, abs=0.15)
+    assert values["vos_res_mv"] == pytest.approx(0.4, rel=1e-3)
+    assert values["idd_ua"] == pytest.approx(37, rel=1e-3)
+
+
+def test_powerdown_bench_counts_every_search_after_the_wake(tmp_path):
+    powerdown_run(tmp_path, searches=2)
+    code, values, error = bench_figures("powerdown", tmp_path)
+    assert code == 0, error
+    assert values["recal_searches"] == 2
+
+
+def test_powerdown_bench_refuses_pd_outside_a_search(tmp_path):
+    powerdown_run(tmp_path, pd_in_search=False)
+    code, _, error = bench_figures("powerdown", tmp_path)
+    assert code != 0 and "search" in error
+
+
+def test_powerdown_bench_refuses_a_garbled_table(tmp_path):
+    powerdown_run(tmp_path)
+    text = (tmp_path / "powerdown.txt").read_text().splitlines()
+    text[5] = text[5].replace("e-", "x-", 1)
+    (tmp_path / "powerdown.txt").write_text("\n".join(text) + "\n")
+    code, _, error = bench_figures("powerdown", tmp_path)
+    assert code != 0 and "not numeric" in error

@@ -88,10 +88,33 @@ def test_record_names_the_worst_sample_and_the_failures(tmp_path):
     failures = mismatch_record.write_record(record, "2000-01-01", ["signoff sim ..."], 5, 4, {"tt": result}, "build/mismatch")
     text = record.read_text()
     assert "| tt | 3 | 0.3000 | 11 | -0.3000 to 0.2000 | -2.000 | 4.000 | 3.000 | 0.90100 | 2.00 |" in text
-    assert "| 13 | 26 | 0.90300 | 46.10 | 0.2000 | 4.000 | no result | no result |" in text
+    assert "| 13 | 26 | 0.90300 | 46.10 | 0.2000 | 4.000 | 34.00 | 1.2000 | no result | no result |" in text
     assert any("sample 14" in entry for entry in failures)
     assert "- tt: trim search: not run" in failures
     assert "- tt: model calibration: not run" in failures
+
+
+# Power-down and wake
+
+def test_wake_targets_of_one_sample():
+    good = {"wake_us": 34.0, "vos_wake_mv": 0.3, "wake_searches": 0, "wake_code_change": 0}
+    assert mismatch_record.wake_misses(good) == []
+    late = dict(good, wake_us=40.5)
+    assert mismatch_record.wake_misses(late) == ["VREF settled 40.50 us after PD falls, later than 40 us"]
+    searched = dict(good, vos_wake_mv=1.2, wake_searches=1)
+    assert len(mismatch_record.wake_misses(searched)) == 2
+
+
+def test_wake_worst_samples_and_misses_are_listed(tmp_path):
+    result = mismatch_record.corner_result("tt", 4, RUNS / "tt.out", RUNS / "startup")
+    summary = result["summary"]
+    assert (summary["wake"], summary["wake_sample"]) == (41.5, 12)
+    assert (summary["wake_residual"], summary["wake_residual_sample"]) == (1.2, 13)
+    assert any(entry.startswith("sample 12: VREF settled 41.50 us") for entry in result["failures"])
+    assert any(entry.startswith("sample 13: residual of 1.2000 mV") for entry in result["failures"])
+    record = tmp_path / "mismatch.md"
+    mismatch_record.write_record(record, "2000-01-01", ["signoff sim ..."], 5, 4, {"tt": result}, "build/mismatch")
+    assert "| tt | 3 | 41.50 | 12 | 1.2000 | 13 | 2 |" in record.read_text()
 
 
 # Supply current
@@ -270,5 +293,5 @@ def test_record_compares_the_model(monkeypatch, tmp_path):
     failures = mismatch_record.write_record(record, "2000-01-01", ["signoff sim ..."], 5, 4, {"tt": result}, "build/mismatch", models={"tt": model})
     text = record.read_text()
     assert "| tt | 3 | 1 | 0.2000 | 11 |" in text
-    assert "| 12 | 30 | 0.89900 | 44.90 | 0.1000 | 1.000 | 31 | 0.1500 |" in text
+    assert "| 12 | 30 | 0.89900 | 44.90 | 0.1000 | 1.000 | 41.50 | 0.1200 | 31 | 0.1500 |" in text
     assert not any("model calibration" in entry for entry in failures)

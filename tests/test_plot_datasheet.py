@@ -71,7 +71,7 @@ def write_run(run, corners=("tt", "slow", "fast"), cells=EXTRACTED):
         done = 1.8 if time >= 92e-6 and not 152e-6 <= time < 161e-6 else 0.0
         vref = 0.9 * (1 - math.exp(-time / 5e-6))
         select = 32 if time < 153e-6 else 40
-        rows.append(" ".join(f"{time:.9e} {value:.9e}" for value in (vref, 0.47, 0.47, done, -37e-6, select)))
+        rows.append(" ".join(f"{time:.9e} {value:.9e}" for value in (vref, 0.47, 0.47, done, -37e-6, select, 0.0, 31, 0.0)))
     write_bench(run, "startup", "tt", {"startup.txt": "\n".join(rows) + "\n", "wait_end.txt": "6.0e-05\n",
                                        "change.txt": "1.503e-04\n"}, cells)
 

@@ -12,7 +12,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "crossings/iglrefcal_crossings.toml"
-BENCHES = ["loop", "psrr", "tc", "dac", "overdrive", "corestart", "coreloop", "trim"]
+BENCHES = ["loop", "psrr", "tc", "dac", "overdrive", "corestart", "coreloop", "trim", "powerdown"]
 REFERENCES = ["tt", "slow", "fast"]
 FAR = 2.0
 TARGET_V = 0.9

@@ -17,9 +17,11 @@ RECORDS_CONFIG = "records/iglrefcal_records.toml"
 CORNERS = ["tt", "slow", "fast"]
 SEED = 2027
 SAMPLES = 100
-NEEDED = ["vref_v", "idd_ua", "vos_res_mv", "vos_res_signed_mv", "vos_untrimmed_mv"]
+NEEDED = ["vref_v", "idd_ua", "vos_res_mv", "vos_res_signed_mv", "vos_untrimmed_mv", "wake_us", "vos_wake_mv", "vos_wake_signed_mv", "wake_searches", "wake_code_change"]
 TRIM_NEEDED = ["dac_code", "vtrim_code", "vref_untrimmed_v", "vref_trimmed_v", "trim_error_mv", "drift_pct"]
 SUPPLY_LIMIT_UA = 45.0
+WAKE_LIMIT_US = 40.0
+RESIDUAL_LIMIT_MV = 1.0
 TRIM_ERROR_MV = 2.5
 DRIFT_PCT = 0.6
 CODES = 64
@@ -132,6 +134,8 @@ def summarise(samples):
     signed = spread([figures["vos_res_signed_mv"] for figures in samples.values()])
     vref = [figures["vref_v"] for figures in samples.values()]
     current = spread([figures["idd_ua"] for figures in samples.values()])
+    wake, wake_sample = worst({key: figures["wake_us"] for key, figures in samples.items()})
+    wake_residual, wake_residual_sample = worst({key: figures["vos_wake_mv"] for key, figures in samples.items()})
     return {
         "residual": residual,
         "residual_sample": sample,
@@ -144,6 +148,10 @@ def summarise(samples):
         "vref_sigma": spread(vref)[2],
         "idd_least": current[0],
         "idd_greatest": current[1],
+        "wake": wake,
+        "wake_sample": wake_sample,
+        "wake_residual": wake_residual,
+        "wake_residual_sample": wake_residual_sample,
     }
 
 
@@ -151,6 +159,18 @@ def supply_above(samples, limit=SUPPLY_LIMIT_UA):
     """Samples whose supply current lies above the limit, highest first."""
     above = [(figures["idd_ua"], sample) for sample, figures in samples.items() if figures["idd_ua"] > limit]
     return [(sample, current) for current, sample in sorted(above, key=lambda item: (-item[0], item[1]))]
+
+
+def wake_misses(figures):
+    """The power-down and wake targets that one sample misses."""
+    misses = []
+    if figures["wake_us"] > WAKE_LIMIT_US:
+        misses.append(f"VREF settled {figures['wake_us']:.2f} us after PD falls, later than {WAKE_LIMIT_US:g} us")
+    if figures["vos_wake_mv"] > RESIDUAL_LIMIT_MV:
+        misses.append(f"residual of {figures['vos_wake_mv']:.4f} mV after the wake, above {RESIDUAL_LIMIT_MV:g} mV")
+    if figures["wake_searches"] or figures["wake_code_change"]:
+        misses.append(f"{figures['wake_searches']:g} searches after the wake and a code moved by {figures['wake_code_change']:g}")
+    return misses
 
 
 def trim_misses(figures):
@@ -238,6 +258,7 @@ def corner_result(corner, samples, saved, runs):
     found, broken = read_samples(runs, corner)
     failures = run_failures(text, found, broken, samples, rows, failed)
     failures += [f"sample {sample}: supply current {current:.2f} uA, above {SUPPLY_LIMIT_UA:g} uA" for sample, current in supply_above(found)]
+    failures += [f"sample {sample}: {', '.join(wake_misses(figures))}" for sample, figures in sorted(found.items()) if wake_misses(figures)]
     summary = summarise(found) if len(found) >= 2 else None
     if summary is None:
         failures.append(f"only {len(found)} samples gave figures, too few for the statistics")
@@ -364,7 +385,7 @@ def write_record(path, date, commands, seed, samples, results, out, trims=None, 
         "## Supply current",
         "",
         f"The macro must draw at most {SUPPLY_LIMIT_UA:g} uA with its rated load, the figure that the specification states, "
-        "at every corner and over mismatch. The supply current of each sample is the mean over the last 10 us of its startup run.",
+        "at every corner and over mismatch. The supply current of each sample is the mean over the 10 us of its startup run before the VTRIM change.",
         "",
         "| Corner | Samples | Least (uA) | Greatest (uA) | Samples above 45 uA |",
         "|---|---|---|---|---|",
@@ -377,6 +398,27 @@ def write_record(path, date, commands, seed, samples, results, out, trims=None, 
             continue
         listed = ", ".join(f"{sample} ({current:.2f} uA)" for sample, current in above) or "none"
         lines.append(f"| {corner} | {len(result['samples'])} | {summary['idd_least']:.2f} | {summary['idd_greatest']:.2f} | {listed} |")
+
+    # Power-down and wake
+    lines += [
+        "",
+        "## Power-down and wake",
+        "",
+        "Each startup run ends with a PD pulse of 20 us after CAL_DONE and a wake with the held code. "
+        f"VREF must be within 1% of its final value with CAL_DONE high within {WAKE_LIMIT_US:g} us of PD falling, "
+        f"the residual offset after the wake must stay within {RESIDUAL_LIMIT_MV:g} mV, and the wake must start no search.",
+        "",
+        "| Corner | Samples | Latest wake (us) | Its sample | Worst residual after the wake (mV) | Its sample | Samples that miss |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for corner, result in results.items():
+        summary = result["summary"]
+        if summary is None:
+            lines.append(f"| {corner} | {len(result['samples'])} | no result | | | | |")
+            continue
+        missed = sum(bool(wake_misses(figures)) for figures in result["samples"].values())
+        lines.append(f"| {corner} | {len(result['samples'])} | {summary['wake']:.2f} | {summary['wake_sample']} "
+                     f"| {summary['wake_residual']:.4f} | {summary['wake_residual_sample']} | {missed} |")
 
     # Trim search
     lines += [
@@ -444,12 +486,12 @@ def write_record(path, date, commands, seed, samples, results, out, trims=None, 
     for corner, result in results.items():
         model = models.get(corner, {}).get("model", {})
         lines += ["", f"## Samples at {corner}", "",
-                  "| Sample | Code | VREF (V) | Supply (uA) | Residual, signed (mV) | Untrimmed (mV) | Model code | Model residual (mV) |",
-                  "|---|---|---|---|---|---|---|---|"]
+                  "| Sample | Code | VREF (V) | Supply (uA) | Residual, signed (mV) | Untrimmed (mV) | Wake (us) | Residual after the wake (mV) | Model code | Model residual (mV) |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
         for sample, figures in sorted(result["samples"].items()):
             code, residual = (str(model[sample][0]), f"{model[sample][1]:.4f}") if sample in model else ("no result", "no result")
             lines.append(f"| {sample} | {figures['trim_code']} | {figures['vref_v']:.5f} | {figures['idd_ua']:.2f} | {figures['vos_res_signed_mv']:.4f} "
-                         f"| {figures['vos_untrimmed_mv']:.3f} | {code} | {residual} |")
+                         f"| {figures['vos_untrimmed_mv']:.3f} | {figures['wake_us']:.2f} | {figures['vos_wake_signed_mv']:.4f} | {code} | {residual} |")
         trim = trims.get(corner)
         if trim is None:
             continue

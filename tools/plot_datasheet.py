@@ -101,13 +101,13 @@ def tc_curves(run):
 
 def startup_trace(run, corner="tt"):
     place = bench_folder(run, "startup", corner)
-    columns = figures.pairs(figures.read_table(place / "startup.txt", 12))
+    columns = figures.pairs(figures.read_table(place / "startup.txt", 18))
     cal_rise = figures.read_number(place / "wait_end.txt")
 
     # Cut the run at the change of VTRIM that follows the calibration
     change = figures.read_number(place / "change.txt")
     kept = [index for index, time in enumerate(columns[0]) if time <= change]
-    times, vref, vcore, _, done, current, _ = [[column[index] for index in kept] for column in columns]
+    times, vref, vcore, _, done, current, *_ = [[column[index] for index in kept] for column in columns]
     if max(done) <= 0 or done[-1] <= max(done) / 2:
         raise MeasureError("CAL_DONE never rose and stayed high")
     done_rise = max((time for time, level in zip(times, done) if level <= max(done) / 2), default=times[0])
