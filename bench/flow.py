@@ -9,7 +9,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 WORK = ROOT / "build" / "flow" / "iglrefcal_sar"
-KEPT = ["sta_slow.log", "sta_fast.log", "antennas.log", "antennas.rpt",
+KEPT = ["sta_slow.log", "sta_fast.log", "power_fast.log", "power_hot.log", "antennas.log", "antennas.rpt",
         "reports/sky130hd/iglrefcal_sar/base/5_route_drc.rpt"]
 
 # Load flow/flow.py by path, since this file has the same module name

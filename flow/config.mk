@@ -4,9 +4,11 @@ export DESIGN_NAME = iglrefcal_sar
 export DESIGN_NICKNAME = iglrefcal_sar
 export PLATFORM = sky130hd
 
+# Read the RTL with Yosys's own frontend
+# slang refuses a flop with both an asynchronous set and clear, which the sleep
+# flops need, so SYNTH_HDL_FRONTEND is left at its default.
 export VERILOG_FILES = $(IGLREFCAL_ROOT)/rtl/iglrefcal_sar.sv
 export SDC_FILE = $(IGLREFCAL_ROOT)/flow/iglrefcal_sar.sdc
-export SYNTH_HDL_FRONTEND = slang
 
 # Slow and fast corners for repair
 export CORNERS = slow fast

@@ -20,6 +20,12 @@ TOOLS = ("make", "yosys", "openroad", "klayout")
 # Extraction rules of each timing corner, whose Liberty comes from the config
 CORNERS = {"slow": "max", "fast": "min"}
 
+# Leakage at the fast timing corner, and at the kit's hot ff Liberty
+# The fast timing corner is the kit's ff at -40 C, where the cells barely leak, while
+# the macro's own fast corner runs at 85 C. The hot figure uses the kit's ff at
+# 100 C, the nearest Liberty above it.
+HOT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_100C_1v95.lib"
+
 POST_CTS = """# Written by flow/flow.py
 set ::clock_tree_built 1
 source $::env(SAR_SDC)
@@ -30,6 +36,13 @@ detailed_placement
 ANTENNAS = """# Written by flow/flow.py
 read_db {odb}
 puts "antenna nets [check_antennas -report_file {report}]"
+"""
+
+POWER = """# Written by flow/flow.py
+read_db {odb}
+read_liberty {liberty}
+read_sdc {sdc}
+report_power -digits 6
 """
 
 STA = """# Written by flow/flow.py
@@ -95,6 +108,46 @@ def worst_slack(text, kind):
 def unconstrained(text):
     """Warnings of check_setup, such as unconstrained endpoints or unclocked registers."""
     return [line for line in text.splitlines() if re.match(r"Warning: There (are|is) \d+ ", line)]
+
+
+def leakage_watts(text):
+    """Total leakage of the one power report that OpenSTA's report_power prints, in W."""
+    headers = [line.split() for line in text.splitlines() if line.split()[:1] == ["Group"]]
+    if len(headers) != 1:
+        raise FlowError(f"{len(headers)} power reports in the log")
+    if headers[0][1:5] != ["Internal", "Switching", "Leakage", "Total"]:
+        raise FlowError(f"unreadable power report header: {' '.join(headers[0])}")
+    totals = [line.split() for line in text.splitlines() if line.split()[:1] == ["Total"]]
+    if len(totals) != 1:
+        raise FlowError(f"{len(totals)} total lines in the power report")
+    fields = totals[0]
+    try:
+        value = float(fields[3])
+    except (IndexError, ValueError):
+        raise FlowError(f"unreadable total line in the power report: {' '.join(fields)}") from None
+    if not math.isfinite(value) or value < 0.0:
+        raise FlowError(f"leakage {fields[3]} W in the power report")
+    return value
+
+
+def nominal_voltage(text):
+    """The one nominal supply that a Liberty file states, in V."""
+    found = re.findall(r"^\s*nom_voltage\s*:\s*([^;\s]+)\s*;", text, re.M)
+    if len(found) != 1:
+        raise FlowError(f"{len(found)} nom_voltage lines in the Liberty file")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise FlowError(f"unreadable nom_voltage {found[0]}") from None
+    if not math.isfinite(value) or value <= 0.0:
+        raise FlowError(f"nom_voltage {found[0]} in the Liberty file")
+    return value
+
+
+def leakage_figures(report, library):
+    """Leakage in nW from a power report, and in nA at the nominal supply of its Liberty file."""
+    power_nw = leakage_watts(report) * 1e9
+    return power_nw, power_nw / nominal_voltage(library)
 
 
 def liberty(config, corner):
@@ -168,6 +221,20 @@ def read_file(path):
     return path.read_text(errors="replace")
 
 
+def leakage(work, results, name, path):
+    """Leakage of the routed design with one Liberty, in nW and in nA at its nominal supply."""
+    script = work / f"power_{name}.tcl"
+    script.write_text(POWER.format(odb=results / "6_final.odb", liberty=path, sdc=SDC))
+    log = work / f"power_{name}.log"
+    print(f"flow: leakage with {path.name}", flush=True)
+    run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], log)
+    library = read_file(path)
+    power_nw, current_na = leakage_figures(log.read_text(errors="replace"), library)
+    print(f"flow: {name}: leakage {power_nw:.4g} nW, {current_na:.4g} nA at {nominal_voltage(library):g} V "
+          f"({path.name})", flush=True)
+    return power_nw, current_na
+
+
 def antennas(work, results):
     script = work / "antennas.tcl"
     script.write_text(ANTENNAS.format(odb=results / "6_final.odb", report=work / "antennas.rpt"))
@@ -200,11 +267,14 @@ def figures(work, cores):
         slacks[corner] = timing(work, results, corner, cores)
         print(f"flow: {corner}: setup slack {slacks[corner][0]:.4f} ns, hold slack {slacks[corner][1]:.4f} ns",
               flush=True)
-    return (routing + antenna, *worst(slacks))
+
+    fast = leakage(work, results, "fast", liberty(read_file(CONFIG), "fast"))
+    hot = leakage(work, results, "hot", pathlib.Path(os.environ["PDK_ROOT"]) / HOT_LIBERTY)
+    return (routing + antenna, *worst(slacks), *fast, *hot)
 
 
 def measure(work, cores=2, reports_only=False):
-    """Run the flow unless only its reports are read, and return violations, setup and hold slack."""
+    """Run the flow unless only its reports are read, and return its figures in the order of report."""
     start = time.monotonic()
     check_tools()
     if not reports_only:
@@ -214,10 +284,14 @@ def measure(work, cores=2, reports_only=False):
     return result
 
 
-def report(violations, setup, hold):
+def report(violations, setup, hold, leakage_nw, leakage_na, leakage_hot_nw, leakage_hot_na):
     print(f"violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"leakage_nw = {leakage_nw:.5g}")
+    print(f"leakage_na = {leakage_na:.5g}")
+    print(f"leakage_hot_nw = {leakage_hot_nw:.5g}")
+    print(f"leakage_hot_na = {leakage_hot_na:.5g}")
 
 
 def main():

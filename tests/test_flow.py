@@ -109,6 +109,53 @@ def test_missing_corner_fails():
         sar_flow.worst({"slow": (299.5, 0.36)})
 
 
+# Leakage
+LIBERTY = """library ("sky130_fd_sc_hd__ff_n40C_1v95") {
+    nom_process : 1.0000000000;
+    nom_temperature : -40.000000000;
+    nom_voltage : 1.9500000000;
+"""
+
+
+def test_leakage_of_a_report():
+    assert sar_flow.leakage_watts(read("flow_power_fast.log")) == pytest.approx(2.25e-9)
+
+
+def test_leakage_in_nanowatts_and_nanoamperes():
+    power_nw, current_na = sar_flow.leakage_figures(read("flow_power_fast.log"), LIBERTY)
+    assert power_nw == pytest.approx(2.25)
+    assert current_na == pytest.approx(2.25 / 1.95)
+
+
+def test_garbled_power_report_fails():
+    with pytest.raises(FlowError, match="unreadable total line"):
+        sar_flow.leakage_watts(read("flow_power_garbled.log"))
+
+
+def test_missing_power_report_fails():
+    with pytest.raises(FlowError, match="0 power reports"):
+        sar_flow.leakage_watts(read("flow_sta_slow.log"))
+
+
+def test_power_report_without_total_fails():
+    text = "\n".join(line for line in read("flow_power_fast.log").splitlines() if not line.startswith("Total"))
+    with pytest.raises(FlowError, match="0 total lines"):
+        sar_flow.leakage_watts(text)
+
+
+def test_power_report_with_other_columns_fails():
+    text = read("flow_power_fast.log").replace("Switching      Leakage", "Leakage      Switching")
+    with pytest.raises(FlowError, match="header"):
+        sar_flow.leakage_watts(text)
+
+
+def test_liberty_without_a_supply_fails():
+    with pytest.raises(FlowError, match="0 nom_voltage"):
+        sar_flow.nominal_voltage(LIBERTY.replace("nom_voltage", "nom_volts"))
+    with pytest.raises(FlowError, match="unreadable nom_voltage"):
+        sar_flow.nominal_voltage(LIBERTY.replace("1.9500000000", "1.95V"))
+
+
 # Whole script
 def test_missing_reports_fail(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "flow" / "flow.py"), "--reports-only", "--work", str(tmp_path)],

@@ -9,28 +9,34 @@ module iglrefcal_sar_reset_tb;
     localparam real PERIOD_NS = 1000.0;
     localparam real SAMPLE_NS = 250.0;
     localparam real SETTLE_NS = 2750.0;
+    localparam real DEAD_NS = 12000.0;
     localparam int CALIBRATION_EDGES = 80;
+    localparam int WAKE_EDGES = 32;
     localparam int MAX_PRINTED = 20;
 
     // Every register and input starts unknown, as at power-up
     logic       clk;
     logic       rst_n;
+    logic       pd;
     logic       cmp;
     logic       cal;
     logic [5:0] trim;
     logic       done;
     logic [5:0] vtrim;
     logic [5:0] vsel;
+    logic       sleep;
 
     iglrefcal_sar dut (
         .clk   (clk),
         .rst_n (rst_n),
+        .pd    (pd),
         .cmp   (cmp),
         .vtrim (vtrim),
         .cal   (cal),
         .trim  (trim),
         .done  (done),
-        .vsel  (vsel)
+        .vsel  (vsel),
+        .sleep (sleep)
     );
 
     bit clock_running = 1'b0;
@@ -40,20 +46,26 @@ module iglrefcal_sar_reset_tb;
         if (clock_running) clk = (clk === 1'b1) ? 1'b0 : 1'b1;
     end
 
-    // Comparator unknown outside calibration and until it settles after each change
+    // Comparator unknown outside calibration, until it settles after each change,
+    // and while the analog side sleeps and restarts
     real  offset_mv = 0.0;
     logic comparator_out;
     real  changed_ns = 0.0;
+    real  woke_ns = -DEAD_NS;
 
     always @(trim or cal or offset_mv) begin
         changed_ns = $realtime;
         comparator_out = (offset_mv + (int'(trim) - 32) * STEP_MV - STEP_MV / 2.0) < 0.0;
     end
 
+    always @(negedge sleep) woke_ns = $realtime;
+
     always begin
         #1;
-        if (cal !== 1'b1 || $realtime < changed_ns + SETTLE_NS) cmp = 1'bx;
-        else cmp = comparator_out;
+        if (cal !== 1'b1 || sleep !== 1'b0 || $realtime < changed_ns + SETTLE_NS || $realtime < woke_ns + DEAD_NS)
+            cmp = 1'bx;
+        else
+            cmp = comparator_out;
     end
 
     // Count unknown output bits from the first assertion of reset on
@@ -74,9 +86,10 @@ module iglrefcal_sar_reset_tb;
                 if (done !== 1'b0 && done !== 1'b1) unknown_outputs++;
                 foreach (vsel[index])
                     if (vsel[index] !== 1'b0 && vsel[index] !== 1'b1) unknown_outputs++;
-                if (^{vsel, done, cal, trim} === 1'bx && unknown_outputs <= MAX_PRINTED)
-                    $display("unknown output at %0.3f us: cal %b trim %b done %b vsel %b",
-                             $realtime / 1000.0, cal, trim, done, vsel);
+                if (sleep !== 1'b0 && sleep !== 1'b1) unknown_outputs++;
+                if (^{sleep, vsel, done, cal, trim} === 1'bx && unknown_outputs <= MAX_PRINTED)
+                    $display("unknown output at %0.3f us: cal %b trim %b done %b vsel %b sleep %b",
+                             $realtime / 1000.0, cal, trim, done, vsel, sleep);
             end
         end
     end
@@ -90,12 +103,17 @@ module iglrefcal_sar_reset_tb;
     initial begin
         $display("iglrefcal_sar reset test");
 
-        // Power-on reset with the clock not yet running
+        // Power-on reset with the clock not yet running, and a PD pulse inside it
         $display("power-up with every register unknown");
         #(200.0);
         rst_n = 1'b0;
+        pd = 1'b0;
         sampling = 1'b1;
-        #(1700.0);
+        #(600.0);
+        pd = 1'b1;
+        #(700.0);
+        pd = 1'b0;
+        #(400.0);
 
         // Drive VTRIM once the microcontroller is out of its own reset
         vtrim = 6'b011010;
@@ -149,6 +167,48 @@ module iglrefcal_sar_reset_tb;
         repeat (3) @(posedge clk);
         offset_mv = 0.4;
         release_reset();
+        repeat (CALIBRATION_EDGES + 10) @(posedge clk);
+
+        // PD pulse after CAL_DONE with the clock stopped, then the wake
+        $display("PD pulse with the clock stopped");
+        #(PERIOD_NS / 3.0);
+        clock_running = 1'b0;
+        #(500.0);
+        pd = 1'b1;
+        #(1500.0);
+        pd = 1'b0;
+        #(4000.0);
+        clock_running = 1'b1;
+        repeat (WAKE_EDGES + 10) @(posedge clk);
+
+        // PD during a search, then a whole calibration
+        $display("PD asserted during a search");
+        offset_mv = -5.2;
+        rst_n = 1'b0;
+        repeat (2) @(posedge clk);
+        release_reset();
+        repeat (60) @(posedge clk);
+        #(PERIOD_NS / 3.0);
+        pd = 1'b1;
+        repeat (5) @(posedge clk);
+        #(PERIOD_NS / 3.0);
+        pd = 1'b0;
+        repeat (CALIBRATION_EDGES + 10) @(posedge clk);
+
+        // Reset released with PD high, PD falling later with VTRIM moved while asleep
+        $display("reset released with PD high");
+        #(PERIOD_NS / 3.0);
+        pd = 1'b1;
+        rst_n = 1'b0;
+        offset_mv = 8.3;
+        repeat (2) @(posedge clk);
+        release_reset();
+        repeat (20) @(posedge clk);
+        #(PERIOD_NS / 3.0);
+        vtrim = 6'b101101;
+        repeat (10) @(posedge clk);
+        #(PERIOD_NS / 3.0);
+        pd = 1'b0;
         repeat (CALIBRATION_EDGES + 10) @(posedge clk);
 
         $display("summary: samples %0d unknown_outputs %0d", samples, unknown_outputs);
