@@ -68,11 +68,15 @@ layout: gds
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The core's DRC and LVS are single-threaded, so its run goes beside the macro's
 test: gmid cosim gds build/model/iglrefcal.osdi unit
-	signoff run $(CORE_CONFIG)
-	signoff run $(CONFIG)
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	@mkdir -p build/logs
+	@signoff run $(CORE_CONFIG) > build/logs/core_signoff.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); macro=$$?; \
+	wait $$core; status=$$?; \
+	echo "== signoff run $(CORE_CONFIG)"; cat build/logs/core_signoff.log; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	[ $$macro -eq 0 ] && [ $$status -eq 0 ]
 
 # Datasheet curves at every corner and the power-up at tt
 # startup runs at tt alone, because signoff sim judges the supply current row at every corner it is given.
