@@ -26,7 +26,7 @@ vsupply supply 0 {{vdd}}
 rsupply supply vdd 10
 
 * Macro blocks in normal mode, core broken at the gate of xm5
-xcore vdd 0 vcore iptat iztc_amp iztc_dac loop_drive loop_gate {probed}
+xcore vdd 0 vcore iptat iztc_amp iztc_dac 0 vdd loop_drive loop_gate {probed}
 {periphery}
 * Mid-scale code, calibration off
 rcal cal 0 1k

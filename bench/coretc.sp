@@ -5,7 +5,7 @@
 vsupply supply 0 {vdd}
 rsupply supply vdd 10
 
-xdut vdd 0 vcore iptat iztc_amp iztc_dac iglrefcal_core
+xdut vdd 0 vcore iptat iztc_amp iztc_dac 0 vdd iglrefcal_core
 
 * The buffer's bias diodes and the DAC's reference diodes load the core as in the macro
 xbias_iptat iptat iptat vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

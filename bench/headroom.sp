@@ -45,7 +45,7 @@ save v(xdut.vcore) v(vdd)
 * Operating point at the corner's supply, reached through a start-up
 tran 100n 60u 0 100n
 echo device vgs vth vds vdsat id > headroom_op.txt
-foreach device xm1 xm2a xm2b xm2c xm2d xm2e xm2f xm2g xm2h xmc2 xmbn xmbps xm5 xm6 xmas xmao xmip xmz
+foreach device xm1 xm2a xm2b xm2c xm2d xm2e xm2f xm2g xm2h xmc2 xmbn xmbps xm5 xmas xmao xmip xmz xmzs xoff_nbias xoff_ncas xoff_follower xoff_mirror
   set name = m.xdut.xcore.$device
   let vgs = @{$name}.msky130_fd_pr__nfet_01v8[vgs]
   let vth = @{$name}.msky130_fd_pr__nfet_01v8[vth]
@@ -53,6 +53,15 @@ foreach device xm1 xm2a xm2b xm2c xm2d xm2e xm2f xm2g xm2h xmc2 xmbn xmbps xm5 x
   let vdsat = @{$name}.msky130_fd_pr__nfet_01v8[vdsat]
   let id = @{$name}.msky130_fd_pr__nfet_01v8[id]
   echo $device nfet $&vgs $&vth $&vds $&vdsat $&id >> headroom_op.txt
+end
+foreach device xm6
+  set name = m.xdut.xcore.$device
+  let vgs = @{$name}.msky130_fd_pr__nfet_01v8_lvt[vgs]
+  let vth = @{$name}.msky130_fd_pr__nfet_01v8_lvt[vth]
+  let vds = @{$name}.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vdsat = @{$name}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  let id = @{$name}.msky130_fd_pr__nfet_01v8_lvt[id]
+  echo $device nfet_lvt $&vgs $&vth $&vds $&vdsat $&id >> headroom_op.txt
 end
 foreach device xm4 xm3 xmc3 xmbns xm5s xmd xmsp xmsc xmc4 xmdp xmdc xmc5 xmap xmac xmq
   set name = m.xdut.xcore.$device
@@ -63,7 +72,7 @@ foreach device xm4 xm3 xmc3 xmbns xm5s xmd xmsp xmsc xmc4 xmdp xmdc xmc5 xmap xm
   let id = @{$name}.msky130_fd_pr__pfet_01v8_lvt[id]
   echo $device pfet_lvt $&vgs $&vth $&vds $&vdsat $&id >> headroom_op.txt
 end
-foreach device xmbp xmkn xmkc
+foreach device xmbp xmkn xmkc xoff_pbias xoff_ctat xoff_pcas xoff_sense
   set name = m.xdut.xcore.$device
   let vgs = @{$name}.msky130_fd_pr__pfet_01v8[vgs]
   let vth = @{$name}.msky130_fd_pr__pfet_01v8[vth]

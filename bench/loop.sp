@@ -6,7 +6,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 10
 
 * Blocks as in the analog top, with the loop broken at FB
-xcore vdd 0 vcore iptat iztc_amp iztc_dac iglrefcal_core
+xcore vdd 0 vcore iptat iztc_amp iztc_dac 0 vdd iglrefcal_core
 xamp vdd 0 vcore fby vref cmpin cal cal_b iptat iztc_amp dacp dacn 0 vdd iglrefcal_amp
 xdac vdd 0 iztc_dac cal cal_b t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 dacp dacn iglrefcal_dac
 xdivider vref fbx 0 vs5 vs4 vs3 vs2 vs1 vs0 vsb5 vsb4 vsb3 vsb2 vsb1 vsb0 iglrefcal_divider

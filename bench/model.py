@@ -73,7 +73,7 @@ TOP = """xdut vdd 0 vref cal t5 t4 t3 t2 t1 t0 cmp vs5 vs4 vs3 vs2 vs1 vs0 0 igl
 ccmp cmp 0 2f
 """
 
-BLOCKS = "xcore vdd 0 vcore iptat iztc_amp iztc_dac iglrefcal_core\n" + macro.PERIPHERY + macro.SELECT_MIDSCALE
+BLOCKS = "xcore vdd 0 vcore iptat iztc_amp iztc_dac 0 vdd iglrefcal_core\n" + macro.PERIPHERY + macro.SELECT_MIDSCALE
 
 MIDSCALE_PINS = """rt5 t5 vdd 1k
 rt4 t4 0 1k
@@ -280,7 +280,7 @@ def dac_run(place, levels):
 {includes(place)}
 {SUPPLY}
 .param cal=0
-xcore vdd 0 vcore iptat iztc_amp iztc_dac iglrefcal_core
+xcore vdd 0 vcore iptat iztc_amp iztc_dac 0 vdd iglrefcal_core
 xdac vdd 0 iztc_dac cal cal_b t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 dacp dacn iglrefcal_dac
 
 * Amplifier ports held at their closed-loop levels
@@ -421,7 +421,7 @@ def mismatch_run(place, levels):
 .include {place.netlist}
 
 {SUPPLY}
-xcore vdd 0 vcore iptat iztc_amp iztc_dac iglrefcal_core
+xcore vdd 0 vcore iptat iztc_amp iztc_dac 0 vdd iglrefcal_core
 viptat iptat 0 {levels['v(xdut.iptat)']:.6f}
 viztc_amp iztc_amp 0 {levels['v(xdut.iztc_amp)']:.6f}
 viztc_dac iztc_dac 0 {levels['v(xdut.iztc_dac)']:.6f}

@@ -61,30 +61,31 @@ RAIL_WIDTH = 1200
 SPINE_SPACE = 500
 BLOCK_GAP = 3000
 
-PORTS = ["VDD", "VSS", "VCORE", "IPTAT", "IZTC_AMP", "IZTC_DAC"]
+PORTS = ["VDD", "VSS", "VCORE", "IPTAT", "IZTC_AMP", "IZTC_DAC", "SLEEP", "SLEEP_B"]
 
 # Left to right in the bus, so that VSS sits next to the blocks and the capacitor
 SPINES = [
     "VDD", "pbias", "ctat_gate", "pcas", "sum_drain", "dac_drain", "drain_narrow",
-    "start_sense", "IZTC_DAC", "amp_mirror", "IZTC_AMP", "IPTAT", "nbias", "ncas",
-    "follower_gate", "vgs_node", "drain_wide", "source_wide", "VCORE", "VSS",
+    "start_sense", "SLEEP_B", "SLEEP", "IZTC_DAC", "amp_mirror", "IZTC_AMP", "IPTAT", "nbias", "ncas",
+    "follower_gate", "sense_source", "vgs_node", "drain_wide", "source_wide", "VCORE", "VSS",
 ]
 
 # Rows from the bottom of each guard ring, in groups. A dummy takes the size of its group's first device.
 NFET_ROWS = [
     [("xm1", ["dummy"] * 5), ("xmbn", ["xmbn"])],
-    [("xm1", ["dummy", "xm2a", "xm2b", "xm2c", "dummy"]), ("xmz", ["xmz"])],
+    [("xm1", ["dummy", "xm2a", "xm2b", "xm2c", "dummy"]), ("xmz", ["xmz", "xmzs"])],
     [("xm1", ["dummy", "xm2d", "xm1", "xm2e", "dummy"]), ("xm5", ["dummy", "xm5", "xmip", "dummy"])],
     [("xm1", ["dummy", "xm2f", "xm2g", "xm2h", "dummy"]), ("xmc2", ["xmc2", "xm6", "xmbps"])],
-    [("xm1", ["dummy"] * 5)],
+    [("xm1", ["dummy"] * 5), ("xoff_nbias", ["xoff_nbias", "xoff_ncas", "xoff_follower", "xoff_mirror"])],
     [("xmas", ["dummy", "xmas", "xmao", "dummy"])],
 ]
 
 PFET_ROWS = [
-    [("xmc3", ["xmc3", "xmc4", "xmc5"]), ("xmbp", ["xmbp", "xmkn", "xmkc"])],
+    [("xmc3", ["xmc3", "xmc4", "xmc5", "xmq"]), ("xmbp", ["xmbp", "xmkn", "xmkc"]),
+     ("xoff_pbias", ["xoff_pbias", "xoff_ctat", "xoff_pcas", "xoff_sense"])],
     [("xmsc", ["dummy", "xmsc", "xmac", "dummy"])],
     [("xmd", ["dummy", "xmd", "xmdc", "dummy"])],
-    [("xm5s", ["dummy", "xmbns", "xm5s", "xmsp", "xmdp", "xmap", "xmq", "dummy"])],
+    [("xm5s", ["dummy", "xmbns", "xm5s", "xmsp", "xmdp", "xmap", "dummy"])],
     [("xm4", ["dummy", "xm4", "xm3", "dummy"])],
 ]
 

@@ -3,7 +3,7 @@
 .subckt iglrefcal_analog VDD VSS VREF CAL TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CMP VSEL5 VSEL4 VSEL3 VSEL2 VSEL1 VSEL0 SLEEP
 
 * Reference core and bias currents
-xcore VDD VSS VCORE IPTAT IZTC_AMP IZTC_DAC iglrefcal_core
+xcore VDD VSS VCORE IPTAT IZTC_AMP IZTC_DAC SLEEP SLEEP_B iglrefcal_core
 
 * Buffer, with the core output on both inputs in calibration
 xamp VDD VSS VCORE FB VREF CMPIN CAL CAL_B IPTAT IZTC_AMP DACP DACN SLEEP SLEEP_B iglrefcal_amp

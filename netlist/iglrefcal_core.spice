@@ -1,12 +1,12 @@
 * iglrefcal core
 
-.subckt iglrefcal_core VDD VSS VCORE IPTAT IZTC_AMP IZTC_DAC
+.subckt iglrefcal_core VDD VSS VCORE IPTAT IZTC_AMP IZTC_DAC SLEEP SLEEP_B
 
 * Resistors are one res_high_po unit (w=0.69 l=72, about 34 kOhm) repeated, at a width that the PDK characterises.
 * R1 is 2 units, R3 is 25 units and R4 is 16 units, so VCORE depends on their ratios only.
 
-* PTAT generator, 1:8 pair in weak inversion
-xm1 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ narrow side, 0.13 uA/um, gm/ID 20
+* PTAT generator, 1:8 pair
+xm1 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ narrow side, 0.13 uA/um, moderate inversion at slow (VGS - VTH +9 mV) and at fs, 85 C (+90 mV)
 xm2a drain_wide nbias source_wide VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide side unit, gm/ID 23
 xm2b drain_wide nbias source_wide VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide side unit
 xm2c drain_wide nbias source_wide VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide side unit
@@ -34,7 +34,7 @@ xmbp pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=10 ad=0.15 as=0.15 pd=1.5
 * I-VGS conversion
 xm5s follower_gate pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1/4 copy, 0.26 uA PTAT
 xm5 follower_gate vgs_node VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ CTAT VGS, 0.03 uA/um, gm/ID 23
-xm6 ctat_gate follower_gate vgs_node VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide follower, low VGS for headroom
+xm6 ctat_gate follower_gate vgs_node VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide lvt follower, leaves xm5s 0.4 V at 1.6 V, -40 C
 * Compensate the VGS loop with 1 pF, because it rings and oscillates at the slow corner without it.
 xcy follower_gate VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ loop crossover well below the pole at vgs_node
 xr3_01 vgs_node r3_01 VSS sky130_fd_pr__res_high_po w=0.69 l=72 $ R3 unit 1 of 25
@@ -99,11 +99,25 @@ xmao IZTC_AMP amp_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=8 ad=6.96 as=6.9
 xmip IPTAT nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xm1, 1 uA PTAT
 
 * Start-up
-* Hold start_sense low while pcas sits near VDD and vgs_node near VSS, which is only true with no loop current.
-* Once the VGS branch runs, xmz is cut off and xmq pulls start_sense to VDD, so the leg draws only leakage.
-xmq start_sense pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1/4 copy, overrides xmz once running
-xmz start_sense pcas vgs_node VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ weak, 0.2 nA left at ff, 2 V, 85 C
+* xmz pulls start_sense low while pcas sits near VDD and vgs_node near VSS, which is only true with no loop current.
+* Once the VGS branch runs, xmz is cut off and xmq pulls start_sense up to ctat_gate, so the kicks are off.
+* xmq feeds what xmz still leaks into vgs_node from xmd, so the xmd current stays equal to the R3 current although pcas follows VDD.
+xmq start_sense pcas ctat_gate VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short, holds start_sense at ctat_gate at sf, -40 C against its body bias
+xmz start_sense pcas sense_source VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ overrides xmq during the ramp at ff, 85 C, leaks 4 nA once running
+xmzs sense_source SLEEP_B vgs_node VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ opens the sense path in power-down, where pcas and start_sense sit at VDD
 xmkn nbias start_sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick into the nfet gate line
 xmkc ncas start_sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kick into the cascode gate
+
+* Power-down
+* Pull every gate line to its off rail and hold start_sense at VDD, or the kicks would drive the pulled lines.
+* Minimum width and l=1 keep the leakage into the running lines at picoamperes.
+xoff_nbias nbias SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pair and IPTAT gates
+xoff_ncas ncas SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode gate
+xoff_follower follower_gate SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower gate and its 1 pF
+xoff_mirror amp_mirror SLEEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ IZTC_AMP sink gate
+xoff_pbias pbias SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ PTAT mirror gates
+xoff_ctat ctat_gate SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ CTAT mirror gates
+xoff_pcas pcas SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode gates, so xmbp carries nothing
+xoff_sense start_sense SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kicks off
 
 .ends iglrefcal_core

@@ -18,8 +18,8 @@ from figures import MeasureError  # noqa: E402
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 SCRIPT = ROOT / "tools" / "plot_datasheet.py"
-EXTRACTED = "* The cells of bench x\n* iglrefcal_core, extracted by Magic\n.subckt iglrefcal_core VDD VSS VCORE IPTAT IZTC_AMP IZTC_DAC\n.ends\n"
-SCHEMATIC = "* The cells of bench x\n* iglrefcal_core\n.subckt iglrefcal_core VDD VSS VCORE IPTAT IZTC_AMP IZTC_DAC\n.ends\n"
+EXTRACTED = "* The cells of bench x\n* iglrefcal_core, extracted by Magic\n.subckt iglrefcal_core VDD VSS VCORE IPTAT IZTC_AMP IZTC_DAC SLEEP SLEEP_B\n.ends\n"
+SCHEMATIC = "* The cells of bench x\n* iglrefcal_core\n.subckt iglrefcal_core VDD VSS VCORE IPTAT IZTC_AMP IZTC_DAC SLEEP SLEEP_B\n.ends\n"
 
 
 def log_frequencies(low, high, per_decade=20):
