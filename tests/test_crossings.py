@@ -103,6 +103,15 @@ def test_configuration_rows_come_through_the_include():
     assert {spec["name"] for spec in specs} >= {"phase_margin", "core_startup"}
 
 
+def test_rows_over_samples_hold_no_figure_of_a_crossing():
+    specs = [{"name": "supply", "figure": "startup.idd_ua"},
+             {"name": "supply_mismatch", "figure": "startup.idd_ua", "samples": 16},
+             {"name": "residual", "figure": "startup.vos_res_mv", "samples": 16}]
+    held = crossings.rows_of_figures(specs)
+    assert [spec["name"] for spec in held["startup.idd_ua"]] == ["supply"]
+    assert "startup.vos_res_mv" not in held
+
+
 def test_missing_configuration_fails():
     with pytest.raises(crossings.CrossingError):
         crossings.load_config(CASES / "no_such_config.toml")

@@ -141,9 +141,12 @@ def moved_far(value, references, factor=FAR):
 
 
 def rows_of_figures(specs):
-    """Each figure BENCH.NAME with the rows that hold it."""
+    """Each figure BENCH.NAME with the rows that hold it, rows with samples left out."""
     held = {}
     for spec in specs:
+        # Every crossing runs without mismatch, so a row over samples never prints there
+        if spec.get("samples"):
+            continue
         held.setdefault(spec["figure"], []).append(spec)
     return held
 
