@@ -45,7 +45,7 @@ save v(xdut.vcore) v(vdd)
 * Operating point at the corner's supply, reached through a start-up
 tran 100n 60u 0 100n
 echo device vgs vth vds vdsat id > headroom_op.txt
-foreach device xm1 xm2a xm2b xm2c xm2d xm2e xm2f xm2g xm2h xmc2 xmbn xmbps xm5 xmas xmao xmip xmz xmzs xoff_nbias xoff_ncas xoff_follower xoff_mirror
+foreach device xm1 xm2a xm2b xm2c xm2d xm2e xm2f xm2g xm2h xmc2 xmbn xmbps xm5 xmas xmao xmip xmqn xmz xmzs xoff_nbias xoff_ncas xoff_follower xoff_mirror
   set name = m.xdut.xcore.$device
   let vgs = @{$name}.msky130_fd_pr__nfet_01v8[vgs]
   let vth = @{$name}.msky130_fd_pr__nfet_01v8[vth]
@@ -72,7 +72,7 @@ foreach device xm4 xm3 xmc3 xmbns xm5s xmd xmsp xmsc xmc4 xmdp xmdc xmc5 xmap xm
   let id = @{$name}.msky130_fd_pr__pfet_01v8_lvt[id]
   echo $device pfet_lvt $&vgs $&vth $&vds $&vdsat $&id >> headroom_op.txt
 end
-foreach device xmbp xmkn xmkc xoff_pbias xoff_ctat xoff_pcas xoff_sense
+foreach device xmbp xmqd xmkn xmkc xoff_pbias xoff_ctat xoff_pcas xoff_sense
   set name = m.xdut.xcore.$device
   let vgs = @{$name}.msky130_fd_pr__pfet_01v8[vgs]
   let vth = @{$name}.msky130_fd_pr__pfet_01v8[vth]

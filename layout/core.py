@@ -66,7 +66,7 @@ PORTS = ["VDD", "VSS", "VCORE", "IPTAT", "IZTC_AMP", "IZTC_DAC", "SLEEP", "SLEEP
 # Left to right in the bus, so that VSS sits next to the blocks and the capacitor
 SPINES = [
     "VDD", "pbias", "ctat_gate", "pcas", "sum_drain", "dac_drain", "drain_narrow",
-    "start_sense", "SLEEP_B", "SLEEP", "IZTC_DAC", "amp_mirror", "IZTC_AMP", "IPTAT", "nbias", "ncas",
+    "start_sense", "sense_gate", "SLEEP_B", "SLEEP", "IZTC_DAC", "amp_mirror", "IZTC_AMP", "IPTAT", "nbias", "ncas",
     "follower_gate", "sense_source", "vgs_node", "drain_wide", "source_wide", "VCORE", "VSS",
 ]
 
@@ -75,13 +75,13 @@ NFET_ROWS = [
     [("xm1", ["dummy"] * 5), ("xmbn", ["xmbn"])],
     [("xm1", ["dummy", "xm2a", "xm2b", "xm2c", "dummy"]), ("xmz", ["xmz", "xmzs"])],
     [("xm1", ["dummy", "xm2d", "xm1", "xm2e", "dummy"]), ("xm5", ["dummy", "xm5", "xmip", "dummy"])],
-    [("xm1", ["dummy", "xm2f", "xm2g", "xm2h", "dummy"]), ("xmc2", ["xmc2", "xm6", "xmbps"])],
+    [("xm1", ["dummy", "xm2f", "xm2g", "xm2h", "dummy"]), ("xmc2", ["xmc2", "xm6", "xmbps", "xmqn"])],
     [("xm1", ["dummy"] * 5), ("xoff_nbias", ["xoff_nbias", "xoff_ncas", "xoff_follower", "xoff_mirror"])],
     [("xmas", ["dummy", "xmas", "xmao", "dummy"])],
 ]
 
 PFET_ROWS = [
-    [("xmc3", ["xmc3", "xmc4", "xmc5", "xmq"]), ("xmbp", ["xmbp", "xmkn", "xmkc"]),
+    [("xmc3", ["xmc3", "xmc4", "xmc5", "xmq"]), ("xmbp", ["xmbp", "xmqd", "xmkn", "xmkc"]),
      ("xoff_pbias", ["xoff_pbias", "xoff_ctat", "xoff_pcas", "xoff_sense"])],
     [("xmsc", ["dummy", "xmsc", "xmac", "dummy"])],
     [("xmd", ["dummy", "xmd", "xmdc", "dummy"])],
