@@ -108,6 +108,33 @@ Trimmed parts that drift past 0.6%
 Calibration-state gain of 59.89 dB at sf, 2.0 V, 85 C
    The crossing record of 2026-12-26 gives 59.89 dB against 60 dB at sf, 2.0 V, 85 C with high passives, 0.11 dB short. It is the calibration-state gain at the inverter's trip point (0.82 V), while the normal-mode open-loop gain there is 67.0 dB. High passives cut the second stage's current and heat lowers its output resistance, the same trend that set the least gain of the earlier crossings. The cause inside the second stage has not been isolated yet, so the circuit is unchanged and the case stands in the open items.
 
+Power-down and supply current
+-----------------------------
+
+PSRR of 34.3 dB from the start-up sense
+   The crossing record of 2026-12-26 gave 34.3 dB of PSRR at DC at ff, 2.0 V, 85 C with high passives. The sense device xmz, with its gate on pcas, leaked from start_sense into vgs_node, and its leakage rose with VDD and was taken from the CTAT share. The pull-up xmq now holds start_sense at ctat_gate once the core runs, so the leakage is drawn through xmd and returns to the same branch. The least PSRR at DC over the 26 crossings is now above 48 dB (psrr at every crossing of the same day).
+
+Kicks left on at -40 C and 2.0 V
+   With its gate on pcas, xmq had about 0.5 V of VSG against a threshold of 0.92 V at sf and ss, -40 C, 2.0 V and passed about 10 pA. start_sense then stayed 0.3 V below ctat_gate for hundreds of microseconds after a start or a wake, the kicks fed about 20 nA into nbias and ncas, and VCORE sat 0.7% high (3.2 mV on the schematic at sf, 2.0 V, -40 C, short deck around the core). xmq now takes its gate from sense_gate, a weak diode (xmqd, 0.42/20) against a 1/4 copy of the pair current (xmqn), which sits at 0.21 to 0.60 V once the core runs, so start_sense equals ctat_gate at every corner. A 1/8 copy left sense_gate only 60 mV below pcas at sf, 2.0 V, -40 C. The copy costs about 0.3 uA at fast.
+
+Start-up legs that misled the DC sweep
+   A PTAT copy pulling start_sense to VDD, a latch on a dead-core node, a latch on sense_gate and a stacked diode each started the core in transient runs, but the DC sweep of the psrr bench then fell back to transient operating points at -40 C and gave -25 dB at slow and 33.4 dB at sf, 1.6 V, -40 C. sense_gate is kept a single diode node, and the netlist says so beside it.
+
+Pull-up in its own well slowed the hot start
+   xmq in a well of its own at ctat_gate fixed the cold case, but it won against xmz while the core was half started, and the power-up at fast took 38.9 us against 40 us. The separate sense_gate keeps xmq off until the pair runs.
+
+Flop with an asynchronous set and clear refused
+   The sleep flops are set by PD and cleared by RST_N while PD is low, both asynchronously. The slang frontend of Yosys refused a process with two asynchronous controls. The flow reads the logic with Yosys's own Verilog frontend, which maps the flops to sky130_fd_sc_hd__dfbbp cells.
+
+Revival of the modelled core cancelled by a second sleep
+   The logic testbench models the analog side as dead while asleep and until a delay after the wake. Its first version used one revival event, so a short sleep that followed a wake cancelled the revival of the earlier wake and the core stayed dead in the model. Each wake now schedules an event with its own number.
+
+Padded case names in Icarus
+   Case names built with the conditional operator from two string literals came out padded to the longer literal in Icarus 13, because it treats the literals as bit vectors. A function that returns a string builds them now.
+
+Buffer mirrors with m share one draw
+   The tail (m=8) and the second-stage source (m=18) were single instances with a multiplier, which ngspice draws as one device, so their mismatch was overstated. Each unit is now its own instance, 7 in the tail and 16 in the second stage, which also brings the macro within 45 uA at fast (41.1 uA, startup at fast of 2026-12-26) and at fs, 2.0 V, 85 C with low passives (43.4 uA, crossing run of the same day). Its cost is the gain in the calibration state at sf, 85 C with high passives. xm5 carries the source current less the fixed rated load, so two fewer units cut it from 7.9 to 6.0 uA, and with the 100 kOhm load setting the output conductance the gain fell from 59.99 to 57.68 dB at 2.0 V and from 60.28 to 58.29 dB at 1.6 V (loop at that crossing before and after). There was no current to spare for it, so the case stands in the open items.
+
 Benches
 -------
 
