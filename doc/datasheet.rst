@@ -3,7 +3,7 @@ iglrefcal datasheet
 
 iglrefcal is a 0.9 V voltage reference hard macro for SKY130 microcontrollers. It is meant to serve an on-chip ADC and LDOs. A MOS-only subthreshold core makes VCORE, about 0.47 V, from the CTAT gate-source voltage of one subthreshold nfet and the PTAT difference of a subthreshold pair, set by res_high_po ratios. A two-stage Miller buffer with a pfet_01v8_lvt input pair amplifies VCORE through a res_high_po divider and drives the VREF pin. Six pins, VTRIM[5:0], choose the divider's tap and so trim the absolute value of VREF.
 
-The buffer cancels its own input offset at every power-up. After reset its internal logic turns the buffer into an open-loop comparator, searches a 6-bit current trim DAC in the first stage, closes the loop again and raises CAL_DONE. You supply a 1 MHz clock and a reset, and the macro does the rest. It draws 37.0 uA at 1.8 V and 27 C, the 9 uA of its rated load included (sign-off run, table below).
+The buffer cancels its own input offset at every power-up. After reset its internal logic turns the buffer into an open-loop comparator, searches a 6-bit current trim DAC in the first stage, closes the loop again and raises CAL_DONE. You supply a 1 MHz clock and a reset, and the macro does the rest. It draws 33.8 uA at 1.8 V and 27 C and at most 41.5 uA at any corner, the 9 uA of its rated load included (sign-off run, table below). A power-down input stops every current of the analog macro, and the wake brings VREF back with the held code.
 
 Every figure in this datasheet comes from simulation. No silicon has been measured.
 
@@ -38,6 +38,9 @@ Pins
    * - VTRIM[5:0]
      - input
      - Absolute trim of VREF, from your trim register. 100000 is the untrimmed value. Sampled on every rising edge of CLK.
+   * - PD
+     - input
+     - Active-high power-down. Stops every current of the analog macro and pulls VREF to VSS, with or without CLK. The code is kept for the wake.
 
 Operating conditions
 --------------------
@@ -96,7 +99,91 @@ A reset at any time returns the macro to the wait with the mid-scale code, and a
 
 .. figure:: datasheet_startup.png
 
-   Power-up and calibration at tt (1.8 V, 27 C), startup bench without mismatch, from the curve runs of 2026-12-25. The reference core is its extracted layout. The logic runs through d_cosim and Verilator. The peaks of supply current during the search come from the swings of VREF across its load.
+   Power-up and calibration at tt (1.8 V, 27 C), startup bench without mismatch, from the sign-off run of 2026-12-26. The reference core is its extracted layout. The logic runs through d_cosim and Verilator. The peaks of supply current during the search come from the swings of VREF across its load.
+
+Power-down and wake
+-------------------
+
+Raise PD to turn the analog macro off, for example between conversions or in a sleep mode. PD sets the logic's sleep flop asynchronously, so a pulse of any length is seen, even while CLK is stopped, and CAL_DONE falls at once. The sleep output of the logic then pulls the core's gate lines to their off rails and holds its start-up leg off, pulls the buffer's bias diodes to VDD, which stops the buffer and the DAC, and pulls VREF to VSS through an nfet, so your LDOs and ADC see a defined 0 V. The code is kept, and CLK may stop.
+
+When PD falls, the sleep flop clears on the second rising edge of CLK that finds PD low, so CLK must run from then on. The core starts through its start-up leg as at power-up. If the code was calibrated before PD rose, the logic waits 32 cycles and raises CAL_DONE with the held code, without a search. If it was not, for example after a PD during the wait or the search or after a reset released with PD high, the whole calibration of 80 cycles runs. RST_N always runs the whole calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 14 16
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Run
+   * - Supply current of the analog macro 100 us after PD rises (nA)
+     - 0.30
+     - 0.17
+     - 27.45
+     - 100 at tt, 1000 at every corner
+     - powerdown bench, sign-off run
+   * - VREF 90 to 100 us after PD rises (uV)
+     - 0.30
+     - 0.16
+     - 32.23
+     - 10 mV
+     - powerdown bench, sign-off run
+   * - CAL_DONE low after PD rises (ns)
+     - 5.6
+     - 6.7
+     - 5.8
+     - 100
+     - startup bench, sign-off run
+   * - VREF within 1% of final with CAL_DONE high, from PD falling, held code (us)
+     - 33.79
+     - 33.79
+     - 33.79
+     - 40
+     - startup bench, sign-off run
+   * - Searches in a wake with a calibrated code
+     - 0
+     - 0
+     - 0
+     - 0
+     - startup bench, sign-off run
+   * - Change of the code across the power-down and wake
+     - 0
+     - 0
+     - 0
+     - 0
+     - startup bench, sign-off run
+   * - Residual offset after the wake, without mismatch (mV)
+     - 0.168
+     - 0.055
+     - 0.275
+     - 1
+     - startup bench, sign-off run
+   * - Searches after a PD during a search
+     - 1
+     - 1
+     - 1
+     - exactly 1
+     - powerdown bench, sign-off run
+   * - Residual offset of the calibration after a PD during a search (mV)
+     - 0.156
+     - 0.041
+     - 0.264
+     - 1
+     - powerdown bench, sign-off run
+   * - CAL_DONE high after a PD during a search, from PD falling (us)
+     - 81.8
+     - 81.8
+     - 81.8
+     - reported
+     - powerdown bench, sign-off run
+
+At fs, 1.6 V, 85 C the crossing record of 2026-12-26 found the core still dead after PD fell, with a residual of 18 to 21 mV after the calibration that followed, so the wake is not yet valid there. Do not rely on the wake of a part that may be hot at a low supply until this is mended.
+
+The figures come from the sign-off run without mismatch. Over its 16 mismatch samples a corner, the wake took 33.79 us at every sample and left a residual offset of at most 0.431 mV (slow).
+
+The leakage of the SAR logic is not in these figures. The power report of its OpenROAD flow gives 1.18 nA with the ff library at -40 C and 1564 nA with the ff library at 100 C, both at 1.95 V (sign-off run).
 
 Absolute trim
 -------------
@@ -169,37 +256,37 @@ A part trimmed once at 27 C lands within half a step of 0.9 V there. The mismatc
      - Unit
      - Run
    * - Largest error at 27 C
-     - 1.69
+     - 1.73
      - 1.70
      - 1.69
      - mV
      - Mismatch record
    * - Largest error from -40 to 85 C
-     - 0.96
+     - 0.93
      - 0.88
      - 0.89
      - %
      - Mismatch record
    * - Parts of 100 outside 0.6% from -40 to 85 C
-     - 24
+     - 16
      - 13
      - 37
      -
      - Mismatch record
    * - Largest error at 27 C, 10,000 draws
      - 1.75
-     - 1.79
-     - 1.75
+     - 1.80
+     - 1.76
      - mV
      - Sign-off run, model
    * - Largest error from -40 to 85 C, 10,000 draws
-     - 0.54
-     - 0.48
-     - 0.73
+     - 0.53
+     - 0.47
+     - 0.75
      - %
      - Sign-off run, model
 
-The trim takes out the value of VREF at one temperature, not its temperature coefficient. Mismatch in the core's mirrors moves each part's coefficient as well as its value, so after the trim some parts still drift by up to 0.96% over the whole range. The model holds the coefficient of its draws fixed and reads lower. If your system needs 0.6% over temperature, trim at the temperature where the ADC must be most accurate, or calibrate the ADC against an outside reference.
+The trim takes out the value of VREF at one temperature, not its temperature coefficient. Mismatch in the core's mirrors moves each part's coefficient as well as its value, so after the trim some parts still drift by up to 0.96% over the whole range (0.93% at tt after the power-down changes). The model holds the coefficient of its draws fixed and reads lower. If your system needs 0.6% over temperature, trim at the temperature where the ADC must be most accurate, or calibrate the ADC against an outside reference.
 
 The untrimmed VREF moves furthest at the skewed process corners, because the CTAT share of the core is the VGS of one nfet_01v8 and its mirrors are pfet_01v8_lvt, whose thresholds move apart there. In the crossing record of 2026-12-26 VREF at 27 C, without mismatch, lies from 0.851 V (sf, resistors and capacitors high) to 0.959 V (fs, low), against 0.902 to 0.907 V at the three corners, and codes 000000 and 111111 bracket 0.9 V at every one of its 26 crossings. With three standard deviations of mismatch (a standard deviation of at most 13.0 mV in the mismatch record) the parts span about 0.81 to 1.00 V, which the trim's range covers.
 
@@ -216,17 +303,14 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacito
      - Command
      - Contents
    * - Sign-off run
-     - `signoff run signoff/iglrefcal.toml` of 2026-12-25 (`make test`)
-     - Every bench at the three corners, with 16 mismatch samples a corner for the offset and spread rows
+     - `signoff run signoff/iglrefcal.toml` of 2026-12-26 (`make test` in `.ci/run` on a clean clone)
+     - Every bench at the three corners, with 16 mismatch samples a corner for the offset, spread, supply-current and wake rows. Its run folders also give the curves below.
    * - Mismatch record
-     - The steps of `make mismatch` on 2026-12-25 and 26: the signoff sim commands that the record names, with -j 6, then tools/mismatch_record.py --reread
+     - The steps of `make mismatch` on 2026-12-26 after the power-down changes, at tt only (98 of 100 samples ran). The slow and fast figures come from the record of 2026-12-25 and 26 before those changes (the buffer's tail and second stage, the core's start-up leg and power-down devices), and they are not rerun yet.
      - startup and the trim search, each with 100 mismatch samples a corner under a seed of its own (300), and the model's calibration of every startup sample
    * - Crossing record
      - `make crossings` of 2026-12-26
      - The short benches at 26 crossings of process, supply, temperature and passives, sf and fs included, without mismatch
-   * - Curve runs
-     - `make datasheet` of 2026-12-25: tc, loop, psrrac and vrefnoise at the three corners, startup and model at tt, all without mismatch
-     - The curves below, the supply rejection over frequency, the output noise, the supply current at slow and fast, and the histogram of the residual offset
 
 The figures marked "model" come from the behavioural model (Verilog-A, compiled by OpenVAF), whose model bench fits it at each corner from block runs of the transistors and compares it with them. Every other figure comes from transistors.
 
@@ -243,25 +327,25 @@ The figures marked "model" come from the behavioural model (Verilog-A, compiled 
      - Run
    * - VREF after calibration, without mismatch
      - 0.891 to 0.909 at tt, 0.855 to 0.945 at every corner
-     - 0.9026
-     - 0.9081
-     - 0.9060
+     - 0.9034
+     - 0.9090
+     - 0.9070
      - V
      - Sign-off run
    * - Standard deviation of calibrated VREF over mismatch
      -
-     - 10.7
+     - 10.1
      - 13.0
      - 9.6
      - mV
      - Mismatch record
    * - Supply current with the rated load
-     - at most 45 at 1.8 V and 27 C
-     - 36.96
-     - 30.45
-     - 45.32
+     - at most 45 at every corner
+     - 33.77
+     - 27.80
+     - 41.45
      - uA
-     - Sign-off run (tt), curve runs
+     - Sign-off run
    * - VREF within 1% of final with CAL_DONE high, from the start of a 10 us supply ramp
      - at most 150
      - 92.0
@@ -271,14 +355,14 @@ The figures marked "model" come from the behavioural model (Verilog-A, compiled 
      - Sign-off run
    * - Temperature coefficient of VREF, box method, -40 to 85 C, mid-scale code
      - at most 220, and 120 at tt as a goal
-     - 26.9
-     - 21.8
-     - 44.3
+     - 26.7
+     - 21.2
+     - 45.6
      - ppm/C
      - Sign-off run
    * - Input-referred residual offset after calibration, largest sample
      - at most 1, and 0.6 as a goal
-     - 0.284
+     - 0.461
      - 0.354
      - 0.324
      - mV
@@ -292,134 +376,134 @@ The figures marked "model" come from the behavioural model (Verilog-A, compiled 
      - Mismatch record
    * - Input-referred offset before calibration, least and greatest sample
      -
-     - -1.91 to 0.99
+     - -1.87 to 1.00
      - -2.01 to 0.90
      - -1.77 to 1.08
      - mV
      - Mismatch record
    * - Trim range, input-referred, either sign
      - at least 16
-     - 18.50
-     - 18.99
-     - 18.57
+     - 20.48
+     - 21.18
+     - 20.42
      - mV
      - Sign-off run
    * - PSRR at DC
      - at least 26
-     - 52.4
-     - 47.9
-     - 54.3
+     - 52.5
+     - 49.5
+     - 53.6
      - dB
      - Sign-off run
    * - PSRR at 1 kHz
      -
-     - 48.5
-     - 45.3
-     - 50.7
+     - 48.4
+     - 46.0
+     - 50.1
      - dB
-     - Curve runs
+     - Sign-off run
    * - PSRR at 100 kHz
      -
-     - 6.8
-     - 4.7
-     - 9.5
+     - 6.7
+     - 4.6
+     - 9.3
      - dB
-     - Curve runs
+     - Sign-off run
    * - Least PSRR from 1 Hz to 10 MHz
      -
      - -0.3 at 282 kHz
-     - -0.3 at 251 kHz
+     - -0.1 at 224 kHz
      - -0.3 at 316 kHz
      - dB
-     - Curve runs
+     - Sign-off run
    * - Buffer phase margin with the rated load
      - at least 55
-     - 76.0
-     - 83.6
-     - 69.7
+     - 73.4
+     - 80.2
+     - 67.6
      - deg
      - Sign-off run
    * - Buffer loop crossover with the rated load
      -
-     - 323
-     - 297
-     - 363
+     - 299
+     - 270
+     - 341
      - kHz
-     - Curve runs
+     - Sign-off run
    * - Buffer open-loop DC gain with the rated load
      - at least 60
-     - 69.5
-     - 68.8
-     - 68.5
+     - 67.8
+     - 66.7
+     - 67.2
      - dB
      - Sign-off run
    * - Output noise, 0.1 to 10 Hz, rms, estimate from .noise
      -
      - 31.9
      - 31.9
-     - 32.6
+     - 32.5
      - uV
-     - Curve runs
+     - Sign-off run
    * - Output noise, 10 Hz to 100 kHz, rms, estimate from .noise
      -
-     - 238
-     - 230
-     - 240
+     - 239
+     - 231
+     - 241
      - uV
-     - Curve runs
+     - Sign-off run
    * - Output noise density at 1 kHz, estimate from .noise
      -
      - 1.05
      - 1.03
      - 1.07
      - uV/rtHz
-     - Curve runs
+     - Sign-off run
    * - Input-referred DAC step, model fit of the code runs
      - at least 0.51 (design target)
-     - 0.583
-     - 0.603
-     - 0.582
+     - 0.645
+     - 0.671
+     - 0.640
      - mV
      - Sign-off run, model
    * - Residual offset after calibration, largest of 10,000 offset draws
      - at most 1
-     - 0.306
-     - 0.357
-     - 0.308
+     - 0.341
+     - 0.403
+     - 0.338
      - mV
      - Sign-off run, model
    * - Residual offset after calibration, standard deviation of 10,000 offset draws
      -
-     - 0.168
-     - 0.173
-     - 0.169
+     - 0.185
+     - 0.193
+     - 0.186
      - mV
      - Sign-off run, model
    * - Residual offset over -40 to 85 C after a calibration at 27 C, largest of 10,000 draws
      -
-     - 0.440
-     - 0.512
-     - 0.454
+     - 0.486
+     - 0.564
+     - 0.485
      - mV
      - Sign-off run, model
    * - Standard deviation of VREF over mismatch, untrimmed absolute value
      -
-     - 10.9
-     - 13.4
-     - 9.6
+     - 10.1
+     - 12.4
+     - 9.0
      - mV
      - Sign-off run, model
    * - Largest difference in VREF between model and transistors, -40 to 85 C
      - at most 1.5
-     - 0.107
-     - 0.114
-     - 0.099
+     - 0.112
+     - 0.119
+     - 0.124
      - mV
      - Sign-off run, model and transistors
 
-The limits are the specification's, and an empty limit means that the figure is reported only. The specification states the supply current at 1.8 V and 27 C. At the fast corner the macro draws 45.3 uA, and 43.6 to 47.7 uA over the mismatch samples of the mismatch record.
+The limits are the specification's, and an empty limit means that the figure is reported only. The specification states the supply current at 1.8 V and 27 C, and the macro holds the same 45 uA at every corner and over mismatch (rows supply_current_every_corner and supply_current_mismatch). In the sign-off run the 16 mismatch samples a corner drew at most 35.09 uA at tt, 29.25 uA at slow and 42.82 uA at fast.
 
-The 16 mismatch samples a corner of the sign-off run agree with the mismatch record. Their largest residual offset is 0.322 mV at tt, 0.374 mV at slow and 0.280 mV at fast, and their standard deviations of calibrated VREF are 8.7, 10.2 and 7.9 mV.
+The 16 mismatch samples a corner of the sign-off run give a largest residual offset of 0.355 mV at tt, 0.416 mV at slow and 0.285 mV at fast, and standard deviations of calibrated VREF of 8.8, 11.0 and 7.7 mV.
 
 The calibration cancels the buffer's offset only. The untrimmed spread of VREF comes from the core and the divider, and the absolute trim (section above) takes it out.
 
@@ -434,7 +518,7 @@ The code is found once, at power-up. If the temperature then moves across the wh
 
 .. figure:: datasheet_residual.png
 
-   Residual offset after calibration over 10,000 draws of the untrimmed offset, behavioural model at tt, from the model run of `make datasheet` of 2026-12-25. The model's parameters were fitted from block runs with the extracted core.
+   Residual offset after calibration over 10,000 draws of the untrimmed offset, behavioural model at tt, from the model bench of the sign-off run of 2026-12-26. The model's parameters were fitted from block runs with the extracted core.
 
 The untrimmed spread of VREF comes from the core and the divider, which the calibration does not trim. The model bench draws 100 seeded mismatch samples of the core and the divider and combines them with the residual offset, which gives a standard deviation of VREF of 10.9 mV at tt, 13.4 mV at slow and 9.6 mV at fast. The 100 transistor samples a corner of the mismatch record give 10.7, 13.0 and 9.6 mV.
 
@@ -443,25 +527,25 @@ The PSRR, the noise and the temperature coefficient were simulated in closed loo
 Typical curves
 --------------
 
-The plots are drawn by tools/plot_datasheet.py from the run folders of the curve runs.
+The plots are drawn by tools/plot_datasheet.py from the run folders of the sign-off run. `make datasheet` runs the same benches without the rest of the sign-off run.
 
 .. figure:: datasheet_tc.png
 
-   VREF over temperature at the three corners with the code at mid-scale, tc bench, from the curve runs of 2026-12-25. The reference core is its extracted layout. The legend gives the box-method coefficient of each corner.
+   VREF over temperature at the three corners with the code at mid-scale, tc bench, from the sign-off run of 2026-12-26. The reference core is its extracted layout. The legend gives the box-method coefficient of each corner.
 
 .. figure:: datasheet_psrr.png
 
-   PSRR of VREF over frequency at the three corners, psrrac bench, from the curve runs of 2026-12-25 with the extracted core. A 1 V AC signal is applied to the supply source, which reaches VDD through 10 Ohm, and the macro runs in closed loop at mid-scale with the rated load.
+   PSRR of VREF over frequency at the three corners, psrrac bench, from the sign-off run of 2026-12-26 with the extracted core. A 1 V AC signal is applied to the supply source, which reaches VDD through 10 Ohm, and the macro runs in closed loop at mid-scale with the rated load.
 
-The rejection falls by 20 dB a decade above about 500 Hz as the loop gain of the buffer falls, and it is least near the loop crossover between 250 and 320 kHz, where it reaches -0.3 dB in the curve runs. Supply ripple in that band reaches VREF unattenuated, and slightly amplified. If your supply carries ripple there, filter VDD of the macro.
+The rejection falls by 20 dB a decade above about 500 Hz as the loop gain of the buffer falls, and it is least near the loop crossover between 220 and 320 kHz, where it reaches -0.1 to -0.3 dB in the sign-off run. Supply ripple in that band reaches VREF unattenuated, and slightly amplified. If your supply carries ripple there, filter VDD of the macro.
 
 .. figure:: datasheet_loop.png
 
-   Loop gain and phase of the buffer with the rated load at the three corners, loop bench, from the curve runs of 2026-12-25 with the extracted core. The legend gives the phase margin and the crossover of each corner.
+   Loop gain and phase of the buffer with the rated load at the three corners, loop bench, from the sign-off run of 2026-12-26 with the extracted core. The legend gives the phase margin and the crossover of each corner.
 
 .. figure:: datasheet_noise.png
 
-   Output noise density of VREF at tt, vrefnoise bench, from the curve runs of 2026-12-25 with the extracted core. This is an estimate from a .noise analysis, because ngspice transient runs are noiseless.
+   Output noise density of VREF at tt, vrefnoise bench, from the sign-off run of 2026-12-26 with the extracted core. This is an estimate from a .noise analysis, because ngspice transient runs are noiseless.
 
 At 1 kHz the core makes about 95% of the output noise power, and the narrow device of the subthreshold pair alone makes 35 to 39%. Below about 1 kHz the flicker noise of the core transistors dominates. The poly resistors of the core and the divider make 8 to 9% of the noise power at 1 kHz. The macro has no filter pin, so if your ADC needs less wideband noise than the table gives, you should filter VREF outside the macro. The vrefnoise bench checks that the kit's poly resistors are noisy in .noise. A lone res_high_po unit gave 1.000 times its thermal noise, and the resistors of the core and the divider appear in the breakdown of the output noise with 262 to 297 nV/rtHz and 108 to 120 nV/rtHz at 1 kHz.
 

@@ -41,7 +41,7 @@ The plan was reviewed before design work by reading and arithmetic, with device 
      - A pfet_01v8 diode over the I-VGS follower needs 1.96 V at ss, -40 C, so the CTAT current collapses at 1.6 V.
      - Blocks the core at slow
      - Every core mirror that stacks on an nfet VGS is pfet_01v8_lvt (iglrefcal_core).
-     - corestart and tc run at ss, 1.6 V, -40 C. `make headroom` (record of 2026-12-25, schematic core, because the extraction renumbers the devices) lists vds - vdsat of every core device at ss, 1.6 V, -40 C. The tightest are the eight wide-side devices of the 1:8 pair at 75 mV, and the I-VGS branch keeps 239 mV (xm5s) and 278 mV (xm6). In the supply sweep from 1.2 V VCORE stays within 1% of its final value above 1.35 V. The I-VGS loop's stability is row core_loop_phase_margin (DR12), at -40 C in the slow corner and at 85 C in the fast one.
+     - corestart and tc run at ss, 1.6 V, -40 C. `make headroom` (record of 2026-12-26, schematic core, because the extraction renumbers the devices) lists vds - vdsat of every core device at ss, 1.6 V, -40 C. The tightest are the eight wide-side devices of the 1:8 pair at 75 mV, and the I-VGS branch keeps 368 mV (xm5s) and 276 mV (xm6). In the supply sweep from 1.2 V VCORE stays within 1% of its final value above 1.29 V. The I-VGS loop's stability is row core_loop_phase_margin (DR12), at -40 C in the slow corner and at 85 C in the fast one.
    * - DR7
      - An nfet-only Miller switch cannot open at OUT, so the free plate follows OUT below ground at the fast corner and leaks up to 0.9 mV of input-referred error.
      - Risks the residual offset at fast
@@ -168,3 +168,30 @@ The absolute trim was reviewed the same way before it was built, with the signed
      - The recovery row measured a trial of unknown size
      - bench/overdrive.sp finds the balance current by bisection of single operating points in the calibration state, from -1 to +1 uA down to 0.05 nA, and fails if OUT never crosses the trip point. A DC sweep would need gmin stepping at every point.
      - Row comparator_recovery at every corner: 0.74 to 1.43 us in `signoff run` of 2026-12-25, the same as before at the three corners. At sf, 85 C, 1.6 V the bench now measures 0.99 us with low passives and 1.30 us with high passives (scratch runs of the crossing configuration). In the crossing record of 2026-12-26 it measured 1.70 us at most at 25 of the 26 crossings. At fs, 1.6 V, 85 C with low passives the trial never crossed the trip point, because the pfet of the Miller switch leaks into OUT there (design notes), and that case stands in the open items.
+
+The landed macro with its absolute trim was reviewed again from its crossing and mismatch records before the power-down was built. Three findings came out of it, and the power-down and its logic were planned with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 10 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR15
+     - The start-up sense device xmz had its gate on pcas, which follows VDD, so its leakage from start_sense into vgs_node rose from 0.52 to 1.20 nA over the 40 mV step of the psrr bench and was taken from the CTAT share. PSRR at DC was 34.3 dB at ff, 2.0 V, 85 C with high passives.
+     - The worst figure of the datasheet, 8 dB above its row
+     - Once the core runs, the pull-up xmq holds start_sense at ctat_gate, so what xmz still leaks into vgs_node is drawn through xmd and returns to the same branch, and the xmd current stays equal to the R3 current whatever VDD does. xmq takes its gate from a node of its own (sense_gate, the weak diode xmqd against xmqn, a 1/4 copy of the pair current), because with its gate on pcas it passed only about 10 pA at -40 C and 2.0 V and left the kicks feeding 20 nA into the gate lines. xmzs opens the sense path in power-down, where pcas and start_sense sit at VDD.
+     - Row psrr_dc at the three corners: 52.5, 49.5 and 53.6 dB in `signoff run` of 2026-12-26 (48.3 dB at least at codes 000000 and 111111). The crossing record of 2026-12-26 runs psrr at 26 crossings, and ff, 2.0 V, 85 C with high passives gives 52.2 dB there, against 34.3 dB before. Its least PSRR at DC over every crossing and trim code is 48.2 dB (sf, 1.6 V, -40 C, high passives). The same runs showed the kicks still on at -40 C and 2.0 V with the first version of the repair (design notes), and corestart, supplydip and coreloop hold their rows at every corner.
+   * - DR16
+     - The supply current was 45.3 uA at fast without mismatch, 46.4 uA at fs, 2.0 V, 85 C with low passives and up to 47.7 uA over the mismatch record's samples at fast, against the 45 uA that the macro is stated to draw.
+     - The headline figure broken at a corner
+     - The buffer's tail has 7 units and its second stage 16, each unit its own instance, so the tail is 7 uA and the second stage 16 uA at typical. The instances also give each unit its own mismatch draw, where a multiplier drew one for the whole mirror. Rows supply_current_every_corner and supply_current_mismatch hold the supply current with the rated load to 45 uA at every corner and every sample.
+     - In `signoff run` of 2026-12-26 row supply_current_every_corner reads 33.77, 27.80 and 41.45 uA at tt, slow and fast, and row supply_current_mismatch at most 35.09, 29.25 and 42.82 uA over 16 samples a corner. The crossing record of 2026-12-26 gives at most 43.7 uA at its 26 crossings (fs, 2.0 V, 85 C, low passives, against 46.4 uA before), from the powerdown bench's reading after its calibration. The mismatch record of 2026-12-26 after these changes holds tt only, with 32.4 to 35.6 uA over 98 samples. Slow and fast are not rerun yet, and the 16 samples a corner of the sign-off run stand for them.
+   * - DR17
+     - With CLK stopped, with a PD pulse between two clock edges, or with RST_N released while PD is high, a PD that reaches the logic only through a synchroniser leaves CAL_DONE high over a dead core, or runs the search against it and holds code 111111 (+18.6 mV).
+     - A valid flag over an invalid reference, and a residual 18 times its row
+     - PD sets two sleep flops asynchronously. They clear CAL and CAL_DONE at once, hold the sequencer in its wait with the count at 0 and keep the code, and they clear on the second rising edge that finds PD low. The analog power-down follows the flop through the SLEEP output, not the pin. A calibrated flag is set only when a sequence ends with the flops clear, and a wake with it set raises CAL_DONE after 32 cycles with the held code, while any other wake runs the whole calibration.
+     - The logic bench (row logic_bench) runs 44 power-down cases in five groups: PD with the clock stopped (8), PD pulses shorter than a clock cycle (9), RST_N released with PD high (7), PD during the wait, the search, the wake and after CAL_DONE (14), and VTRIM moved while asleep and in the wake (6). In `signoff run` of 2026-12-26 its 390,590 checks gave no failure, the reset test no unknown output, and the planted fault sar_sleep_unsynchronised, whose flops clear straight from PD, gave 1,314 failed checks. The startup bench raises PD between two clock edges after CAL_DONE and lowers it 20 us later at every corner and sample: CAL_DONE fell 5.6 to 6.7 ns after PD, VREF was within 1% with CAL_DONE high 33.79 us after PD fell, with no search and the code unchanged, and the residual after the wake was at most 0.431 mV over the 48 samples (rows power_down_done_low, wake_settle, wake_settle_mismatch, wake_searches, wake_code_held and wake_residual_offset). The powerdown bench raises PD during the search and holds it 101 us: the analog macro drew 0.30, 0.17 and 27.4 nA 100 us after PD at tt, slow and fast, VREF sat within 33 uV of VSS, and the wake ran one whole new search with a residual of at most 0.264 mV. At fs, 1.6 V, 85 C the crossing record found the core dead after PD fell, with a residual of 18.0 and 21.2 mV, which stands in the open items (design notes). The OpenROAD flow gives no violation, a setup slack of at least 297 ns and a hold slack of at least 0.19 ns at the slow and fast corners.

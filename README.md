@@ -1,6 +1,6 @@
 # iglrefcal
 
-iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, where it serves the on-chip ADC and LDOs. A MOS-only subthreshold core makes VCORE, about 0.47 V, from the CTAT gate-source voltage of one subthreshold nfet and the PTAT difference of a subthreshold pair, set by res_high_po ratios. A two-stage Miller buffer with a pfet_01v8_lvt input pair and a res_high_po divider drives VREF. At every power-up the buffer is turned into an open-loop comparator, and SAR logic searches a 6-bit current trim DAC in its first stage, so that the buffer's own input offset is cancelled. The divider's tap is chosen by six pins, VTRIM[5:0], which trim the absolute value of VREF from -10.9% to +13.5% of its untrimmed value in steps of 0.34 to 0.44% (trim rows of the sign-off run below), so a part trimmed once at 27 C holds 0.9 V within 1.70 mV there (trim search of the mismatch record of 2026-12-26). The core is drawn by a gdstk script, and every bench of the macro simulates its extracted netlist. The macro draws 37.0 uA at 1.8 V and 27 C, the 9 uA of its rated load included, against a limit of 45 uA (results table below).
+iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, where it serves the on-chip ADC and LDOs. A MOS-only subthreshold core makes VCORE, about 0.47 V, from the CTAT gate-source voltage of one subthreshold nfet and the PTAT difference of a subthreshold pair, set by res_high_po ratios. A two-stage Miller buffer with a pfet_01v8_lvt input pair and a res_high_po divider drives VREF. At every power-up the buffer is turned into an open-loop comparator, and SAR logic searches a 6-bit current trim DAC in its first stage, so that the buffer's own input offset is cancelled. The divider's tap is chosen by six pins, VTRIM[5:0], which trim the absolute value of VREF from -10.9% to +13.5% of its untrimmed value in steps of 0.34 to 0.44% (trim rows of the sign-off run below), so a part trimmed once at 27 C holds 0.9 V within 1.70 mV there (trim search of the mismatch record of 2026-12-26). The core is drawn by a gdstk script, and every bench of the macro simulates its extracted netlist. The macro draws 33.8 uA at 1.8 V and 27 C, the 9 uA of its rated load included, and at most 41.5 uA at any corner, against a limit of 45 uA (results table below). A power-down input, PD, stops every current of the analog macro and brings VREF back with the held code within 34 us.
 
 ```
                           VDD, 1.6 to 2.0 V
@@ -17,85 +17,104 @@ iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, 
                                         |                   sky130_fd_sc_hd__inv_1         |
                                         |                            | CMP                 |
                             +-----------+----------------------+     |                     |
-          CLK, RST_N ------>| iglrefcal_sar (SystemVerilog)    |<----+                     |
+      CLK, RST_N, PD ------>| iglrefcal_sar (SystemVerilog)    |<----+                     |
           VTRIM[5:0] ------>| CAL, TRIM[5:0], CAL_DONE, VSEL   |---------------------------+
-                            +----------------------------------+
+                            +-----------------+----------------+
+                                              | SLEEP, through sky130_fd_sc_hd__inv_1 also SLEEP_B,
+                                              +--> to the core's and the buffer's power-down pulls
 ```
 
 ## Results
 
-`signoff run signoff/iglrefcal.toml` (the command that `make test` runs) ends SIGNOFF PASS on 2026-12-25, with every row met and its six planted faults caught, and `signoff run signoff/core.toml` of the same day ends SIGNOFF PASS too. The table below is the specification table of that run. Corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacitors high) and fast (ff, 2.0 V, 85 C, resistors and capacitors low). Mismatch rows hold 16 fixed-seed samples at each corner. The VREF rows are judged at VTRIM 100000 without mismatch, and rows that name VTRIM 000000 and 111111 run those codes in place of 100000. In every row the reference core is its extracted layout, and the buffer, DAC, divider and standard cells are schematic netlists. The status column is signoff's own, which calls a row "met on the schematic" while any block of it is a schematic. Rows whose about text says "model" come from the behavioural model, fitted at the same corner from block runs of those netlists. Noise figures are estimates from .noise, because transient runs are noiseless. Rows marked "(reported)" have no limit.
+`signoff run signoff/iglrefcal.toml` (the command that `make test` runs) ends SIGNOFF PASS on 2026-12-26, with every row met and its seven planted faults caught, and `signoff run signoff/core.toml` of the same run ends SIGNOFF PASS too. That run was `.ci/run` on a clean clone with an empty HOME, which took 29 min 37 s on 8 cores (1296 s of rows and 419 s of planted faults). The clone had no folder of locked limits beside it, so its lock check was not applicable there, and `signoff run --only lock` of both configurations passed in the working tree the same day. The table below is the specification table of that run. Corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacitors high) and fast (ff, 2.0 V, 85 C, resistors and capacitors low). Mismatch rows hold 16 fixed-seed samples at each corner. The VREF rows are judged at VTRIM 100000 without mismatch, and rows that name VTRIM 000000 and 111111 run those codes in place of 100000. In every row the reference core is its extracted layout, and the buffer, DAC, divider and standard cells are schematic netlists. The status column is signoff's own, which calls a row "met on the schematic" while any block of it is a schematic. Rows whose about text says "model" come from the behavioural model, fitted at the same corner from block runs of those netlists. Noise figures are estimates from .noise, because transient runs are noiseless. Rows marked "(reported)" have no limit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| VREF after calibration, typical corner, without mismatch, untrimmed (VTRIM 100000 once the trim exists) | at least 0.891, at most 0.909 | 0.90258 | V | tt | 0.90258 | 0.90258 | met on the schematic |
-| VREF after calibration, untrimmed absolute value (VTRIM 100000 once the trim exists), every corner, without mismatch | at least 0.855, at most 0.945 | 0.90813 | V | slow | 0.90258 | 0.90813 | met on the schematic |
+| VREF after calibration, typical corner, without mismatch, untrimmed (VTRIM 100000 once the trim exists) | at least 0.891, at most 0.909 | 0.90335 | V | tt | 0.90335 | 0.90335 | met on the schematic |
+| VREF after calibration, untrimmed absolute value (VTRIM 100000 once the trim exists), every corner, without mismatch | at least 0.855, at most 0.945 | 0.90896 | V | slow | 0.90335 | 0.90896 | met on the schematic |
 | VREF within 1% of final with calibration done, from the start of a 10 us supply ramp | at most 150 | 92.006 | us | slow | 92.005 | 92.006 | met on the schematic |
-| Supply current with the rated load, 1.8 V and 27 C | at most 45 | 36.961 | uA | tt | 36.961 | 36.961 | met on the schematic |
-| Input-referred buffer offset after calibration, every mismatch sample | at most 1 | 0.37363 | mV | slow sample 9 | 0.0021911 | 0.37363 | met on the schematic |
-| Input-referred buffer offset after calibration (stretch) | at most 0.6 | 0.37363 | mV | slow sample 9 | 0.0021911 | 0.37363 | met on the schematic (stretch) |
-| Input-referred buffer offset before calibration, trim at mid-scale (reported) | no limit | 1.3063 | mV | tt sample 1 | -1.5843 | 1.4028 | measured on the schematic (stretch) |
-| Standard deviation of calibrated VREF over mismatch, untrimmed absolute value (reported) | no limit | 0.0087233 | V | tt, sigma of 16 samples | 0.0078993 | 0.010246 | measured on the schematic (stretch) |
-| VREF temperature coefficient, box method, -40 to 85 C, untrimmed, extracted core | at most 220 | 44.337 | ppm/C | fast | 21.784 | 44.337 | met on the schematic |
-| VREF temperature coefficient at the typical corner (stretch) | at most 120 | 26.913 | ppm/C | tt | 26.913 | 26.913 | met on the schematic (stretch) |
-| PSRR at DC | at least 26 | 47.937 | dB | slow | 47.937 | 54.271 | met on the schematic |
-| Buffer phase margin, 10 pF in parallel with 100 kOhm | at least 55 | 69.674 | deg | fast | 69.674 | 83.609 | met on the schematic |
-| Buffer open-loop DC gain with the rated load | at least 60 | 68.467 | dB | fast | 68.467 | 69.519 | met on the schematic |
-| Largest input offset, either sign, that the trim nulls to within half a step | at least 16 | 18.502 | mV | tt | 18.502 | 18.989 | met on the schematic |
-| Core output within 1% of final after the supply settles, 10 us and 1 ms ramps | at most 40 | 11.654 | us | slow ramp=1e-05 | 0 | 11.654 | met on the schematic |
-| Largest difference between model and transistors in VREF over -40 to 85 C | at most 1.5 | 0.11354 | mV | slow | 0.099388 | 0.11354 | met on the schematic |
+| Supply current with the rated load, 1.8 V and 27 C | at most 45 | 33.771 | uA | tt | 33.771 | 33.771 | met on the schematic |
+| Input-referred buffer offset after calibration, every mismatch sample | at most 1 | 0.41564 | mV | slow sample 15 | 0.010998 | 0.41564 | met on the schematic |
+| Input-referred buffer offset after calibration (stretch) | at most 0.6 | 0.41564 | mV | slow sample 15 | 0.010998 | 0.41564 | met on the schematic (stretch) |
+| Input-referred buffer offset before calibration, trim at mid-scale (reported) | no limit | 0.1831 | mV | tt sample 1 | -1.5982 | 0.86526 | measured on the schematic (stretch) |
+| Standard deviation of calibrated VREF over mismatch, untrimmed absolute value (reported) | no limit | 0.0088008 | V | tt, sigma of 16 samples | 0.0076995 | 0.011042 | measured on the schematic (stretch) |
+| VREF temperature coefficient, box method, -40 to 85 C, untrimmed, extracted core | at most 220 | 45.632 | ppm/C | fast | 21.233 | 45.632 | met on the schematic |
+| VREF temperature coefficient at the typical corner (stretch) | at most 120 | 26.663 | ppm/C | tt | 26.663 | 26.663 | met on the schematic (stretch) |
+| PSRR at DC | at least 26 | 49.483 | dB | slow | 49.483 | 53.572 | met on the schematic |
+| Buffer phase margin, 10 pF in parallel with 100 kOhm | at least 55 | 67.637 | deg | fast | 67.637 | 80.208 | met on the schematic |
+| Buffer open-loop DC gain with the rated load | at least 60 | 66.747 | dB | slow | 66.747 | 67.815 | met on the schematic |
+| Largest input offset, either sign, that the trim nulls to within half a step | at least 16 | 20.419 | mV | fast | 20.419 | 21.184 | met on the schematic |
+| Core output within 1% of final after the supply settles, 10 us and 1 ms ramps | at most 40 | 15.262 | us | slow ramp=1e-05 | 0 | 15.262 | met on the schematic |
+| Largest difference between model and transistors in VREF over -40 to 85 C | at most 1.5 | 0.1242 | mV | fast | 0.11244 | 0.1242 | met on the schematic |
 | Failed checks in the self-checking bench of the SAR logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the SAR logic after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack of the SAR logic, slow and fast corners, 5% derate | at least 0 | 298.33 | ns | tt | 298.33 | 298.33 | met |
-| Worst hold slack of the SAR logic, slow and fast corners, 5% derate | at least 0 | 0.2339 | ns | tt | 0.2339 | 0.2339 | met |
-| OUT across the inverter's trip point after a 0.1 mV trial that follows a 4 mV overdrive, either sign | at most 3 | 1.4327 | us | slow | 0.73645 | 1.4327 | met on the schematic |
-| Input-referred buffer offset after calibration, 1 ms supply ramp, RST_N released 2 us after the ramp | at most 1 | 0.2503 | mV | fast ramp=0.001 release=0.00100201 | 0.0087365 | 0.2503 | met on the schematic |
-| Buffer open-loop DC gain with the rated load, 1.6 V supply | at least 60 | 66.501 | dB | fast vdd=1.6 | 66.501 | 68.947 | met on the schematic |
-| Phase margin of the core's VGS loop with the macro's loads | at least 60 | 83.463 | deg | fast | 83.463 | 86.222 | met on the schematic |
-| VCORE within 1% of final after the supply returns from 20 us at 0 V or 1.0 V | at most 40 | 12.042 | us | slow dip=0 | 2.25 | 12.042 | met on the schematic |
-| Input-referred comparator noise in calibration, 1 Hz to 1 GHz, estimate from .noise | at most 50 | 24.433 | uV | fast | 20.822 | 24.433 | met on the schematic |
-| PSRR at 1 kHz, rated load (reported) | no limit | 48.47 | dB | tt | 45.322 | 50.74 | measured on the schematic (stretch) |
-| PSRR at 100 kHz, rated load (reported) | no limit | 6.8333 | dB | tt | 4.7439 | 9.5059 | measured on the schematic (stretch) |
-| Least PSRR from 1 Hz to 10 MHz, rated load (reported) | no limit | -0.33361 | dB | tt | -0.33361 | -0.27489 | measured on the schematic (stretch) |
-| VREF noise, 0.1 to 10 Hz, rms, estimate from .noise (reported) | no limit | 31.912 | uV | tt | 31.898 | 32.634 | measured on the schematic (stretch) |
-| VREF noise, 10 Hz to 100 kHz, rms, estimate from .noise (reported) | no limit | 238.24 | uV | tt | 230.27 | 240.07 | measured on the schematic (stretch) |
-| VREF noise density at 1 kHz, estimate from .noise (reported) | no limit | 1047.6 | nV/rtHz | tt | 1027.6 | 1068.3 | measured on the schematic (stretch) |
-| Input-referred DAC step, fitted from the closed-loop code runs of the model bench | at least 0.51 | 0.58187 | mV | fast | 0.58187 | 0.60281 | met on the schematic |
-| Residual offset after calibration, model, worst of 10,000 offset draws (reported) | no limit | 0.30614 | mV | tt | 0.30614 | 0.35706 | measured on the schematic (stretch) |
-| Standard deviation of the residual offset after calibration, model, 10,000 offset draws (reported) | no limit | 0.16835 | mV | tt | 0.16835 | 0.17322 | measured on the schematic (stretch) |
-| Standard deviation of VREF over mismatch, untrimmed absolute value, model (reported) | no limit | 10.889 | mV | tt | 9.5546 | 13.441 | measured on the schematic (stretch) |
-| Residual offset over -40 to 85 C after a calibration at 27 C, model, worst of 10,000 draws (reported) | no limit | 0.43971 | mV | tt | 0.43971 | 0.51162 | measured on the schematic (stretch) |
-| Worst residual offset of the model's sweep of the input offset in 0.05 mV steps across codes 30 to 34 (reported) | no limit | 0.30314 | mV | tt | 0.29635 | 0.34547 | measured on the schematic (stretch) |
+| Worst setup slack of the SAR logic, slow and fast corners, 5% derate | at least 0 | 297.66 | ns | tt | 297.66 | 297.66 | met |
+| Worst hold slack of the SAR logic, slow and fast corners, 5% derate | at least 0 | 0.1888 | ns | tt | 0.1888 | 0.1888 | met |
+| OUT across the inverter's trip point after a 0.1 mV trial that follows a 4 mV overdrive, either sign | at most 3 | 1.7752 | us | slow | 0.85359 | 1.7752 | met on the schematic |
+| Input-referred buffer offset after calibration, 1 ms supply ramp, RST_N released 2 us after the ramp | at most 1 | 0.26408 | mV | fast ramp=0.001 release=0.00100201 | 0.04136 | 0.26408 | met on the schematic |
+| Buffer open-loop DC gain with the rated load, 1.6 V supply | at least 60 | 65.354 | dB | fast vdd=1.6 | 65.354 | 67.211 | met on the schematic |
+| Phase margin of the core's VGS loop with the macro's loads | at least 60 | 83.22 | deg | fast | 83.22 | 85.925 | met on the schematic |
+| VCORE within 1% of final after the supply returns from 20 us at 0 V or 1.0 V | at most 40 | 16.299 | us | slow dip=0 | 2.2131 | 16.299 | met on the schematic |
+| Input-referred comparator noise in calibration, 1 Hz to 1 GHz, estimate from .noise | at most 50 | 24.95 | uV | fast | 20.606 | 24.95 | met on the schematic |
+| PSRR at 1 kHz, rated load (reported) | no limit | 48.371 | dB | tt | 45.996 | 50.065 | measured on the schematic (stretch) |
+| PSRR at 100 kHz, rated load (reported) | no limit | 6.6684 | dB | tt | 4.6478 | 9.2644 | measured on the schematic (stretch) |
+| Least PSRR from 1 Hz to 10 MHz, rated load (reported) | no limit | -0.26489 | dB | tt | -0.28303 | -0.12186 | measured on the schematic (stretch) |
+| VREF noise, 0.1 to 10 Hz, rms, estimate from .noise (reported) | no limit | 31.881 | uV | tt | 31.868 | 32.479 | measured on the schematic (stretch) |
+| VREF noise, 10 Hz to 100 kHz, rms, estimate from .noise (reported) | no limit | 239.25 | uV | tt | 230.7 | 240.87 | measured on the schematic (stretch) |
+| VREF noise density at 1 kHz, estimate from .noise (reported) | no limit | 1047.4 | nV/rtHz | tt | 1027.3 | 1065.3 | measured on the schematic (stretch) |
+| Input-referred DAC step, fitted from the closed-loop code runs of the model bench | at least 0.51 | 0.64006 | mV | fast | 0.64006 | 0.67133 | met on the schematic |
+| Residual offset after calibration, model, worst of 10,000 offset draws (reported) | no limit | 0.3414 | mV | tt | 0.338 | 0.40288 | measured on the schematic (stretch) |
+| Standard deviation of the residual offset after calibration, model, 10,000 offset draws (reported) | no limit | 0.18534 | mV | tt | 0.18534 | 0.19284 | measured on the schematic (stretch) |
+| Standard deviation of VREF over mismatch, untrimmed absolute value, model (reported) | no limit | 10.113 | mV | tt | 8.9576 | 12.364 | measured on the schematic (stretch) |
+| Residual offset over -40 to 85 C after a calibration at 27 C, model, worst of 10,000 draws (reported) | no limit | 0.48561 | mV | tt | 0.48487 | 0.56404 | measured on the schematic (stretch) |
+| Worst residual offset of the model's sweep of the input offset in 0.05 mV steps across codes 30 to 34 (reported) | no limit | 0.31463 | mV | tt | 0.31463 | 0.39358 | measured on the schematic (stretch) |
 | Codes 30 to 34 whose residuals keep one sign in the model's sweep of the input offset in 0.05 mV steps | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Smallest VREF step of the absolute trim, every code, in percent of VREF | at least 0.3 | 0.34078 | % | fast | 0.34078 | 0.34409 | met on the schematic |
-| Largest VREF step of the absolute trim, every code, in percent of VREF | at most 0.45 | 0.4373 | % | slow | 0.43197 | 0.4373 | met on the schematic |
-| VREF range of the absolute trim below code 100000, at code 000000 | at least 10.5 | 10.868 | % | fast | 10.868 | 10.973 | met on the schematic |
-| VREF range of the absolute trim above code 100000, at code 111111 | at least 10.5 | 13.392 | % | fast | 13.392 | 13.558 | met on the schematic |
+| Smallest VREF step of the absolute trim, every code, in percent of VREF | at least 0.3 | 0.34075 | % | fast | 0.34075 | 0.34405 | met on the schematic |
+| Largest VREF step of the absolute trim, every code, in percent of VREF | at most 0.45 | 0.43716 | % | slow | 0.43191 | 0.43716 | met on the schematic |
+| VREF range of the absolute trim below code 100000, at code 000000 | at least 10.5 | 10.867 | % | fast | 10.867 | 10.972 | met on the schematic |
+| VREF range of the absolute trim above code 100000, at code 111111 | at least 10.5 | 13.39 | % | fast | 13.39 | 13.554 | met on the schematic |
 | VTRIM codes whose VREF does not rise above the code below | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Change of the VREF temperature coefficient from code 100000, VTRIM 000000 and 111111 | at most 5 | 1.2076 | ppm/C | fast vtrim=63 | 0.11694 | 1.2076 | met on the schematic |
-| VREF temperature coefficient, box method, -40 to 85 C, VTRIM 000000 and 111111 | at most 220 | 45.224 | ppm/C | fast vtrim=0 | 20.835 | 45.224 | met on the schematic |
-| Buffer phase margin, 10 pF in parallel with 100 kOhm, VTRIM 000000 and 111111 | at least 55 | 70.768 | deg | fast vtrim=0 | 70.768 | 89.178 | met on the schematic |
-| Buffer open-loop DC gain with the rated load, VTRIM 000000 and 111111 | at least 60 | 67.479 | dB | slow vtrim=63 | 67.479 | 69.846 | met on the schematic |
-| PSRR at DC, VTRIM 000000 and 111111 | at least 26 | 46.812 | dB | slow vtrim=63 | 46.812 | 55.178 | met on the schematic |
-| Largest input offset, either sign, that the offset trim nulls to within half a step, VTRIM 000000 and 111111 | at least 16 | 18.476 | mV | tt vtrim=0 | 18.476 | 19.028 | met on the schematic |
+| Change of the VREF temperature coefficient from code 100000, VTRIM 000000 and 111111 | at most 5 | 1.2299 | ppm/C | fast vtrim=63 | 0.22576 | 1.2299 | met on the schematic |
+| VREF temperature coefficient, box method, -40 to 85 C, VTRIM 000000 and 111111 | at most 220 | 46.531 | ppm/C | fast vtrim=0 | 21.459 | 46.531 | met on the schematic |
+| Buffer phase margin, 10 pF in parallel with 100 kOhm, VTRIM 000000 and 111111 | at least 55 | 68.7 | deg | fast vtrim=0 | 68.7 | 85.556 | met on the schematic |
+| Buffer open-loop DC gain with the rated load, VTRIM 000000 and 111111 | at least 60 | 64.875 | dB | slow vtrim=63 | 64.875 | 68.291 | met on the schematic |
+| PSRR at DC, VTRIM 000000 and 111111 | at least 26 | 48.311 | dB | slow vtrim=63 | 48.311 | 54.67 | met on the schematic |
+| Largest input offset, either sign, that the offset trim nulls to within half a step, VTRIM 000000 and 111111 | at least 16 | 20.388 | mV | fast vtrim=0 | 20.388 | 21.233 | met on the schematic |
 | CAL_DONE low after a change of the VTRIM pins, from the change, 1 MHz clock | at most 2 | 1.7067 | us | slow | 1.7053 | 1.7067 | met on the schematic |
-| Time from CAL_DONE falling to the divider's new select after a change of VTRIM, so that VREF never moves under a high CAL_DONE | at least 0 | 0.99988 | us | fast | 0.99988 | 1.0001 | met on the schematic |
+| Time from CAL_DONE falling to the divider's new select after a change of VTRIM, so that VREF never moves under a high CAL_DONE | at least 0 | 0.99989 | us | fast | 0.99989 | 1.0001 | met on the schematic |
 | CAL_DONE high again after a change of VTRIM, from the divider's new select: eight cycles of the 1 MHz clock and the buffers' delays | at most 8.1 | 8 | us | fast | 7.9998 | 8 | met on the schematic |
-| Largest error of VREF from its new value while CAL_DONE is high again after a change of VTRIM | at most 1 | 0.0047955 | % | slow | 0.00016368 | 0.0047955 | met on the schematic |
+| Largest error of VREF from its new value while CAL_DONE is high again after a change of VTRIM | at most 1 | 0.0034459 | % | slow | 0.00011198 | 0.0034459 | met on the schematic |
 | VREF within 1% of final with calibration done, from the start of a 10 us supply ramp, VTRIM 000000 | at most 150 | 92.006 | us | slow vtrim=0 vtrim_new=63 | 92.005 | 92.006 | met on the schematic |
-| Input-referred buffer offset after calibration, VTRIM 000000, without mismatch | at most 1 | 0.21909 | mV | fast vtrim=0 vtrim_new=63 | 0.026093 | 0.21909 | met on the schematic |
+| Input-referred buffer offset after calibration, VTRIM 000000, without mismatch | at most 1 | 0.22811 | mV | fast vtrim=0 vtrim_new=63 | 0.0020865 | 0.22811 | met on the schematic |
 | CAL_DONE high again after VTRIM changes from 000000 to 111111, from the divider's new select | at most 8.1 | 8.0002 | us | slow vtrim=0 vtrim_new=63 | 7.9999 | 8.0002 | met on the schematic |
-| Largest error of VREF from its new value while CAL_DONE is high again after VTRIM changes from 000000 to 111111 | at most 1 | 0.047714 | % | slow vtrim=0 vtrim_new=63 | 0.0013022 | 0.047714 | met on the schematic |
-| Largest difference between model and transistors in VREF at DAC codes 8, 24, 40 and 56, closed loop, -40 to 85 C | at most 1.5 | 0.12762 | mV | slow | 0.11007 | 0.12762 | met on the schematic |
-| Largest difference between model and transistors in VREF at VTRIM 000000 and 111111, closed loop, -40 to 85 C | at most 1.5 | 0.25426 | mV | slow | 0.18732 | 0.25426 | met on the schematic |
-| Model's decision point on the first SAR trial at mid-scale less the transistors', referred to FB minus VCORE | at least -0.1, at most 0.1 | -0.032432 | mV | slow | -0.032432 | -0.015443 | met on the schematic |
-| Largest VREF minus 0.9 V at 27 C after a one-point trim at 27 C, model, worst of 10,000 draws (reported) | no limit | 1.7512 | mV | tt | 1.7512 | 1.786 | measured on the schematic (stretch) |
-| Largest VREF minus 0.9 V over -40 to 85 C after a one-point trim at 27 C, model, worst of 10,000 draws, percent of 0.9 V (reported) | no limit | 0.53752 | % | tt | 0.47729 | 0.72977 | measured on the schematic (stretch) |
+| Largest error of VREF from its new value while CAL_DONE is high again after VTRIM changes from 000000 to 111111 | at most 1 | 0.034696 | % | slow vtrim=0 vtrim_new=63 | 0.00086848 | 0.034696 | met on the schematic |
+| Largest difference between model and transistors in VREF at DAC codes 8, 24, 40 and 56, closed loop, -40 to 85 C | at most 1.5 | 0.16265 | mV | slow | 0.13478 | 0.16265 | met on the schematic |
+| Largest difference between model and transistors in VREF at VTRIM 000000 and 111111, closed loop, -40 to 85 C | at most 1.5 | 0.30332 | mV | slow | 0.2247 | 0.30332 | met on the schematic |
+| Model's decision point on the first SAR trial at mid-scale less the transistors', referred to FB minus VCORE | at least -0.1, at most 0.1 | -0.034037 | mV | slow | -0.034037 | -0.018074 | met on the schematic |
+| Largest VREF minus 0.9 V at 27 C after a one-point trim at 27 C, model, worst of 10,000 draws (reported) | no limit | 1.7515 | mV | tt | 1.7515 | 1.801 | measured on the schematic (stretch) |
+| Largest VREF minus 0.9 V over -40 to 85 C after a one-point trim at 27 C, model, worst of 10,000 draws, percent of 0.9 V (reported) | no limit | 0.53475 | % | tt | 0.47002 | 0.74859 | measured on the schematic (stretch) |
+| Supply current with the rated load, every corner, without mismatch | at most 45 | 41.454 | uA | fast | 27.795 | 41.454 | met on the schematic |
+| Supply current with the rated load, every mismatch sample | at most 45 | 42.819 | uA | fast sample 13 | 26.269 | 42.819 | met on the schematic |
+| CAL_DONE low after PD rises between two clock edges | at most 0.1 | 0.0067298 | us | slow | 0.0056016 | 0.0067298 | met on the schematic |
+| VREF within 1% of final with CAL_DONE high, from PD falling, held code | at most 40 | 33.787 | us | slow | 33.785 | 33.787 | met on the schematic |
+| VREF within 1% of final with CAL_DONE high, from PD falling, held code, every mismatch sample | at most 40 | 33.787 | us | slow sample 1 | 33.785 | 33.787 | met on the schematic |
+| Input-referred buffer offset after a wake with the held code, every mismatch sample | at most 1 | 0.4305 | mV | slow sample 15 | 0.00023284 | 0.4305 | met on the schematic |
+| Searches that a wake with a calibrated code starts | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Change of the offset code across a power-down and wake | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Supply current of the analog macro 100 us after PD rises, typical corner | at most 0.1 | 0.00030251 | uA | tt | 0.00030251 | 0.00030251 | met on the schematic |
+| Supply current of the analog macro 100 us after PD rises | at most 1 | 0.027447 | uA | fast | 0.00016904 | 0.027447 | met on the schematic |
+| VREF 90 to 100 us after PD rises, pulled to VSS | at most 10 | 0.032228 | mV | fast | 0.0001613 | 0.032228 | met on the schematic |
+| Searches after a wake from a power-down during a search | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Input-referred buffer offset after the calibration that follows a power-down during a search | at most 1 | 0.26409 | mV | fast | 0.041367 | 0.26409 | met on the schematic |
+| Supply current with the rated load after the calibration that follows a power-down during a search | at most 45 | 41.454 | uA | fast | 27.795 | 41.454 | met on the schematic |
+| VREF within 1% of final with CAL_DONE high, from PD falling, after a power-down during a search (reported) | no limit | 81.785 | us | tt | 81.785 | 81.787 | measured on the schematic (stretch) |
+| Leakage current of the SAR logic after routing, ff at -40 C (sky130_fd_sc_hd__ff_n40C_1v95, 1.95 V) (reported) | no limit | 1.1795 | nA | tt | 1.1795 | 1.1795 | measured (stretch) |
+| Leakage current of the SAR logic after routing, ff at 100 C (sky130_fd_sc_hd__ff_100C_1v95, 1.95 V) (reported) | no limit | 1564.3 | nA | tt | 1564.3 | 1564.3 | measured (stretch) |
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives these figures corner by corner for the integrator, with the power-up sequence, the residual offset distribution and drift from the model, and the curves that `make datasheet` draws (VREF over temperature, start-up and calibration, loop gain and phase, PSRR over frequency, output noise density and the model's residual histogram).
 
-The drawn core in `signoff run signoff/core.toml` has no DRC error and matches its schematic, its VCORE temperature coefficient is 23.4 to 46.3 ppm/C on the extraction against the 150 ppm/C of the core's budget, and its planted layout fault is caught. The mismatch record of 2026-12-26 (the steps of `make mismatch`, 100 samples a corner under a seed that CI does not use) gives a worst residual offset of 0.354 mV at slow, an untrimmed offset with a standard deviation of 0.59 to 0.60 mV, and a standard deviation of calibrated VREF of 9.6 mV at fast to 13.0 mV at slow. Its trim search brings every part within 1.70 mV of 0.9 V at 27 C, but 24, 13 and 37 of the 100 parts at tt, slow and fast then leave 0.6% of 0.9 V somewhere from -40 to 85 C, the worst by 0.96%, because mismatch moves each part's temperature coefficient too. The model, calibrated from each sample's untrimmed offset, finds another code than the transistors in 2, 8 and 5 of the 100 samples, each one code off. At fast the supply current is 45.3 uA without mismatch and 43.6 to 47.7 uA over the samples. The specification states the supply current at 1.8 V and 27 C only. The crossing record of 2026-12-26 (`make crossings`, 26 crossings with the skewed sf and fs corners) puts VREF at 27 C between 0.851 and 0.959 V without mismatch, inside the trim's reach everywhere, and misses two rows at single crossings: the calibration-state gain at sf, 2.0 V, 85 C with high passives (59.89 dB) and the comparator recovery at fs, 1.6 V, 85 C with low passives. These misses and the trimmed accuracy over temperature stand in signoff/pending, which `make test` prints.
+The drawn core in `signoff run signoff/core.toml` of the same CI run has no DRC error and matches its schematic, its VCORE temperature coefficient is 23.0 to 47.6 ppm/C on the extraction against the 150 ppm/C of the core's budget, and its planted layout fault is caught. The mismatch record of 2026-12-26 (the steps of `make mismatch`, 100 samples a corner under a seed that CI does not use) was rerun after the power-down changes at tt only, and 98 of its 100 samples ran. They give a worst residual offset of 0.461 mV, an untrimmed offset with a standard deviation of 0.60 mV, a standard deviation of calibrated VREF of 10.1 mV, a supply current of 32.4 to 35.6 uA, and wakes within 33.79 us with a residual of at most 0.473 mV. Its trim search brings every part within 1.73 mV of 0.9 V at 27 C, but 16 of the 100 parts then leave 0.6% of 0.9 V somewhere from -40 to 85 C, the worst by 0.93%, because mismatch moves each part's temperature coefficient too. Slow and fast are not rerun yet. The crossing record of 2026-12-26 (`make crossings`, 26 crossings with the skewed sf and fs corners, now with the powerdown bench) gives PSRR at DC of at least 48.2 dB and a supply current of at most 43.7 uA at every crossing. It misses the calibration-state gain at sf, 85 C with high passives (57.7 dB at 2.0 V and 58.3 dB at 1.6 V, since the second stage was cut to 16 units for the supply current), the comparator recovery at fs, 1.6 V, 85 C with low passives, and, at fs, 1.6 V, 85 C with either passives, the start of the core after a power-down, which leaves a residual of 18 to 21 mV after the calibration that follows. Until that is mended, do not rely on the wake at a hot, low-supply fs part. These misses and the trimmed accuracy over temperature stand in signoff/pending, which `make test` prints.
 
 The planted faults, each a patch under tests/faults that signoff applies to a copy of the project, are caught in those runs:
 
@@ -107,12 +126,13 @@ The planted faults, each a patch under tests/faults that signoff applies to a co
 | SAR decision one edge early, and the second synchroniser flop on the rising edge | logic | logic_bench |
 | Taps 39 and 40 of the trim section drawn as one net, which shorts a segment | divider | vtrim_step_least |
 | CAL_DONE left high through a change of VTRIM | logic | logic_bench |
+| Sleep flops cleared straight from PD, without the two-flop synchroniser | logic | logic_bench |
 
 ## Layout
 
 ![Layout of iglrefcal_core](doc/core_layout.png)
 
-The reference core is drawn by layout/core.py from the PDK's layers, with the device sizes and resistor counts read from its netlist. It measures 144.4 by 153.8 um (22,204 um2 in `signoff run signoff/core.toml` of 2026-12-25, which ends SIGNOFF PASS with no DRC error in KLayout or Magic and an LVS match). The 1:8 pair is a 3 by 3 common-centroid array with the single device in the centre, inside a ring of dummies. R1, R3 and R4 are 0.69 by 72 um units of res_high_po in one interleaved array with two dummies at each end, and the mirror pfets that set the PTAT and CTAT shares sit in rows with end dummies. A p+ guard ring to VSS holds the nfets and an n+ ring to VDD the pfets. The ports are labelled on metal 3.
+The reference core is drawn by layout/core.py from the PDK's layers, with the device sizes and resistor counts read from its netlist. It measures 148.0 by 156.8 um (23,201 um2 in `signoff run signoff/core.toml` of 2026-12-26, which ends SIGNOFF PASS with no DRC error in KLayout or Magic and an LVS match). The 1:8 pair is a 3 by 3 common-centroid array with the single device in the centre, inside a ring of dummies. R1, R3 and R4 are 0.69 by 72 um units of res_high_po in one interleaved array with two dummies at each end, and the mirror pfets that set the PTAT and CTAT shares sit in rows with end dummies. A p+ guard ring to VSS holds the nfets and an n+ ring to VDD the pfets. The ports are labelled on metal 3.
 
 ## Using it
 
@@ -150,6 +170,7 @@ The records in doc/records name the command and the date of the run that wrote t
 | CAL_DONE | output | High once VREF is calibrated and settled |
 | TRIM[5:0] | output | The code found by the last calibration |
 | VTRIM[5:0] | input | Absolute trim of VREF, from the microcontroller's trim register. 100000 is the untrimmed value, and each code above it raises VREF by one step. |
+| PD | input | Active-high power-down. It stops every current of the analog macro and pulls VREF to VSS, with or without CLK. The code is kept for the wake. |
 
 VREF is not a reference while CAL_DONE is low. During the wait after reset it sits near its untrimmed value, and during the search (24 us) it is the comparator output and swings far from 0.9 V: from 0.02 to 1.30 V at slow and 0.04 to 1.16 V at tt in the startup runs of the `signoff run` above. The LDOs and the ADC must stay disabled, or run from another reference, until CAL_DONE is high.
 
@@ -164,6 +185,29 @@ To trim a part, measure VREF at 27 C with CAL_DONE high and VTRIM at 100000, and
     c = 293 - 261 x VREF(100000) / 0.9 V
 
 into the microcontroller's trim register, rounded to an integer from 0 to 63. You can write VTRIM before or after RST_N is released. The logic samples the pins on every rising edge of CLK. Before CAL_DONE rises the new code simply reaches the divider. After CAL_DONE, a new code makes CAL_DONE fall on the second edge, the divider takes the code one edge later, and CAL_DONE rises again 8 cycles after that, with VREF settled at its new value and no new search. VREF never moves while CAL_DONE is high. CLK must run for the new code to take effect.
+
+## Power-down and wake
+
+PD turns the analog macro off between conversions or in sleep and brings VREF back without a new search. PD sets the logic's sleep flop asynchronously, so a pulse of any length is seen, even with CLK stopped. CAL_DONE falls within 7 ns of PD, and the sleep output of the logic then pulls the core's gate lines to their off rails, holds its start-up leg off, pulls the buffer's bias diodes to VDD, which stops the buffer and the DAC, and pulls VREF to VSS through an nfet. The logic keeps the code. CLK may stop while PD is high.
+
+The sleep flop clears on the second rising edge of CLK that finds PD low, so CLK must run for the wake. The core then starts through its start-up leg as at power-up. If the code was calibrated before PD rose, the logic waits 32 cycles and raises CAL_DONE with the held code. Otherwise, for example after a PD during the wait or the search, or after RST_N released with PD high, the whole 80-cycle calibration runs. RST_N always runs the whole calibration.
+
+| Figure | tt | slow | fast | Limit | Run |
+|---|---|---|---|---|---|
+| Supply current of the analog macro 100 us after PD rises (nA) | 0.30 | 0.17 | 27.45 | 100 at tt, 1000 at every corner | powerdown bench |
+| VREF 90 to 100 us after PD rises (uV) | 0.30 | 0.16 | 32.23 | 10 mV | powerdown bench |
+| CAL_DONE low after PD rises (ns) | 5.6 | 6.7 | 5.8 | 100 | startup bench |
+| VREF within 1% of final with CAL_DONE high, from PD falling, held code (us) | 33.79 | 33.79 | 33.79 | 40 | startup bench |
+| Searches in a wake with a calibrated code | 0 | 0 | 0 | 0 | startup bench |
+| Change of the code across the power-down and wake | 0 | 0 | 0 | 0 | startup bench |
+| Residual offset after the wake, without mismatch (mV) | 0.168 | 0.055 | 0.275 | 1 | startup bench |
+| Searches after a PD during a search | 1 | 1 | 1 | exactly 1 | powerdown bench |
+| Residual offset of the calibration after a PD during a search (mV) | 0.156 | 0.041 | 0.264 | 1 | powerdown bench |
+| CAL_DONE high after a PD during a search, from PD falling (us) | 81.8 | 81.8 | 81.8 | reported | powerdown bench |
+
+At fs, 1.6 V, 85 C the crossing record found the core dead after PD fell, so the wake is not yet valid at that crossing (open items). The figures come from the sign-off run of 2026-12-26, without mismatch. Over its 16 mismatch samples a corner, the wake took 33.79 us at every sample and left a residual offset of at most 0.431 mV (slow), and the supply current with the rated load was at most 42.82 uA (fast).
+
+The leakage of the SAR logic is not part of these figures. The OpenROAD flow's power report gives 1.18 nA with the ff library at -40 C and 1564 nA with the ff library at 100 C (both 1.95 V).
 
 ## Files
 

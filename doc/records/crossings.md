@@ -2,9 +2,9 @@
 
 The short benches of iglrefcal are run here, outside CI, at the crossings of process, supply and temperature that the specification's ranges allow, and at the kit's skewed process corners sf and fs, each with both passive corners. Each row's verdict names the netlist it was judged on. Beside each figure stand the same bench's figures at tt, slow and fast, and a figure is marked as moved far when it lies more than 2 times the spread of those three values outside their range. A bench whose rows run at more than one setting (such as VTRIM codes 0 and 63) is listed at each setting.
 
-This file is written by tools/crossings.py (`make crossings`), last run on 2026-12-26. Each corner is one call of `signoff sim crossings/iglrefcal_crossings.toml loop psrr tc dac overdrive corestart coreloop trim --corner CORNER --samples 0 -j 3 --out build/crossings/CORNER`. A bench that the configuration lacks is left out of the call and listed as a failed run.
+This file is written by tools/crossings.py (`make crossings`), last run on 2026-12-26. Each corner is one call of `signoff sim crossings/iglrefcal_crossings.toml loop psrr tc dac overdrive corestart coreloop trim powerdown --corner CORNER --samples 0 -j 2 --out build/crossings/CORNER`. A bench that the configuration lacks is left out of the call and listed as a failed run.
 
-Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__inv_1, as the closing line of signoff sim puts it. A cell that it does not name there, such as a drawn iglrefcal_core, is simulated from its extracted layout.
+Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1, as the closing line of signoff sim puts it. A cell that it does not name there, such as a drawn iglrefcal_core, is simulated from its extracted layout.
 
 ## Corners
 
@@ -39,781 +39,678 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 
 ## Missed rows
 
-- open_loop_gain at sf_85_2v0_rchigh: missed on the schematic, 59.8907 dB (at least 60) at sf_85_2v0_rchigh
-- vtrim_ends_open_loop_gain at sf_85_2v0_rchigh: missed on the schematic, 59.8984 dB (at least 60) at sf_85_2v0_rchigh vtrim=63; 2 values from 59.898 to 59.979, 2 outside
-- comparator_recovery at fs_85_1v6_rclow: not measured, 1 of 1 runs gave no value: at fs_85_1v6_rclow, the post of bench overdrive exited with 1: figures: overdrive: the output never falls below 0.827283 V after 1e-06 s; see build/crossings/fs_85_1v6_rclow/spec/overdrive/fs_85_1v6_rclow/post.log
+- open_loop_gain at sf_85_1v6_rchigh: missed on the schematic, 58.2918 dB (at least 60) at sf_85_1v6_rchigh
+- open_loop_gain_low_supply at sf_85_1v6_rchigh: missed on the schematic, 58.2918 dB (at least 60) at sf_85_1v6_rchigh vdd=1.6
+- vtrim_ends_open_loop_gain at sf_85_1v6_rchigh: missed on the schematic, 58.2853 dB (at least 60) at sf_85_1v6_rchigh vtrim=0; 2 values from 58.285 to 58.302, 2 outside
+- open_loop_gain at sf_85_2v0_rchigh: missed on the schematic, 57.6776 dB (at least 60) at sf_85_2v0_rchigh
+- open_loop_gain_low_supply at sf_85_2v0_rchigh: missed on the schematic, 58.2918 dB (at least 60) at sf_85_2v0_rchigh vdd=1.6
+- vtrim_ends_open_loop_gain at sf_85_2v0_rchigh: missed on the schematic, 57.6695 dB (at least 60) at sf_85_2v0_rchigh vtrim=0; 2 values from 57.669 to 57.688, 2 outside
+- power_down_search_residual at fs_85_1v6_rclow: missed on the schematic, 18.025 mV (at most 1) at fs_85_1v6_rclow
+- comparator_recovery at fs_85_1v6_rclow: not measured, 1 of 1 runs gave no value: at fs_85_1v6_rclow, the post of bench overdrive exited with 1: figures: overdrive: the output never falls below 0.827299 V after 1e-06 s; see build/crossings/fs_85_1v6_rclow/spec/overdrive/fs_85_1v6_rclow/post.log
+- power_down_search_residual at fs_85_1v6_rchigh: missed on the schematic, 21.1535 mV (at most 1) at fs_85_1v6_rchigh
 
 ## Failed runs
 
-- overdrive fs_85_1v6_rclow: the post of bench overdrive exited with 1: figures: overdrive: the output never falls below 0.827283 V after 1e-06 s; see build/crossings/fs_85_1v6_rclow/spec/overdrive/fs_85_1v6_rclow/post.log
+- overdrive fs_85_1v6_rclow: the post of bench overdrive exited with 1: figures: overdrive: the output never falls below 0.827299 V after 1e-06 s; see build/crossings/fs_85_1v6_rclow/spec/overdrive/fs_85_1v6_rclow/post.log
 
 ## Figures that moved far
 
-- tc.tc_shift_ppm (vtrim=0) at ss_m40_2v0: 0.52086 against 0.80703, 0.80614, 0.88738 at tt, slow and fast
-- dac.trim_range_mv at ss_m40_2v0: 17.309 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_low_mv at ss_m40_2v0: 17.309 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.offset_code0_mv at ss_m40_2v0: -17.031 against -18.209, -18.684, -18.279 at tt, slow and fast
-- dac.trim_range_mv (vtrim=0) at ss_m40_2v0: 17.283 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_low_mv (vtrim=0) at ss_m40_2v0: 17.283 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=0) at ss_m40_2v0: -17.005 against -18.183, -18.655, -18.252 at tt, slow and fast
-- dac.trim_range_mv (vtrim=63) at ss_m40_2v0: 17.343 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_low_mv (vtrim=63) at ss_m40_2v0: 17.343 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=63) at ss_m40_2v0: -17.065 against -18.244, -18.723, -18.314 at tt, slow and fast
-- loop.t0_db (vtrim=0) at ff_85_1v6: 63.922 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at ff_85_1v6: 68.569 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.t0_db at ss_85_1v6: 60.766 against 63.872, 63.18, 64.101 at tt, slow and fast
-- loop.a_normal_db at ss_85_1v6: 66.414 against 69.519, 68.827, 69.748 at tt, slow and fast
-- loop.a_cal_db at ss_85_1v6: 64.505 against 69.844, 70.183, 68.467 at tt, slow and fast
-- loop.a0_db at ss_85_1v6: 64.505 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at ss_85_1v6: 60.766 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at ss_85_1v6: 66.414 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.t0_db (vtrim=0) at ss_85_1v6: 62.719 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at ss_85_1v6: 67.358 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a_cal_db (vtrim=0) at ss_85_1v6: 64.497 against 69.846, 70.17, 68.459 at tt, slow and fast
-- loop.a0_db (vtrim=0) at ss_85_1v6: 64.497 against 69.846, 69.688, 68.459 at tt, slow and fast
-- loop.a_cal_db (vtrim=63) at ss_85_1v6: 64.514 against 69.836, 70.186, 68.471 at tt, slow and fast
-- loop.a0_db (vtrim=63) at ss_85_1v6: 64.514 against 68.62, 67.479, 68.471 at tt, slow and fast
-- loop.a_cal_db at ss_85_2v0: 63.707 against 69.844, 70.183, 68.467 at tt, slow and fast
-- loop.a0_db at ss_85_2v0: 63.707 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at ss_85_2v0: 60.766 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at ss_85_2v0: 66.414 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.t0_db (vtrim=0) at ss_85_2v0: 63.703 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at ss_85_2v0: 68.341 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a_cal_db (vtrim=0) at ss_85_2v0: 63.693 against 69.846, 70.17, 68.459 at tt, slow and fast
-- loop.a0_db (vtrim=0) at ss_85_2v0: 63.693 against 69.846, 69.688, 68.459 at tt, slow and fast
-- loop.a_cal_db (vtrim=63) at ss_85_2v0: 63.723 against 69.836, 70.186, 68.471 at tt, slow and fast
-- loop.a0_db (vtrim=63) at ss_85_2v0: 63.723 against 68.62, 67.479, 68.471 at tt, slow and fast
-- psrr.psrr_db at ss_85_2v0: 80.18 against 52.408, 47.937, 54.271 at tt, slow and fast
-- psrr.psrr_db (vtrim=0) at ss_85_2v0: 79.588 against 53.478, 48.939, 55.178 at tt, slow and fast
-- psrr.psrr_db (vtrim=63) at ss_85_2v0: 82.463 against 51.213, 46.812, 53.307 at tt, slow and fast
-- tc.tc_shift_ppm (vtrim=0) at ss_85_2v0: 0.52086 against 0.80703, 0.80614, 0.88738 at tt, slow and fast
-- dac.trim_range_mv at ss_85_2v0: 17.198 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_low_mv at ss_85_2v0: 17.198 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.step_mv at ss_85_2v0: 0.53904 against 0.58378, 0.60353, 0.58208 at tt, slow and fast
-- dac.offset_code0_mv at ss_85_2v0: -16.927 against -18.209, -18.684, -18.279 at tt, slow and fast
-- dac.trim_range_mv (vtrim=0) at ss_85_2v0: 17.164 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_low_mv (vtrim=0) at ss_85_2v0: 17.164 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=0) at ss_85_2v0: -16.894 against -18.183, -18.655, -18.252 at tt, slow and fast
-- dac.trim_range_mv (vtrim=63) at ss_85_2v0: 17.236 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_low_mv (vtrim=63) at ss_85_2v0: 17.244 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.step_mv (vtrim=63) at ss_85_2v0: 0.53872 against 0.58351, 0.60318, 0.58187 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=63) at ss_85_2v0: -16.974 against -18.244, -18.723, -18.314 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at ff_m40_1v6: 65.817 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at ff_m40_1v6: 71.463 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.t0_db (vtrim=0) at ff_m40_1v6: 67.272 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at ff_m40_1v6: 71.917 against 70.111, 69.688, 70.142 at tt, slow and fast
-- dac.trim_range_mv (vtrim=0) at ff_m40_1v6: 19.929 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_low_mv (vtrim=0) at ff_m40_1v6: 19.929 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=0) at ff_m40_1v6: -19.61 against -18.183, -18.655, -18.252 at tt, slow and fast
-- loop.t0_db at ff_m40_2v0: 66.85 against 63.872, 63.18, 64.101 at tt, slow and fast
-- loop.a_normal_db at ff_m40_2v0: 72.497 against 69.519, 68.827, 69.748 at tt, slow and fast
-- loop.a0_db at ff_m40_2v0: 72.347 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at ff_m40_2v0: 65.817 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at ff_m40_2v0: 71.463 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.t0_db (vtrim=0) at ff_m40_2v0: 68.21 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at ff_m40_2v0: 72.856 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a0_db (vtrim=63) at ff_m40_2v0: 71.953 against 68.62, 67.479, 68.471 at tt, slow and fast
-- overdrive.shift_low at ff_m40_2v0: 1.1831e-05 against -0.00022171, -0.00017499, -0.00026486 at tt, slow and fast
-- loop.t0_db at ss_m40_1v6_rclow: 66.755 against 63.872, 63.18, 64.101 at tt, slow and fast
-- loop.a_normal_db at ss_m40_1v6_rclow: 72.402 against 69.519, 68.827, 69.748 at tt, slow and fast
-- loop.a0_db at ss_m40_1v6_rclow: 72.402 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.crossover_hz (vdd=1.6) at ss_m40_1v6_rclow: 4.3263e+05 against 3.0953e+05, 2.9745e+05, 3.3869e+05 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at ss_m40_1v6_rclow: 66.755 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at ss_m40_1v6_rclow: 72.402 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.t0_db (vtrim=0) at ss_m40_1v6_rclow: 68.275 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at ss_m40_1v6_rclow: 72.911 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a0_db (vtrim=0) at ss_m40_1v6_rclow: 72.911 against 69.846, 69.688, 68.459 at tt, slow and fast
-- loop.a0_db (vtrim=63) at ss_m40_1v6_rclow: 71.571 against 68.62, 67.479, 68.471 at tt, slow and fast
-- tc.vcore_min at ss_m40_1v6_rclow: 0.48546 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at ss_m40_1v6_rclow: 0.93123 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at ss_m40_1v6_rclow: 0.93911 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at ss_m40_1v6_rclow: 0.93306 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at ss_m40_1v6_rclow: 0.48546 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at ss_m40_1v6_rclow: 0.82897 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at ss_m40_1v6_rclow: 0.8361 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at ss_m40_1v6_rclow: 0.83064 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.tc_shift_ppm (vtrim=0) at ss_m40_1v6_rclow: 1.1737 against 0.80703, 0.80614, 0.88738 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at ss_m40_1v6_rclow: 0.48546 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at ss_m40_1v6_rclow: 1.0576 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at ss_m40_1v6_rclow: 1.0664 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at ss_m40_1v6_rclow: 1.0596 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- dac.trim_range_mv at ss_m40_1v6_rclow: 20.328 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_low_mv at ss_m40_1v6_rclow: 20.328 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.step_mv at ss_m40_1v6_rclow: 0.64725 against 0.58378, 0.60353, 0.58208 at tt, slow and fast
-- dac.offset_code0_mv at ss_m40_1v6_rclow: -20.002 against -18.209, -18.684, -18.279 at tt, slow and fast
-- dac.trim_range_mv (vtrim=0) at ss_m40_1v6_rclow: 20.308 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_low_mv (vtrim=0) at ss_m40_1v6_rclow: 20.308 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.step_mv (vtrim=0) at ss_m40_1v6_rclow: 0.64739 against 0.58396, 0.60376, 0.58223 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=0) at ss_m40_1v6_rclow: -19.982 against -18.183, -18.655, -18.252 at tt, slow and fast
-- dac.trim_range_mv (vtrim=63) at ss_m40_1v6_rclow: 20.355 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_low_mv (vtrim=63) at ss_m40_1v6_rclow: 20.355 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.step_mv (vtrim=63) at ss_m40_1v6_rclow: 0.64704 against 0.58351, 0.60318, 0.58187 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=63) at ss_m40_1v6_rclow: -20.029 against -18.244, -18.723, -18.314 at tt, slow and fast
-- overdrive.shift_low at ss_m40_1v6_rclow: 3.9756e-05 against -0.00022171, -0.00017499, -0.00026486 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at ss_m40_1v6_rclow: 0.48567 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at ss_m40_1v6_rclow: 0.48567 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at ss_m40_1v6_rclow: 0.48567 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at ss_m40_1v6_rclow: 0.82935 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at ss_m40_1v6_rclow: 0.93169 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at ss_m40_1v6_rclow: 1.0582 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.t0_db at ss_m40_2v0_rclow: 67.305 against 63.872, 63.18, 64.101 at tt, slow and fast
-- loop.a_normal_db at ss_m40_2v0_rclow: 72.953 against 69.519, 68.827, 69.748 at tt, slow and fast
-- loop.a0_db at ss_m40_2v0_rclow: 72.953 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.crossover_hz (vdd=1.6) at ss_m40_2v0_rclow: 4.3263e+05 against 3.0953e+05, 2.9745e+05, 3.3869e+05 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at ss_m40_2v0_rclow: 66.755 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at ss_m40_2v0_rclow: 72.402 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.crossover_hz (vtrim=0) at ss_m40_2v0_rclow: 5.1533e+05 against 3.4476e+05, 3.2408e+05, 3.8568e+05 at tt, slow and fast
-- loop.t0_db (vtrim=0) at ss_m40_2v0_rclow: 68.69 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at ss_m40_2v0_rclow: 73.327 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a0_db (vtrim=0) at ss_m40_2v0_rclow: 73.077 against 69.846, 69.688, 68.459 at tt, slow and fast
-- loop.a0_db (vtrim=63) at ss_m40_2v0_rclow: 72.39 against 68.62, 67.479, 68.471 at tt, slow and fast
-- tc.vcore_min at ss_m40_2v0_rclow: 0.48606 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at ss_m40_2v0_rclow: 0.93233 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at ss_m40_2v0_rclow: 0.94 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at ss_m40_2v0_rclow: 0.93404 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at ss_m40_2v0_rclow: 0.48606 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at ss_m40_2v0_rclow: 0.82993 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at ss_m40_2v0_rclow: 0.83689 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at ss_m40_2v0_rclow: 0.83151 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.tc_shift_ppm (vtrim=0) at ss_m40_2v0_rclow: 1.1489 against 0.80703, 0.80614, 0.88738 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at ss_m40_2v0_rclow: 0.48606 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at ss_m40_2v0_rclow: 1.0589 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at ss_m40_2v0_rclow: 1.0674 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at ss_m40_2v0_rclow: 1.0607 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- overdrive.shift_low at ss_m40_2v0_rclow: 6.3387e-05 against -0.00022171, -0.00017499, -0.00026486 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at ss_m40_2v0_rclow: 0.48631 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at ss_m40_2v0_rclow: 0.48631 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at ss_m40_2v0_rclow: 0.48631 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at ss_m40_2v0_rclow: 0.83039 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at ss_m40_2v0_rclow: 0.93286 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at ss_m40_2v0_rclow: 1.0595 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.t0_db at ff_85_1v6_rchigh: 59.294 against 63.872, 63.18, 64.101 at tt, slow and fast
-- loop.a_normal_db at ff_85_1v6_rchigh: 64.941 against 69.519, 68.827, 69.748 at tt, slow and fast
-- loop.a_cal_db at ff_85_1v6_rchigh: 63.734 against 69.844, 70.183, 68.467 at tt, slow and fast
-- loop.a0_db at ff_85_1v6_rchigh: 63.734 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at ff_85_1v6_rchigh: 59.294 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at ff_85_1v6_rchigh: 64.941 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.t0_db (vtrim=0) at ff_85_1v6_rchigh: 61.117 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at ff_85_1v6_rchigh: 65.764 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a_cal_db (vtrim=0) at ff_85_1v6_rchigh: 63.751 against 69.846, 70.17, 68.459 at tt, slow and fast
-- loop.a0_db (vtrim=0) at ff_85_1v6_rchigh: 63.751 against 69.846, 69.688, 68.459 at tt, slow and fast
-- loop.t0_db (vtrim=63) at ff_85_1v6_rchigh: 56.872 against 61.874, 60.727, 62.428 at tt, slow and fast
-- loop.a_normal_db (vtrim=63) at ff_85_1v6_rchigh: 63.61 against 68.62, 67.479, 69.168 at tt, slow and fast
-- loop.a_cal_db (vtrim=63) at ff_85_1v6_rchigh: 63.715 against 69.836, 70.186, 68.471 at tt, slow and fast
-- loop.a0_db (vtrim=63) at ff_85_1v6_rchigh: 63.61 against 68.62, 67.479, 68.471 at tt, slow and fast
-- tc.vcore_min at ff_85_1v6_rchigh: 0.4572 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at ff_85_1v6_rchigh: 0.87658 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at ff_85_1v6_rchigh: 0.88279 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at ff_85_1v6_rchigh: 0.8768 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at ff_85_1v6_rchigh: 0.4572 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at ff_85_1v6_rchigh: 0.78137 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at ff_85_1v6_rchigh: 0.78681 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at ff_85_1v6_rchigh: 0.78154 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at ff_85_1v6_rchigh: 0.4572 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at ff_85_1v6_rchigh: 0.99389 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at ff_85_1v6_rchigh: 1.0011 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at ff_85_1v6_rchigh: 0.99416 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- overdrive.shift_low at ff_85_1v6_rchigh: -0.00053602 against -0.00022171, -0.00017499, -0.00026486 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at ff_85_1v6_rchigh: 0.45804 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at ff_85_1v6_rchigh: 0.45804 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at ff_85_1v6_rchigh: 0.45804 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at ff_85_1v6_rchigh: 0.78275 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at ff_85_1v6_rchigh: 0.87808 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at ff_85_1v6_rchigh: 0.99548 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.t0_db at ff_85_2v0_rchigh: 60.875 against 63.872, 63.18, 64.101 at tt, slow and fast
-- loop.a_normal_db at ff_85_2v0_rchigh: 66.522 against 69.519, 68.827, 69.748 at tt, slow and fast
-- loop.a_cal_db at ff_85_2v0_rchigh: 64.209 against 69.844, 70.183, 68.467 at tt, slow and fast
-- loop.a0_db at ff_85_2v0_rchigh: 64.209 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at ff_85_2v0_rchigh: 59.294 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at ff_85_2v0_rchigh: 64.941 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.t0_db (vtrim=0) at ff_85_2v0_rchigh: 62.637 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at ff_85_2v0_rchigh: 67.285 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a_cal_db (vtrim=0) at ff_85_2v0_rchigh: 64.178 against 69.846, 70.17, 68.459 at tt, slow and fast
-- loop.a0_db (vtrim=0) at ff_85_2v0_rchigh: 64.178 against 69.846, 69.688, 68.459 at tt, slow and fast
-- loop.a_cal_db (vtrim=63) at ff_85_2v0_rchigh: 64.231 against 69.836, 70.186, 68.471 at tt, slow and fast
-- loop.a0_db (vtrim=63) at ff_85_2v0_rchigh: 64.231 against 68.62, 67.479, 68.471 at tt, slow and fast
-- psrr.psrr_db at ff_85_2v0_rchigh: 34.345 against 52.408, 47.937, 54.271 at tt, slow and fast
-- psrr.psrr_db (vtrim=0) at ff_85_2v0_rchigh: 35.331 against 53.478, 48.939, 55.178 at tt, slow and fast
-- psrr.psrr_db (vtrim=63) at ff_85_2v0_rchigh: 33.274 against 51.213, 46.812, 53.307 at tt, slow and fast
-- tc.vcore_min at ff_85_2v0_rchigh: 0.4577 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at ff_85_2v0_rchigh: 0.8775 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at ff_85_2v0_rchigh: 0.88388 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at ff_85_2v0_rchigh: 0.87778 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at ff_85_2v0_rchigh: 0.4577 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at ff_85_2v0_rchigh: 0.78218 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at ff_85_2v0_rchigh: 0.78778 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at ff_85_2v0_rchigh: 0.78241 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at ff_85_2v0_rchigh: 0.4577 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at ff_85_2v0_rchigh: 0.99494 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at ff_85_2v0_rchigh: 1.0023 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at ff_85_2v0_rchigh: 0.9953 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- dac.trim_range_mv at ff_85_2v0_rchigh: 16.875 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_low_mv at ff_85_2v0_rchigh: 16.875 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.step_mv at ff_85_2v0_rchigh: 0.5276 against 0.58378, 0.60353, 0.58208 at tt, slow and fast
-- dac.offset_code0_mv at ff_85_2v0_rchigh: -16.611 against -18.209, -18.684, -18.279 at tt, slow and fast
-- dac.trim_range_mv (vtrim=0) at ff_85_2v0_rchigh: 16.839 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_low_mv (vtrim=0) at ff_85_2v0_rchigh: 16.839 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.step_mv (vtrim=0) at ff_85_2v0_rchigh: 0.52782 against 0.58396, 0.60376, 0.58223 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=0) at ff_85_2v0_rchigh: -16.574 against -18.183, -18.655, -18.252 at tt, slow and fast
-- dac.trim_range_mv (vtrim=63) at ff_85_2v0_rchigh: 16.823 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_low_mv (vtrim=63) at ff_85_2v0_rchigh: 16.925 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.step_mv (vtrim=63) at ff_85_2v0_rchigh: 0.52728 against 0.58351, 0.60318, 0.58187 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=63) at ff_85_2v0_rchigh: -16.661 against -18.244, -18.723, -18.314 at tt, slow and fast
-- overdrive.shift_low at ff_85_2v0_rchigh: -0.00047909 against -0.00022171, -0.00017499, -0.00026486 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at ff_85_2v0_rchigh: 0.45801 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at ff_85_2v0_rchigh: 0.45801 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at ff_85_2v0_rchigh: 0.45801 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at ff_85_2v0_rchigh: 0.7827 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at ff_85_2v0_rchigh: 0.87804 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at ff_85_2v0_rchigh: 0.99547 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.crossover_hz (vdd=1.6) at sf_m40_1v6_rclow: 4.4191e+05 against 3.0953e+05, 2.9745e+05, 3.3869e+05 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at sf_m40_1v6_rclow: 65.912 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at sf_m40_1v6_rclow: 71.559 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.t0_db (vtrim=0) at sf_m40_1v6_rclow: 67.394 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at sf_m40_1v6_rclow: 72.034 against 70.111, 69.688, 70.142 at tt, slow and fast
-- tc.vcore_min at sf_m40_1v6_rclow: 0.45647 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at sf_m40_1v6_rclow: 0.87553 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at sf_m40_1v6_rclow: 0.88281 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at sf_m40_1v6_rclow: 0.87714 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at sf_m40_1v6_rclow: 0.45647 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at sf_m40_1v6_rclow: 0.77982 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at sf_m40_1v6_rclow: 0.78642 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at sf_m40_1v6_rclow: 0.78131 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.tc_shift_ppm (vtrim=0) at sf_m40_1v6_rclow: 1.1464 against 0.80703, 0.80614, 0.88738 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at sf_m40_1v6_rclow: 0.45647 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at sf_m40_1v6_rclow: 0.99365 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at sf_m40_1v6_rclow: 1.0017 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at sf_m40_1v6_rclow: 0.99542 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at sf_m40_1v6_rclow: 0.4567 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at sf_m40_1v6_rclow: 0.4567 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at sf_m40_1v6_rclow: 0.4567 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at sf_m40_1v6_rclow: 0.78027 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at sf_m40_1v6_rclow: 0.87605 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at sf_m40_1v6_rclow: 0.99428 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.t0_db at sf_m40_2v0_rclow: 66.777 against 63.872, 63.18, 64.101 at tt, slow and fast
-- loop.a_normal_db at sf_m40_2v0_rclow: 72.424 against 69.519, 68.827, 69.748 at tt, slow and fast
-- loop.a0_db at sf_m40_2v0_rclow: 72.424 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.crossover_hz (vdd=1.6) at sf_m40_2v0_rclow: 4.4191e+05 against 3.0953e+05, 2.9745e+05, 3.3869e+05 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at sf_m40_2v0_rclow: 65.912 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at sf_m40_2v0_rclow: 71.559 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.crossover_hz (vtrim=0) at sf_m40_2v0_rclow: 5.1947e+05 against 3.4476e+05, 3.2408e+05, 3.8568e+05 at tt, slow and fast
-- loop.t0_db (vtrim=0) at sf_m40_2v0_rclow: 68.168 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at sf_m40_2v0_rclow: 72.808 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a0_db (vtrim=63) at sf_m40_2v0_rclow: 71.844 against 68.62, 67.479, 68.471 at tt, slow and fast
-- tc.vcore_min at sf_m40_2v0_rclow: 0.45707 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at sf_m40_2v0_rclow: 0.87661 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at sf_m40_2v0_rclow: 0.88368 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at sf_m40_2v0_rclow: 0.87814 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at sf_m40_2v0_rclow: 0.45707 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at sf_m40_2v0_rclow: 0.78078 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at sf_m40_2v0_rclow: 0.78719 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at sf_m40_2v0_rclow: 0.78219 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.tc_shift_ppm (vtrim=0) at sf_m40_2v0_rclow: 1.0954 against 0.80703, 0.80614, 0.88738 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at sf_m40_2v0_rclow: 0.45707 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at sf_m40_2v0_rclow: 0.99489 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at sf_m40_2v0_rclow: 1.0027 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at sf_m40_2v0_rclow: 0.99656 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- dac.trim_range_mv at sf_m40_2v0_rclow: 17.418 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_low_mv at sf_m40_2v0_rclow: 17.418 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.offset_code0_mv at sf_m40_2v0_rclow: -17.139 against -18.209, -18.684, -18.279 at tt, slow and fast
-- dac.trim_range_mv (vtrim=0) at sf_m40_2v0_rclow: 17.399 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_low_mv (vtrim=0) at sf_m40_2v0_rclow: 17.399 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=0) at sf_m40_2v0_rclow: -17.121 against -18.183, -18.655, -18.252 at tt, slow and fast
-- dac.trim_range_mv (vtrim=63) at sf_m40_2v0_rclow: 17.442 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_low_mv (vtrim=63) at sf_m40_2v0_rclow: 17.442 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=63) at sf_m40_2v0_rclow: -17.163 against -18.244, -18.723, -18.314 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at sf_m40_2v0_rclow: 0.45734 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at sf_m40_2v0_rclow: 0.45734 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at sf_m40_2v0_rclow: 0.45734 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at sf_m40_2v0_rclow: 0.78129 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at sf_m40_2v0_rclow: 0.8772 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at sf_m40_2v0_rclow: 0.99559 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.a0_db at sf_85_1v6_rclow: 65.065 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.a0_db (vtrim=0) at sf_85_1v6_rclow: 65.062 against 69.846, 69.688, 68.459 at tt, slow and fast
-- loop.a0_db (vtrim=63) at sf_85_1v6_rclow: 65.069 against 68.62, 67.479, 68.471 at tt, slow and fast
-- tc.vcore_min at sf_85_1v6_rclow: 0.45647 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at sf_85_1v6_rclow: 0.87553 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at sf_85_1v6_rclow: 0.88281 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at sf_85_1v6_rclow: 0.87714 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at sf_85_1v6_rclow: 0.45647 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at sf_85_1v6_rclow: 0.77982 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at sf_85_1v6_rclow: 0.78642 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at sf_85_1v6_rclow: 0.78131 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.tc_shift_ppm (vtrim=0) at sf_85_1v6_rclow: 1.1464 against 0.80703, 0.80614, 0.88738 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at sf_85_1v6_rclow: 0.45647 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at sf_85_1v6_rclow: 0.99365 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at sf_85_1v6_rclow: 1.0017 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at sf_85_1v6_rclow: 0.99542 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at sf_85_1v6_rclow: 0.46044 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at sf_85_1v6_rclow: 0.46044 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at sf_85_1v6_rclow: 0.46044 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at sf_85_1v6_rclow: 0.78642 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at sf_85_1v6_rclow: 0.88281 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at sf_85_1v6_rclow: 1.0017 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.a_cal_db at sf_85_2v0_rclow: 65.015 against 69.844, 70.183, 68.467 at tt, slow and fast
-- loop.a0_db at sf_85_2v0_rclow: 65.015 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.a_cal_db (vtrim=0) at sf_85_2v0_rclow: 65.011 against 69.846, 70.17, 68.459 at tt, slow and fast
-- loop.a0_db (vtrim=0) at sf_85_2v0_rclow: 65.011 against 69.846, 69.688, 68.459 at tt, slow and fast
-- loop.a_cal_db (vtrim=63) at sf_85_2v0_rclow: 65.019 against 69.836, 70.186, 68.471 at tt, slow and fast
-- loop.a0_db (vtrim=63) at sf_85_2v0_rclow: 65.019 against 68.62, 67.479, 68.471 at tt, slow and fast
-- tc.vcore_min at sf_85_2v0_rclow: 0.45707 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at sf_85_2v0_rclow: 0.87661 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at sf_85_2v0_rclow: 0.88368 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at sf_85_2v0_rclow: 0.87814 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at sf_85_2v0_rclow: 0.45707 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at sf_85_2v0_rclow: 0.78078 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at sf_85_2v0_rclow: 0.78719 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at sf_85_2v0_rclow: 0.78219 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.tc_shift_ppm (vtrim=0) at sf_85_2v0_rclow: 1.0954 against 0.80703, 0.80614, 0.88738 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at sf_85_2v0_rclow: 0.45707 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at sf_85_2v0_rclow: 0.99489 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at sf_85_2v0_rclow: 1.0027 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at sf_85_2v0_rclow: 0.99656 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at sf_85_2v0_rclow: 0.46091 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at sf_85_2v0_rclow: 0.46091 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at sf_85_2v0_rclow: 0.46091 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at sf_85_2v0_rclow: 0.78719 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at sf_85_2v0_rclow: 0.88368 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at sf_85_2v0_rclow: 1.0027 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- tc.vcore_min at sf_m40_1v6_rchigh: 0.44385 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at sf_m40_1v6_rchigh: 0.8511 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at sf_m40_1v6_rchigh: 0.85354 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at sf_m40_1v6_rchigh: 0.85114 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at sf_m40_1v6_rchigh: 0.44385 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at sf_m40_1v6_rchigh: 0.75819 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at sf_m40_1v6_rchigh: 0.76031 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at sf_m40_1v6_rchigh: 0.75823 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.tc_shift_ppm (vtrim=0) at sf_m40_1v6_rchigh: 0.5738 against 0.80703, 0.80614, 0.88738 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at sf_m40_1v6_rchigh: 0.44385 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at sf_m40_1v6_rchigh: 0.96572 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at sf_m40_1v6_rchigh: 0.96858 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at sf_m40_1v6_rchigh: 0.96575 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at sf_m40_1v6_rchigh: 0.44501 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at sf_m40_1v6_rchigh: 0.44501 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at sf_m40_1v6_rchigh: 0.44501 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at sf_m40_1v6_rchigh: 0.76031 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at sf_m40_1v6_rchigh: 0.85354 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at sf_m40_1v6_rchigh: 0.96857 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- tc.vcore_min at sf_m40_2v0_rchigh: 0.44447 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at sf_m40_2v0_rchigh: 0.85224 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at sf_m40_2v0_rchigh: 0.85484 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at sf_m40_2v0_rchigh: 0.85226 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at sf_m40_2v0_rchigh: 0.44447 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at sf_m40_2v0_rchigh: 0.7592 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at sf_m40_2v0_rchigh: 0.76146 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at sf_m40_2v0_rchigh: 0.75923 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.tc_shift_ppm (vtrim=0) at sf_m40_2v0_rchigh: 0.57252 against 0.80703, 0.80614, 0.88738 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at sf_m40_2v0_rchigh: 0.44447 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at sf_m40_2v0_rchigh: 0.96703 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at sf_m40_2v0_rchigh: 0.97006 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at sf_m40_2v0_rchigh: 0.96704 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- dac.trim_range_mv at sf_m40_2v0_rchigh: 16.355 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_low_mv at sf_m40_2v0_rchigh: 16.355 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.step_mv at sf_m40_2v0_rchigh: 0.51859 against 0.58378, 0.60353, 0.58208 at tt, slow and fast
-- dac.offset_code0_mv at sf_m40_2v0_rchigh: -16.093 against -18.209, -18.684, -18.279 at tt, slow and fast
-- dac.trim_range_mv (vtrim=0) at sf_m40_2v0_rchigh: 16.329 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_low_mv (vtrim=0) at sf_m40_2v0_rchigh: 16.329 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.step_mv (vtrim=0) at sf_m40_2v0_rchigh: 0.51879 against 0.58396, 0.60376, 0.58223 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=0) at sf_m40_2v0_rchigh: -16.067 against -18.183, -18.655, -18.252 at tt, slow and fast
-- dac.trim_range_mv (vtrim=63) at sf_m40_2v0_rchigh: 16.39 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_low_mv (vtrim=63) at sf_m40_2v0_rchigh: 16.39 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.step_mv (vtrim=63) at sf_m40_2v0_rchigh: 0.51831 against 0.58351, 0.60318, 0.58187 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=63) at sf_m40_2v0_rchigh: -16.128 against -18.244, -18.723, -18.314 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at sf_m40_2v0_rchigh: 0.44571 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at sf_m40_2v0_rchigh: 0.44571 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at sf_m40_2v0_rchigh: 0.44571 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at sf_m40_2v0_rchigh: 0.76146 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at sf_m40_2v0_rchigh: 0.85484 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at sf_m40_2v0_rchigh: 0.97006 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.t0_db at sf_85_1v6_rchigh: 60.326 against 63.872, 63.18, 64.101 at tt, slow and fast
-- loop.a_normal_db at sf_85_1v6_rchigh: 65.973 against 69.519, 68.827, 69.748 at tt, slow and fast
-- loop.a_cal_db at sf_85_1v6_rchigh: 60.281 against 69.844, 70.183, 68.467 at tt, slow and fast
-- loop.a0_db at sf_85_1v6_rchigh: 60.281 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at sf_85_1v6_rchigh: 60.326 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at sf_85_1v6_rchigh: 65.973 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.a0_db (vdd=1.6) at sf_85_1v6_rchigh: 60.281 against 68.947, 68.827, 66.501 at tt, slow and fast
-- loop.t0_db (vtrim=0) at sf_85_1v6_rchigh: 62.302 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at sf_85_1v6_rchigh: 66.945 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a_cal_db (vtrim=0) at sf_85_1v6_rchigh: 60.276 against 69.846, 70.17, 68.459 at tt, slow and fast
-- loop.a0_db (vtrim=0) at sf_85_1v6_rchigh: 60.276 against 69.846, 69.688, 68.459 at tt, slow and fast
-- loop.a_cal_db (vtrim=63) at sf_85_1v6_rchigh: 60.288 against 69.836, 70.186, 68.471 at tt, slow and fast
-- loop.a0_db (vtrim=63) at sf_85_1v6_rchigh: 60.288 against 68.62, 67.479, 68.471 at tt, slow and fast
-- tc.vcore_min at sf_85_1v6_rchigh: 0.44385 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at sf_85_1v6_rchigh: 0.8511 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at sf_85_1v6_rchigh: 0.85354 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at sf_85_1v6_rchigh: 0.85114 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at sf_85_1v6_rchigh: 0.44385 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at sf_85_1v6_rchigh: 0.75819 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at sf_85_1v6_rchigh: 0.76031 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at sf_85_1v6_rchigh: 0.75823 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.tc_shift_ppm (vtrim=0) at sf_85_1v6_rchigh: 0.5738 against 0.80703, 0.80614, 0.88738 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at sf_85_1v6_rchigh: 0.44385 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at sf_85_1v6_rchigh: 0.96572 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at sf_85_1v6_rchigh: 0.96858 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at sf_85_1v6_rchigh: 0.96575 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- dac.trim_range_mv at sf_85_1v6_rchigh: 17.054 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_low_mv at sf_85_1v6_rchigh: 17.057 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.step_mv at sf_85_1v6_rchigh: 0.53295 against 0.58378, 0.60353, 0.58208 at tt, slow and fast
-- dac.offset_code0_mv at sf_85_1v6_rchigh: -16.79 against -18.209, -18.684, -18.279 at tt, slow and fast
-- dac.trim_range_mv (vtrim=0) at sf_85_1v6_rchigh: 17.02 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_low_mv (vtrim=0) at sf_85_1v6_rchigh: 17.02 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.step_mv (vtrim=0) at sf_85_1v6_rchigh: 0.5332 against 0.58396, 0.60376, 0.58223 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=0) at sf_85_1v6_rchigh: -16.753 against -18.183, -18.655, -18.252 at tt, slow and fast
-- dac.trim_range_mv (vtrim=63) at sf_85_1v6_rchigh: 16.977 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_low_mv (vtrim=63) at sf_85_1v6_rchigh: 17.109 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.step_mv (vtrim=63) at sf_85_1v6_rchigh: 0.53256 against 0.58351, 0.60318, 0.58187 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=63) at sf_85_1v6_rchigh: -16.842 against -18.244, -18.723, -18.314 at tt, slow and fast
-- overdrive.shift_low at sf_85_1v6_rchigh: -0.00051372 against -0.00022171, -0.00017499, -0.00026486 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at sf_85_1v6_rchigh: 0.44503 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at sf_85_1v6_rchigh: 0.44503 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at sf_85_1v6_rchigh: 0.44503 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at sf_85_1v6_rchigh: 0.76013 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at sf_85_1v6_rchigh: 0.85319 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at sf_85_1v6_rchigh: 0.96796 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.a_cal_db at sf_85_2v0_rchigh: 59.891 against 69.844, 70.183, 68.467 at tt, slow and fast
-- loop.a0_db at sf_85_2v0_rchigh: 59.891 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at sf_85_2v0_rchigh: 60.326 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at sf_85_2v0_rchigh: 65.973 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.a0_db (vdd=1.6) at sf_85_2v0_rchigh: 60.281 against 68.947, 68.827, 66.501 at tt, slow and fast
-- loop.t0_db (vtrim=0) at sf_85_2v0_rchigh: 63.201 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at sf_85_2v0_rchigh: 67.844 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a_cal_db (vtrim=0) at sf_85_2v0_rchigh: 59.979 against 69.846, 70.17, 68.459 at tt, slow and fast
-- loop.a0_db (vtrim=0) at sf_85_2v0_rchigh: 59.979 against 69.846, 69.688, 68.459 at tt, slow and fast
-- loop.a_cal_db (vtrim=63) at sf_85_2v0_rchigh: 59.898 against 69.836, 70.186, 68.471 at tt, slow and fast
-- loop.a0_db (vtrim=63) at sf_85_2v0_rchigh: 59.898 against 68.62, 67.479, 68.471 at tt, slow and fast
-- tc.vcore_min at sf_85_2v0_rchigh: 0.44447 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at sf_85_2v0_rchigh: 0.85224 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at sf_85_2v0_rchigh: 0.85484 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at sf_85_2v0_rchigh: 0.85226 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at sf_85_2v0_rchigh: 0.44447 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at sf_85_2v0_rchigh: 0.7592 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at sf_85_2v0_rchigh: 0.76146 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at sf_85_2v0_rchigh: 0.75923 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.tc_shift_ppm (vtrim=0) at sf_85_2v0_rchigh: 0.57252 against 0.80703, 0.80614, 0.88738 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at sf_85_2v0_rchigh: 0.44447 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at sf_85_2v0_rchigh: 0.96703 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at sf_85_2v0_rchigh: 0.97006 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at sf_85_2v0_rchigh: 0.96704 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- dac.trim_range_mv at sf_85_2v0_rchigh: 16.076 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_low_mv at sf_85_2v0_rchigh: 16.076 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_high_mv at sf_85_2v0_rchigh: 16.076 against 18.864, 19.646, 18.684 at tt, slow and fast
-- dac.step_mv at sf_85_2v0_rchigh: 0.50234 against 0.58378, 0.60353, 0.58208 at tt, slow and fast
-- dac.offset_code0_mv at sf_85_2v0_rchigh: -15.824 against -18.209, -18.684, -18.279 at tt, slow and fast
-- dac.offset_code63_mv at sf_85_2v0_rchigh: 15.823 against 18.569, 19.338, 18.392 at tt, slow and fast
-- dac.trim_range_mv (vtrim=0) at sf_85_2v0_rchigh: 16.043 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_low_mv (vtrim=0) at sf_85_2v0_rchigh: 16.043 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_high_mv (vtrim=0) at sf_85_2v0_rchigh: 16.123 against 18.902, 19.689, 18.721 at tt, slow and fast
-- dac.step_mv (vtrim=0) at sf_85_2v0_rchigh: 0.50255 against 0.58396, 0.60376, 0.58223 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=0) at sf_85_2v0_rchigh: -15.791 against -18.183, -18.655, -18.252 at tt, slow and fast
-- dac.offset_code63_mv (vtrim=0) at sf_85_2v0_rchigh: 15.87 against 18.607, 19.381, 18.428 at tt, slow and fast
-- dac.trim_range_mv (vtrim=63) at sf_85_2v0_rchigh: 16.01 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_low_mv (vtrim=63) at sf_85_2v0_rchigh: 16.123 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_high_mv (vtrim=63) at sf_85_2v0_rchigh: 16.01 against 18.812, 19.585, 18.637 at tt, slow and fast
-- dac.step_mv (vtrim=63) at sf_85_2v0_rchigh: 0.50203 against 0.58351, 0.60318, 0.58187 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=63) at sf_85_2v0_rchigh: -15.871 against -18.244, -18.723, -18.314 at tt, slow and fast
-- dac.offset_code63_mv (vtrim=63) at sf_85_2v0_rchigh: 15.757 against 18.517, 19.277, 18.344 at tt, slow and fast
-- overdrive.shift_low at sf_85_2v0_rchigh: -0.000474 against -0.00022171, -0.00017499, -0.00026486 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at sf_85_2v0_rchigh: 0.44538 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at sf_85_2v0_rchigh: 0.44538 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at sf_85_2v0_rchigh: 0.44538 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at sf_85_2v0_rchigh: 0.7607 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at sf_85_2v0_rchigh: 0.85384 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at sf_85_2v0_rchigh: 0.96871 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.t0_db at fs_m40_1v6_rclow: 66.339 against 63.872, 63.18, 64.101 at tt, slow and fast
-- loop.a_normal_db at fs_m40_1v6_rclow: 71.986 against 69.519, 68.827, 69.748 at tt, slow and fast
-- loop.a0_db at fs_m40_1v6_rclow: 71.626 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at fs_m40_1v6_rclow: 66.339 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at fs_m40_1v6_rclow: 71.986 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.t0_db (vtrim=0) at fs_m40_1v6_rclow: 67.84 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at fs_m40_1v6_rclow: 72.481 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a0_db (vtrim=63) at fs_m40_1v6_rclow: 71.084 against 68.62, 67.479, 68.471 at tt, slow and fast
-- tc.vcore_min at fs_m40_1v6_rclow: 0.49916 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at fs_m40_1v6_rclow: 0.95747 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at fs_m40_1v6_rclow: 0.96491 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at fs_m40_1v6_rclow: 0.95813 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at fs_m40_1v6_rclow: 0.49916 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at fs_m40_1v6_rclow: 0.85283 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at fs_m40_1v6_rclow: 0.85958 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at fs_m40_1v6_rclow: 0.85345 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.tc_shift_ppm (vtrim=0) at fs_m40_1v6_rclow: 1.2035 against 0.80703, 0.80614, 0.88738 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at fs_m40_1v6_rclow: 0.49916 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at fs_m40_1v6_rclow: 1.0866 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at fs_m40_1v6_rclow: 1.0948 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at fs_m40_1v6_rclow: 1.0873 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- dac.trim_range_mv at fs_m40_1v6_rclow: 21.637 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_low_mv at fs_m40_1v6_rclow: 21.637 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_high_mv at fs_m40_1v6_rclow: 22.451 against 18.864, 19.646, 18.684 at tt, slow and fast
-- dac.step_mv at fs_m40_1v6_rclow: 0.68872 against 0.58378, 0.60353, 0.58208 at tt, slow and fast
-- dac.offset_code0_mv at fs_m40_1v6_rclow: -21.29 against -18.209, -18.684, -18.279 at tt, slow and fast
-- dac.offset_code63_mv at fs_m40_1v6_rclow: 22.1 against 18.569, 19.338, 18.392 at tt, slow and fast
-- dac.trim_range_mv (vtrim=0) at fs_m40_1v6_rclow: 21.615 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_low_mv (vtrim=0) at fs_m40_1v6_rclow: 21.615 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_high_mv (vtrim=0) at fs_m40_1v6_rclow: 22.482 against 18.902, 19.689, 18.721 at tt, slow and fast
-- dac.step_mv (vtrim=0) at fs_m40_1v6_rclow: 0.68886 against 0.58396, 0.60376, 0.58223 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=0) at fs_m40_1v6_rclow: -21.267 against -18.183, -18.655, -18.252 at tt, slow and fast
-- dac.offset_code63_mv (vtrim=0) at fs_m40_1v6_rclow: 22.131 against 18.607, 19.381, 18.428 at tt, slow and fast
-- dac.trim_range_mv (vtrim=63) at fs_m40_1v6_rclow: 21.667 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_low_mv (vtrim=63) at fs_m40_1v6_rclow: 21.667 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_high_mv (vtrim=63) at fs_m40_1v6_rclow: 22.408 against 18.812, 19.585, 18.637 at tt, slow and fast
-- dac.step_mv (vtrim=63) at fs_m40_1v6_rclow: 0.68852 against 0.58351, 0.60318, 0.58187 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=63) at fs_m40_1v6_rclow: -21.319 against -18.244, -18.723, -18.314 at tt, slow and fast
-- dac.offset_code63_mv (vtrim=63) at fs_m40_1v6_rclow: 22.058 against 18.517, 19.277, 18.344 at tt, slow and fast
-- overdrive.shift_low at fs_m40_1v6_rclow: 5.7446e-05 against -0.00022171, -0.00017499, -0.00026486 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at fs_m40_1v6_rclow: 0.50024 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at fs_m40_1v6_rclow: 0.50024 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at fs_m40_1v6_rclow: 0.50024 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at fs_m40_1v6_rclow: 0.85474 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at fs_m40_1v6_rclow: 0.95966 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at fs_m40_1v6_rclow: 1.0892 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.t0_db at fs_m40_2v0_rclow: 66.99 against 63.872, 63.18, 64.101 at tt, slow and fast
-- loop.a_normal_db at fs_m40_2v0_rclow: 72.637 against 69.519, 68.827, 69.748 at tt, slow and fast
-- loop.a0_db at fs_m40_2v0_rclow: 72.472 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at fs_m40_2v0_rclow: 66.339 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at fs_m40_2v0_rclow: 71.986 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.t0_db (vtrim=0) at fs_m40_2v0_rclow: 68.339 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at fs_m40_2v0_rclow: 72.98 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a0_db (vtrim=63) at fs_m40_2v0_rclow: 72.112 against 68.62, 67.479, 68.471 at tt, slow and fast
-- tc.vcore_min at fs_m40_2v0_rclow: 0.49968 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at fs_m40_2v0_rclow: 0.95839 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at fs_m40_2v0_rclow: 0.96574 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at fs_m40_2v0_rclow: 0.95901 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at fs_m40_2v0_rclow: 0.49968 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at fs_m40_2v0_rclow: 0.85365 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at fs_m40_2v0_rclow: 0.8603 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at fs_m40_2v0_rclow: 0.85423 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at fs_m40_2v0_rclow: 0.49968 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at fs_m40_2v0_rclow: 1.0877 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at fs_m40_2v0_rclow: 1.0958 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at fs_m40_2v0_rclow: 1.0883 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- overdrive.shift_low at fs_m40_2v0_rclow: 8.7117e-05 against -0.00022171, -0.00017499, -0.00026486 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at fs_m40_2v0_rclow: 0.50082 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at fs_m40_2v0_rclow: 0.50082 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at fs_m40_2v0_rclow: 0.50082 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at fs_m40_2v0_rclow: 0.85568 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at fs_m40_2v0_rclow: 0.96072 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at fs_m40_2v0_rclow: 1.0904 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.t0_db at fs_85_1v6_rclow: 60.549 against 63.872, 63.18, 64.101 at tt, slow and fast
-- loop.a_normal_db at fs_85_1v6_rclow: 66.196 against 69.519, 68.827, 69.748 at tt, slow and fast
-- loop.a_cal_db at fs_85_1v6_rclow: 64.219 against 69.844, 70.183, 68.467 at tt, slow and fast
-- loop.a0_db at fs_85_1v6_rclow: 64.219 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at fs_85_1v6_rclow: 60.549 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at fs_85_1v6_rclow: 66.196 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.t0_db (vtrim=0) at fs_85_1v6_rclow: 61.889 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at fs_85_1v6_rclow: 66.531 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a_cal_db (vtrim=0) at fs_85_1v6_rclow: 64.236 against 69.846, 70.17, 68.459 at tt, slow and fast
-- loop.a0_db (vtrim=0) at fs_85_1v6_rclow: 64.236 against 69.846, 69.688, 68.459 at tt, slow and fast
-- loop.a_cal_db (vtrim=63) at fs_85_1v6_rclow: 64.203 against 69.836, 70.186, 68.471 at tt, slow and fast
-- loop.a0_db (vtrim=63) at fs_85_1v6_rclow: 64.203 against 68.62, 67.479, 68.471 at tt, slow and fast
-- tc.vcore_min at fs_85_1v6_rclow: 0.49916 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at fs_85_1v6_rclow: 0.95747 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at fs_85_1v6_rclow: 0.96491 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at fs_85_1v6_rclow: 0.95813 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at fs_85_1v6_rclow: 0.49916 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at fs_85_1v6_rclow: 0.85283 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at fs_85_1v6_rclow: 0.85958 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at fs_85_1v6_rclow: 0.85345 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.tc_shift_ppm (vtrim=0) at fs_85_1v6_rclow: 1.2035 against 0.80703, 0.80614, 0.88738 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at fs_85_1v6_rclow: 0.49916 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at fs_85_1v6_rclow: 1.0866 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at fs_85_1v6_rclow: 1.0948 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at fs_85_1v6_rclow: 1.0873 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- dac.trim_range_mv at fs_85_1v6_rclow: 21.539 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_low_mv at fs_85_1v6_rclow: 21.539 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_high_mv at fs_85_1v6_rclow: 21.706 against 18.864, 19.646, 18.684 at tt, slow and fast
-- dac.step_mv at fs_85_1v6_rclow: 0.67564 against 0.58378, 0.60353, 0.58208 at tt, slow and fast
-- dac.offset_code0_mv at fs_85_1v6_rclow: -21.2 against -18.209, -18.684, -18.279 at tt, slow and fast
-- dac.offset_code63_mv at fs_85_1v6_rclow: 21.365 against 18.569, 19.338, 18.392 at tt, slow and fast
-- dac.trim_range_mv (vtrim=0) at fs_85_1v6_rclow: 21.494 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_low_mv (vtrim=0) at fs_85_1v6_rclow: 21.494 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_high_mv (vtrim=0) at fs_85_1v6_rclow: 21.764 against 18.902, 19.689, 18.721 at tt, slow and fast
-- dac.step_mv (vtrim=0) at fs_85_1v6_rclow: 0.67585 against 0.58396, 0.60376, 0.58223 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=0) at fs_85_1v6_rclow: -21.155 against -18.183, -18.655, -18.252 at tt, slow and fast
-- dac.offset_code63_mv (vtrim=0) at fs_85_1v6_rclow: 21.423 against 18.607, 19.381, 18.428 at tt, slow and fast
-- dac.trim_range_mv (vtrim=63) at fs_85_1v6_rclow: 21.596 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_low_mv (vtrim=63) at fs_85_1v6_rclow: 21.596 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_high_mv (vtrim=63) at fs_85_1v6_rclow: 21.628 against 18.812, 19.585, 18.637 at tt, slow and fast
-- dac.step_mv (vtrim=63) at fs_85_1v6_rclow: 0.67531 against 0.58351, 0.60318, 0.58187 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=63) at fs_85_1v6_rclow: -21.258 against -18.244, -18.723, -18.314 at tt, slow and fast
-- dac.offset_code63_mv (vtrim=63) at fs_85_1v6_rclow: 21.287 against 18.517, 19.277, 18.344 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at fs_85_1v6_rclow: 0.50322 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at fs_85_1v6_rclow: 0.50322 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at fs_85_1v6_rclow: 0.50322 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at fs_85_1v6_rclow: 0.85958 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at fs_85_1v6_rclow: 0.96491 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at fs_85_1v6_rclow: 1.0948 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at fs_85_2v0_rclow: 60.549 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at fs_85_2v0_rclow: 66.196 against 68.947, 68.827, 68.124 at tt, slow and fast
-- tc.vcore_min at fs_85_2v0_rclow: 0.49968 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at fs_85_2v0_rclow: 0.95839 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at fs_85_2v0_rclow: 0.96574 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at fs_85_2v0_rclow: 0.95901 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at fs_85_2v0_rclow: 0.49968 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at fs_85_2v0_rclow: 0.85365 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at fs_85_2v0_rclow: 0.8603 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at fs_85_2v0_rclow: 0.85423 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at fs_85_2v0_rclow: 0.49968 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at fs_85_2v0_rclow: 1.0877 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at fs_85_2v0_rclow: 1.0958 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at fs_85_2v0_rclow: 1.0883 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- dac.trim_range_mv at fs_85_2v0_rclow: 20.108 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_low_mv at fs_85_2v0_rclow: 20.108 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.offset_code0_mv at fs_85_2v0_rclow: -19.792 against -18.209, -18.684, -18.279 at tt, slow and fast
-- dac.trim_range_mv (vtrim=0) at fs_85_2v0_rclow: 20.077 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_low_mv (vtrim=0) at fs_85_2v0_rclow: 20.077 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=0) at fs_85_2v0_rclow: -19.76 against -18.183, -18.655, -18.252 at tt, slow and fast
-- dac.trim_range_mv (vtrim=63) at fs_85_2v0_rclow: 20.149 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_low_mv (vtrim=63) at fs_85_2v0_rclow: 20.149 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=63) at fs_85_2v0_rclow: -19.832 against -18.244, -18.723, -18.314 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at fs_85_2v0_rclow: 0.50365 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at fs_85_2v0_rclow: 0.50365 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at fs_85_2v0_rclow: 0.50365 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at fs_85_2v0_rclow: 0.8603 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at fs_85_2v0_rclow: 0.96574 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at fs_85_2v0_rclow: 1.0958 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- tc.vcore_min at fs_m40_1v6_rchigh: 0.48674 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at fs_m40_1v6_rchigh: 0.93341 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at fs_m40_1v6_rchigh: 0.93878 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at fs_m40_1v6_rchigh: 0.93344 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at fs_m40_1v6_rchigh: 0.48674 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at fs_m40_1v6_rchigh: 0.83154 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at fs_m40_1v6_rchigh: 0.83624 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at fs_m40_1v6_rchigh: 0.83156 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at fs_m40_1v6_rchigh: 0.48674 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at fs_m40_1v6_rchigh: 1.0591 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at fs_m40_1v6_rchigh: 1.0653 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at fs_m40_1v6_rchigh: 1.0591 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- dac.trim_range_mv at fs_m40_1v6_rchigh: 19.977 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.trim_low_mv at fs_m40_1v6_rchigh: 19.977 against 18.502, 18.989, 18.571 at tt, slow and fast
-- dac.offset_code0_mv at fs_m40_1v6_rchigh: -19.656 against -18.209, -18.684, -18.279 at tt, slow and fast
-- dac.trim_range_mv (vtrim=0) at fs_m40_1v6_rchigh: 19.946 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.trim_low_mv (vtrim=0) at fs_m40_1v6_rchigh: 19.946 against 18.476, 18.96, 18.544 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=0) at fs_m40_1v6_rchigh: -19.625 against -18.183, -18.655, -18.252 at tt, slow and fast
-- dac.trim_range_mv (vtrim=63) at fs_m40_1v6_rchigh: 20.018 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.trim_low_mv (vtrim=63) at fs_m40_1v6_rchigh: 20.018 against 18.537, 19.028, 18.606 at tt, slow and fast
-- dac.offset_code0_mv (vtrim=63) at fs_m40_1v6_rchigh: -19.698 against -18.244, -18.723, -18.314 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at fs_m40_1v6_rchigh: 0.4894 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at fs_m40_1v6_rchigh: 0.4894 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at fs_m40_1v6_rchigh: 0.4894 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at fs_m40_1v6_rchigh: 0.83624 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at fs_m40_1v6_rchigh: 0.93878 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at fs_m40_1v6_rchigh: 1.0653 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- tc.vcore_min at fs_m40_2v0_rchigh: 0.48725 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at fs_m40_2v0_rchigh: 0.93437 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at fs_m40_2v0_rchigh: 0.93987 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at fs_m40_2v0_rchigh: 0.93439 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at fs_m40_2v0_rchigh: 0.48725 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at fs_m40_2v0_rchigh: 0.83237 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at fs_m40_2v0_rchigh: 0.8372 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at fs_m40_2v0_rchigh: 0.83239 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at fs_m40_2v0_rchigh: 0.48725 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at fs_m40_2v0_rchigh: 1.0602 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at fs_m40_2v0_rchigh: 1.0666 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at fs_m40_2v0_rchigh: 1.0602 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at fs_m40_2v0_rchigh: 0.48999 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at fs_m40_2v0_rchigh: 0.48999 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at fs_m40_2v0_rchigh: 0.48999 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at fs_m40_2v0_rchigh: 0.8372 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at fs_m40_2v0_rchigh: 0.93987 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at fs_m40_2v0_rchigh: 1.0666 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.t0_db at fs_85_1v6_rchigh: 57.995 against 63.872, 63.18, 64.101 at tt, slow and fast
-- loop.a_normal_db at fs_85_1v6_rchigh: 63.643 against 69.519, 68.827, 69.748 at tt, slow and fast
-- loop.a_cal_db at fs_85_1v6_rchigh: 62.374 against 69.844, 70.183, 68.467 at tt, slow and fast
-- loop.a0_db at fs_85_1v6_rchigh: 62.374 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at fs_85_1v6_rchigh: 57.995 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at fs_85_1v6_rchigh: 63.643 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.t0_db (vtrim=0) at fs_85_1v6_rchigh: 59.642 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at fs_85_1v6_rchigh: 64.285 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a_cal_db (vtrim=0) at fs_85_1v6_rchigh: 62.393 against 69.846, 70.17, 68.459 at tt, slow and fast
-- loop.a0_db (vtrim=0) at fs_85_1v6_rchigh: 62.393 against 69.846, 69.688, 68.459 at tt, slow and fast
-- loop.t0_db (vtrim=63) at fs_85_1v6_rchigh: 55.695 against 61.874, 60.727, 62.428 at tt, slow and fast
-- loop.a_normal_db (vtrim=63) at fs_85_1v6_rchigh: 62.44 against 68.62, 67.479, 69.168 at tt, slow and fast
-- loop.a_cal_db (vtrim=63) at fs_85_1v6_rchigh: 62.356 against 69.836, 70.186, 68.471 at tt, slow and fast
-- loop.a0_db (vtrim=63) at fs_85_1v6_rchigh: 62.356 against 68.62, 67.479, 68.471 at tt, slow and fast
-- tc.vcore_min at fs_85_1v6_rchigh: 0.48674 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at fs_85_1v6_rchigh: 0.93341 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at fs_85_1v6_rchigh: 0.93878 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at fs_85_1v6_rchigh: 0.93344 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at fs_85_1v6_rchigh: 0.48674 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at fs_85_1v6_rchigh: 0.83154 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at fs_85_1v6_rchigh: 0.83624 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at fs_85_1v6_rchigh: 0.83156 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at fs_85_1v6_rchigh: 0.48674 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at fs_85_1v6_rchigh: 1.0591 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at fs_85_1v6_rchigh: 1.0653 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at fs_85_1v6_rchigh: 1.0591 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- overdrive.trip_time at fs_85_1v6_rchigh: 0.00010342 against 8.8652e-05, 8.3397e-05, 8.9846e-05 at tt, slow and fast
-- overdrive.shift_low at fs_85_1v6_rchigh: -0.00049008 against -0.00022171, -0.00017499, -0.00026486 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at fs_85_1v6_rchigh: 0.48866 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at fs_85_1v6_rchigh: 0.48866 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at fs_85_1v6_rchigh: 0.48866 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at fs_85_1v6_rchigh: 0.83471 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at fs_85_1v6_rchigh: 0.93688 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at fs_85_1v6_rchigh: 1.0629 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
-- loop.t0_db at fs_85_2v0_rchigh: 60.518 against 63.872, 63.18, 64.101 at tt, slow and fast
-- loop.a_normal_db at fs_85_2v0_rchigh: 66.165 against 69.519, 68.827, 69.748 at tt, slow and fast
-- loop.a0_db at fs_85_2v0_rchigh: 65.136 against 69.519, 68.827, 68.467 at tt, slow and fast
-- loop.t0_db (vdd=1.6) at fs_85_2v0_rchigh: 57.995 against 63.299, 63.18, 62.477 at tt, slow and fast
-- loop.a_normal_db (vdd=1.6) at fs_85_2v0_rchigh: 63.643 against 68.947, 68.827, 68.124 at tt, slow and fast
-- loop.t0_db (vtrim=0) at fs_85_2v0_rchigh: 62.176 against 65.469, 65.05, 65.495 at tt, slow and fast
-- loop.a_normal_db (vtrim=0) at fs_85_2v0_rchigh: 66.819 against 70.111, 69.688, 70.142 at tt, slow and fast
-- loop.a0_db (vtrim=0) at fs_85_2v0_rchigh: 65.13 against 69.846, 69.688, 68.459 at tt, slow and fast
-- loop.a0_db (vtrim=63) at fs_85_2v0_rchigh: 65.132 against 68.62, 67.479, 68.471 at tt, slow and fast
-- tc.vcore_min at fs_85_2v0_rchigh: 0.48725 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min at fs_85_2v0_rchigh: 0.93437 against 0.90361, 0.90695, 0.90209 at tt, slow and fast
-- tc.vref_max at fs_85_2v0_rchigh: 0.93987 against 0.90665, 0.90942, 0.9071 at tt, slow and fast
-- tc.vref_27c_v at fs_85_2v0_rchigh: 0.93439 against 0.90369, 0.90703, 0.90243 at tt, slow and fast
-- tc.vcore_min (vtrim=0) at fs_85_2v0_rchigh: 0.48725 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=0) at fs_85_2v0_rchigh: 0.83237 against 0.80493, 0.80748, 0.80397 at tt, slow and fast
-- tc.vref_max (vtrim=0) at fs_85_2v0_rchigh: 0.8372 against 0.80772, 0.80976, 0.80852 at tt, slow and fast
-- tc.vref_27c_v (vtrim=0) at fs_85_2v0_rchigh: 0.83239 against 0.80501, 0.80756, 0.80428 at tt, slow and fast
-- tc.vcore_min (vtrim=63) at fs_85_2v0_rchigh: 0.48725 against 0.47119, 0.47291, 0.4704 at tt, slow and fast
-- tc.vref_min (vtrim=63) at fs_85_2v0_rchigh: 1.0602 against 1.0254, 1.0298, 1.0231 at tt, slow and fast
-- tc.vref_max (vtrim=63) at fs_85_2v0_rchigh: 1.0666 against 1.0288, 1.0325, 1.0286 at tt, slow and fast
-- tc.vref_27c_v (vtrim=63) at fs_85_2v0_rchigh: 1.0602 against 1.0254, 1.0299, 1.0234 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at fs_85_2v0_rchigh: 0.489 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at fs_85_2v0_rchigh: 0.489 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- coreloop.vcore_v at fs_85_2v0_rchigh: 0.489 against 0.47125, 0.474, 0.47313 at tt, slow and fast
-- trim.vref_code0_v at fs_85_2v0_rchigh: 0.8353 against 0.805, 0.80946, 0.80852 at tt, slow and fast
-- trim.vref_code32_v at fs_85_2v0_rchigh: 0.93756 against 0.90368, 0.90924, 0.9071 at tt, slow and fast
-- trim.vref_code63_v at fs_85_2v0_rchigh: 1.0637 against 1.0254, 1.0325, 1.0286 at tt, slow and fast
+- loop.a_cal_db at ss_85_1v6: 62.277 against 68.294, 68.728, 67.191 at tt, slow and fast
+- loop.a0_db at ss_85_1v6: 62.277 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at ss_85_1v6: 58.587 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at ss_85_1v6: 64.234 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.t0_db (vtrim=0) at ss_85_1v6: 60.892 against 63.974, 63.268, 64.301 at tt, slow and fast
+- loop.a_normal_db (vtrim=0) at ss_85_1v6: 65.531 against 68.616, 67.905, 68.948 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at ss_85_1v6: 62.262 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at ss_85_1v6: 62.262 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=63) at ss_85_1v6: 62.29 against 68.293, 68.733, 67.192 at tt, slow and fast
+- overdrive.shift_low at ss_85_1v6: -0.0005032 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- loop.a_cal_db at ss_85_2v0: 60.879 against 68.294, 68.728, 67.191 at tt, slow and fast
+- loop.a0_db at ss_85_2v0: 60.879 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at ss_85_2v0: 58.587 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at ss_85_2v0: 64.234 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at ss_85_2v0: 60.864 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at ss_85_2v0: 60.864 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=63) at ss_85_2v0: 60.898 against 68.293, 68.733, 67.192 at tt, slow and fast
+- overdrive.shift_low at ss_85_2v0: -0.0004561 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- loop.a0_db at ff_m40_1v6: 70.064 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at ff_m40_1v6: 64.417 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at ff_m40_1v6: 70.064 against 67.211, 66.747, 66.868 at tt, slow and fast
+- overdrive.shift_low at ff_m40_1v6: -2.0813e-05 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- loop.a0_db at ff_m40_2v0: 71.016 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at ff_m40_2v0: 64.417 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at ff_m40_2v0: 70.064 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.t0_db (vtrim=0) at ff_m40_2v0: 66.984 against 63.974, 63.268, 64.301 at tt, slow and fast
+- loop.a_normal_db (vtrim=0) at ff_m40_2v0: 71.629 against 68.616, 67.905, 68.948 at tt, slow and fast
+- loop.a0_db (vtrim=0) at ff_m40_2v0: 71.013 against 68.291, 67.905, 67.185 at tt, slow and fast
+- overdrive.shift_low at ff_m40_2v0: -9.2102e-07 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- loop.a_cal_db at ss_m40_1v6_rclow: 71.931 against 68.294, 68.728, 67.191 at tt, slow and fast
+- loop.a0_db at ss_m40_1v6_rclow: 70.927 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at ss_m40_1v6_rclow: 65.28 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at ss_m40_1v6_rclow: 70.927 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.a0_db (vdd=1.6) at ss_m40_1v6_rclow: 70.927 against 67.211, 66.747, 65.354 at tt, slow and fast
+- loop.t0_db (vtrim=0) at ss_m40_1v6_rclow: 66.948 against 63.974, 63.268, 64.301 at tt, slow and fast
+- loop.a_normal_db (vtrim=0) at ss_m40_1v6_rclow: 71.584 against 68.616, 67.905, 68.948 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at ss_m40_1v6_rclow: 71.929 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at ss_m40_1v6_rclow: 71.584 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=63) at ss_m40_1v6_rclow: 71.93 against 68.293, 68.733, 67.192 at tt, slow and fast
+- tc.vcore_min at ss_m40_1v6_rclow: 0.48591 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at ss_m40_1v6_rclow: 0.93219 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at ss_m40_1v6_rclow: 0.93997 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at ss_m40_1v6_rclow: 0.93396 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at ss_m40_1v6_rclow: 0.48591 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at ss_m40_1v6_rclow: 0.82982 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at ss_m40_1v6_rclow: 0.83687 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at ss_m40_1v6_rclow: 0.83145 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at ss_m40_1v6_rclow: 0.48591 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at ss_m40_1v6_rclow: 1.0587 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at ss_m40_1v6_rclow: 1.0673 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at ss_m40_1v6_rclow: 1.0606 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- overdrive.shift_low at ss_m40_1v6_rclow: 2.7533e-05 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at ss_m40_1v6_rclow: 0.48614 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at ss_m40_1v6_rclow: 0.48614 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at ss_m40_1v6_rclow: 0.48614 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at ss_m40_1v6_rclow: 0.83024 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at ss_m40_1v6_rclow: 0.93268 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at ss_m40_1v6_rclow: 1.0593 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- loop.a_cal_db at ss_m40_2v0_rclow: 71.847 against 68.294, 68.728, 67.191 at tt, slow and fast
+- loop.a0_db at ss_m40_2v0_rclow: 71.563 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at ss_m40_2v0_rclow: 65.28 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at ss_m40_2v0_rclow: 70.927 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.a0_db (vdd=1.6) at ss_m40_2v0_rclow: 70.927 against 67.211, 66.747, 65.354 at tt, slow and fast
+- loop.t0_db (vtrim=0) at ss_m40_2v0_rclow: 67.431 against 63.974, 63.268, 64.301 at tt, slow and fast
+- loop.a_normal_db (vtrim=0) at ss_m40_2v0_rclow: 72.067 against 68.616, 67.905, 68.948 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at ss_m40_2v0_rclow: 71.842 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at ss_m40_2v0_rclow: 71.842 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=63) at ss_m40_2v0_rclow: 71.851 against 68.293, 68.733, 67.192 at tt, slow and fast
+- tc.vcore_min at ss_m40_2v0_rclow: 0.48648 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at ss_m40_2v0_rclow: 0.93322 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at ss_m40_2v0_rclow: 0.94086 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at ss_m40_2v0_rclow: 0.93491 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at ss_m40_2v0_rclow: 0.48648 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at ss_m40_2v0_rclow: 0.83074 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at ss_m40_2v0_rclow: 0.83766 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at ss_m40_2v0_rclow: 0.83229 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at ss_m40_2v0_rclow: 0.48648 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at ss_m40_2v0_rclow: 1.0599 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at ss_m40_2v0_rclow: 1.0683 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at ss_m40_2v0_rclow: 1.0617 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- overdrive.shift_low at ss_m40_2v0_rclow: 5.4254e-05 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at ss_m40_2v0_rclow: 0.48673 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at ss_m40_2v0_rclow: 0.48673 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at ss_m40_2v0_rclow: 0.48673 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at ss_m40_2v0_rclow: 0.8312 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at ss_m40_2v0_rclow: 0.93376 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at ss_m40_2v0_rclow: 1.0605 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- loop.t0_db at ff_85_1v6_rchigh: 57.322 against 62.168, 61.1, 62.772 at tt, slow and fast
+- loop.a_normal_db at ff_85_1v6_rchigh: 62.969 against 67.815, 66.747, 68.418 at tt, slow and fast
+- loop.a_cal_db at ff_85_1v6_rchigh: 62.275 against 68.294, 68.728, 67.191 at tt, slow and fast
+- loop.a0_db at ff_85_1v6_rchigh: 62.275 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at ff_85_1v6_rchigh: 57.322 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at ff_85_1v6_rchigh: 62.969 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.t0_db (vtrim=0) at ff_85_1v6_rchigh: 59.465 against 63.974, 63.268, 64.301 at tt, slow and fast
+- loop.a_normal_db (vtrim=0) at ff_85_1v6_rchigh: 64.112 against 68.616, 67.905, 68.948 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at ff_85_1v6_rchigh: 62.282 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at ff_85_1v6_rchigh: 62.282 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=63) at ff_85_1v6_rchigh: 62.266 against 68.293, 68.733, 67.192 at tt, slow and fast
+- tc.vcore_min at ff_85_1v6_rchigh: 0.45766 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at ff_85_1v6_rchigh: 0.87749 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at ff_85_1v6_rchigh: 0.88377 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at ff_85_1v6_rchigh: 0.87772 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at ff_85_1v6_rchigh: 0.45766 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at ff_85_1v6_rchigh: 0.7822 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at ff_85_1v6_rchigh: 0.7877 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at ff_85_1v6_rchigh: 0.78238 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at ff_85_1v6_rchigh: 0.45766 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at ff_85_1v6_rchigh: 0.99488 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at ff_85_1v6_rchigh: 1.0021 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at ff_85_1v6_rchigh: 0.99517 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- overdrive.shift_low at ff_85_1v6_rchigh: -0.00060013 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at ff_85_1v6_rchigh: 0.45848 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at ff_85_1v6_rchigh: 0.45848 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at ff_85_1v6_rchigh: 0.45848 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at ff_85_1v6_rchigh: 0.78356 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at ff_85_1v6_rchigh: 0.87896 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at ff_85_1v6_rchigh: 0.99644 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- loop.a_cal_db at ff_85_2v0_rchigh: 61.537 against 68.294, 68.728, 67.191 at tt, slow and fast
+- loop.a0_db at ff_85_2v0_rchigh: 61.537 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at ff_85_2v0_rchigh: 57.322 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at ff_85_2v0_rchigh: 62.969 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.t0_db (vtrim=0) at ff_85_2v0_rchigh: 60.967 against 63.974, 63.268, 64.301 at tt, slow and fast
+- loop.a_normal_db (vtrim=0) at ff_85_2v0_rchigh: 65.615 against 68.616, 67.905, 68.948 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at ff_85_2v0_rchigh: 61.497 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at ff_85_2v0_rchigh: 61.497 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=63) at ff_85_2v0_rchigh: 61.571 against 68.293, 68.733, 67.192 at tt, slow and fast
+- tc.vcore_min at ff_85_2v0_rchigh: 0.45818 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at ff_85_2v0_rchigh: 0.87848 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at ff_85_2v0_rchigh: 0.88484 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at ff_85_2v0_rchigh: 0.87872 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at ff_85_2v0_rchigh: 0.45818 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at ff_85_2v0_rchigh: 0.78307 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at ff_85_2v0_rchigh: 0.78865 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at ff_85_2v0_rchigh: 0.78325 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at ff_85_2v0_rchigh: 0.45818 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at ff_85_2v0_rchigh: 0.99602 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at ff_85_2v0_rchigh: 1.0034 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at ff_85_2v0_rchigh: 0.99633 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- dac.trim_range_mv at ff_85_2v0_rchigh: 18.668 against 20.48, 21.184, 20.419 at tt, slow and fast
+- dac.trim_low_mv at ff_85_2v0_rchigh: 18.668 against 20.48, 21.184, 20.419 at tt, slow and fast
+- dac.offset_code0_mv at ff_85_2v0_rchigh: -18.375 against -20.154, -20.843, -20.097 at tt, slow and fast
+- dac.trim_range_mv (vtrim=0) at ff_85_2v0_rchigh: 18.624 against 20.449, 21.15, 20.388 at tt, slow and fast
+- dac.trim_low_mv (vtrim=0) at ff_85_2v0_rchigh: 18.624 against 20.449, 21.15, 20.388 at tt, slow and fast
+- dac.offset_code0_mv (vtrim=0) at ff_85_2v0_rchigh: -18.331 against -20.123, -20.808, -20.067 at tt, slow and fast
+- dac.trim_range_mv (vtrim=63) at ff_85_2v0_rchigh: 18.581 against 20.522, 21.233, 20.459 at tt, slow and fast
+- dac.trim_low_mv (vtrim=63) at ff_85_2v0_rchigh: 18.73 against 20.522, 21.233, 20.459 at tt, slow and fast
+- dac.offset_code0_mv (vtrim=63) at ff_85_2v0_rchigh: -18.437 against -20.197, -20.892, -20.137 at tt, slow and fast
+- overdrive.shift_low at ff_85_2v0_rchigh: -0.00053571 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at ff_85_2v0_rchigh: 0.45898 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at ff_85_2v0_rchigh: 0.45898 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at ff_85_2v0_rchigh: 0.45898 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at ff_85_2v0_rchigh: 0.78442 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at ff_85_2v0_rchigh: 0.87994 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at ff_85_2v0_rchigh: 0.99759 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- loop.a0_db at sf_m40_1v6_rclow: 70.057 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at sf_m40_1v6_rclow: 64.409 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at sf_m40_1v6_rclow: 70.057 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.a0_db (vtrim=0) at sf_m40_1v6_rclow: 70.683 against 68.291, 67.905, 67.185 at tt, slow and fast
+- tc.vcore_min at sf_m40_1v6_rclow: 0.45692 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at sf_m40_1v6_rclow: 0.87648 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at sf_m40_1v6_rclow: 0.8837 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at sf_m40_1v6_rclow: 0.87807 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at sf_m40_1v6_rclow: 0.45692 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at sf_m40_1v6_rclow: 0.78068 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at sf_m40_1v6_rclow: 0.78722 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at sf_m40_1v6_rclow: 0.78214 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at sf_m40_1v6_rclow: 0.45692 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at sf_m40_1v6_rclow: 0.99472 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at sf_m40_1v6_rclow: 1.0027 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at sf_m40_1v6_rclow: 0.99645 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- overdrive.shift_low at sf_m40_1v6_rclow: -3.946e-05 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at sf_m40_1v6_rclow: 0.45717 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at sf_m40_1v6_rclow: 0.45717 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at sf_m40_1v6_rclow: 0.45717 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at sf_m40_1v6_rclow: 0.78114 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at sf_m40_1v6_rclow: 0.87702 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at sf_m40_1v6_rclow: 0.99537 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- loop.a0_db at sf_m40_2v0_rclow: 70.999 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at sf_m40_2v0_rclow: 64.409 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at sf_m40_2v0_rclow: 70.057 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.t0_db (vtrim=0) at sf_m40_2v0_rclow: 66.876 against 63.974, 63.268, 64.301 at tt, slow and fast
+- loop.a_normal_db (vtrim=0) at sf_m40_2v0_rclow: 71.517 against 68.616, 67.905, 68.948 at tt, slow and fast
+- loop.a0_db (vtrim=0) at sf_m40_2v0_rclow: 71.409 against 68.291, 67.905, 67.185 at tt, slow and fast
+- tc.vcore_min at sf_m40_2v0_rclow: 0.45752 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at sf_m40_2v0_rclow: 0.87754 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at sf_m40_2v0_rclow: 0.88463 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at sf_m40_2v0_rclow: 0.87906 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at sf_m40_2v0_rclow: 0.45752 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at sf_m40_2v0_rclow: 0.78162 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at sf_m40_2v0_rclow: 0.78804 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at sf_m40_2v0_rclow: 0.78301 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at sf_m40_2v0_rclow: 0.45752 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at sf_m40_2v0_rclow: 0.99593 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at sf_m40_2v0_rclow: 1.0038 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at sf_m40_2v0_rclow: 0.99758 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- overdrive.shift_low at sf_m40_2v0_rclow: -2.0661e-05 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at sf_m40_2v0_rclow: 0.45779 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at sf_m40_2v0_rclow: 0.45779 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at sf_m40_2v0_rclow: 0.45779 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at sf_m40_2v0_rclow: 0.78214 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at sf_m40_2v0_rclow: 0.87815 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at sf_m40_2v0_rclow: 0.99666 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- loop.a_cal_db at sf_85_1v6_rclow: 63.526 against 68.294, 68.728, 67.191 at tt, slow and fast
+- loop.a0_db at sf_85_1v6_rclow: 63.526 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at sf_85_1v6_rclow: 62.496 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at sf_85_1v6_rclow: 68.143 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at sf_85_1v6_rclow: 63.522 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at sf_85_1v6_rclow: 63.522 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=63) at sf_85_1v6_rclow: 63.531 against 68.293, 68.733, 67.192 at tt, slow and fast
+- tc.vcore_min at sf_85_1v6_rclow: 0.45692 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at sf_85_1v6_rclow: 0.87648 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at sf_85_1v6_rclow: 0.8837 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at sf_85_1v6_rclow: 0.87807 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at sf_85_1v6_rclow: 0.45692 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at sf_85_1v6_rclow: 0.78068 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at sf_85_1v6_rclow: 0.78722 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at sf_85_1v6_rclow: 0.78214 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at sf_85_1v6_rclow: 0.45692 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at sf_85_1v6_rclow: 0.99472 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at sf_85_1v6_rclow: 1.0027 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at sf_85_1v6_rclow: 0.99645 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at sf_85_1v6_rclow: 0.46086 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at sf_85_1v6_rclow: 0.46086 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at sf_85_1v6_rclow: 0.46086 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at sf_85_1v6_rclow: 0.78722 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at sf_85_1v6_rclow: 0.8837 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at sf_85_1v6_rclow: 1.0027 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- loop.a_cal_db at sf_85_2v0_rclow: 63.244 against 68.294, 68.728, 67.191 at tt, slow and fast
+- loop.a0_db at sf_85_2v0_rclow: 63.244 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at sf_85_2v0_rclow: 62.496 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at sf_85_2v0_rclow: 68.143 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at sf_85_2v0_rclow: 63.239 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at sf_85_2v0_rclow: 63.239 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=63) at sf_85_2v0_rclow: 63.249 against 68.293, 68.733, 67.192 at tt, slow and fast
+- tc.vcore_min at sf_85_2v0_rclow: 0.45752 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at sf_85_2v0_rclow: 0.87754 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at sf_85_2v0_rclow: 0.88463 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at sf_85_2v0_rclow: 0.87906 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at sf_85_2v0_rclow: 0.45752 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at sf_85_2v0_rclow: 0.78162 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at sf_85_2v0_rclow: 0.78804 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at sf_85_2v0_rclow: 0.78301 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at sf_85_2v0_rclow: 0.45752 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at sf_85_2v0_rclow: 0.99593 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at sf_85_2v0_rclow: 1.0038 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at sf_85_2v0_rclow: 0.99758 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at sf_85_2v0_rclow: 0.46136 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at sf_85_2v0_rclow: 0.46136 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at sf_85_2v0_rclow: 0.46136 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at sf_85_2v0_rclow: 0.78804 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at sf_85_2v0_rclow: 0.88463 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at sf_85_2v0_rclow: 1.0038 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- tc.vcore_min at sf_m40_1v6_rchigh: 0.44431 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at sf_m40_1v6_rchigh: 0.85201 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at sf_m40_1v6_rchigh: 0.85451 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at sf_m40_1v6_rchigh: 0.85205 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at sf_m40_1v6_rchigh: 0.44431 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at sf_m40_1v6_rchigh: 0.75902 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at sf_m40_1v6_rchigh: 0.76119 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at sf_m40_1v6_rchigh: 0.75906 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at sf_m40_1v6_rchigh: 0.44431 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at sf_m40_1v6_rchigh: 0.96672 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at sf_m40_1v6_rchigh: 0.96964 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at sf_m40_1v6_rchigh: 0.96674 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at sf_m40_1v6_rchigh: 0.44549 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at sf_m40_1v6_rchigh: 0.44549 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at sf_m40_1v6_rchigh: 0.44549 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at sf_m40_1v6_rchigh: 0.76119 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at sf_m40_1v6_rchigh: 0.85451 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at sf_m40_1v6_rchigh: 0.96964 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- tc.vcore_min at sf_m40_2v0_rchigh: 0.44492 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at sf_m40_2v0_rchigh: 0.85316 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at sf_m40_2v0_rchigh: 0.8558 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at sf_m40_2v0_rchigh: 0.85318 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at sf_m40_2v0_rchigh: 0.44492 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at sf_m40_2v0_rchigh: 0.76003 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at sf_m40_2v0_rchigh: 0.76233 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at sf_m40_2v0_rchigh: 0.76006 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at sf_m40_2v0_rchigh: 0.44492 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at sf_m40_2v0_rchigh: 0.96803 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at sf_m40_2v0_rchigh: 0.97113 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at sf_m40_2v0_rchigh: 0.96805 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- dac.trim_range_mv at sf_m40_2v0_rchigh: 18.291 against 20.48, 21.184, 20.419 at tt, slow and fast
+- dac.trim_low_mv at sf_m40_2v0_rchigh: 18.291 against 20.48, 21.184, 20.419 at tt, slow and fast
+- dac.offset_code0_mv at sf_m40_2v0_rchigh: -17.997 against -20.154, -20.843, -20.097 at tt, slow and fast
+- dac.trim_range_mv (vtrim=0) at sf_m40_2v0_rchigh: 18.26 against 20.449, 21.15, 20.388 at tt, slow and fast
+- dac.trim_low_mv (vtrim=0) at sf_m40_2v0_rchigh: 18.26 against 20.449, 21.15, 20.388 at tt, slow and fast
+- dac.offset_code0_mv (vtrim=0) at sf_m40_2v0_rchigh: -17.966 against -20.123, -20.808, -20.067 at tt, slow and fast
+- dac.trim_range_mv (vtrim=63) at sf_m40_2v0_rchigh: 18.334 against 20.522, 21.233, 20.459 at tt, slow and fast
+- dac.trim_low_mv (vtrim=63) at sf_m40_2v0_rchigh: 18.334 against 20.522, 21.233, 20.459 at tt, slow and fast
+- dac.offset_code0_mv (vtrim=63) at sf_m40_2v0_rchigh: -18.04 against -20.197, -20.892, -20.137 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at sf_m40_2v0_rchigh: 0.44618 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at sf_m40_2v0_rchigh: 0.44618 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at sf_m40_2v0_rchigh: 0.44618 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at sf_m40_2v0_rchigh: 0.76233 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at sf_m40_2v0_rchigh: 0.8558 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at sf_m40_2v0_rchigh: 0.97113 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- loop.a_cal_db at sf_85_1v6_rchigh: 58.292 against 68.294, 68.728, 67.191 at tt, slow and fast
+- loop.a0_db at sf_85_1v6_rchigh: 58.292 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at sf_85_1v6_rchigh: 58.049 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at sf_85_1v6_rchigh: 63.696 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.a_cal_db (vdd=1.6) at sf_85_1v6_rchigh: 58.292 against 68.03, 68.728, 65.354 at tt, slow and fast
+- loop.a0_db (vdd=1.6) at sf_85_1v6_rchigh: 58.292 against 67.211, 66.747, 65.354 at tt, slow and fast
+- loop.t0_db (vtrim=0) at sf_85_1v6_rchigh: 60.392 against 63.974, 63.268, 64.301 at tt, slow and fast
+- loop.a_normal_db (vtrim=0) at sf_85_1v6_rchigh: 65.035 against 68.616, 67.905, 68.948 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at sf_85_1v6_rchigh: 58.285 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at sf_85_1v6_rchigh: 58.285 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=63) at sf_85_1v6_rchigh: 58.302 against 68.293, 68.733, 67.192 at tt, slow and fast
+- loop.a0_db (vtrim=63) at sf_85_1v6_rchigh: 58.302 against 66.581, 64.875, 67.192 at tt, slow and fast
+- tc.vcore_min at sf_85_1v6_rchigh: 0.44431 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at sf_85_1v6_rchigh: 0.85201 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at sf_85_1v6_rchigh: 0.85451 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at sf_85_1v6_rchigh: 0.85205 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at sf_85_1v6_rchigh: 0.44431 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at sf_85_1v6_rchigh: 0.75902 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at sf_85_1v6_rchigh: 0.76119 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at sf_85_1v6_rchigh: 0.75906 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at sf_85_1v6_rchigh: 0.44431 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at sf_85_1v6_rchigh: 0.96672 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at sf_85_1v6_rchigh: 0.96964 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at sf_85_1v6_rchigh: 0.96674 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- dac.trim_range_mv at sf_85_1v6_rchigh: 18.847 against 20.48, 21.184, 20.419 at tt, slow and fast
+- dac.trim_low_mv at sf_85_1v6_rchigh: 18.875 against 20.48, 21.184, 20.419 at tt, slow and fast
+- dac.offset_code0_mv at sf_85_1v6_rchigh: -18.579 against -20.154, -20.843, -20.097 at tt, slow and fast
+- dac.trim_range_mv (vtrim=0) at sf_85_1v6_rchigh: 18.83 against 20.449, 21.15, 20.388 at tt, slow and fast
+- dac.trim_low_mv (vtrim=0) at sf_85_1v6_rchigh: 18.83 against 20.449, 21.15, 20.388 at tt, slow and fast
+- dac.offset_code0_mv (vtrim=0) at sf_85_1v6_rchigh: -18.534 against -20.123, -20.808, -20.067 at tt, slow and fast
+- dac.trim_range_mv (vtrim=63) at sf_85_1v6_rchigh: 18.738 against 20.522, 21.233, 20.459 at tt, slow and fast
+- overdrive.shift_low at sf_85_1v6_rchigh: -0.00058042 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at sf_85_1v6_rchigh: 0.44547 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at sf_85_1v6_rchigh: 0.44547 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at sf_85_1v6_rchigh: 0.44547 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at sf_85_1v6_rchigh: 0.76092 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at sf_85_1v6_rchigh: 0.85406 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at sf_85_1v6_rchigh: 0.96889 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- loop.a_cal_db at sf_85_2v0_rchigh: 57.678 against 68.294, 68.728, 67.191 at tt, slow and fast
+- loop.a0_db at sf_85_2v0_rchigh: 57.678 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at sf_85_2v0_rchigh: 58.049 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at sf_85_2v0_rchigh: 63.696 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.a_cal_db (vdd=1.6) at sf_85_2v0_rchigh: 58.292 against 68.03, 68.728, 65.354 at tt, slow and fast
+- loop.a0_db (vdd=1.6) at sf_85_2v0_rchigh: 58.292 against 67.211, 66.747, 65.354 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at sf_85_2v0_rchigh: 57.669 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at sf_85_2v0_rchigh: 57.669 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=63) at sf_85_2v0_rchigh: 57.688 against 68.293, 68.733, 67.192 at tt, slow and fast
+- loop.a0_db (vtrim=63) at sf_85_2v0_rchigh: 57.688 against 66.581, 64.875, 67.192 at tt, slow and fast
+- tc.vcore_min at sf_85_2v0_rchigh: 0.44492 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at sf_85_2v0_rchigh: 0.85316 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at sf_85_2v0_rchigh: 0.8558 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at sf_85_2v0_rchigh: 0.85318 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at sf_85_2v0_rchigh: 0.44492 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at sf_85_2v0_rchigh: 0.76003 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at sf_85_2v0_rchigh: 0.76233 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at sf_85_2v0_rchigh: 0.76006 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at sf_85_2v0_rchigh: 0.44492 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at sf_85_2v0_rchigh: 0.96803 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at sf_85_2v0_rchigh: 0.97113 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at sf_85_2v0_rchigh: 0.96805 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- dac.trim_range_mv at sf_85_2v0_rchigh: 17.802 against 20.48, 21.184, 20.419 at tt, slow and fast
+- dac.trim_low_mv at sf_85_2v0_rchigh: 17.819 against 20.48, 21.184, 20.419 at tt, slow and fast
+- dac.trim_high_mv at sf_85_2v0_rchigh: 17.802 against 20.861, 21.862, 20.568 at tt, slow and fast
+- dac.step_mv at sf_85_2v0_rchigh: 0.55651 against 0.64585, 0.67238, 0.64036 at tt, slow and fast
+- dac.offset_code0_mv at sf_85_2v0_rchigh: -17.539 against -20.154, -20.843, -20.097 at tt, slow and fast
+- dac.offset_code63_mv at sf_85_2v0_rchigh: 17.521 against 20.534, 21.517, 20.246 at tt, slow and fast
+- dac.trim_range_mv (vtrim=0) at sf_85_2v0_rchigh: 17.778 against 20.449, 21.15, 20.388 at tt, slow and fast
+- dac.trim_low_mv (vtrim=0) at sf_85_2v0_rchigh: 17.778 against 20.449, 21.15, 20.388 at tt, slow and fast
+- dac.trim_high_mv (vtrim=0) at sf_85_2v0_rchigh: 17.862 against 20.908, 21.918, 20.612 at tt, slow and fast
+- dac.step_mv (vtrim=0) at sf_85_2v0_rchigh: 0.55682 against 0.64611, 0.67271, 0.64056 at tt, slow and fast
+- dac.offset_code0_mv (vtrim=0) at sf_85_2v0_rchigh: -17.498 against -20.123, -20.808, -20.067 at tt, slow and fast
+- dac.offset_code63_mv (vtrim=0) at sf_85_2v0_rchigh: 17.582 against 20.581, 21.573, 20.289 at tt, slow and fast
+- dac.trim_range_mv (vtrim=63) at sf_85_2v0_rchigh: 17.711 against 20.522, 21.233, 20.459 at tt, slow and fast
+- dac.trim_low_mv (vtrim=63) at sf_85_2v0_rchigh: 17.878 against 20.522, 21.233, 20.459 at tt, slow and fast
+- dac.trim_high_mv (vtrim=63) at sf_85_2v0_rchigh: 17.711 against 20.794, 21.777, 20.51 at tt, slow and fast
+- dac.step_mv (vtrim=63) at sf_85_2v0_rchigh: 0.55601 against 0.64547, 0.67183, 0.64007 at tt, slow and fast
+- dac.offset_code0_mv (vtrim=63) at sf_85_2v0_rchigh: -17.598 against -20.197, -20.892, -20.137 at tt, slow and fast
+- dac.offset_code63_mv (vtrim=63) at sf_85_2v0_rchigh: 17.431 against 20.468, 21.433, 20.188 at tt, slow and fast
+- overdrive.shift_low at sf_85_2v0_rchigh: -0.00053306 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at sf_85_2v0_rchigh: 0.44602 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at sf_85_2v0_rchigh: 0.44602 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at sf_85_2v0_rchigh: 0.44602 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at sf_85_2v0_rchigh: 0.76185 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at sf_85_2v0_rchigh: 0.85511 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at sf_85_2v0_rchigh: 0.97012 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- loop.a0_db at fs_m40_1v6_rclow: 70.497 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at fs_m40_1v6_rclow: 65.018 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at fs_m40_1v6_rclow: 70.665 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.t0_db (vtrim=0) at fs_m40_1v6_rclow: 66.664 against 63.974, 63.268, 64.301 at tt, slow and fast
+- loop.a_normal_db (vtrim=0) at fs_m40_1v6_rclow: 71.305 against 68.616, 67.905, 68.948 at tt, slow and fast
+- loop.a0_db (vtrim=0) at fs_m40_1v6_rclow: 70.515 against 68.291, 67.905, 67.185 at tt, slow and fast
+- tc.vcore_min at fs_m40_1v6_rclow: 0.49962 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at fs_m40_1v6_rclow: 0.95844 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at fs_m40_1v6_rclow: 0.96581 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at fs_m40_1v6_rclow: 0.95907 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at fs_m40_1v6_rclow: 0.49962 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at fs_m40_1v6_rclow: 0.8537 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at fs_m40_1v6_rclow: 0.86039 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at fs_m40_1v6_rclow: 0.85429 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at fs_m40_1v6_rclow: 0.49962 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at fs_m40_1v6_rclow: 1.0877 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at fs_m40_1v6_rclow: 1.0958 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at fs_m40_1v6_rclow: 1.0884 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- dac.trim_range_mv at fs_m40_1v6_rclow: 23.87 against 20.48, 21.184, 20.419 at tt, slow and fast
+- dac.trim_low_mv at fs_m40_1v6_rclow: 23.87 against 20.48, 21.184, 20.419 at tt, slow and fast
+- dac.trim_high_mv at fs_m40_1v6_rclow: 24.735 against 20.861, 21.862, 20.568 at tt, slow and fast
+- dac.step_mv at fs_m40_1v6_rclow: 0.75925 against 0.64585, 0.67238, 0.64036 at tt, slow and fast
+- dac.offset_code0_mv at fs_m40_1v6_rclow: -23.486 against -20.154, -20.843, -20.097 at tt, slow and fast
+- dac.offset_code63_mv at fs_m40_1v6_rclow: 24.347 against 20.534, 21.517, 20.246 at tt, slow and fast
+- dac.trim_range_mv (vtrim=0) at fs_m40_1v6_rclow: 23.845 against 20.449, 21.15, 20.388 at tt, slow and fast
+- dac.trim_low_mv (vtrim=0) at fs_m40_1v6_rclow: 23.845 against 20.449, 21.15, 20.388 at tt, slow and fast
+- dac.trim_high_mv (vtrim=0) at fs_m40_1v6_rclow: 24.773 against 20.908, 21.918, 20.612 at tt, slow and fast
+- dac.step_mv (vtrim=0) at fs_m40_1v6_rclow: 0.75943 against 0.64611, 0.67271, 0.64056 at tt, slow and fast
+- dac.offset_code0_mv (vtrim=0) at fs_m40_1v6_rclow: -23.46 against -20.123, -20.808, -20.067 at tt, slow and fast
+- dac.offset_code63_mv (vtrim=0) at fs_m40_1v6_rclow: 24.384 against 20.581, 21.573, 20.289 at tt, slow and fast
+- dac.trim_range_mv (vtrim=63) at fs_m40_1v6_rclow: 23.903 against 20.522, 21.233, 20.459 at tt, slow and fast
+- dac.trim_low_mv (vtrim=63) at fs_m40_1v6_rclow: 23.903 against 20.522, 21.233, 20.459 at tt, slow and fast
+- dac.trim_high_mv (vtrim=63) at fs_m40_1v6_rclow: 24.684 against 20.794, 21.777, 20.51 at tt, slow and fast
+- dac.step_mv (vtrim=63) at fs_m40_1v6_rclow: 0.75897 against 0.64547, 0.67183, 0.64007 at tt, slow and fast
+- dac.offset_code0_mv (vtrim=63) at fs_m40_1v6_rclow: -23.519 against -20.197, -20.892, -20.137 at tt, slow and fast
+- dac.offset_code63_mv (vtrim=63) at fs_m40_1v6_rclow: 24.296 against 20.468, 21.433, 20.188 at tt, slow and fast
+- overdrive.shift_low at fs_m40_1v6_rclow: 4.5342e-05 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at fs_m40_1v6_rclow: 0.50074 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at fs_m40_1v6_rclow: 0.50074 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at fs_m40_1v6_rclow: 0.50074 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at fs_m40_1v6_rclow: 0.85568 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at fs_m40_1v6_rclow: 0.96072 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at fs_m40_1v6_rclow: 1.0904 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- loop.a0_db at fs_m40_2v0_rclow: 71.063 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at fs_m40_2v0_rclow: 65.018 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at fs_m40_2v0_rclow: 70.665 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.t0_db (vtrim=0) at fs_m40_2v0_rclow: 67.176 against 63.974, 63.268, 64.301 at tt, slow and fast
+- loop.a_normal_db (vtrim=0) at fs_m40_2v0_rclow: 71.817 against 68.616, 67.905, 68.948 at tt, slow and fast
+- loop.a0_db (vtrim=0) at fs_m40_2v0_rclow: 71.06 against 68.291, 67.905, 67.185 at tt, slow and fast
+- tc.vcore_min at fs_m40_2v0_rclow: 0.50009 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at fs_m40_2v0_rclow: 0.95928 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at fs_m40_2v0_rclow: 0.96665 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at fs_m40_2v0_rclow: 0.95989 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at fs_m40_2v0_rclow: 0.50009 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at fs_m40_2v0_rclow: 0.85444 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at fs_m40_2v0_rclow: 0.86112 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at fs_m40_2v0_rclow: 0.85501 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at fs_m40_2v0_rclow: 0.50009 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at fs_m40_2v0_rclow: 1.0887 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at fs_m40_2v0_rclow: 1.0968 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at fs_m40_2v0_rclow: 1.0893 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- overdrive.shift_low at fs_m40_2v0_rclow: 7.7996e-05 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at fs_m40_2v0_rclow: 0.50125 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at fs_m40_2v0_rclow: 0.50125 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at fs_m40_2v0_rclow: 0.50125 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at fs_m40_2v0_rclow: 0.8565 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at fs_m40_2v0_rclow: 0.96163 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at fs_m40_2v0_rclow: 1.0914 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- loop.a_cal_db at fs_85_1v6_rclow: 63.486 against 68.294, 68.728, 67.191 at tt, slow and fast
+- loop.a0_db at fs_85_1v6_rclow: 63.486 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at fs_85_1v6_rclow: 59.685 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at fs_85_1v6_rclow: 65.332 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.t0_db (vtrim=0) at fs_85_1v6_rclow: 61.18 against 63.974, 63.268, 64.301 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at fs_85_1v6_rclow: 63.503 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at fs_85_1v6_rclow: 63.503 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=63) at fs_85_1v6_rclow: 63.471 against 68.293, 68.733, 67.192 at tt, slow and fast
+- tc.vcore_min at fs_85_1v6_rclow: 0.49962 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at fs_85_1v6_rclow: 0.95844 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at fs_85_1v6_rclow: 0.96581 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at fs_85_1v6_rclow: 0.95907 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at fs_85_1v6_rclow: 0.49962 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at fs_85_1v6_rclow: 0.8537 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at fs_85_1v6_rclow: 0.86039 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at fs_85_1v6_rclow: 0.85429 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at fs_85_1v6_rclow: 0.49962 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at fs_85_1v6_rclow: 1.0877 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at fs_85_1v6_rclow: 1.0958 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at fs_85_1v6_rclow: 1.0884 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- dac.trim_range_mv at fs_85_1v6_rclow: 23.599 against 20.48, 21.184, 20.419 at tt, slow and fast
+- dac.trim_low_mv at fs_85_1v6_rclow: 23.599 against 20.48, 21.184, 20.419 at tt, slow and fast
+- dac.step_mv at fs_85_1v6_rclow: 0.74082 against 0.64585, 0.67238, 0.64036 at tt, slow and fast
+- dac.offset_code0_mv at fs_85_1v6_rclow: -23.227 against -20.154, -20.843, -20.097 at tt, slow and fast
+- dac.trim_range_mv (vtrim=0) at fs_85_1v6_rclow: 23.551 against 20.449, 21.15, 20.388 at tt, slow and fast
+- dac.trim_low_mv (vtrim=0) at fs_85_1v6_rclow: 23.551 against 20.449, 21.15, 20.388 at tt, slow and fast
+- dac.step_mv (vtrim=0) at fs_85_1v6_rclow: 0.74109 against 0.64611, 0.67271, 0.64056 at tt, slow and fast
+- dac.offset_code0_mv (vtrim=0) at fs_85_1v6_rclow: -23.179 against -20.123, -20.808, -20.067 at tt, slow and fast
+- dac.trim_range_mv (vtrim=63) at fs_85_1v6_rclow: 23.661 against 20.522, 21.233, 20.459 at tt, slow and fast
+- dac.trim_low_mv (vtrim=63) at fs_85_1v6_rclow: 23.661 against 20.522, 21.233, 20.459 at tt, slow and fast
+- dac.step_mv (vtrim=63) at fs_85_1v6_rclow: 0.74038 against 0.64547, 0.67183, 0.64007 at tt, slow and fast
+- dac.offset_code0_mv (vtrim=63) at fs_85_1v6_rclow: -23.289 against -20.197, -20.892, -20.137 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at fs_85_1v6_rclow: 0.50364 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at fs_85_1v6_rclow: 0.50364 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at fs_85_1v6_rclow: 0.50364 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at fs_85_1v6_rclow: 0.86039 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at fs_85_1v6_rclow: 0.96581 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at fs_85_1v6_rclow: 1.0958 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- powerdown.idd_pd_ua at fs_85_1v6_rclow: 0.086714 against 0.00030251, 0.00016904, 0.027447 at tt, slow and fast
+- powerdown.vref_pd_mv at fs_85_1v6_rclow: 0.14664 against 0.00029597, 0.0001613, 0.032228 at tt, slow and fast
+- powerdown.vos_res_mv at fs_85_1v6_rclow: 18.025 against 0.15635, 0.041367, 0.26409 at tt, slow and fast
+- powerdown.vos_res_signed_mv at fs_85_1v6_rclow: 18.025 against 0.15635, 0.041367, 0.26409 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at fs_85_2v0_rclow: 59.685 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at fs_85_2v0_rclow: 65.332 against 67.211, 66.747, 66.868 at tt, slow and fast
+- tc.vcore_min at fs_85_2v0_rclow: 0.50009 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at fs_85_2v0_rclow: 0.95928 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at fs_85_2v0_rclow: 0.96665 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at fs_85_2v0_rclow: 0.95989 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at fs_85_2v0_rclow: 0.50009 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at fs_85_2v0_rclow: 0.85444 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at fs_85_2v0_rclow: 0.86112 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at fs_85_2v0_rclow: 0.85501 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at fs_85_2v0_rclow: 0.50009 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at fs_85_2v0_rclow: 1.0887 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at fs_85_2v0_rclow: 1.0968 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at fs_85_2v0_rclow: 1.0893 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at fs_85_2v0_rclow: 0.50408 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at fs_85_2v0_rclow: 0.50408 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at fs_85_2v0_rclow: 0.50408 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at fs_85_2v0_rclow: 0.86112 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at fs_85_2v0_rclow: 0.96665 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at fs_85_2v0_rclow: 1.0968 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- powerdown.idd_pd_ua at fs_85_2v0_rclow: 0.0892 against 0.00030251, 0.00016904, 0.027447 at tt, slow and fast
+- powerdown.vref_pd_mv at fs_85_2v0_rclow: 0.12043 against 0.00029597, 0.0001613, 0.032228 at tt, slow and fast
+- tc.vcore_min at fs_m40_1v6_rchigh: 0.48718 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at fs_m40_1v6_rchigh: 0.93431 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at fs_m40_1v6_rchigh: 0.93978 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at fs_m40_1v6_rchigh: 0.93434 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at fs_m40_1v6_rchigh: 0.48718 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at fs_m40_1v6_rchigh: 0.83236 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at fs_m40_1v6_rchigh: 0.83714 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at fs_m40_1v6_rchigh: 0.83237 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at fs_m40_1v6_rchigh: 0.48718 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at fs_m40_1v6_rchigh: 1.0601 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at fs_m40_1v6_rchigh: 1.0664 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at fs_m40_1v6_rchigh: 1.0601 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at fs_m40_1v6_rchigh: 0.48989 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at fs_m40_1v6_rchigh: 0.48989 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at fs_m40_1v6_rchigh: 0.48989 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at fs_m40_1v6_rchigh: 0.83714 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at fs_m40_1v6_rchigh: 0.93978 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at fs_m40_1v6_rchigh: 1.0664 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- tc.vcore_min at fs_m40_2v0_rchigh: 0.48768 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at fs_m40_2v0_rchigh: 0.93524 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at fs_m40_2v0_rchigh: 0.94078 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at fs_m40_2v0_rchigh: 0.93527 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at fs_m40_2v0_rchigh: 0.48768 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at fs_m40_2v0_rchigh: 0.83317 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at fs_m40_2v0_rchigh: 0.83803 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at fs_m40_2v0_rchigh: 0.83319 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at fs_m40_2v0_rchigh: 0.48768 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at fs_m40_2v0_rchigh: 1.0611 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at fs_m40_2v0_rchigh: 1.0676 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at fs_m40_2v0_rchigh: 1.0612 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at fs_m40_2v0_rchigh: 0.49044 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at fs_m40_2v0_rchigh: 0.49044 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at fs_m40_2v0_rchigh: 0.49044 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at fs_m40_2v0_rchigh: 0.83803 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at fs_m40_2v0_rchigh: 0.94078 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at fs_m40_2v0_rchigh: 1.0676 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- loop.t0_db at fs_85_1v6_rchigh: 56.418 against 62.168, 61.1, 62.772 at tt, slow and fast
+- loop.a_normal_db at fs_85_1v6_rchigh: 62.065 against 67.815, 66.747, 68.418 at tt, slow and fast
+- loop.a_cal_db at fs_85_1v6_rchigh: 61.485 against 68.294, 68.728, 67.191 at tt, slow and fast
+- loop.a0_db at fs_85_1v6_rchigh: 61.485 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at fs_85_1v6_rchigh: 56.418 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at fs_85_1v6_rchigh: 62.065 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.a0_db (vdd=1.6) at fs_85_1v6_rchigh: 61.485 against 67.211, 66.747, 65.354 at tt, slow and fast
+- loop.t0_db (vtrim=0) at fs_85_1v6_rchigh: 58.386 against 63.974, 63.268, 64.301 at tt, slow and fast
+- loop.a_normal_db (vtrim=0) at fs_85_1v6_rchigh: 63.029 against 68.616, 67.905, 68.948 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at fs_85_1v6_rchigh: 61.497 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at fs_85_1v6_rchigh: 61.497 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=63) at fs_85_1v6_rchigh: 61.473 against 68.293, 68.733, 67.192 at tt, slow and fast
+- tc.vcore_min at fs_85_1v6_rchigh: 0.48718 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at fs_85_1v6_rchigh: 0.93431 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at fs_85_1v6_rchigh: 0.93978 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at fs_85_1v6_rchigh: 0.93434 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at fs_85_1v6_rchigh: 0.48718 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at fs_85_1v6_rchigh: 0.83236 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at fs_85_1v6_rchigh: 0.83714 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at fs_85_1v6_rchigh: 0.83237 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at fs_85_1v6_rchigh: 0.48718 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at fs_85_1v6_rchigh: 1.0601 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at fs_85_1v6_rchigh: 1.0664 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at fs_85_1v6_rchigh: 1.0601 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- overdrive.trip_time at fs_85_1v6_rchigh: 0.00010342 against 8.8653e-05, 8.3398e-05, 8.9847e-05 at tt, slow and fast
+- overdrive.shift_low at fs_85_1v6_rchigh: -0.0005494 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at fs_85_1v6_rchigh: 0.48908 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at fs_85_1v6_rchigh: 0.48908 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at fs_85_1v6_rchigh: 0.48908 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at fs_85_1v6_rchigh: 0.83549 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at fs_85_1v6_rchigh: 0.93773 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at fs_85_1v6_rchigh: 1.0638 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- powerdown.idd_pd_ua at fs_85_1v6_rchigh: 0.086713 against 0.00030251, 0.00016904, 0.027447 at tt, slow and fast
+- powerdown.vref_pd_mv at fs_85_1v6_rchigh: 0.14761 against 0.00029597, 0.0001613, 0.032228 at tt, slow and fast
+- powerdown.recal_us at fs_85_1v6_rchigh: 82.872 against 81.785, 81.787, 81.785 at tt, slow and fast
+- powerdown.vos_res_mv at fs_85_1v6_rchigh: 21.154 against 0.15635, 0.041367, 0.26409 at tt, slow and fast
+- powerdown.vos_res_signed_mv at fs_85_1v6_rchigh: 21.154 against 0.15635, 0.041367, 0.26409 at tt, slow and fast
+- loop.a_cal_db at fs_85_2v0_rchigh: 63.159 against 68.294, 68.728, 67.191 at tt, slow and fast
+- loop.a0_db at fs_85_2v0_rchigh: 63.159 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.t0_db (vdd=1.6) at fs_85_2v0_rchigh: 56.418 against 61.564, 61.1, 61.222 at tt, slow and fast
+- loop.a_normal_db (vdd=1.6) at fs_85_2v0_rchigh: 62.065 against 67.211, 66.747, 66.868 at tt, slow and fast
+- loop.a0_db (vdd=1.6) at fs_85_2v0_rchigh: 61.485 against 67.211, 66.747, 65.354 at tt, slow and fast
+- loop.t0_db (vtrim=0) at fs_85_2v0_rchigh: 60.718 against 63.974, 63.268, 64.301 at tt, slow and fast
+- loop.a_normal_db (vtrim=0) at fs_85_2v0_rchigh: 65.361 against 68.616, 67.905, 68.948 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at fs_85_2v0_rchigh: 63.144 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at fs_85_2v0_rchigh: 63.144 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=63) at fs_85_2v0_rchigh: 63.168 against 68.293, 68.733, 67.192 at tt, slow and fast
+- tc.vcore_min at fs_85_2v0_rchigh: 0.48768 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min at fs_85_2v0_rchigh: 0.93524 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
+- tc.vref_max at fs_85_2v0_rchigh: 0.94078 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
+- tc.vref_27c_v at fs_85_2v0_rchigh: 0.93527 against 0.90458, 0.90791, 0.90335 at tt, slow and fast
+- tc.vcore_min (vtrim=0) at fs_85_2v0_rchigh: 0.48768 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=0) at fs_85_2v0_rchigh: 0.83317 against 0.80574, 0.80829, 0.8048 at tt, slow and fast
+- tc.vref_max (vtrim=0) at fs_85_2v0_rchigh: 0.83803 against 0.8085, 0.81052, 0.80949 at tt, slow and fast
+- tc.vref_27c_v (vtrim=0) at fs_85_2v0_rchigh: 0.83319 against 0.80581, 0.80836, 0.80511 at tt, slow and fast
+- tc.vcore_min (vtrim=63) at fs_85_2v0_rchigh: 0.48768 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
+- tc.vref_min (vtrim=63) at fs_85_2v0_rchigh: 1.0611 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
+- tc.vref_max (vtrim=63) at fs_85_2v0_rchigh: 1.0676 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
+- tc.vref_27c_v (vtrim=63) at fs_85_2v0_rchigh: 1.0612 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
+- overdrive.shift_low at fs_85_2v0_rchigh: -0.00046875 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at fs_85_2v0_rchigh: 0.48956 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at fs_85_2v0_rchigh: 0.48956 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at fs_85_2v0_rchigh: 0.48956 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- trim.vref_code0_v at fs_85_2v0_rchigh: 0.83632 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
+- trim.vref_code32_v at fs_85_2v0_rchigh: 0.93869 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code63_v at fs_85_2v0_rchigh: 1.0649 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
+- powerdown.idd_pd_ua at fs_85_2v0_rchigh: 0.089081 against 0.00030251, 0.00016904, 0.027447 at tt, slow and fast
+- powerdown.vref_pd_mv at fs_85_2v0_rchigh: 0.1181 against 0.00029597, 0.0001613, 0.032228 at tt, slow and fast
 
 ## VREF at 27 C
 
 VCORE adds a PTAT share, the VGS difference of the subthreshold pair over a resistor ratio, to a CTAT share, the VGS of one subthreshold nfet_01v8 over R3. The CTAT share is an absolute VGS and follows the nfet_01v8 threshold, while pfet_01v8_lvt mirrors set how much of each share reaches R4, so VCORE also follows the pfet_01v8_lvt threshold. In the ss and ff corners both thresholds move the same way and the two effects largely cancel. The skewed corners move them apart (in the kit's fs corner the nfet_01v8 threshold rises by about 27 mV while the pfet_01v8_lvt threshold falls by about 155 mV), so the effects add there and the untrimmed VREF moves furthest. The absolute trim (VTRIM) must bring every corner back to 0.9 V.
 
-The table gives the tc bench's VREF at 27 C at the untrimmed code 100000 and, where the rows run them, at codes 0 and 63. VREF at 27 C lies from 0.9024 to 0.9024 V at fast, from 0.8768 to 0.9024 V at ff, from 0.9334 to 0.9590 V at fs, from 0.8511 to 0.8781 V at sf, from 0.9070 to 0.9070 V at slow, from 0.9070 to 0.9340 V at ss, from 0.9037 to 0.9037 V at tt.
+The table gives the tc bench's VREF at 27 C at the untrimmed code 100000 and, where the rows run them, at codes 0 and 63. VREF at 27 C lies from 0.9033 to 0.9033 V at fast, from 0.8777 to 0.9033 V at ff, from 0.9343 to 0.9599 V at fs, from 0.8520 to 0.8791 V at sf, from 0.9079 to 0.9079 V at slow, from 0.9079 to 0.9349 V at ss, from 0.9046 to 0.9046 V at tt.
 
 | Corner | Process | VREF at 27 C (V) | From 0.9 V (mV) | From 0.9 V (%) | Code 0 (V) | Code 63 (V) | 0.9 V within the trim |
 |---|---|---|---|---|---|---|---|
-| tt | tt | 0.90369 | +3.7 | +0.41 | 0.80501 | 1.0254 | yes |
-| slow | slow | 0.90703 | +7.0 | +0.78 | 0.80756 | 1.0299 | yes |
-| fast | fast | 0.90243 | +2.4 | +0.27 | 0.80428 | 1.0234 | yes |
-| ss_m40_2v0 | ss | 0.9081 | +8.1 | +0.90 | 0.80851 | 1.0311 | yes |
-| ff_85_1v6 | ff | 0.90155 | +1.5 | +0.17 | 0.8035 | 1.0224 | yes |
-| ss_85_1v6 | ss | 0.90703 | +7.0 | +0.78 | 0.80756 | 1.0299 | yes |
-| ss_85_2v0 | ss | 0.9081 | +8.1 | +0.90 | 0.80851 | 1.0311 | yes |
-| ff_m40_1v6 | ff | 0.90155 | +1.5 | +0.17 | 0.8035 | 1.0224 | yes |
-| ff_m40_2v0 | ff | 0.90243 | +2.4 | +0.27 | 0.80428 | 1.0234 | yes |
-| ss_m40_1v6_rclow | ss | 0.93306 | +33.1 | +3.67 | 0.83064 | 1.0596 | yes |
-| ss_m40_2v0_rclow | ss | 0.93404 | +34.0 | +3.78 | 0.83151 | 1.0607 | yes |
-| ff_85_1v6_rchigh | ff | 0.8768 | -23.2 | -2.58 | 0.78154 | 0.99416 | yes |
-| ff_85_2v0_rchigh | ff | 0.87778 | -22.2 | -2.47 | 0.78241 | 0.9953 | yes |
-| sf_m40_1v6_rclow | sf | 0.87714 | -22.9 | -2.54 | 0.78131 | 0.99542 | yes |
-| sf_m40_2v0_rclow | sf | 0.87814 | -21.9 | -2.43 | 0.78219 | 0.99656 | yes |
-| sf_85_1v6_rclow | sf | 0.87714 | -22.9 | -2.54 | 0.78131 | 0.99542 | yes |
-| sf_85_2v0_rclow | sf | 0.87814 | -21.9 | -2.43 | 0.78219 | 0.99656 | yes |
-| sf_m40_1v6_rchigh | sf | 0.85114 | -48.9 | -5.43 | 0.75823 | 0.96575 | yes |
-| sf_m40_2v0_rchigh | sf | 0.85226 | -47.7 | -5.30 | 0.75923 | 0.96704 | yes |
-| sf_85_1v6_rchigh | sf | 0.85114 | -48.9 | -5.43 | 0.75823 | 0.96575 | yes |
-| sf_85_2v0_rchigh | sf | 0.85226 | -47.7 | -5.30 | 0.75923 | 0.96704 | yes |
-| fs_m40_1v6_rclow | fs | 0.95813 | +58.1 | +6.46 | 0.85345 | 1.0873 | yes |
-| fs_m40_2v0_rclow | fs | 0.95901 | +59.0 | +6.56 | 0.85423 | 1.0883 | yes |
-| fs_85_1v6_rclow | fs | 0.95813 | +58.1 | +6.46 | 0.85345 | 1.0873 | yes |
-| fs_85_2v0_rclow | fs | 0.95901 | +59.0 | +6.56 | 0.85423 | 1.0883 | yes |
-| fs_m40_1v6_rchigh | fs | 0.93344 | +33.4 | +3.72 | 0.83156 | 1.0591 | yes |
-| fs_m40_2v0_rchigh | fs | 0.93439 | +34.4 | +3.82 | 0.83239 | 1.0602 | yes |
-| fs_85_1v6_rchigh | fs | 0.93344 | +33.4 | +3.72 | 0.83156 | 1.0591 | yes |
-| fs_85_2v0_rchigh | fs | 0.93439 | +34.4 | +3.82 | 0.83239 | 1.0602 | yes |
+| tt | tt | 0.90458 | +4.6 | +0.51 | 0.80581 | 1.0264 | yes |
+| slow | slow | 0.90791 | +7.9 | +0.88 | 0.80836 | 1.0309 | yes |
+| fast | fast | 0.90335 | +3.3 | +0.37 | 0.80511 | 1.0244 | yes |
+| ss_m40_2v0 | ss | 0.90897 | +9.0 | +1.00 | 0.80929 | 1.0321 | yes |
+| ff_85_1v6 | ff | 0.90248 | +2.5 | +0.28 | 0.80435 | 1.0234 | yes |
+| ss_85_1v6 | ss | 0.90791 | +7.9 | +0.88 | 0.80836 | 1.0309 | yes |
+| ss_85_2v0 | ss | 0.90897 | +9.0 | +1.00 | 0.80929 | 1.0321 | yes |
+| ff_m40_1v6 | ff | 0.90248 | +2.5 | +0.28 | 0.80435 | 1.0234 | yes |
+| ff_m40_2v0 | ff | 0.90335 | +3.3 | +0.37 | 0.80511 | 1.0244 | yes |
+| ss_m40_1v6_rclow | ss | 0.93396 | +34.0 | +3.77 | 0.83145 | 1.0606 | yes |
+| ss_m40_2v0_rclow | ss | 0.93491 | +34.9 | +3.88 | 0.83229 | 1.0617 | yes |
+| ff_85_1v6_rchigh | ff | 0.87772 | -22.3 | -2.48 | 0.78238 | 0.99517 | yes |
+| ff_85_2v0_rchigh | ff | 0.87872 | -21.3 | -2.36 | 0.78325 | 0.99633 | yes |
+| sf_m40_1v6_rclow | sf | 0.87807 | -21.9 | -2.44 | 0.78214 | 0.99645 | yes |
+| sf_m40_2v0_rclow | sf | 0.87906 | -20.9 | -2.33 | 0.78301 | 0.99758 | yes |
+| sf_85_1v6_rclow | sf | 0.87807 | -21.9 | -2.44 | 0.78214 | 0.99645 | yes |
+| sf_85_2v0_rclow | sf | 0.87906 | -20.9 | -2.33 | 0.78301 | 0.99758 | yes |
+| sf_m40_1v6_rchigh | sf | 0.85205 | -48.0 | -5.33 | 0.75906 | 0.96674 | yes |
+| sf_m40_2v0_rchigh | sf | 0.85318 | -46.8 | -5.20 | 0.76006 | 0.96805 | yes |
+| sf_85_1v6_rchigh | sf | 0.85205 | -48.0 | -5.33 | 0.75906 | 0.96674 | yes |
+| sf_85_2v0_rchigh | sf | 0.85318 | -46.8 | -5.20 | 0.76006 | 0.96805 | yes |
+| fs_m40_1v6_rclow | fs | 0.95907 | +59.1 | +6.56 | 0.85429 | 1.0884 | yes |
+| fs_m40_2v0_rclow | fs | 0.95989 | +59.9 | +6.65 | 0.85501 | 1.0893 | yes |
+| fs_85_1v6_rclow | fs | 0.95907 | +59.1 | +6.56 | 0.85429 | 1.0884 | yes |
+| fs_85_2v0_rclow | fs | 0.95989 | +59.9 | +6.65 | 0.85501 | 1.0893 | yes |
+| fs_m40_1v6_rchigh | fs | 0.93434 | +34.3 | +3.82 | 0.83237 | 1.0601 | yes |
+| fs_m40_2v0_rchigh | fs | 0.93527 | +35.3 | +3.92 | 0.83319 | 1.0612 | yes |
+| fs_85_1v6_rchigh | fs | 0.93434 | +34.3 | +3.82 | 0.83237 | 1.0601 | yes |
+| fs_85_2v0_rchigh | fs | 0.93527 | +35.3 | +3.92 | 0.83319 | 1.0612 | yes |
 
 Corners where 0.9 V lies outside the VREF of codes 0 and 63:
 
@@ -825,3603 +722,3941 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.213 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.3102e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 64.14 | 63.872 | 63.18 | 64.101 | none | no |
+| pm_deg | 81.061 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.0035e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 62.236 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52194 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 69.788 | 69.519 | 68.827 | 69.748 | none | no |
-| trip_v | 0.84544 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 58.761 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 69.88 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 69.788 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 83.609 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 2.9745e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 63.18 | 63.299 | 63.18 | 62.477 | none | no |
+| a_normal_db | 67.883 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.84545 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 52.788 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 67.894 | 68.294 | 68.728 | 67.191 | none | no |
+| a0_db | 67.883 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vdd=1.6) | 80.208 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 2.6974e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 61.1 | 61.564 | 61.1 | 61.222 | none | no |
 | beta (vdd=1.6) | 0.52194 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 68.827 | 68.947 | 68.827 | 68.124 | none | no |
-| trip_v (vdd=1.6) | 0.66717 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 53.455 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 70.183 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 68.827 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 87.011 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.5651e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 65.841 | 65.469 | 65.05 | 65.495 | none | no |
+| a_normal_db (vdd=1.6) | 66.747 | 67.211 | 66.747 | 66.868 | none | no |
+| trip_v (vdd=1.6) | 0.66719 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 48.117 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 68.728 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 66.747 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 83.836 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.2375e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 64.182 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58632 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 70.479 | 70.111 | 69.688 | 70.142 | none | no |
-| trip_v (vtrim=0) | 0.84544 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 58.745 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 69.866 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 69.866 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 87.613 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.1715e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 61.993 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 68.819 | 68.616 | 67.905 | 68.948 | none | no |
+| trip_v (vtrim=0) | 0.84545 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 52.77 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 67.88 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 67.88 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vtrim=63) | 83.485 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.8471e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 59.678 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45958 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 68.746 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.84544 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 58.784 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 69.89 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 68.746 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| a_normal_db (vtrim=63) | 66.431 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.84545 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 52.815 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 67.911 | 68.293 | 68.733 | 67.192 | none | no |
+| a0_db (vtrim=63) | 66.431 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at ss_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 50.968 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 52.029 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 49.782 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 50.928 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 52.008 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 49.705 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at ss_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.4735 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min | 0.90804 | 0.90361 | 0.90695 | 0.90209 | none | no |
-| vref_max | 0.91048 | 0.90665 | 0.90942 | 0.9071 | none | no |
-| tc_ppm | 21.474 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.9081 | 0.90369 | 0.90703 | 0.90243 | none | no |
+| vcore_min | 0.47393 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min | 0.90892 | 0.90451 | 0.90784 | 0.90302 | none | no |
+| vref_max | 0.9114 | 0.90753 | 0.91025 | 0.90818 | none | no |
+| tc_ppm | 21.806 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.90897 | 0.90458 | 0.90791 | 0.90335 | none | no |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.4735 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min (vtrim=0) | 0.80845 | 0.80493 | 0.80748 | 0.80397 | none | no |
-| vref_max (vtrim=0) | 0.81057 | 0.80772 | 0.80976 | 0.80852 | none | no |
-| tc_ppm (vtrim=0) | 20.954 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.80851 | 0.80501 | 0.80756 | 0.80428 | none | no |
-| tc_shift_ppm (vtrim=0) | 0.52086 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | yes, 3.5 spreads outside |
-| vcore_min (vtrim=63) | 0.4735 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min (vtrim=63) | 1.0311 | 1.0254 | 1.0298 | 1.0231 | none | no |
-| vref_max (vtrim=63) | 1.0339 | 1.0288 | 1.0325 | 1.0286 | none | no |
-| tc_ppm (vtrim=63) | 22.184 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0311 | 1.0254 | 1.0299 | 1.0234 | none | no |
-| tc_shift_ppm (vtrim=63) | 0.70989 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.47393 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min (vtrim=0) | 0.80924 | 0.80574 | 0.80829 | 0.8048 | none | no |
+| vref_max (vtrim=0) | 0.8114 | 0.8085 | 0.81052 | 0.80949 | none | no |
+| tc_ppm (vtrim=0) | 21.312 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.80929 | 0.80581 | 0.80836 | 0.80511 | none | no |
+| tc_shift_ppm (vtrim=0) | 0.49385 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.47393 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min (vtrim=63) | 1.032 | 1.0264 | 1.0308 | 1.0241 | none | no |
+| vref_max (vtrim=63) | 1.0349 | 1.0299 | 1.0336 | 1.0298 | none | no |
+| tc_ppm (vtrim=63) | 22.569 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0321 | 1.0264 | 1.0309 | 1.0244 | none | no |
+| tc_shift_ppm (vtrim=63) | 0.76302 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ss_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 17.309 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | yes, 2.4 spreads outside |
-| trim_low_mv | 17.309 | 18.502 | 18.989 | 18.571 | none | yes, 2.4 spreads outside |
-| trim_high_mv | 17.907 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.55013 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -17.031 | -18.209 | -18.684 | -18.279 | none | yes, 2.5 spreads outside |
-| offset_code63_mv | 17.628 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 17.283 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.5 spreads outside |
-| trim_low_mv (vtrim=0) | 17.283 | 18.476 | 18.96 | 18.544 | none | yes, 2.5 spreads outside |
-| trim_high_mv (vtrim=0) | 17.945 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.55033 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -17.005 | -18.183 | -18.655 | -18.252 | none | yes, 2.5 spreads outside |
-| offset_code63_mv (vtrim=0) | 17.666 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 17.343 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.4 spreads outside |
-| trim_low_mv (vtrim=63) | 17.343 | 18.537 | 19.028 | 18.606 | none | yes, 2.4 spreads outside |
-| trim_high_mv (vtrim=63) | 17.854 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.54985 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -17.065 | -18.244 | -18.723 | -18.314 | none | yes, 2.5 spreads outside |
-| offset_code63_mv (vtrim=63) | 17.575 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 19.342 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 19.342 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 19.959 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.61391 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -19.03 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 19.646 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 19.311 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 19.311 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 20.008 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.61419 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -19 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 19.694 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 19.384 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 19.384 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 19.889 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.61348 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -19.073 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 19.576 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at ss_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 8.4544e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.84544 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00013181 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.0012186 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -8.1329e-09 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 1.1038 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 1.2562 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.2562 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 8.4545e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.84545 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.00017405 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
+| shift_high | 0.0013295 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -7.4921e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 1.3766 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.4673 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.4673 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ss_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.47468 | 0.47125 | 0.474 | 0.47313 | none | no |
-| start_us (ramp=1e-05) | 9.3125 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.47468 | 0.47125 | 0.474 | 0.47313 | none | no |
+| vcore_v (ramp=0.001) | 0.47512 | 0.47168 | 0.47447 | 0.47365 | none | no |
+| start_us (ramp=1e-05) | 10.488 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.47512 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### coreloop at ss_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 86.106 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.6214e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.775 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.47468 | 0.47125 | 0.474 | 0.47313 | none | no |
+| pm_deg | 85.845 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.7536e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 43.961 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.47512 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### trim at ss_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34411 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43735 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.974 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.559 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34407 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43725 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.973 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.556 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.81057 | 0.805 | 0.80946 | 0.80852 | none | no |
-| vref_code32_v | 0.91048 | 0.90368 | 0.90924 | 0.9071 | none | no |
-| vref_code63_v | 1.0339 | 1.0254 | 1.0325 | 1.0286 | none | no |
+| vref_code0_v | 0.81139 | 0.80581 | 0.81033 | 0.80949 | none | no |
+| vref_code32_v | 0.91139 | 0.90457 | 0.91019 | 0.90818 | none | no |
+| vref_code63_v | 1.035 | 1.0264 | 1.0336 | 1.0298 | none | no |
+
+### powerdown at ss_m40_2v0
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.00020533 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00014332 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7858 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.023311 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.023311 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 29.234 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at ff_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 69.62 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.3869e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 62.477 | 63.872 | 63.18 | 64.101 | none | no |
+| pm_deg | 67.477 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.1768e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 61.222 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 68.124 | 69.519 | 68.827 | 69.748 | none | no |
-| trip_v | 0.75319 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 62.903 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 66.501 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 66.501 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 69.62 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 3.3869e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 62.477 | 63.299 | 63.18 | 62.477 | none | no |
+| a_normal_db | 66.868 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.75321 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 57.336 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 65.354 | 68.294 | 68.728 | 67.191 | none | no |
+| a0_db | 65.354 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vdd=1.6) | 67.477 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 3.1768e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 61.222 | 61.564 | 61.1 | 61.222 | none | no |
 | beta (vdd=1.6) | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 68.124 | 68.947 | 68.827 | 68.124 | none | no |
-| trip_v (vdd=1.6) | 0.75319 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 62.903 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 66.501 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 66.501 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 70.425 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.5933e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 63.922 | 65.469 | 65.05 | 65.495 | none | yes, 2.5 spreads outside |
+| a_normal_db (vdd=1.6) | 66.868 | 67.211 | 66.747 | 66.868 | none | no |
+| trip_v (vdd=1.6) | 0.75321 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 57.336 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 65.354 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 65.354 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 68.328 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.3785e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 62.812 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58568 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 68.569 | 70.111 | 69.688 | 70.142 | none | yes, 2.5 spreads outside |
-| trip_v (vtrim=0) | 0.75319 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 62.887 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 66.518 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 66.518 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 72.166 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.2375e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 60.6 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 67.459 | 68.616 | 67.905 | 68.948 | none | no |
+| trip_v (vtrim=0) | 0.75321 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 57.319 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 65.37 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 65.37 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vtrim=63) | 69.622 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.0223e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 59.096 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46031 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 67.34 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.75319 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 62.925 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 66.484 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 66.484 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| a_normal_db (vtrim=63) | 65.835 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.75321 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 57.361 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 65.338 | 68.293 | 68.733 | 67.192 | none | no |
+| a0_db (vtrim=63) | 65.338 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at ff_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 52.215 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 53.374 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 50.877 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 52.707 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 53.887 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 51.327 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at ff_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.4699 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min | 0.90119 | 0.90361 | 0.90695 | 0.90209 | none | no |
-| vref_max | 0.90641 | 0.90665 | 0.90942 | 0.9071 | none | no |
-| tc_ppm | 46.227 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.90155 | 0.90369 | 0.90703 | 0.90243 | none | no |
+| vcore_min | 0.47035 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min | 0.90214 | 0.90451 | 0.90784 | 0.90302 | none | no |
+| vref_max | 0.90732 | 0.90753 | 0.91025 | 0.90818 | none | no |
+| tc_ppm | 45.855 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.90248 | 0.90458 | 0.90791 | 0.90335 | none | no |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.4699 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min (vtrim=0) | 0.80316 | 0.80493 | 0.80748 | 0.80397 | none | no |
-| vref_max (vtrim=0) | 0.80791 | 0.80772 | 0.80976 | 0.80852 | none | no |
-| tc_ppm (vtrim=0) | 47.215 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.8035 | 0.80501 | 0.80756 | 0.80428 | none | no |
-| tc_shift_ppm (vtrim=0) | 0.98816 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
-| vcore_min (vtrim=63) | 0.4699 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min (vtrim=63) | 1.022 | 1.0254 | 1.0298 | 1.0231 | none | no |
-| vref_max (vtrim=63) | 1.0278 | 1.0288 | 1.0325 | 1.0286 | none | no |
-| tc_ppm (vtrim=63) | 44.954 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0224 | 1.0254 | 1.0299 | 1.0234 | none | no |
-| tc_shift_ppm (vtrim=63) | 1.273 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.47035 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min (vtrim=0) | 0.80402 | 0.80574 | 0.80829 | 0.8048 | none | no |
+| vref_max (vtrim=0) | 0.80873 | 0.8085 | 0.81052 | 0.80949 | none | no |
+| tc_ppm (vtrim=0) | 46.825 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.80435 | 0.80581 | 0.80836 | 0.80511 | none | no |
+| tc_shift_ppm (vtrim=0) | 0.97018 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.47035 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min (vtrim=63) | 1.0231 | 1.0264 | 1.0308 | 1.0241 | none | no |
+| vref_max (vtrim=63) | 1.0288 | 1.0299 | 1.0336 | 1.0298 | none | no |
+| tc_ppm (vtrim=63) | 44.559 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0234 | 1.0264 | 1.0309 | 1.0244 | none | no |
+| tc_shift_ppm (vtrim=63) | 1.2965 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ff_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 19.84 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | no |
-| trim_low_mv | 19.84 | 18.502 | 18.989 | 18.571 | none | no |
-| trim_high_mv | 19.939 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.62151 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -19.529 | -18.209 | -18.684 | -18.279 | none | no |
-| offset_code63_mv | 19.626 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 19.808 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=0) | 19.808 | 18.476 | 18.96 | 18.544 | none | no |
-| trim_high_mv (vtrim=0) | 19.983 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.6217 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -19.497 | -18.183 | -18.655 | -18.252 | none | no |
-| offset_code63_mv (vtrim=0) | 19.67 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 19.88 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=63) | 19.882 | 18.537 | 19.028 | 18.606 | none | no |
-| trim_high_mv (vtrim=63) | 19.88 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.62125 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -19.571 | -18.244 | -18.723 | -18.314 | none | no |
-| offset_code63_mv (vtrim=63) | 19.567 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 21.775 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 21.775 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 21.913 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.68256 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -21.432 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 21.569 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 21.739 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 21.739 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 21.965 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.6828 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -21.396 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 21.62 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 21.823 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 21.823 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 21.842 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.68219 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -21.48 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 21.498 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at ff_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 9.4149e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.75319 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00030289 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.00095846 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -1.7853e-09 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.71321 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 0.57287 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 0.71321 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 9.4151e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.75321 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.00031929 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
+| shift_high | 0.0010647 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -2.2125e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 0.78532 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 0.65542 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 0.78532 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ff_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.47276 | 0.47125 | 0.474 | 0.47313 | none | no |
-| start_us (ramp=1e-05) | 5.6125 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.47276 | 0.47125 | 0.474 | 0.47313 | none | no |
+| vcore_v (ramp=0.001) | 0.4732 | 0.47168 | 0.47447 | 0.47365 | none | no |
+| start_us (ramp=1e-05) | 5.5875 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.4732 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### coreloop at ff_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 83.736 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 8.3609e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.84 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.47276 | 0.47125 | 0.474 | 0.47313 | none | no |
+| pm_deg | 83.31 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 8.6025e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 44.233 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.4732 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### trim at ff_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34074 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.4319 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.867 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.389 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34071 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43182 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.866 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.387 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.80791 | 0.805 | 0.80946 | 0.80852 | none | no |
-| vref_code32_v | 0.90641 | 0.90368 | 0.90924 | 0.9071 | none | no |
-| vref_code63_v | 1.0278 | 1.0254 | 1.0325 | 1.0286 | none | no |
+| vref_code0_v | 0.80873 | 0.80581 | 0.81033 | 0.80949 | none | no |
+| vref_code32_v | 0.90732 | 0.90457 | 0.91019 | 0.90818 | none | no |
+| vref_code63_v | 1.0288 | 1.0264 | 1.0336 | 1.0298 | none | no |
+
+### powerdown at ff_85_1v6
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.026444 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.038635 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7859 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.29683 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.29683 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 40.215 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at ss_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 74.606 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.5156e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 60.766 | 63.872 | 63.18 | 64.101 | none | yes, 2.6 spreads outside |
+| pm_deg | 70.827 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.301e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 58.587 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 66.414 | 69.519 | 68.827 | 69.748 | none | yes, 2.6 spreads outside |
-| trip_v | 0.72614 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 52.867 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 64.505 | 69.844 | 70.183 | 68.467 | none | yes, 2.3 spreads outside |
-| a0_db | 64.505 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 3.8 spreads outside |
-| pm_deg (vdd=1.6) | 74.606 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 2.5156e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 60.766 | 63.299 | 63.18 | 62.477 | none | yes, 2.1 spreads outside |
+| a_normal_db | 64.234 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.72615 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 47.908 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 62.277 | 68.294 | 68.728 | 67.191 | none | yes, 3.2 spreads outside |
+| a0_db | 62.277 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 4.2 spreads outside |
+| pm_deg (vdd=1.6) | 70.827 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 2.301e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 58.587 | 61.564 | 61.1 | 61.222 | none | yes, 5.4 spreads outside |
 | beta (vdd=1.6) | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 66.414 | 68.947 | 68.827 | 68.124 | none | yes, 2.1 spreads outside |
-| trip_v (vdd=1.6) | 0.72614 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 52.867 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 64.505 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 64.505 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 77.201 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.7003e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 62.719 | 65.469 | 65.05 | 65.495 | none | yes, 5.2 spreads outside |
+| a_normal_db (vdd=1.6) | 64.234 | 67.211 | 66.747 | 66.868 | none | yes, 5.4 spreads outside |
+| trip_v (vdd=1.6) | 0.72615 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 47.908 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 62.277 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 62.277 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 73.736 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.4801e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 60.892 | 63.974 | 63.268 | 64.301 | none | yes, 2.3 spreads outside |
 | beta (vtrim=0) | 0.58623 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 67.358 | 70.111 | 69.688 | 70.142 | none | yes, 5.1 spreads outside |
-| trip_v (vtrim=0) | 0.72614 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 52.846 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 64.497 | 69.846 | 70.17 | 68.459 | none | yes, 2.3 spreads outside |
-| a0_db (vtrim=0) | 64.497 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.9 spreads outside |
-| pm_deg (vtrim=63) | 76.108 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.3901e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 58.132 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 65.531 | 68.616 | 67.905 | 68.948 | none | yes, 2.3 spreads outside |
+| trip_v (vtrim=0) | 0.72615 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 47.883 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 62.262 | 68.291 | 68.714 | 67.185 | none | yes, 3.2 spreads outside |
+| a0_db (vtrim=0) | 62.262 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 4.5 spreads outside |
+| pm_deg (vtrim=63) | 70.794 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.1495e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 55.314 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45967 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 64.883 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.72614 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 52.899 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 64.514 | 69.836 | 70.186 | 68.471 | none | yes, 2.3 spreads outside |
-| a0_db (vtrim=63) | 64.514 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.6 spreads outside |
+| a_normal_db (vtrim=63) | 62.065 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.72615 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 47.95 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 62.29 | 68.293 | 68.733 | 67.192 | none | yes, 3.2 spreads outside |
+| a0_db (vtrim=63) | 62.065 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at ss_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 51.227 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 52.331 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 49.941 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 51.567 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 52.71 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 50.187 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at ss_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.47291 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min | 0.90695 | 0.90361 | 0.90695 | 0.90209 | none | no |
-| vref_max | 0.90942 | 0.90665 | 0.90942 | 0.9071 | none | no |
-| tc_ppm | 21.784 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.90703 | 0.90369 | 0.90703 | 0.90243 | none | no |
+| vcore_min | 0.47335 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min | 0.90784 | 0.90451 | 0.90784 | 0.90302 | none | no |
+| vref_max | 0.91025 | 0.90753 | 0.91025 | 0.90818 | none | no |
+| tc_ppm | 21.233 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.90791 | 0.90458 | 0.90791 | 0.90335 | none | no |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.47291 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min (vtrim=0) | 0.80748 | 0.80493 | 0.80748 | 0.80397 | none | no |
-| vref_max (vtrim=0) | 0.80976 | 0.80772 | 0.80976 | 0.80852 | none | no |
-| tc_ppm (vtrim=0) | 22.59 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.80756 | 0.80501 | 0.80756 | 0.80428 | none | no |
-| tc_shift_ppm (vtrim=0) | 0.80614 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
-| vcore_min (vtrim=63) | 0.47291 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min (vtrim=63) | 1.0298 | 1.0254 | 1.0298 | 1.0231 | none | no |
-| vref_max (vtrim=63) | 1.0325 | 1.0288 | 1.0325 | 1.0286 | none | no |
-| tc_ppm (vtrim=63) | 20.835 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0299 | 1.0254 | 1.0299 | 1.0234 | none | no |
-| tc_shift_ppm (vtrim=63) | 0.94922 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.47335 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min (vtrim=0) | 0.80829 | 0.80574 | 0.80829 | 0.8048 | none | no |
+| vref_max (vtrim=0) | 0.81052 | 0.8085 | 0.81052 | 0.80949 | none | no |
+| tc_ppm (vtrim=0) | 22.073 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.80836 | 0.80581 | 0.80836 | 0.80511 | none | no |
+| tc_shift_ppm (vtrim=0) | 0.84003 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.47335 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min (vtrim=63) | 1.0308 | 1.0264 | 1.0308 | 1.0241 | none | no |
+| vref_max (vtrim=63) | 1.0336 | 1.0299 | 1.0336 | 1.0298 | none | no |
+| tc_ppm (vtrim=63) | 21.459 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0309 | 1.0264 | 1.0309 | 1.0244 | none | no |
+| tc_shift_ppm (vtrim=63) | 0.22576 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ss_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 18.282 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | no |
-| trim_low_mv | 18.282 | 18.502 | 18.989 | 18.571 | none | no |
-| trim_high_mv | 18.389 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.57293 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -17.995 | -18.209 | -18.684 | -18.279 | none | no |
-| offset_code63_mv | 18.1 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 18.245 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=0) | 18.245 | 18.476 | 18.96 | 18.544 | none | no |
-| trim_high_mv (vtrim=0) | 18.443 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.57319 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -17.957 | -18.183 | -18.655 | -18.252 | none | no |
-| offset_code63_mv (vtrim=0) | 18.154 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 18.31 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=63) | 18.335 | 18.537 | 19.028 | 18.606 | none | no |
-| trim_high_mv (vtrim=63) | 18.31 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.57253 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -18.048 | -18.244 | -18.723 | -18.314 | none | no |
-| offset_code63_mv (vtrim=63) | 18.022 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 20.213 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 20.213 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 20.302 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.63298 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -19.895 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 19.982 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 20.167 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 20.167 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 20.372 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.63336 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -19.849 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 20.053 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 20.192 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 20.281 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 20.192 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.63231 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -19.963 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 19.873 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at ss_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 9.0767e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.72614 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00044225 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.0010594 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -2.182e-09 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 1.1521 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 1.0619 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.1521 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 9.0769e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.72615 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.0005032 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.0 spreads outside |
+| shift_high | 0.0011543 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -2.0905e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 1.3888 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.2366 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.3888 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ss_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.4743 | 0.47125 | 0.474 | 0.47313 | none | no |
-| start_us (ramp=1e-05) | 8.9875 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.4743 | 0.47125 | 0.474 | 0.47313 | none | no |
+| vcore_v (ramp=0.001) | 0.47471 | 0.47168 | 0.47447 | 0.47365 | none | no |
+| start_us (ramp=1e-05) | 10.012 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.47471 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### coreloop at ss_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.077 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.1393e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.331 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.4743 | 0.47125 | 0.474 | 0.47313 | none | no |
+| pm_deg | 84.755 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.2975e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 43.754 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.47471 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### trim at ss_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34363 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43645 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.959 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.531 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34357 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43624 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.956 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.526 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.80976 | 0.805 | 0.80946 | 0.80852 | none | no |
-| vref_code32_v | 0.90942 | 0.90368 | 0.90924 | 0.9071 | none | no |
-| vref_code63_v | 1.0325 | 1.0254 | 1.0325 | 1.0286 | none | no |
+| vref_code0_v | 0.81052 | 0.80581 | 0.81033 | 0.80949 | none | no |
+| vref_code32_v | 0.91025 | 0.90457 | 0.91019 | 0.90818 | none | no |
+| vref_code63_v | 1.0334 | 1.0264 | 1.0336 | 1.0298 | none | no |
+
+### powerdown at ss_85_1v6
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.00094172 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.0014833 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7858 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.29129 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.29129 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 30.321 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at ss_85_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 74.758 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.6979e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 61.877 | 63.872 | 63.18 | 64.101 | none | no |
+| pm_deg | 71.28 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.4731e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 59.804 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 67.524 | 69.519 | 68.827 | 69.748 | none | no |
-| trip_v | 0.89073 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 56.266 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 63.707 | 69.844 | 70.183 | 68.467 | none | yes, 2.8 spreads outside |
-| a0_db | 63.707 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 4.5 spreads outside |
-| pm_deg (vdd=1.6) | 74.606 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 2.5156e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 60.766 | 63.299 | 63.18 | 62.477 | none | yes, 2.1 spreads outside |
+| a_normal_db | 65.451 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.89074 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 50.911 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 60.879 | 68.294 | 68.728 | 67.191 | none | yes, 4.1 spreads outside |
+| a0_db | 60.879 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 5.5 spreads outside |
+| pm_deg (vdd=1.6) | 70.827 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 2.301e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 58.587 | 61.564 | 61.1 | 61.222 | none | yes, 5.4 spreads outside |
 | beta (vdd=1.6) | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 66.414 | 68.947 | 68.827 | 68.124 | none | yes, 2.1 spreads outside |
-| trip_v (vdd=1.6) | 0.72614 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 52.867 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 64.505 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 64.505 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 77.261 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.8908e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 63.703 | 65.469 | 65.05 | 65.495 | none | yes, 3.0 spreads outside |
+| a_normal_db (vdd=1.6) | 64.234 | 67.211 | 66.747 | 66.868 | none | yes, 5.4 spreads outside |
+| trip_v (vdd=1.6) | 0.72615 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 47.908 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 62.277 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 62.277 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 74.017 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.6598e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 61.936 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58623 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 68.341 | 70.111 | 69.688 | 70.142 | none | yes, 3.0 spreads outside |
-| trip_v (vtrim=0) | 0.89073 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 56.247 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 63.693 | 69.846 | 70.17 | 68.459 | none | yes, 2.8 spreads outside |
-| a0_db (vtrim=0) | 63.693 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.4 spreads outside |
-| pm_deg (vtrim=63) | 77.189 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.5694e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 59.525 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 66.574 | 68.616 | 67.905 | 68.948 | none | no |
+| trip_v (vtrim=0) | 0.89074 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 50.888 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 60.864 | 68.291 | 68.714 | 67.185 | none | yes, 4.1 spreads outside |
+| a0_db (vtrim=0) | 60.864 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 5.7 spreads outside |
+| pm_deg (vtrim=63) | 72.426 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.3246e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 56.92 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45967 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 66.276 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.89073 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 56.294 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 63.723 | 69.836 | 70.186 | 68.471 | none | yes, 2.8 spreads outside |
-| a0_db (vtrim=63) | 63.723 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.3 spreads outside |
+| a_normal_db (vtrim=63) | 63.671 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.89074 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 50.946 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 60.898 | 68.293 | 68.733 | 67.192 | none | yes, 4.1 spreads outside |
+| a0_db (vtrim=63) | 60.898 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at ss_85_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 80.18 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | yes, 4.1 spreads outside |
-| psrr_db (vtrim=0) | 79.588 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | yes, 3.9 spreads outside |
-| psrr_db (vtrim=63) | 82.463 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | yes, 4.5 spreads outside |
+| psrr_db | 52.363 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 53.47 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 51.091 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at ss_85_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.4735 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min | 0.90804 | 0.90361 | 0.90695 | 0.90209 | none | no |
-| vref_max | 0.91048 | 0.90665 | 0.90942 | 0.9071 | none | no |
-| tc_ppm | 21.474 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.9081 | 0.90369 | 0.90703 | 0.90243 | none | no |
+| vcore_min | 0.47393 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min | 0.90892 | 0.90451 | 0.90784 | 0.90302 | none | no |
+| vref_max | 0.9114 | 0.90753 | 0.91025 | 0.90818 | none | no |
+| tc_ppm | 21.806 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.90897 | 0.90458 | 0.90791 | 0.90335 | none | no |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.4735 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min (vtrim=0) | 0.80845 | 0.80493 | 0.80748 | 0.80397 | none | no |
-| vref_max (vtrim=0) | 0.81057 | 0.80772 | 0.80976 | 0.80852 | none | no |
-| tc_ppm (vtrim=0) | 20.954 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.80851 | 0.80501 | 0.80756 | 0.80428 | none | no |
-| tc_shift_ppm (vtrim=0) | 0.52086 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | yes, 3.5 spreads outside |
-| vcore_min (vtrim=63) | 0.4735 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min (vtrim=63) | 1.0311 | 1.0254 | 1.0298 | 1.0231 | none | no |
-| vref_max (vtrim=63) | 1.0339 | 1.0288 | 1.0325 | 1.0286 | none | no |
-| tc_ppm (vtrim=63) | 22.184 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0311 | 1.0254 | 1.0299 | 1.0234 | none | no |
-| tc_shift_ppm (vtrim=63) | 0.70989 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.47393 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min (vtrim=0) | 0.80924 | 0.80574 | 0.80829 | 0.8048 | none | no |
+| vref_max (vtrim=0) | 0.8114 | 0.8085 | 0.81052 | 0.80949 | none | no |
+| tc_ppm (vtrim=0) | 21.312 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.80929 | 0.80581 | 0.80836 | 0.80511 | none | no |
+| tc_shift_ppm (vtrim=0) | 0.49385 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.47393 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min (vtrim=63) | 1.032 | 1.0264 | 1.0308 | 1.0241 | none | no |
+| vref_max (vtrim=63) | 1.0349 | 1.0299 | 1.0336 | 1.0298 | none | no |
+| tc_ppm (vtrim=63) | 22.569 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0321 | 1.0264 | 1.0309 | 1.0244 | none | no |
+| tc_shift_ppm (vtrim=63) | 0.76302 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ss_85_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 17.198 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | yes, 2.7 spreads outside |
-| trim_low_mv | 17.198 | 18.502 | 18.989 | 18.571 | none | yes, 2.7 spreads outside |
-| trim_high_mv | 17.303 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.53904 | 0.58378 | 0.60353 | 0.58208 | none | yes, 2.0 spreads outside |
-| offset_code0_mv | -16.927 | -18.209 | -18.684 | -18.279 | none | yes, 2.7 spreads outside |
-| offset_code63_mv | 17.032 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 17.164 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.7 spreads outside |
-| trim_low_mv (vtrim=0) | 17.164 | 18.476 | 18.96 | 18.544 | none | yes, 2.7 spreads outside |
-| trim_high_mv (vtrim=0) | 17.351 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.53925 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -16.894 | -18.183 | -18.655 | -18.252 | none | yes, 2.7 spreads outside |
-| offset_code63_mv (vtrim=0) | 17.079 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 17.236 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.6 spreads outside |
-| trim_low_mv (vtrim=63) | 17.244 | 18.537 | 19.028 | 18.606 | none | yes, 2.6 spreads outside |
-| trim_high_mv (vtrim=63) | 17.236 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.53872 | 0.58351 | 0.60318 | 0.58187 | none | yes, 2.0 spreads outside |
-| offset_code0_mv (vtrim=63) | -16.974 | -18.244 | -18.723 | -18.314 | none | yes, 2.7 spreads outside |
-| offset_code63_mv (vtrim=63) | 16.965 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 19.041 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 19.041 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 19.136 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.59646 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -18.742 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 18.835 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 19.001 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 19.001 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 19.197 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.59678 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -18.701 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 18.896 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 19.046 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 19.1 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 19.046 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.59596 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -18.8 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 18.745 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at ss_85_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 8.9073e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.89073 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00040223 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.0010086 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -6.5613e-10 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.79189 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 1.3247 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.3247 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 8.9074e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.89074 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.0004561 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 3.2 spreads outside |
+| shift_high | 0.0011034 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -4.1199e-10 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 0.93433 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.57 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.57 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ss_85_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.47476 | 0.47125 | 0.474 | 0.47313 | none | no |
-| start_us (ramp=1e-05) | 6.4625 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.47476 | 0.47125 | 0.474 | 0.47313 | none | no |
+| vcore_v (ramp=0.001) | 0.47523 | 0.47168 | 0.47447 | 0.47365 | none | no |
+| start_us (ramp=1e-05) | 6.8375 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.47523 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### coreloop at ss_85_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.861 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.1884e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.714 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.47476 | 0.47125 | 0.474 | 0.47313 | none | no |
+| pm_deg | 84.67 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.3479e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 43.938 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.47523 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### trim at ss_85_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34365 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43653 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.96 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.533 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.3436 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43637 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.958 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.529 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.81054 | 0.805 | 0.80946 | 0.80852 | none | no |
-| vref_code32_v | 0.91031 | 0.90368 | 0.90924 | 0.9071 | none | no |
-| vref_code63_v | 1.0335 | 1.0254 | 1.0325 | 1.0286 | none | no |
+| vref_code0_v | 0.8114 | 0.80581 | 0.81033 | 0.80949 | none | no |
+| vref_code32_v | 0.91125 | 0.90457 | 0.91019 | 0.90818 | none | no |
+| vref_code63_v | 1.0345 | 1.0264 | 1.0336 | 1.0298 | none | no |
+
+### powerdown at ss_85_2v0
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.0010139 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.001244 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7855 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.26302 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.26302 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 31.371 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at ff_m40_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 77.09 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 4.0362e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 65.817 | 63.872 | 63.18 | 64.101 | none | no |
+| pm_deg | 75.185 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.77e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 64.417 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 71.463 | 69.519 | 68.827 | 69.748 | none | no |
-| trip_v | 0.69568 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 65.469 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 71.5 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 71.463 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 77.09 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 4.0362e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 65.817 | 63.299 | 63.18 | 62.477 | none | yes, 3.1 spreads outside |
+| a_normal_db | 70.064 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.69569 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 59.421 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 70.386 | 68.294 | 68.728 | 67.191 | none | no |
+| a0_db | 70.064 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 2.1 spreads outside |
+| pm_deg (vdd=1.6) | 75.185 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 3.77e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 64.417 | 61.564 | 61.1 | 61.222 | none | yes, 6.1 spreads outside |
 | beta (vdd=1.6) | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 71.463 | 68.947 | 68.827 | 68.124 | none | yes, 3.1 spreads outside |
-| trip_v (vdd=1.6) | 0.69568 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 65.469 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 71.5 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 71.463 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 78.519 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 4.3026e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 67.272 | 65.469 | 65.05 | 65.495 | none | yes, 4.0 spreads outside |
+| a_normal_db (vdd=1.6) | 70.064 | 67.211 | 66.747 | 66.868 | none | yes, 6.1 spreads outside |
+| trip_v (vdd=1.6) | 0.69569 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 59.421 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 70.386 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 70.064 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 76.509 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 4.0203e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 66.016 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58577 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 71.917 | 70.111 | 69.688 | 70.142 | none | yes, 3.9 spreads outside |
-| trip_v (vtrim=0) | 0.69568 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 65.455 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 71.514 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 71.514 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 79.832 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.8616e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 63.982 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 70.661 | 68.616 | 67.905 | 68.948 | none | no |
+| trip_v (vtrim=0) | 0.69569 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 59.406 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 70.397 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 70.397 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vtrim=63) | 77.584 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.59e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 62.372 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46021 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 70.723 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.69568 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 65.487 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 71.483 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 70.723 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| a_normal_db (vtrim=63) | 69.113 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.69569 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 59.44 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 70.371 | 68.293 | 68.733 | 67.192 | none | no |
+| a0_db (vtrim=63) | 69.113 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at ff_m40_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 50.261 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 51.293 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 49.106 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 51.72 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 52.768 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 50.536 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at ff_m40_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.4699 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min | 0.90119 | 0.90361 | 0.90695 | 0.90209 | none | no |
-| vref_max | 0.90641 | 0.90665 | 0.90942 | 0.9071 | none | no |
-| tc_ppm | 46.227 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.90155 | 0.90369 | 0.90703 | 0.90243 | none | no |
+| vcore_min | 0.47035 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min | 0.90214 | 0.90451 | 0.90784 | 0.90302 | none | no |
+| vref_max | 0.90732 | 0.90753 | 0.91025 | 0.90818 | none | no |
+| tc_ppm | 45.855 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.90248 | 0.90458 | 0.90791 | 0.90335 | none | no |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.4699 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min (vtrim=0) | 0.80316 | 0.80493 | 0.80748 | 0.80397 | none | no |
-| vref_max (vtrim=0) | 0.80791 | 0.80772 | 0.80976 | 0.80852 | none | no |
-| tc_ppm (vtrim=0) | 47.215 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.8035 | 0.80501 | 0.80756 | 0.80428 | none | no |
-| tc_shift_ppm (vtrim=0) | 0.98816 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
-| vcore_min (vtrim=63) | 0.4699 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min (vtrim=63) | 1.022 | 1.0254 | 1.0298 | 1.0231 | none | no |
-| vref_max (vtrim=63) | 1.0278 | 1.0288 | 1.0325 | 1.0286 | none | no |
-| tc_ppm (vtrim=63) | 44.954 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0224 | 1.0254 | 1.0299 | 1.0234 | none | no |
-| tc_shift_ppm (vtrim=63) | 1.273 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.47035 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min (vtrim=0) | 0.80402 | 0.80574 | 0.80829 | 0.8048 | none | no |
+| vref_max (vtrim=0) | 0.80873 | 0.8085 | 0.81052 | 0.80949 | none | no |
+| tc_ppm (vtrim=0) | 46.825 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.80435 | 0.80581 | 0.80836 | 0.80511 | none | no |
+| tc_shift_ppm (vtrim=0) | 0.97018 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.47035 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min (vtrim=63) | 1.0231 | 1.0264 | 1.0308 | 1.0241 | none | no |
+| vref_max (vtrim=63) | 1.0288 | 1.0299 | 1.0336 | 1.0298 | none | no |
+| tc_ppm (vtrim=63) | 44.559 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0234 | 1.0264 | 1.0309 | 1.0244 | none | no |
+| tc_shift_ppm (vtrim=63) | 1.2965 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ff_m40_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 19.95 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | no |
-| trim_low_mv | 19.95 | 18.502 | 18.989 | 18.571 | none | no |
-| trim_high_mv | 20.631 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.63396 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -19.63 | -18.209 | -18.684 | -18.279 | none | no |
-| offset_code63_mv | 20.309 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 19.929 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.0 spreads outside |
-| trim_low_mv (vtrim=0) | 19.929 | 18.476 | 18.96 | 18.544 | none | yes, 2.0 spreads outside |
-| trim_high_mv (vtrim=0) | 20.662 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.63412 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -19.61 | -18.183 | -18.655 | -18.252 | none | yes, 2.0 spreads outside |
-| offset_code63_mv (vtrim=0) | 20.34 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 19.977 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=63) | 19.977 | 18.537 | 19.028 | 18.606 | none | no |
-| trim_high_mv (vtrim=63) | 20.588 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.63372 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -19.658 | -18.244 | -18.723 | -18.314 | none | no |
-| offset_code63_mv (vtrim=63) | 20.267 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 22.043 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 22.043 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 22.77 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.70004 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -21.689 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 22.413 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 22.019 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 22.019 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 22.808 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.70026 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -21.666 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 22.451 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 22.074 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 22.074 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 22.718 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.69972 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -21.721 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 22.361 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at ff_m40_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 8.696e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.69568 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -4.5267e-06 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.0012071 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -1.0605e-08 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.96108 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 0.53539 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 0.96108 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 8.6962e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.69569 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -2.0813e-05 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 3.7 spreads outside |
+| shift_high | 0.0013143 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -1.0208e-08 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 1.0903 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 0.61022 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.0903 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ff_m40_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.47116 | 0.47125 | 0.474 | 0.47313 | none | no |
-| start_us (ramp=1e-05) | 7.3625 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.47116 | 0.47125 | 0.474 | 0.47313 | none | no |
+| vcore_v (ramp=0.001) | 0.47163 | 0.47168 | 0.47447 | 0.47365 | none | no |
+| start_us (ramp=1e-05) | 9.6375 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.47163 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### coreloop at ff_m40_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.029 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.045e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.325 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.47116 | 0.47125 | 0.474 | 0.47313 | none | no |
+| pm_deg | 84.647 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.2452e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 44.129 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.47163 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### trim at ff_m40_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34124 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43275 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.883 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.416 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34121 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.4327 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.882 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.414 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.80542 | 0.805 | 0.80946 | 0.80852 | none | no |
-| vref_code32_v | 0.90377 | 0.90368 | 0.90924 | 0.9071 | none | no |
-| vref_code63_v | 1.025 | 1.0254 | 1.0325 | 1.0286 | none | no |
+| vref_code0_v | 0.80631 | 0.80581 | 0.81033 | 0.80949 | none | no |
+| vref_code32_v | 0.90477 | 0.90457 | 0.91019 | 0.90818 | none | no |
+| vref_code63_v | 1.0261 | 1.0264 | 1.0336 | 1.0298 | none | no |
+
+### powerdown at ff_m40_1v6
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.00016981 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.000108 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7856 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.032697 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.032697 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 36.942 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at ff_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 78.135 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 4.4978e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 66.85 | 63.872 | 63.18 | 64.101 | none | yes, 3.0 spreads outside |
+| pm_deg | 76.231 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 4.1936e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 65.495 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 72.497 | 69.519 | 68.827 | 69.748 | none | yes, 3.0 spreads outside |
-| trip_v | 0.85875 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 72.043 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 72.347 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 72.347 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 2.7 spreads outside |
-| pm_deg (vdd=1.6) | 77.09 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 4.0362e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 65.817 | 63.299 | 63.18 | 62.477 | none | yes, 3.1 spreads outside |
+| a_normal_db | 71.142 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.85876 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 65.259 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 71.016 | 68.294 | 68.728 | 67.191 | none | no |
+| a0_db | 71.016 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.0 spreads outside |
+| pm_deg (vdd=1.6) | 75.185 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 3.77e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 64.417 | 61.564 | 61.1 | 61.222 | none | yes, 6.1 spreads outside |
 | beta (vdd=1.6) | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 71.463 | 68.947 | 68.827 | 68.124 | none | yes, 3.1 spreads outside |
-| trip_v (vdd=1.6) | 0.69568 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 65.469 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 71.5 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 71.463 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 79.686 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 4.7963e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 68.21 | 65.469 | 65.05 | 65.495 | none | yes, 6.1 spreads outside |
+| a_normal_db (vdd=1.6) | 70.064 | 67.211 | 66.747 | 66.868 | none | yes, 6.1 spreads outside |
+| trip_v (vdd=1.6) | 0.69569 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 59.421 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 70.386 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 70.064 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 77.641 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 4.4707e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 66.984 | 63.974 | 63.268 | 64.301 | none | yes, 2.6 spreads outside |
 | beta (vtrim=0) | 0.58577 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 72.856 | 70.111 | 69.688 | 70.142 | none | yes, 6.0 spreads outside |
-| trip_v (vtrim=0) | 0.85875 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 72.031 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 72.344 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 72.344 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 81.551 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 4.3107e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 65.212 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 71.629 | 68.616 | 67.905 | 68.948 | none | yes, 2.6 spreads outside |
+| trip_v (vtrim=0) | 0.85876 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 65.245 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 71.013 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 71.013 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.5 spreads outside |
+| pm_deg (vtrim=63) | 79.285 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 4.0004e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 63.668 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46021 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 71.953 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.85875 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 72.06 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 72.346 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 71.953 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.9 spreads outside |
+| a_normal_db (vtrim=63) | 70.409 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.85876 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 65.277 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 71.018 | 68.293 | 68.733 | 67.192 | none | no |
+| a0_db (vtrim=63) | 70.409 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at ff_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 52.985 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 54.031 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 51.829 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 52.984 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 54.039 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 51.812 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at ff_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.4704 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min | 0.90209 | 0.90361 | 0.90695 | 0.90209 | none | no |
-| vref_max | 0.9071 | 0.90665 | 0.90942 | 0.9071 | none | no |
-| tc_ppm | 44.337 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.90243 | 0.90369 | 0.90703 | 0.90243 | none | no |
+| vcore_min | 0.47084 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min | 0.90302 | 0.90451 | 0.90784 | 0.90302 | none | no |
+| vref_max | 0.90818 | 0.90753 | 0.91025 | 0.90818 | none | no |
+| tc_ppm | 45.632 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.90335 | 0.90458 | 0.90791 | 0.90335 | none | no |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.4704 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min (vtrim=0) | 0.80397 | 0.80493 | 0.80748 | 0.80397 | none | no |
-| vref_max (vtrim=0) | 0.80852 | 0.80772 | 0.80976 | 0.80852 | none | no |
-| tc_ppm (vtrim=0) | 45.224 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.80428 | 0.80501 | 0.80756 | 0.80428 | none | no |
-| tc_shift_ppm (vtrim=0) | 0.88738 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
-| vcore_min (vtrim=63) | 0.4704 | 0.47119 | 0.47291 | 0.4704 | none | no |
-| vref_min (vtrim=63) | 1.0231 | 1.0254 | 1.0298 | 1.0231 | none | no |
-| vref_max (vtrim=63) | 1.0286 | 1.0288 | 1.0325 | 1.0286 | none | no |
-| tc_ppm (vtrim=63) | 43.129 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0234 | 1.0254 | 1.0299 | 1.0234 | none | no |
-| tc_shift_ppm (vtrim=63) | 1.2076 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.47084 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min (vtrim=0) | 0.8048 | 0.80574 | 0.80829 | 0.8048 | none | no |
+| vref_max (vtrim=0) | 0.80949 | 0.8085 | 0.81052 | 0.80949 | none | no |
+| tc_ppm (vtrim=0) | 46.531 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.80511 | 0.80581 | 0.80836 | 0.80511 | none | no |
+| tc_shift_ppm (vtrim=0) | 0.89856 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.47084 | 0.47162 | 0.47335 | 0.47084 | none | no |
+| vref_min (vtrim=63) | 1.0241 | 1.0264 | 1.0308 | 1.0241 | none | no |
+| vref_max (vtrim=63) | 1.0298 | 1.0299 | 1.0336 | 1.0298 | none | no |
+| tc_ppm (vtrim=63) | 44.402 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0244 | 1.0264 | 1.0309 | 1.0244 | none | no |
+| tc_shift_ppm (vtrim=63) | 1.2299 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ff_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 18.158 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | no |
-| trim_low_mv | 18.158 | 18.502 | 18.989 | 18.571 | none | no |
-| trim_high_mv | 18.775 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.57699 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -17.867 | -18.209 | -18.684 | -18.279 | none | no |
-| offset_code63_mv | 18.483 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 18.139 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=0) | 18.139 | 18.476 | 18.96 | 18.544 | none | no |
-| trim_high_mv (vtrim=0) | 18.803 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.57713 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -17.849 | -18.183 | -18.655 | -18.252 | none | no |
-| offset_code63_mv (vtrim=0) | 18.511 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 18.182 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=63) | 18.182 | 18.537 | 19.028 | 18.606 | none | no |
-| trim_high_mv (vtrim=63) | 18.739 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.5768 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -17.892 | -18.244 | -18.723 | -18.314 | none | no |
-| offset_code63_mv (vtrim=63) | 18.447 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 20.099 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 20.099 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 20.759 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.63827 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -19.777 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 20.434 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 20.078 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 20.078 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 20.792 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.63846 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -19.756 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 20.467 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 20.127 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 20.127 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 20.715 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.63802 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -19.805 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 20.39 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at ff_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 8.5875e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.85875 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | 1.1831e-05 | -0.00022171 | -0.00017499 | -0.00026486 | none | yes, 2.1 spreads outside |
-| shift_high | 0.0011127 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -9.8114e-09 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.69218 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 0.65859 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 0.69218 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 8.5876e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.85876 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -9.2102e-07 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.0 spreads outside |
+| shift_high | 0.0012145 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -9.3842e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 0.79039 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 0.76116 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 0.79039 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ff_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.47171 | 0.47125 | 0.474 | 0.47313 | none | no |
-| start_us (ramp=1e-05) | 4.9625 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.47171 | 0.47125 | 0.474 | 0.47313 | none | no |
+| vcore_v (ramp=0.001) | 0.47216 | 0.47168 | 0.47447 | 0.47365 | none | no |
+| start_us (ramp=1e-05) | 6.4125 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.47216 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### coreloop at ff_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.923 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.1703e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 44.261 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.47171 | 0.47125 | 0.474 | 0.47313 | none | no |
+| pm_deg | 84.576 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.3731e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 44.434 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.47216 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### trim at ff_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34125 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43279 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.883 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.417 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34123 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43274 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.883 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.416 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.80629 | 0.805 | 0.80946 | 0.80852 | none | no |
-| vref_code32_v | 0.90475 | 0.90368 | 0.90924 | 0.9071 | none | no |
-| vref_code63_v | 1.0261 | 1.0254 | 1.0325 | 1.0286 | none | no |
+| vref_code0_v | 0.80714 | 0.80581 | 0.81033 | 0.80949 | none | no |
+| vref_code32_v | 0.90571 | 0.90457 | 0.91019 | 0.90818 | none | no |
+| vref_code63_v | 1.0272 | 1.0264 | 1.0336 | 1.0298 | none | no |
+
+### powerdown at ff_m40_2v0
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.00022245 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00014311 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7857 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.021387 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.021387 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 38.588 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at ss_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 80.043 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 4.3263e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 66.755 | 63.872 | 63.18 | 64.101 | none | yes, 2.9 spreads outside |
+| pm_deg | 77.775 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 4.006e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 65.28 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 72.402 | 69.519 | 68.827 | 69.748 | none | yes, 2.9 spreads outside |
-| trip_v | 0.66713 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 67.829 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 73.121 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 72.402 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 2.7 spreads outside |
-| pm_deg (vdd=1.6) | 80.043 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 4.3263e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | yes, 2.3 spreads outside |
-| t0_db (vdd=1.6) | 66.755 | 63.299 | 63.18 | 62.477 | none | yes, 4.2 spreads outside |
+| a_normal_db | 70.927 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.66714 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 61.394 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 71.931 | 68.294 | 68.728 | 67.191 | none | yes, 2.1 spreads outside |
+| a0_db | 70.927 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 2.9 spreads outside |
+| pm_deg (vdd=1.6) | 77.775 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 4.006e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 65.28 | 61.564 | 61.1 | 61.222 | none | yes, 8.0 spreads outside |
 | beta (vdd=1.6) | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 72.402 | 68.947 | 68.827 | 68.124 | none | yes, 4.2 spreads outside |
-| trip_v (vdd=1.6) | 0.66713 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 67.829 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 73.121 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 72.402 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 84.12 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 4.6702e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 68.275 | 65.469 | 65.05 | 65.495 | none | yes, 6.2 spreads outside |
+| a_normal_db (vdd=1.6) | 70.927 | 67.211 | 66.747 | 66.868 | none | yes, 8.0 spreads outside |
+| trip_v (vdd=1.6) | 0.66714 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 61.394 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 71.931 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 70.927 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | yes, 2.0 spreads outside |
+| pm_deg (vtrim=0) | 81.528 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 4.3184e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 66.948 | 63.974 | 63.268 | 64.301 | none | yes, 2.6 spreads outside |
 | beta (vtrim=0) | 0.58638 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 72.911 | 70.111 | 69.688 | 70.142 | none | yes, 6.1 spreads outside |
-| trip_v (vtrim=0) | 0.66713 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 67.816 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 73.12 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 72.911 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.2 spreads outside |
-| pm_deg (vtrim=63) | 82.386 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 4.142e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 64.818 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 71.584 | 68.616 | 67.905 | 68.948 | none | yes, 2.5 spreads outside |
+| trip_v (vtrim=0) | 0.66714 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 61.38 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 71.929 | 68.291 | 68.714 | 67.185 | none | yes, 2.1 spreads outside |
+| a0_db (vtrim=0) | 71.584 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.0 spreads outside |
+| pm_deg (vtrim=63) | 79.796 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.8178e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 63.123 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45953 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 71.571 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.66713 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 67.847 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 73.118 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 71.571 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.6 spreads outside |
+| a_normal_db (vtrim=63) | 69.877 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.66714 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 61.413 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 71.93 | 68.293 | 68.733 | 67.192 | none | yes, 2.1 spreads outside |
+| a0_db (vtrim=63) | 69.877 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at ss_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 47.401 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 48.378 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 46.321 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 49.992 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 50.955 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 48.916 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at ss_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.48546 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.0 spreads outside |
-| vref_min | 0.93123 | 0.90361 | 0.90695 | 0.90209 | none | yes, 5.0 spreads outside |
-| vref_max | 0.93911 | 0.90665 | 0.90942 | 0.9071 | none | yes, 10.7 spreads outside |
-| tc_ppm | 67.484 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.93306 | 0.90369 | 0.90703 | 0.90243 | none | yes, 5.7 spreads outside |
+| vcore_min | 0.48591 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.0 spreads outside |
+| vref_min | 0.93219 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.1 spreads outside |
+| vref_max | 0.93997 | 0.90753 | 0.91025 | 0.90818 | none | yes, 10.9 spreads outside |
+| tc_ppm | 66.587 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.93396 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.7 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.48546 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.0 spreads outside |
-| vref_min (vtrim=0) | 0.82897 | 0.80493 | 0.80748 | 0.80397 | none | yes, 6.1 spreads outside |
-| vref_max (vtrim=0) | 0.8361 | 0.80772 | 0.80976 | 0.80852 | none | yes, 12.9 spreads outside |
-| tc_ppm (vtrim=0) | 68.658 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.83064 | 0.80501 | 0.80756 | 0.80428 | none | yes, 7.0 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.1737 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | yes, 3.5 spreads outside |
-| vcore_min (vtrim=63) | 0.48546 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.0 spreads outside |
-| vref_min (vtrim=63) | 1.0576 | 1.0254 | 1.0298 | 1.0231 | none | yes, 4.1 spreads outside |
-| vref_max (vtrim=63) | 1.0664 | 1.0288 | 1.0325 | 1.0286 | none | yes, 8.7 spreads outside |
-| tc_ppm (vtrim=63) | 65.909 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0596 | 1.0254 | 1.0299 | 1.0234 | none | yes, 4.6 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.5748 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.48591 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.0 spreads outside |
+| vref_min (vtrim=0) | 0.82982 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.2 spreads outside |
+| vref_max (vtrim=0) | 0.83687 | 0.8085 | 0.81052 | 0.80949 | none | yes, 13.0 spreads outside |
+| tc_ppm (vtrim=0) | 67.778 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.83145 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.1 spreads outside |
+| tc_shift_ppm (vtrim=0) | 1.1912 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.48591 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.0 spreads outside |
+| vref_min (vtrim=63) | 1.0587 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.2 spreads outside |
+| vref_max (vtrim=63) | 1.0673 | 1.0299 | 1.0336 | 1.0298 | none | yes, 8.9 spreads outside |
+| tc_ppm (vtrim=63) | 64.981 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0606 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.6 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.6051 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ss_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 20.328 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | yes, 2.7 spreads outside |
-| trim_low_mv | 20.328 | 18.502 | 18.989 | 18.571 | none | yes, 2.7 spreads outside |
-| trim_high_mv | 21.105 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.64725 | 0.58378 | 0.60353 | 0.58208 | none | yes, 2.0 spreads outside |
-| offset_code0_mv | -20.002 | -18.209 | -18.684 | -18.279 | none | yes, 2.8 spreads outside |
-| offset_code63_mv | 20.775 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 20.308 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.8 spreads outside |
-| trim_low_mv (vtrim=0) | 20.308 | 18.476 | 18.96 | 18.544 | none | yes, 2.8 spreads outside |
-| trim_high_mv (vtrim=0) | 21.134 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.64739 | 0.58396 | 0.60376 | 0.58223 | none | yes, 2.0 spreads outside |
-| offset_code0_mv (vtrim=0) | -19.982 | -18.183 | -18.655 | -18.252 | none | yes, 2.8 spreads outside |
-| offset_code63_mv (vtrim=0) | 20.804 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 20.355 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.7 spreads outside |
-| trim_low_mv (vtrim=63) | 20.355 | 18.537 | 19.028 | 18.606 | none | yes, 2.7 spreads outside |
-| trim_high_mv (vtrim=63) | 21.065 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.64704 | 0.58351 | 0.60318 | 0.58187 | none | yes, 2.1 spreads outside |
-| offset_code0_mv (vtrim=63) | -20.029 | -18.244 | -18.723 | -18.314 | none | yes, 2.7 spreads outside |
-| offset_code63_mv (vtrim=63) | 20.735 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 22.534 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 22.534 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 23.369 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.71703 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -22.171 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 23.001 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 22.511 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 22.511 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 23.405 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.71722 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -22.148 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 23.037 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 22.565 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 22.565 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 23.32 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.71674 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -22.202 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 22.952 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at ss_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 8.3391e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.66713 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | 3.9756e-05 | -0.00022171 | -0.00017499 | -0.00026486 | none | yes, 2.4 spreads outside |
-| shift_high | 0.0012091 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -1.1795e-08 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 1.1331 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 0.95428 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.1331 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 8.3393e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.66714 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | 2.7533e-05 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.5 spreads outside |
+| shift_high | 0.0013196 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -1.1398e-08 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 1.2764 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.0779 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.2764 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ss_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.48567 | 0.47125 | 0.474 | 0.47313 | none | yes, 4.2 spreads outside |
-| start_us (ramp=1e-05) | 8.4368 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.48567 | 0.47125 | 0.474 | 0.47313 | none | yes, 4.2 spreads outside |
+| vcore_v (ramp=0.001) | 0.48614 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.2 spreads outside |
+| start_us (ramp=1e-05) | 10.812 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.48614 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.2 spreads outside |
 
 ### coreloop at ss_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.218 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.2413e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 42.278 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.48567 | 0.47125 | 0.474 | 0.47313 | none | yes, 4.2 spreads outside |
+| pm_deg | 84.82 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.4414e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 43.809 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.48614 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.2 spreads outside |
 
 ### trim at ss_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34443 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.4379 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.984 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.576 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34441 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43785 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.983 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.574 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.82935 | 0.805 | 0.80946 | 0.80852 | none | yes, 4.5 spreads outside |
-| vref_code32_v | 0.93169 | 0.90368 | 0.90924 | 0.9071 | none | yes, 4.0 spreads outside |
-| vref_code63_v | 1.0582 | 1.0254 | 1.0325 | 1.0286 | none | yes, 3.6 spreads outside |
+| vref_code0_v | 0.83024 | 0.80581 | 0.81033 | 0.80949 | none | yes, 4.4 spreads outside |
+| vref_code32_v | 0.93268 | 0.90457 | 0.91019 | 0.90818 | none | yes, 4.0 spreads outside |
+| vref_code63_v | 1.0593 | 1.0264 | 1.0336 | 1.0298 | none | yes, 3.6 spreads outside |
+
+### powerdown at ss_m40_1v6_rclow
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.00016998 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00012207 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7868 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.003189 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.003189 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 37.739 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at ss_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 80.335 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 4.8143e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 67.305 | 63.872 | 63.18 | 64.101 | none | yes, 3.5 spreads outside |
+| pm_deg | 78.15 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 4.453e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 65.916 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 72.953 | 69.519 | 68.827 | 69.748 | none | yes, 3.5 spreads outside |
-| trip_v | 0.84539 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 74.945 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 73.081 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 72.953 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 3.3 spreads outside |
-| pm_deg (vdd=1.6) | 80.043 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 4.3263e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | yes, 2.3 spreads outside |
-| t0_db (vdd=1.6) | 66.755 | 63.299 | 63.18 | 62.477 | none | yes, 4.2 spreads outside |
+| a_normal_db | 71.563 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.84541 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 67.69 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 71.847 | 68.294 | 68.728 | 67.191 | none | yes, 2.0 spreads outside |
+| a0_db | 71.563 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.5 spreads outside |
+| pm_deg (vdd=1.6) | 77.775 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 4.006e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 65.28 | 61.564 | 61.1 | 61.222 | none | yes, 8.0 spreads outside |
 | beta (vdd=1.6) | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 72.402 | 68.947 | 68.827 | 68.124 | none | yes, 4.2 spreads outside |
-| trip_v (vdd=1.6) | 0.66713 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 67.829 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 73.121 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 72.402 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 82.037 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 5.1533e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | yes, 2.1 spreads outside |
-| t0_db (vtrim=0) | 68.69 | 65.469 | 65.05 | 65.495 | none | yes, 7.2 spreads outside |
+| a_normal_db (vdd=1.6) | 70.927 | 67.211 | 66.747 | 66.868 | none | yes, 8.0 spreads outside |
+| trip_v (vdd=1.6) | 0.66714 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 61.394 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 71.931 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 70.927 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | yes, 2.0 spreads outside |
+| pm_deg (vtrim=0) | 79.724 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 4.768e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 67.431 | 63.974 | 63.268 | 64.301 | none | yes, 3.0 spreads outside |
 | beta (vtrim=0) | 0.58638 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 73.327 | 70.111 | 69.688 | 70.142 | none | yes, 7.0 spreads outside |
-| trip_v (vtrim=0) | 0.84539 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 74.933 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 73.077 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 73.077 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.3 spreads outside |
-| pm_deg (vtrim=63) | 84.122 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 4.6198e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 65.636 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 72.067 | 68.616 | 67.905 | 68.948 | none | yes, 3.0 spreads outside |
+| trip_v (vtrim=0) | 0.84541 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 67.677 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 71.842 | 68.291 | 68.714 | 67.185 | none | yes, 2.0 spreads outside |
+| a0_db (vtrim=0) | 71.842 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.2 spreads outside |
+| pm_deg (vtrim=63) | 81.537 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 4.2534e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 64.055 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45953 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 72.39 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.84539 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 74.962 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 73.085 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 72.39 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.3 spreads outside |
+| a_normal_db (vtrim=63) | 70.809 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.84541 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 67.708 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 71.851 | 68.293 | 68.733 | 67.192 | none | yes, 2.0 spreads outside |
+| a0_db (vtrim=63) | 70.809 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at ss_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 51.93 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 52.974 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 50.776 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 51.946 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 52.998 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 50.778 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at ss_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.48606 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.2 spreads outside |
-| vref_min | 0.93233 | 0.90361 | 0.90695 | 0.90209 | none | yes, 5.2 spreads outside |
-| vref_max | 0.94 | 0.90665 | 0.90942 | 0.9071 | none | yes, 11.0 spreads outside |
-| tc_ppm | 65.7 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.93404 | 0.90369 | 0.90703 | 0.90243 | none | yes, 5.9 spreads outside |
+| vcore_min | 0.48648 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.2 spreads outside |
+| vref_min | 0.93322 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.3 spreads outside |
+| vref_max | 0.94086 | 0.90753 | 0.91025 | 0.90818 | none | yes, 11.3 spreads outside |
+| tc_ppm | 65.338 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.93491 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.9 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.48606 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.2 spreads outside |
-| vref_min (vtrim=0) | 0.82993 | 0.80493 | 0.80748 | 0.80397 | none | yes, 6.4 spreads outside |
-| vref_max (vtrim=0) | 0.83689 | 0.80772 | 0.80976 | 0.80852 | none | yes, 13.3 spreads outside |
-| tc_ppm (vtrim=0) | 66.849 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.83151 | 0.80501 | 0.80756 | 0.80428 | none | yes, 7.3 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.1489 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | yes, 3.2 spreads outside |
-| vcore_min (vtrim=63) | 0.48606 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.2 spreads outside |
-| vref_min (vtrim=63) | 1.0589 | 1.0254 | 1.0298 | 1.0231 | none | yes, 4.3 spreads outside |
-| vref_max (vtrim=63) | 1.0674 | 1.0288 | 1.0325 | 1.0286 | none | yes, 8.9 spreads outside |
-| tc_ppm (vtrim=63) | 64.196 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0607 | 1.0254 | 1.0299 | 1.0234 | none | yes, 4.7 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.5041 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.48648 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.2 spreads outside |
+| vref_min (vtrim=0) | 0.83074 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.4 spreads outside |
+| vref_max (vtrim=0) | 0.83766 | 0.8085 | 0.81052 | 0.80949 | none | yes, 13.4 spreads outside |
+| tc_ppm (vtrim=0) | 66.5 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.83229 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.4 spreads outside |
+| tc_shift_ppm (vtrim=0) | 1.1618 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.48648 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.2 spreads outside |
+| vref_min (vtrim=63) | 1.0599 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.3 spreads outside |
+| vref_max (vtrim=63) | 1.0683 | 1.0299 | 1.0336 | 1.0298 | none | yes, 9.1 spreads outside |
+| tc_ppm (vtrim=63) | 63.832 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0617 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.7 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.5057 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ss_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 18.46 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | no |
-| trim_low_mv | 18.46 | 18.502 | 18.989 | 18.571 | none | no |
-| trim_high_mv | 19.13 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.58723 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -18.164 | -18.209 | -18.684 | -18.279 | none | no |
-| offset_code63_mv | 18.831 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 18.442 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=0) | 18.442 | 18.476 | 18.96 | 18.544 | none | no |
-| trim_high_mv (vtrim=0) | 19.157 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.58738 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -18.146 | -18.183 | -18.655 | -18.252 | none | no |
-| offset_code63_mv (vtrim=0) | 18.859 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 18.484 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=63) | 18.484 | 18.537 | 19.028 | 18.606 | none | no |
-| trim_high_mv (vtrim=63) | 19.093 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.58704 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -18.188 | -18.244 | -18.723 | -18.314 | none | no |
-| offset_code63_mv (vtrim=63) | 18.796 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 20.5 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 20.5 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 21.217 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.65166 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -20.17 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 20.884 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 20.479 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 20.479 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 21.25 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.65185 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -20.149 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 20.917 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 20.528 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 20.528 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 21.172 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.65141 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -20.198 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 20.84 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at ss_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 8.4539e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.84539 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | 6.3387e-05 | -0.00022171 | -0.00017499 | -0.00026486 | none | yes, 2.7 spreads outside |
-| shift_high | 0.0011215 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -1.152e-08 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.80682 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 1.0171 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.0171 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 8.4541e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.84541 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | 5.4254e-05 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 5.0 spreads outside |
+| shift_high | 0.0012259 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -1.1032e-08 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 0.92444 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.1617 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.1617 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ss_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.48631 | 0.47125 | 0.474 | 0.47313 | none | yes, 4.5 spreads outside |
-| start_us (ramp=1e-05) | 6.1625 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.48631 | 0.47125 | 0.474 | 0.47313 | none | yes, 4.5 spreads outside |
+| vcore_v (ramp=0.001) | 0.48673 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.4 spreads outside |
+| start_us (ramp=1e-05) | 7.0625 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.48673 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.4 spreads outside |
 
 ### coreloop at ss_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.05 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.405e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 44.144 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.48631 | 0.47125 | 0.474 | 0.47313 | none | yes, 4.5 spreads outside |
+| pm_deg | 84.717 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.5975e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 44.343 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.48673 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.4 spreads outside |
 
 ### trim at ss_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34443 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43793 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.984 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.576 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34442 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43788 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.984 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.575 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.83039 | 0.805 | 0.80946 | 0.80852 | none | yes, 4.7 spreads outside |
-| vref_code32_v | 0.93286 | 0.90368 | 0.90924 | 0.9071 | none | yes, 4.2 spreads outside |
-| vref_code63_v | 1.0595 | 1.0254 | 1.0325 | 1.0286 | none | yes, 3.8 spreads outside |
+| vref_code0_v | 0.8312 | 0.80581 | 0.81033 | 0.80949 | none | yes, 4.6 spreads outside |
+| vref_code32_v | 0.93376 | 0.90457 | 0.91019 | 0.90818 | none | yes, 4.2 spreads outside |
+| vref_code63_v | 1.0605 | 1.0264 | 1.0336 | 1.0298 | none | yes, 3.7 spreads outside |
+
+### powerdown at ss_m40_2v0_rclow
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.00021152 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00011344 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7858 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.0015552 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | -0.0015552 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 39.565 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at ff_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 72.662 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.3724e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 59.294 | 63.872 | 63.18 | 64.101 | none | yes, 4.2 spreads outside |
+| pm_deg | 69.174 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.1806e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 57.322 | 62.168 | 61.1 | 62.772 | none | yes, 2.3 spreads outside |
 | beta | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 64.941 | 69.519 | 68.827 | 69.748 | none | yes, 4.2 spreads outside |
-| trip_v | 0.75324 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 50.755 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 63.734 | 69.844 | 70.183 | 68.467 | none | yes, 2.8 spreads outside |
-| a0_db | 63.734 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 4.5 spreads outside |
-| pm_deg (vdd=1.6) | 72.662 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 2.3724e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 59.294 | 63.299 | 63.18 | 62.477 | none | yes, 3.9 spreads outside |
+| a_normal_db | 62.969 | 67.815 | 66.747 | 68.418 | none | yes, 2.3 spreads outside |
+| trip_v | 0.75325 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 46.076 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 62.275 | 68.294 | 68.728 | 67.191 | none | yes, 3.2 spreads outside |
+| a0_db | 62.275 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 4.2 spreads outside |
+| pm_deg (vdd=1.6) | 69.174 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 2.1806e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 57.322 | 61.564 | 61.1 | 61.222 | none | yes, 8.1 spreads outside |
 | beta (vdd=1.6) | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 64.941 | 68.947 | 68.827 | 68.124 | none | yes, 3.9 spreads outside |
-| trip_v (vdd=1.6) | 0.75324 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 50.755 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 63.734 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 63.734 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 74.639 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.5331e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 61.117 | 65.469 | 65.05 | 65.495 | none | yes, 8.8 spreads outside |
+| a_normal_db (vdd=1.6) | 62.969 | 67.211 | 66.747 | 66.868 | none | yes, 8.1 spreads outside |
+| trip_v (vdd=1.6) | 0.75325 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 46.076 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 62.275 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 62.275 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 71.511 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.3413e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 59.465 | 63.974 | 63.268 | 64.301 | none | yes, 3.7 spreads outside |
 | beta (vtrim=0) | 0.58562 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 65.764 | 70.111 | 69.688 | 70.142 | none | yes, 8.6 spreads outside |
-| trip_v (vtrim=0) | 0.75324 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 50.733 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 63.751 | 69.846 | 70.17 | 68.459 | none | yes, 2.8 spreads outside |
-| a0_db (vtrim=0) | 63.751 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.4 spreads outside |
-| pm_deg (vtrim=63) | 74.334 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.2511e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 56.872 | 61.874 | 60.727 | 62.428 | none | yes, 2.3 spreads outside |
+| a_normal_db (vtrim=0) | 64.112 | 68.616 | 67.905 | 68.948 | none | yes, 3.6 spreads outside |
+| trip_v (vtrim=0) | 0.75325 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 46.05 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 62.282 | 68.291 | 68.714 | 67.185 | none | yes, 3.2 spreads outside |
+| a0_db (vtrim=0) | 62.282 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 4.4 spreads outside |
+| pm_deg (vtrim=63) | 69.466 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.0383e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 54.286 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46035 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 63.61 | 68.62 | 67.479 | 69.168 | none | yes, 2.3 spreads outside |
-| trip_v (vtrim=63) | 0.75324 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 50.787 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 63.715 | 69.836 | 70.186 | 68.471 | none | yes, 2.8 spreads outside |
-| a0_db (vtrim=63) | 63.61 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.4 spreads outside |
+| a_normal_db (vtrim=63) | 61.024 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.75325 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 46.119 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 62.266 | 68.293 | 68.733 | 67.192 | none | yes, 3.2 spreads outside |
+| a0_db (vtrim=63) | 61.024 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at ff_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 51.494 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 52.678 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 50.119 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 51.663 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 52.888 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 50.195 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at ff_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.4572 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.3 spreads outside |
-| vref_min | 0.87658 | 0.90361 | 0.90695 | 0.90209 | none | yes, 5.2 spreads outside |
-| vref_max | 0.88279 | 0.90665 | 0.90942 | 0.9071 | none | yes, 8.6 spreads outside |
-| tc_ppm | 56.493 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.8768 | 0.90369 | 0.90703 | 0.90243 | none | yes, 5.6 spreads outside |
+| vcore_min | 0.45766 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
+| vref_min | 0.87749 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.3 spreads outside |
+| vref_max | 0.88377 | 0.90753 | 0.91025 | 0.90818 | none | yes, 8.7 spreads outside |
+| tc_ppm | 57.082 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.87772 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.6 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.4572 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.3 spreads outside |
-| vref_min (vtrim=0) | 0.78137 | 0.80493 | 0.80748 | 0.80397 | none | yes, 6.4 spreads outside |
-| vref_max (vtrim=0) | 0.78681 | 0.80772 | 0.80976 | 0.80852 | none | yes, 10.2 spreads outside |
-| tc_ppm (vtrim=0) | 55.574 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.78154 | 0.80501 | 0.80756 | 0.80428 | none | yes, 6.9 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.91996 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
-| vcore_min (vtrim=63) | 0.4572 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.3 spreads outside |
-| vref_min (vtrim=63) | 0.99389 | 1.0254 | 1.0298 | 1.0231 | none | yes, 4.4 spreads outside |
-| vref_max (vtrim=63) | 1.0011 | 1.0288 | 1.0325 | 1.0286 | none | yes, 7.1 spreads outside |
-| tc_ppm (vtrim=63) | 57.662 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 0.99416 | 1.0254 | 1.0299 | 1.0234 | none | yes, 4.5 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.1684 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.45766 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
+| vref_min (vtrim=0) | 0.7822 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.5 spreads outside |
+| vref_max (vtrim=0) | 0.7877 | 0.8085 | 0.81052 | 0.80949 | none | yes, 10.3 spreads outside |
+| tc_ppm (vtrim=0) | 56.125 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.78238 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.0 spreads outside |
+| tc_shift_ppm (vtrim=0) | 0.9572 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.45766 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
+| vref_min (vtrim=63) | 0.99488 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.4 spreads outside |
+| vref_max (vtrim=63) | 1.0021 | 1.0299 | 1.0336 | 1.0298 | none | yes, 7.3 spreads outside |
+| tc_ppm (vtrim=63) | 58.324 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 0.99517 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.5 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.2419 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ff_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 17.988 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | no |
-| trim_low_mv | 18.008 | 18.502 | 18.989 | 18.571 | none | no |
-| trim_high_mv | 17.988 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.56239 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -17.726 | -18.209 | -18.684 | -18.279 | none | no |
-| offset_code63_mv | 17.705 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 17.965 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=0) | 17.965 | 18.476 | 18.96 | 18.544 | none | no |
-| trim_high_mv (vtrim=0) | 18.049 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.56266 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -17.682 | -18.183 | -18.655 | -18.252 | none | no |
-| offset_code63_mv (vtrim=0) | 17.765 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 17.902 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=63) | 18.068 | 18.537 | 19.028 | 18.606 | none | no |
-| trim_high_mv (vtrim=63) | 17.902 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.56198 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -17.786 | -18.244 | -18.723 | -18.314 | none | no |
-| offset_code63_mv (vtrim=63) | 17.619 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 19.828 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 19.868 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 19.828 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.62019 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -19.557 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 19.515 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 19.816 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 19.816 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 19.906 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.62059 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -19.504 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 19.593 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 19.711 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 19.943 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 19.711 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.61952 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -19.631 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 19.398 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at ff_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 9.4155e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.75324 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00053602 | -0.00022171 | -0.00017499 | -0.00026486 | none | yes, 3.0 spreads outside |
-| shift_high | 0.0010283 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -3.2043e-10 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.93621 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 0.85705 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 0.93621 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 9.4156e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.75325 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.00060013 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 5.8 spreads outside |
+| shift_high | 0.0011235 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -2.8992e-10 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 1.0974 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.0167 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.0974 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ff_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.45804 | 0.47125 | 0.474 | 0.47313 | none | yes, 4.8 spreads outside |
-| start_us (ramp=1e-05) | 7.4375 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.45804 | 0.47125 | 0.474 | 0.47313 | none | yes, 4.8 spreads outside |
+| vcore_v (ramp=0.001) | 0.45848 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.7 spreads outside |
+| start_us (ramp=1e-05) | 7.9875 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.45848 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.7 spreads outside |
 
 ### coreloop at ff_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.9 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 4.9857e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.448 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.45804 | 0.47125 | 0.474 | 0.47313 | none | yes, 4.8 spreads outside |
+| pm_deg | 84.559 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.1464e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 43.766 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.45848 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.7 spreads outside |
 
 ### trim at ff_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34041 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43126 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.856 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.37 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34034 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43105 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.854 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.365 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.78275 | 0.805 | 0.80946 | 0.80852 | none | yes, 5.0 spreads outside |
-| vref_code32_v | 0.87808 | 0.90368 | 0.90924 | 0.9071 | none | yes, 4.6 spreads outside |
-| vref_code63_v | 0.99548 | 1.0254 | 1.0325 | 1.0286 | none | yes, 4.2 spreads outside |
+| vref_code0_v | 0.78356 | 0.80581 | 0.81033 | 0.80949 | none | yes, 4.9 spreads outside |
+| vref_code32_v | 0.87896 | 0.90457 | 0.91019 | 0.90818 | none | yes, 4.6 spreads outside |
+| vref_code63_v | 0.99644 | 1.0264 | 1.0336 | 1.0298 | none | yes, 4.2 spreads outside |
+
+### powerdown at ff_85_1v6_rchigh
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.026444 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.039114 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7859 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.34662 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.34662 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 29.61 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at ff_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 73.18 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.5519e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 60.875 | 63.872 | 63.18 | 64.101 | none | yes, 2.5 spreads outside |
+| pm_deg | 69.949 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.3502e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 58.926 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 66.522 | 69.519 | 68.827 | 69.748 | none | yes, 2.5 spreads outside |
-| trip_v | 0.8985 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 54.111 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 64.209 | 69.844 | 70.183 | 68.467 | none | yes, 2.5 spreads outside |
-| a0_db | 64.209 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 4.0 spreads outside |
-| pm_deg (vdd=1.6) | 72.662 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 2.3724e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 59.294 | 63.299 | 63.18 | 62.477 | none | yes, 3.9 spreads outside |
+| a_normal_db | 64.572 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.89851 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 49.039 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 61.537 | 68.294 | 68.728 | 67.191 | none | yes, 3.7 spreads outside |
+| a0_db | 61.537 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 4.9 spreads outside |
+| pm_deg (vdd=1.6) | 69.174 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 2.1806e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 57.322 | 61.564 | 61.1 | 61.222 | none | yes, 8.1 spreads outside |
 | beta (vdd=1.6) | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 64.941 | 68.947 | 68.827 | 68.124 | none | yes, 3.9 spreads outside |
-| trip_v (vdd=1.6) | 0.75324 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 50.755 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 63.734 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 63.734 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 75.445 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.7245e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 62.637 | 65.469 | 65.05 | 65.495 | none | yes, 5.4 spreads outside |
+| a_normal_db (vdd=1.6) | 62.969 | 67.211 | 66.747 | 66.868 | none | yes, 8.1 spreads outside |
+| trip_v (vdd=1.6) | 0.75325 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 46.076 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 62.275 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 62.275 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 72.415 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.5177e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 60.967 | 63.974 | 63.268 | 64.301 | none | yes, 2.2 spreads outside |
 | beta (vtrim=0) | 0.58562 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 67.285 | 70.111 | 69.688 | 70.142 | none | yes, 5.3 spreads outside |
-| trip_v (vtrim=0) | 0.8985 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 54.091 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 64.178 | 69.846 | 70.17 | 68.459 | none | yes, 2.5 spreads outside |
-| a0_db (vtrim=0) | 64.178 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.1 spreads outside |
-| pm_deg (vtrim=63) | 75.472 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.4294e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 58.636 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 65.615 | 68.616 | 67.905 | 68.948 | none | yes, 2.2 spreads outside |
+| trip_v (vtrim=0) | 0.89851 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 49.016 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 61.497 | 68.291 | 68.714 | 67.185 | none | yes, 3.7 spreads outside |
+| a0_db (vtrim=0) | 61.497 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 5.1 spreads outside |
+| pm_deg (vtrim=63) | 71.051 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.2096e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 56.166 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46035 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 65.374 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.8985 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 54.139 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 64.231 | 69.836 | 70.186 | 68.471 | none | yes, 2.5 spreads outside |
-| a0_db (vtrim=63) | 64.231 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.8 spreads outside |
+| a_normal_db (vtrim=63) | 62.905 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.89851 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 49.075 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 61.571 | 68.293 | 68.733 | 67.192 | none | yes, 3.6 spreads outside |
+| a0_db (vtrim=63) | 61.571 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at ff_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 34.345 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | yes, 2.1 spreads outside |
-| psrr_db (vtrim=0) | 35.331 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | yes, 2.2 spreads outside |
-| psrr_db (vtrim=63) | 33.274 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | yes, 2.1 spreads outside |
+| psrr_db | 52.135 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 53.265 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 50.837 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at ff_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.4577 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.1 spreads outside |
-| vref_min | 0.8775 | 0.90361 | 0.90695 | 0.90209 | none | yes, 5.1 spreads outside |
-| vref_max | 0.88388 | 0.90665 | 0.90942 | 0.9071 | none | yes, 8.2 spreads outside |
-| tc_ppm | 58.085 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.87778 | 0.90369 | 0.90703 | 0.90243 | none | yes, 5.4 spreads outside |
+| vcore_min | 0.45818 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.0 spreads outside |
+| vref_min | 0.87848 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.1 spreads outside |
+| vref_max | 0.88484 | 0.90753 | 0.91025 | 0.90818 | none | yes, 8.3 spreads outside |
+| tc_ppm | 57.843 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.87872 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.4 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.4577 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.1 spreads outside |
-| vref_min (vtrim=0) | 0.78218 | 0.80493 | 0.80748 | 0.80397 | none | yes, 6.2 spreads outside |
-| vref_max (vtrim=0) | 0.78778 | 0.80772 | 0.80976 | 0.80852 | none | yes, 9.8 spreads outside |
-| tc_ppm (vtrim=0) | 57.154 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.78241 | 0.80501 | 0.80756 | 0.80428 | none | yes, 6.7 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.93137 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
-| vcore_min (vtrim=63) | 0.4577 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.1 spreads outside |
-| vref_min (vtrim=63) | 0.99494 | 1.0254 | 1.0298 | 1.0231 | none | yes, 4.2 spreads outside |
-| vref_max (vtrim=63) | 1.0023 | 1.0288 | 1.0325 | 1.0286 | none | yes, 6.7 spreads outside |
-| tc_ppm (vtrim=63) | 59.291 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 0.9953 | 1.0254 | 1.0299 | 1.0234 | none | yes, 4.3 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.2058 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.45818 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.0 spreads outside |
+| vref_min (vtrim=0) | 0.78307 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.2 spreads outside |
+| vref_max (vtrim=0) | 0.78865 | 0.8085 | 0.81052 | 0.80949 | none | yes, 9.8 spreads outside |
+| tc_ppm (vtrim=0) | 56.92 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.78325 | 0.80581 | 0.80836 | 0.80511 | none | yes, 6.7 spreads outside |
+| tc_shift_ppm (vtrim=0) | 0.92292 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.45818 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.0 spreads outside |
+| vref_min (vtrim=63) | 0.99602 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.2 spreads outside |
+| vref_max (vtrim=63) | 1.0034 | 1.0299 | 1.0336 | 1.0298 | none | yes, 6.9 spreads outside |
+| tc_ppm (vtrim=63) | 59.032 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 0.99633 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.3 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.1885 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ff_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 16.875 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | yes, 3.3 spreads outside |
-| trim_low_mv | 16.875 | 18.502 | 18.989 | 18.571 | none | yes, 3.3 spreads outside |
-| trim_high_mv | 16.893 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.5276 | 0.58378 | 0.60353 | 0.58208 | none | yes, 2.5 spreads outside |
-| offset_code0_mv | -16.611 | -18.209 | -18.684 | -18.279 | none | yes, 3.4 spreads outside |
-| offset_code63_mv | 16.628 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 16.839 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 3.4 spreads outside |
-| trim_low_mv (vtrim=0) | 16.839 | 18.476 | 18.96 | 18.544 | none | yes, 3.4 spreads outside |
-| trim_high_mv (vtrim=0) | 16.944 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.52782 | 0.58396 | 0.60376 | 0.58223 | none | yes, 2.5 spreads outside |
-| offset_code0_mv (vtrim=0) | -16.574 | -18.183 | -18.655 | -18.252 | none | yes, 3.4 spreads outside |
-| offset_code63_mv (vtrim=0) | 16.679 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 16.823 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 3.5 spreads outside |
-| trim_low_mv (vtrim=63) | 16.925 | 18.537 | 19.028 | 18.606 | none | yes, 3.3 spreads outside |
-| trim_high_mv (vtrim=63) | 16.823 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.52728 | 0.58351 | 0.60318 | 0.58187 | none | yes, 2.6 spreads outside |
-| offset_code0_mv (vtrim=63) | -16.661 | -18.244 | -18.723 | -18.314 | none | yes, 3.3 spreads outside |
-| offset_code63_mv (vtrim=63) | 16.558 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 18.668 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | yes, 2.3 spreads outside |
+| trim_low_mv | 18.668 | 20.48 | 21.184 | 20.419 | none | yes, 2.3 spreads outside |
+| trim_high_mv | 18.675 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.58344 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -18.375 | -20.154 | -20.843 | -20.097 | none | yes, 2.3 spreads outside |
+| offset_code63_mv | 18.381 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 18.624 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.3 spreads outside |
+| trim_low_mv (vtrim=0) | 18.624 | 20.449 | 21.15 | 20.388 | none | yes, 2.3 spreads outside |
+| trim_high_mv (vtrim=0) | 18.739 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.58375 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -18.331 | -20.123 | -20.808 | -20.067 | none | yes, 2.3 spreads outside |
+| offset_code63_mv (vtrim=0) | 18.445 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 18.581 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.4 spreads outside |
+| trim_low_mv (vtrim=63) | 18.73 | 20.522 | 21.233 | 20.459 | none | yes, 2.2 spreads outside |
+| trim_high_mv (vtrim=63) | 18.581 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.58293 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -18.437 | -20.197 | -20.892 | -20.137 | none | yes, 2.3 spreads outside |
+| offset_code63_mv (vtrim=63) | 18.287 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at ff_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 8.985e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.8985 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00047909 | -0.00022171 | -0.00017499 | -0.00026486 | none | yes, 2.4 spreads outside |
-| shift_high | 0.00098806 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | 1.1749e-09 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.59728 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 1.1129 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.1129 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 8.9851e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.89851 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.00053571 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.6 spreads outside |
+| shift_high | 0.0010835 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | 1.4191e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 0.67645 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.3425 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.3425 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ff_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.45801 | 0.47125 | 0.474 | 0.47313 | none | yes, 4.8 spreads outside |
-| start_us (ramp=1e-05) | 5.2625 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.45801 | 0.47125 | 0.474 | 0.47313 | none | yes, 4.8 spreads outside |
+| vcore_v (ramp=0.001) | 0.45898 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.6 spreads outside |
+| start_us (ramp=1e-05) | 6.0625 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.45898 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.6 spreads outside |
 
 ### coreloop at ff_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.654 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.0194e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.684 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.45801 | 0.47125 | 0.474 | 0.47313 | none | yes, 4.8 spreads outside |
+| pm_deg | 84.531 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.1556e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 43.83 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.45898 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.6 spreads outside |
 
 ### trim at ff_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34046 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43137 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.858 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.374 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.3404 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43121 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.856 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.369 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.7827 | 0.805 | 0.80946 | 0.80852 | none | yes, 5.0 spreads outside |
-| vref_code32_v | 0.87804 | 0.90368 | 0.90924 | 0.9071 | none | yes, 4.6 spreads outside |
-| vref_code63_v | 0.99547 | 1.0254 | 1.0325 | 1.0286 | none | yes, 4.2 spreads outside |
+| vref_code0_v | 0.78442 | 0.80581 | 0.81033 | 0.80949 | none | yes, 4.7 spreads outside |
+| vref_code32_v | 0.87994 | 0.90457 | 0.91019 | 0.90818 | none | yes, 4.4 spreads outside |
+| vref_code63_v | 0.99759 | 1.0264 | 1.0336 | 1.0298 | none | yes, 4.0 spreads outside |
+
+### powerdown at ff_85_2v0_rchigh
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.027444 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.031872 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7854 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.27756 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | -0.27756 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 30.584 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at sf_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 82.353 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 4.4191e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 65.912 | 63.872 | 63.18 | 64.101 | none | no |
+| pm_deg | 79.743 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 4.0713e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 64.409 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 71.559 | 69.519 | 68.827 | 69.748 | none | no |
-| trip_v | 0.59433 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 67.317 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 72.351 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 71.559 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 82.353 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 4.4191e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | yes, 2.5 spreads outside |
-| t0_db (vdd=1.6) | 65.912 | 63.299 | 63.18 | 62.477 | none | yes, 3.2 spreads outside |
+| a_normal_db | 70.057 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.59434 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 60.847 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 71.361 | 68.294 | 68.728 | 67.191 | none | no |
+| a0_db | 70.057 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 2.1 spreads outside |
+| pm_deg (vdd=1.6) | 79.743 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 4.0713e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 64.409 | 61.564 | 61.1 | 61.222 | none | yes, 6.1 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 71.559 | 68.947 | 68.827 | 68.124 | none | yes, 3.2 spreads outside |
-| trip_v (vdd=1.6) | 0.59433 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 67.317 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 72.351 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 71.559 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 84.33 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 4.7365e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 67.394 | 65.469 | 65.05 | 65.495 | none | yes, 4.3 spreads outside |
+| a_normal_db (vdd=1.6) | 70.057 | 67.211 | 66.747 | 66.868 | none | yes, 6.1 spreads outside |
+| trip_v (vdd=1.6) | 0.59434 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 60.847 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 71.361 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 70.057 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 81.645 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 4.3637e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 66.042 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58607 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 72.034 | 70.111 | 69.688 | 70.142 | none | yes, 4.2 spreads outside |
-| trip_v (vtrim=0) | 0.59433 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 67.304 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 72.35 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 72.034 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 82.979 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 4.2015e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 64.072 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 70.683 | 68.616 | 67.905 | 68.948 | none | no |
+| trip_v (vtrim=0) | 0.59434 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 60.833 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 71.361 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 70.683 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.2 spreads outside |
+| pm_deg (vtrim=63) | 80.149 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.8554e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 62.343 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45987 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 70.819 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.59433 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 67.335 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 72.35 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 70.819 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| a_normal_db (vtrim=63) | 69.09 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.59434 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 60.867 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 71.358 | 68.293 | 68.733 | 67.192 | none | no |
+| a0_db (vtrim=63) | 69.09 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at sf_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 49.959 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 50.996 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 48.806 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 50.769 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 51.819 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 49.592 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at sf_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.45647 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.5 spreads outside |
-| vref_min | 0.87553 | 0.90361 | 0.90695 | 0.90209 | none | yes, 5.5 spreads outside |
-| vref_max | 0.88281 | 0.90665 | 0.90942 | 0.9071 | none | yes, 8.6 spreads outside |
-| tc_ppm | 66.387 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.87714 | 0.90369 | 0.90703 | 0.90243 | none | yes, 5.5 spreads outside |
+| vcore_min | 0.45692 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
+| vref_min | 0.87648 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.5 spreads outside |
+| vref_max | 0.8837 | 0.90753 | 0.91025 | 0.90818 | none | yes, 8.8 spreads outside |
+| tc_ppm | 65.739 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.87807 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.5 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.45647 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.5 spreads outside |
-| vref_min (vtrim=0) | 0.77982 | 0.80493 | 0.80748 | 0.80397 | none | yes, 6.9 spreads outside |
-| vref_max (vtrim=0) | 0.78642 | 0.80772 | 0.80976 | 0.80852 | none | yes, 10.4 spreads outside |
-| tc_ppm (vtrim=0) | 67.533 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.78131 | 0.80501 | 0.80756 | 0.80428 | none | yes, 7.0 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.1464 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | yes, 3.2 spreads outside |
-| vcore_min (vtrim=63) | 0.45647 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.5 spreads outside |
-| vref_min (vtrim=63) | 0.99365 | 1.0254 | 1.0298 | 1.0231 | none | yes, 4.4 spreads outside |
-| vref_max (vtrim=63) | 1.0017 | 1.0288 | 1.0325 | 1.0286 | none | yes, 6.9 spreads outside |
-| tc_ppm (vtrim=63) | 64.898 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 0.99542 | 1.0254 | 1.0299 | 1.0234 | none | yes, 4.3 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.4892 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.45692 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
+| vref_min (vtrim=0) | 0.78068 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.9 spreads outside |
+| vref_max (vtrim=0) | 0.78722 | 0.8085 | 0.81052 | 0.80949 | none | yes, 10.5 spreads outside |
+| tc_ppm (vtrim=0) | 66.864 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.78214 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.1 spreads outside |
+| tc_shift_ppm (vtrim=0) | 1.1248 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.45692 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
+| vref_min (vtrim=63) | 0.99472 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.4 spreads outside |
+| vref_max (vtrim=63) | 1.0027 | 1.0299 | 1.0336 | 1.0298 | none | yes, 7.1 spreads outside |
+| tc_ppm (vtrim=63) | 64.22 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 0.99645 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.3 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.5188 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 19.054 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | no |
-| trim_low_mv | 19.054 | 18.502 | 18.989 | 18.571 | none | no |
-| trim_high_mv | 19.722 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.60576 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -18.749 | -18.209 | -18.684 | -18.279 | none | no |
-| offset_code63_mv | 19.414 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 19.034 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=0) | 19.034 | 18.476 | 18.96 | 18.544 | none | no |
-| trim_high_mv (vtrim=0) | 19.753 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.60592 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -18.729 | -18.183 | -18.655 | -18.252 | none | no |
-| offset_code63_mv (vtrim=0) | 19.444 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 19.08 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=63) | 19.08 | 18.537 | 19.028 | 18.606 | none | no |
-| trim_high_mv (vtrim=63) | 19.682 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.60553 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -18.775 | -18.244 | -18.723 | -18.314 | none | no |
-| offset_code63_mv (vtrim=63) | 19.373 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 21.144 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 21.144 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 21.863 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.67182 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -20.805 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 21.519 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 21.121 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 21.121 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 21.9 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.67204 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -20.782 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 21.556 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 21.175 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 21.175 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 21.812 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.6715 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -20.836 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 21.469 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at sf_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 7.4291e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.59433 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -2.1813e-05 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.0011564 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -1.0818e-08 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 1.0093 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 1.4174 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.4174 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 7.4293e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.59434 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -3.946e-05 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 3.3 spreads outside |
+| shift_high | 0.0012642 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -1.0452e-08 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 1.1539 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.5717 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.5717 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.4567 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.3 spreads outside |
-| start_us (ramp=1e-05) | 7.9875 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.4567 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.3 spreads outside |
+| vcore_v (ramp=0.001) | 0.45717 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
+| start_us (ramp=1e-05) | 11.488 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.45717 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
 
 ### coreloop at sf_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.036 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.0525e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.306 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.4567 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.3 spreads outside |
+| pm_deg | 84.665 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.2497e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 43.875 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.45717 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
 
 ### trim at sf_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34283 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43532 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.933 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.496 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34281 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43526 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.932 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.494 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.78027 | 0.805 | 0.80946 | 0.80852 | none | yes, 5.5 spreads outside |
-| vref_code32_v | 0.87605 | 0.90368 | 0.90924 | 0.9071 | none | yes, 5.0 spreads outside |
-| vref_code63_v | 0.99428 | 1.0254 | 1.0325 | 1.0286 | none | yes, 4.4 spreads outside |
+| vref_code0_v | 0.78114 | 0.80581 | 0.81033 | 0.80949 | none | yes, 5.5 spreads outside |
+| vref_code32_v | 0.87702 | 0.90457 | 0.91019 | 0.90818 | none | yes, 4.9 spreads outside |
+| vref_code63_v | 0.99537 | 1.0264 | 1.0336 | 1.0298 | none | yes, 4.3 spreads outside |
+
+### powerdown at sf_m40_1v6_rclow
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.00016718 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00010559 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.786 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.040543 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.040543 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 35.562 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at sf_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 80.444 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 4.8587e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 66.777 | 63.872 | 63.18 | 64.101 | none | yes, 2.9 spreads outside |
+| pm_deg | 78.15 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 4.4807e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 65.352 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 72.424 | 69.519 | 68.827 | 69.748 | none | yes, 2.9 spreads outside |
-| trip_v | 0.77077 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 73.866 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 72.479 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 72.424 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 2.8 spreads outside |
-| pm_deg (vdd=1.6) | 82.353 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 4.4191e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | yes, 2.5 spreads outside |
-| t0_db (vdd=1.6) | 65.912 | 63.299 | 63.18 | 62.477 | none | yes, 3.2 spreads outside |
+| a_normal_db | 70.999 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.77078 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 66.665 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 71.413 | 68.294 | 68.728 | 67.191 | none | no |
+| a0_db | 70.999 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.0 spreads outside |
+| pm_deg (vdd=1.6) | 79.743 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 4.0713e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 64.409 | 61.564 | 61.1 | 61.222 | none | yes, 6.1 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 71.559 | 68.947 | 68.827 | 68.124 | none | yes, 3.2 spreads outside |
-| trip_v (vdd=1.6) | 0.59433 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 67.317 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 72.351 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 71.559 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 82.141 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 5.1947e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | yes, 2.2 spreads outside |
-| t0_db (vtrim=0) | 68.168 | 65.469 | 65.05 | 65.495 | none | yes, 6.0 spreads outside |
+| a_normal_db (vdd=1.6) | 70.057 | 67.211 | 66.747 | 66.868 | none | yes, 6.1 spreads outside |
+| trip_v (vdd=1.6) | 0.59434 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 60.847 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 71.361 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 70.057 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 79.721 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 4.7921e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 66.876 | 63.974 | 63.268 | 64.301 | none | yes, 2.5 spreads outside |
 | beta (vtrim=0) | 0.58608 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 72.808 | 70.111 | 69.688 | 70.142 | none | yes, 5.9 spreads outside |
-| trip_v (vtrim=0) | 0.77077 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 73.853 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 72.475 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 72.475 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 83.948 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 4.6604e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 65.097 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 71.517 | 68.616 | 67.905 | 68.948 | none | yes, 2.5 spreads outside |
+| trip_v (vtrim=0) | 0.77078 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 66.652 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 71.409 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 71.409 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.8 spreads outside |
+| pm_deg (vtrim=63) | 81.244 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 4.2772e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 63.475 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45987 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 71.844 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.77077 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 73.882 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 72.482 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 71.844 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.8 spreads outside |
+| a_normal_db (vtrim=63) | 70.222 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.77078 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 66.683 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 71.418 | 68.293 | 68.733 | 67.192 | none | no |
+| a0_db (vtrim=63) | 70.222 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at sf_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 51.254 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 52.286 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 50.115 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 51.224 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 52.264 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 50.073 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at sf_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.45707 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.3 spreads outside |
-| vref_min | 0.87661 | 0.90361 | 0.90695 | 0.90209 | none | yes, 5.2 spreads outside |
-| vref_max | 0.88368 | 0.90665 | 0.90942 | 0.9071 | none | yes, 8.3 spreads outside |
-| tc_ppm | 64.386 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.87814 | 0.90369 | 0.90703 | 0.90243 | none | yes, 5.3 spreads outside |
+| vcore_min | 0.45752 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
+| vref_min | 0.87754 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.3 spreads outside |
+| vref_max | 0.88463 | 0.90753 | 0.91025 | 0.90818 | none | yes, 8.4 spreads outside |
+| tc_ppm | 64.456 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.87906 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.3 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.45707 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.3 spreads outside |
-| vref_min (vtrim=0) | 0.78078 | 0.80493 | 0.80748 | 0.80397 | none | yes, 6.6 spreads outside |
-| vref_max (vtrim=0) | 0.78719 | 0.80772 | 0.80976 | 0.80852 | none | yes, 10.1 spreads outside |
-| tc_ppm (vtrim=0) | 65.481 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.78219 | 0.80501 | 0.80756 | 0.80428 | none | yes, 6.7 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.0954 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | yes, 2.6 spreads outside |
-| vcore_min (vtrim=63) | 0.45707 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.3 spreads outside |
-| vref_min (vtrim=63) | 0.99489 | 1.0254 | 1.0298 | 1.0231 | none | yes, 4.2 spreads outside |
-| vref_max (vtrim=63) | 1.0027 | 1.0288 | 1.0325 | 1.0286 | none | yes, 6.6 spreads outside |
-| tc_ppm (vtrim=63) | 62.909 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 0.99656 | 1.0254 | 1.0299 | 1.0234 | none | yes, 4.1 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.4768 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.45752 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
+| vref_min (vtrim=0) | 0.78162 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.6 spreads outside |
+| vref_max (vtrim=0) | 0.78804 | 0.8085 | 0.81052 | 0.80949 | none | yes, 10.1 spreads outside |
+| tc_ppm (vtrim=0) | 65.568 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.78301 | 0.80581 | 0.80836 | 0.80511 | none | yes, 6.8 spreads outside |
+| tc_shift_ppm (vtrim=0) | 1.1121 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.45752 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
+| vref_min (vtrim=63) | 0.99593 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.2 spreads outside |
+| vref_max (vtrim=63) | 1.0038 | 1.0299 | 1.0336 | 1.0298 | none | yes, 6.8 spreads outside |
+| tc_ppm (vtrim=63) | 62.951 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 0.99758 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.1 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.5046 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 17.418 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | yes, 2.2 spreads outside |
-| trim_low_mv | 17.418 | 18.502 | 18.989 | 18.571 | none | yes, 2.2 spreads outside |
-| trim_high_mv | 17.971 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.55287 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -17.139 | -18.209 | -18.684 | -18.279 | none | yes, 2.3 spreads outside |
-| offset_code63_mv | 17.692 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 17.399 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.2 spreads outside |
-| trim_low_mv (vtrim=0) | 17.399 | 18.476 | 18.96 | 18.544 | none | yes, 2.2 spreads outside |
-| trim_high_mv (vtrim=0) | 17.999 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.553 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -17.121 | -18.183 | -18.655 | -18.252 | none | yes, 2.2 spreads outside |
-| offset_code63_mv (vtrim=0) | 17.719 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 17.442 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.2 spreads outside |
-| trim_low_mv (vtrim=63) | 17.442 | 18.537 | 19.028 | 18.606 | none | yes, 2.2 spreads outside |
-| trim_high_mv (vtrim=63) | 17.936 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.55268 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -17.163 | -18.244 | -18.723 | -18.314 | none | yes, 2.3 spreads outside |
-| offset_code63_mv (vtrim=63) | 17.656 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 19.354 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 19.354 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 19.947 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.61394 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -19.044 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 19.635 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 19.333 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 19.333 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 19.98 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.61412 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -19.022 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 19.668 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 19.382 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 19.382 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 19.903 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.61369 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -19.072 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 19.591 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at sf_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 7.7077e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.77077 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -6.8612e-06 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.0010667 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -9.8419e-09 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.77191 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 1.4242 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.4242 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 7.7078e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.77078 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -2.0661e-05 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 3.7 spreads outside |
+| shift_high | 0.0011691 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -9.4757e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 0.88418 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.5946 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.5946 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.45734 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.1 spreads outside |
-| start_us (ramp=1e-05) | 5.7125 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.45734 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.1 spreads outside |
+| vcore_v (ramp=0.001) | 0.45779 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.0 spreads outside |
+| start_us (ramp=1e-05) | 7.2375 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.45779 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.0 spreads outside |
 
 ### coreloop at sf_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.926 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.2023e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.96 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.45734 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.1 spreads outside |
+| pm_deg | 84.569 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.4046e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 44.133 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.45779 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.0 spreads outside |
 
 ### trim at sf_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34284 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43535 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.934 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.496 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34282 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.4353 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.933 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.495 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.78129 | 0.805 | 0.80946 | 0.80852 | none | yes, 5.3 spreads outside |
-| vref_code32_v | 0.8772 | 0.90368 | 0.90924 | 0.9071 | none | yes, 4.8 spreads outside |
-| vref_code63_v | 0.99559 | 1.0254 | 1.0325 | 1.0286 | none | yes, 4.2 spreads outside |
+| vref_code0_v | 0.78214 | 0.80581 | 0.81033 | 0.80949 | none | yes, 5.2 spreads outside |
+| vref_code32_v | 0.87815 | 0.90457 | 0.91019 | 0.90818 | none | yes, 4.7 spreads outside |
+| vref_code63_v | 0.99666 | 1.0264 | 1.0336 | 1.0298 | none | yes, 4.1 spreads outside |
+
+### powerdown at sf_m40_2v0_rclow
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.00020998 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00010961 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7853 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.029626 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.029626 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 37.362 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at sf_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 72.076 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.6688e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 64.035 | 63.872 | 63.18 | 64.101 | none | no |
+| pm_deg | 69.535 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.4174e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 62.496 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 69.682 | 69.519 | 68.827 | 69.748 | none | no |
-| trip_v | 0.65939 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 65.766 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 65.065 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 65.065 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 3.2 spreads outside |
-| pm_deg (vdd=1.6) | 72.076 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 3.6688e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 64.035 | 63.299 | 63.18 | 62.477 | none | no |
+| a_normal_db | 68.143 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.65941 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 59.812 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 63.526 | 68.294 | 68.728 | 67.191 | none | yes, 2.4 spreads outside |
+| a0_db | 63.526 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.0 spreads outside |
+| pm_deg (vdd=1.6) | 69.535 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 3.4174e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 62.496 | 61.564 | 61.1 | 61.222 | none | yes, 2.0 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 69.682 | 68.947 | 68.827 | 68.124 | none | no |
-| trip_v (vdd=1.6) | 0.65939 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 65.766 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 65.065 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 65.065 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 72.994 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.9014e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 65.582 | 65.469 | 65.05 | 65.495 | none | no |
+| a_normal_db (vdd=1.6) | 68.143 | 67.211 | 66.747 | 66.868 | none | yes, 2.0 spreads outside |
+| trip_v (vdd=1.6) | 0.65941 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 59.812 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 63.526 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 63.526 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 70.497 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.6407e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 64.217 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58599 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 70.225 | 70.111 | 69.688 | 70.142 | none | no |
-| trip_v (vtrim=0) | 0.65939 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 65.751 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 65.062 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 65.062 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.4 spreads outside |
-| pm_deg (vtrim=63) | 74.38 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.5072e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 62.065 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 68.859 | 68.616 | 67.905 | 68.948 | none | no |
+| trip_v (vtrim=0) | 0.65941 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 59.795 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 63.522 | 68.291 | 68.714 | 67.185 | none | yes, 2.4 spreads outside |
+| a0_db (vtrim=0) | 63.522 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.3 spreads outside |
+| pm_deg (vtrim=63) | 71.351 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.2486e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 60.262 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45996 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 68.81 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.65939 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 65.787 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 65.069 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 65.069 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.1 spreads outside |
+| a_normal_db (vtrim=63) | 67.008 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.65941 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 59.836 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 63.531 | 68.293 | 68.733 | 67.192 | none | yes, 2.4 spreads outside |
+| a0_db (vtrim=63) | 63.531 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at sf_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 52.093 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 53.157 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 50.89 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 52.339 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 53.418 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 51.106 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at sf_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.45647 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.5 spreads outside |
-| vref_min | 0.87553 | 0.90361 | 0.90695 | 0.90209 | none | yes, 5.5 spreads outside |
-| vref_max | 0.88281 | 0.90665 | 0.90942 | 0.9071 | none | yes, 8.6 spreads outside |
-| tc_ppm | 66.387 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.87714 | 0.90369 | 0.90703 | 0.90243 | none | yes, 5.5 spreads outside |
+| vcore_min | 0.45692 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
+| vref_min | 0.87648 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.5 spreads outside |
+| vref_max | 0.8837 | 0.90753 | 0.91025 | 0.90818 | none | yes, 8.8 spreads outside |
+| tc_ppm | 65.739 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.87807 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.5 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.45647 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.5 spreads outside |
-| vref_min (vtrim=0) | 0.77982 | 0.80493 | 0.80748 | 0.80397 | none | yes, 6.9 spreads outside |
-| vref_max (vtrim=0) | 0.78642 | 0.80772 | 0.80976 | 0.80852 | none | yes, 10.4 spreads outside |
-| tc_ppm (vtrim=0) | 67.533 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.78131 | 0.80501 | 0.80756 | 0.80428 | none | yes, 7.0 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.1464 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | yes, 3.2 spreads outside |
-| vcore_min (vtrim=63) | 0.45647 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.5 spreads outside |
-| vref_min (vtrim=63) | 0.99365 | 1.0254 | 1.0298 | 1.0231 | none | yes, 4.4 spreads outside |
-| vref_max (vtrim=63) | 1.0017 | 1.0288 | 1.0325 | 1.0286 | none | yes, 6.9 spreads outside |
-| tc_ppm (vtrim=63) | 64.898 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 0.99542 | 1.0254 | 1.0299 | 1.0234 | none | yes, 4.3 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.4892 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.45692 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
+| vref_min (vtrim=0) | 0.78068 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.9 spreads outside |
+| vref_max (vtrim=0) | 0.78722 | 0.8085 | 0.81052 | 0.80949 | none | yes, 10.5 spreads outside |
+| tc_ppm (vtrim=0) | 66.864 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.78214 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.1 spreads outside |
+| tc_shift_ppm (vtrim=0) | 1.1248 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.45692 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
+| vref_min (vtrim=63) | 0.99472 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.4 spreads outside |
+| vref_max (vtrim=63) | 1.0027 | 1.0299 | 1.0336 | 1.0298 | none | yes, 7.1 spreads outside |
+| tc_ppm (vtrim=63) | 64.22 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 0.99645 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.3 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.5188 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 18.698 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | no |
-| trim_low_mv | 18.698 | 18.502 | 18.989 | 18.571 | none | no |
-| trim_high_mv | 18.82 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.58617 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -18.404 | -18.209 | -18.684 | -18.279 | none | no |
-| offset_code63_mv | 18.525 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 18.672 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=0) | 18.672 | 18.476 | 18.96 | 18.544 | none | no |
-| trim_high_mv (vtrim=0) | 18.856 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.58633 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -18.378 | -18.183 | -18.655 | -18.252 | none | no |
-| offset_code63_mv (vtrim=0) | 18.561 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 18.732 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=63) | 18.732 | 18.537 | 19.028 | 18.606 | none | no |
-| trim_high_mv (vtrim=63) | 18.771 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.58593 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -18.438 | -18.244 | -18.723 | -18.314 | none | no |
-| offset_code63_mv (vtrim=63) | 18.476 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 20.573 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 20.573 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 20.725 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.64522 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -20.25 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 20.399 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 20.544 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 20.544 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 20.769 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.64544 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -20.22 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 20.443 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 20.614 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 20.614 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 20.663 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.64489 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -20.29 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 20.338 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at sf_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 8.2424e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.65939 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00028391 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.00092236 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -2.5177e-09 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.76716 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 0.98633 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 0.98633 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 8.2426e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.6594 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.00030532 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
+| shift_high | 0.0010212 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -2.8534e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 0.85874 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.1189 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.1189 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.46044 | 0.47125 | 0.474 | 0.47313 | none | yes, 3.9 spreads outside |
-| start_us (ramp=1e-05) | 5.8875 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.46044 | 0.47125 | 0.474 | 0.47313 | none | yes, 3.9 spreads outside |
+| vcore_v (ramp=0.001) | 0.46086 | 0.47168 | 0.47447 | 0.47365 | none | yes, 3.9 spreads outside |
+| start_us (ramp=1e-05) | 6.9375 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.46086 | 0.47168 | 0.47447 | 0.47365 | none | yes, 3.9 spreads outside |
 
 ### coreloop at sf_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 83.708 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 8.4097e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.7 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.46044 | 0.47125 | 0.474 | 0.47313 | none | yes, 3.9 spreads outside |
+| pm_deg | 83.281 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 8.6527e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 44.042 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.46086 | 0.47168 | 0.47447 | 0.47365 | none | yes, 3.9 spreads outside |
 
 ### trim at sf_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34237 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43452 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.919 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.471 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34234 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43444 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.918 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.469 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.78642 | 0.805 | 0.80946 | 0.80852 | none | yes, 4.2 spreads outside |
-| vref_code32_v | 0.88281 | 0.90368 | 0.90924 | 0.9071 | none | yes, 3.8 spreads outside |
-| vref_code63_v | 1.0017 | 1.0254 | 1.0325 | 1.0286 | none | yes, 3.3 spreads outside |
+| vref_code0_v | 0.78722 | 0.80581 | 0.81033 | 0.80949 | none | yes, 4.1 spreads outside |
+| vref_code32_v | 0.8837 | 0.90457 | 0.91019 | 0.90818 | none | yes, 3.7 spreads outside |
+| vref_code63_v | 1.0027 | 1.0264 | 1.0336 | 1.0298 | none | yes, 3.3 spreads outside |
+
+### powerdown at sf_85_1v6_rclow
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.001007 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00051635 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7854 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.2751 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.2751 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 39.138 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at sf_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 71.624 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.9181e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 64.892 | 63.872 | 63.18 | 64.101 | none | no |
+| pm_deg | 69.256 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.6542e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 63.395 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 70.539 | 69.519 | 68.827 | 69.748 | none | no |
-| trip_v | 0.82025 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 70.082 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 65.015 | 69.844 | 70.183 | 68.467 | none | yes, 2.0 spreads outside |
-| a0_db | 65.015 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 3.3 spreads outside |
-| pm_deg (vdd=1.6) | 72.076 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 3.6688e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 64.035 | 63.299 | 63.18 | 62.477 | none | no |
+| a_normal_db | 69.043 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.82027 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 63.644 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 63.244 | 68.294 | 68.728 | 67.191 | none | yes, 2.6 spreads outside |
+| a0_db | 63.244 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.3 spreads outside |
+| pm_deg (vdd=1.6) | 69.535 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 3.4174e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 62.496 | 61.564 | 61.1 | 61.222 | none | yes, 2.0 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 69.682 | 68.947 | 68.827 | 68.124 | none | no |
-| trip_v (vdd=1.6) | 0.65939 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 65.766 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 65.065 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 65.065 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 72.921 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 4.1688e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 66.353 | 65.469 | 65.05 | 65.495 | none | no |
+| a_normal_db (vdd=1.6) | 68.143 | 67.211 | 66.747 | 66.868 | none | yes, 2.0 spreads outside |
+| trip_v (vdd=1.6) | 0.65941 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 59.812 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 63.526 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 63.526 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 70.534 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.8921e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 65.016 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58599 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 70.996 | 70.111 | 69.688 | 70.142 | none | no |
-| trip_v (vtrim=0) | 0.82025 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 70.067 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 65.011 | 69.846 | 70.17 | 68.459 | none | yes, 2.0 spreads outside |
-| a0_db (vtrim=0) | 65.011 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.5 spreads outside |
-| pm_deg (vtrim=63) | 74.58 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.7497e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 63.111 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 69.658 | 68.616 | 67.905 | 68.948 | none | no |
+| trip_v (vtrim=0) | 0.82027 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 63.629 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 63.239 | 68.291 | 68.714 | 67.185 | none | yes, 2.6 spreads outside |
+| a0_db (vtrim=0) | 63.239 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.6 spreads outside |
+| pm_deg (vtrim=63) | 71.737 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.4782e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 61.375 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45996 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 69.856 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.82025 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 70.101 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 65.019 | 69.836 | 70.186 | 68.471 | none | yes, 2.0 spreads outside |
-| a0_db (vtrim=63) | 65.019 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.2 spreads outside |
+| a_normal_db (vtrim=63) | 68.121 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.82027 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 63.666 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 63.249 | 68.293 | 68.733 | 67.192 | none | yes, 2.6 spreads outside |
+| a0_db (vtrim=63) | 63.249 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at sf_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 62.342 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 63.466 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 61.071 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 52.941 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 53.996 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 51.766 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at sf_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.45707 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.3 spreads outside |
-| vref_min | 0.87661 | 0.90361 | 0.90695 | 0.90209 | none | yes, 5.2 spreads outside |
-| vref_max | 0.88368 | 0.90665 | 0.90942 | 0.9071 | none | yes, 8.3 spreads outside |
-| tc_ppm | 64.386 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.87814 | 0.90369 | 0.90703 | 0.90243 | none | yes, 5.3 spreads outside |
+| vcore_min | 0.45752 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
+| vref_min | 0.87754 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.3 spreads outside |
+| vref_max | 0.88463 | 0.90753 | 0.91025 | 0.90818 | none | yes, 8.4 spreads outside |
+| tc_ppm | 64.456 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.87906 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.3 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.45707 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.3 spreads outside |
-| vref_min (vtrim=0) | 0.78078 | 0.80493 | 0.80748 | 0.80397 | none | yes, 6.6 spreads outside |
-| vref_max (vtrim=0) | 0.78719 | 0.80772 | 0.80976 | 0.80852 | none | yes, 10.1 spreads outside |
-| tc_ppm (vtrim=0) | 65.481 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.78219 | 0.80501 | 0.80756 | 0.80428 | none | yes, 6.7 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.0954 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | yes, 2.6 spreads outside |
-| vcore_min (vtrim=63) | 0.45707 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.3 spreads outside |
-| vref_min (vtrim=63) | 0.99489 | 1.0254 | 1.0298 | 1.0231 | none | yes, 4.2 spreads outside |
-| vref_max (vtrim=63) | 1.0027 | 1.0288 | 1.0325 | 1.0286 | none | yes, 6.6 spreads outside |
-| tc_ppm (vtrim=63) | 62.909 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 0.99656 | 1.0254 | 1.0299 | 1.0234 | none | yes, 4.1 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.4768 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.45752 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
+| vref_min (vtrim=0) | 0.78162 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.6 spreads outside |
+| vref_max (vtrim=0) | 0.78804 | 0.8085 | 0.81052 | 0.80949 | none | yes, 10.1 spreads outside |
+| tc_ppm (vtrim=0) | 65.568 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.78301 | 0.80581 | 0.80836 | 0.80511 | none | yes, 6.8 spreads outside |
+| tc_shift_ppm (vtrim=0) | 1.1121 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.45752 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
+| vref_min (vtrim=63) | 0.99593 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.2 spreads outside |
+| vref_max (vtrim=63) | 1.0038 | 1.0299 | 1.0336 | 1.0298 | none | yes, 6.8 spreads outside |
+| tc_ppm (vtrim=63) | 62.951 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 0.99758 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.1 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.5046 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 17.58 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | no |
-| trim_low_mv | 17.58 | 18.502 | 18.989 | 18.571 | none | no |
-| trim_high_mv | 17.672 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.55077 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -17.304 | -18.209 | -18.684 | -18.279 | none | no |
-| offset_code63_mv | 17.395 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 17.556 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=0) | 17.556 | 18.476 | 18.96 | 18.544 | none | no |
-| trim_high_mv (vtrim=0) | 17.704 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.55091 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -17.28 | -18.183 | -18.655 | -18.252 | none | no |
-| offset_code63_mv (vtrim=0) | 17.427 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 17.611 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=63) | 17.611 | 18.537 | 19.028 | 18.606 | none | no |
-| trim_high_mv (vtrim=63) | 17.628 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.55058 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -17.335 | -18.244 | -18.723 | -18.314 | none | no |
-| offset_code63_mv (vtrim=63) | 17.351 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 19.37 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 19.37 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 19.491 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.60715 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -19.065 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 19.185 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 19.343 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 19.343 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 19.53 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.60733 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -19.038 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 19.224 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 19.407 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 19.407 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 19.437 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.60688 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -19.102 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 19.131 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at sf_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 8.2025e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.82025 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00026319 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.00086869 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -9.9182e-10 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.51952 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 1.1555 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.1555 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 8.2027e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.82027 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.0002813 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
+| shift_high | 0.00096526 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -1.297e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 0.57143 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.32 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.32 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.46091 | 0.47125 | 0.474 | 0.47313 | none | yes, 3.8 spreads outside |
-| start_us (ramp=1e-05) | 3.9125 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.46091 | 0.47125 | 0.474 | 0.47313 | none | yes, 3.8 spreads outside |
+| vcore_v (ramp=0.001) | 0.46136 | 0.47168 | 0.47447 | 0.47365 | none | yes, 3.7 spreads outside |
+| start_us (ramp=1e-05) | 4.7375 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.46136 | 0.47168 | 0.47447 | 0.47365 | none | yes, 3.7 spreads outside |
 
 ### coreloop at sf_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 83.455 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 8.4838e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.982 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.46091 | 0.47125 | 0.474 | 0.47313 | none | yes, 3.8 spreads outside |
+| pm_deg | 83.177 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 8.73e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 44.185 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.46136 | 0.47168 | 0.47447 | 0.47365 | none | yes, 3.7 spreads outside |
 
 ### trim at sf_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34239 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43456 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.919 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.472 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34236 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43449 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.918 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.47 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.78719 | 0.805 | 0.80946 | 0.80852 | none | yes, 4.0 spreads outside |
-| vref_code32_v | 0.88368 | 0.90368 | 0.90924 | 0.9071 | none | yes, 3.6 spreads outside |
-| vref_code63_v | 1.0027 | 1.0254 | 1.0325 | 1.0286 | none | yes, 3.2 spreads outside |
+| vref_code0_v | 0.78804 | 0.80581 | 0.81033 | 0.80949 | none | yes, 3.9 spreads outside |
+| vref_code32_v | 0.88463 | 0.90457 | 0.91019 | 0.90818 | none | yes, 3.5 spreads outside |
+| vref_code63_v | 1.0038 | 1.0264 | 1.0336 | 1.0298 | none | yes, 3.1 spreads outside |
+
+### powerdown at sf_85_2v0_rclow
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.0011608 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00047005 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7851 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.25749 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.25749 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 40.505 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at sf_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.689 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.0105e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 62.373 | 63.872 | 63.18 | 64.101 | none | no |
+| pm_deg | 81.816 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.7107e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 60.245 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 68.021 | 69.519 | 68.827 | 69.748 | none | no |
-| trip_v | 0.59437 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 52.853 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 69.894 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 68.021 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 85.689 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 3.0105e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 62.373 | 63.299 | 63.18 | 62.477 | none | no |
+| a_normal_db | 65.892 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.59438 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 47.505 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 68.044 | 68.294 | 68.728 | 67.191 | none | no |
+| a0_db | 65.892 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vdd=1.6) | 81.816 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 2.7107e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 60.245 | 61.564 | 61.1 | 61.222 | none | no |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 68.021 | 68.947 | 68.827 | 68.124 | none | no |
-| trip_v (vdd=1.6) | 0.59437 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 52.853 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 69.894 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 68.021 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 87.083 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.2275e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 64.231 | 65.469 | 65.05 | 65.495 | none | no |
+| a_normal_db (vdd=1.6) | 65.892 | 67.211 | 66.747 | 66.868 | none | no |
+| trip_v (vdd=1.6) | 0.59438 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 47.505 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 68.044 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 65.892 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 83.517 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.9182e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 62.411 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58601 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 68.873 | 70.111 | 69.688 | 70.142 | none | no |
-| trip_v (vtrim=0) | 0.59437 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 52.835 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 69.885 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 68.873 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 85.421 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.8407e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 59.956 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 67.053 | 68.616 | 67.905 | 68.948 | none | no |
+| trip_v (vtrim=0) | 0.59438 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 47.484 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 68.028 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 67.053 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vtrim=63) | 80.569 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.5291e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 57.282 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45992 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 66.702 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.59437 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 52.879 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 69.894 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 66.702 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| a_normal_db (vtrim=63) | 64.028 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.59438 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 47.538 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 68.043 | 68.293 | 68.733 | 67.192 | none | no |
+| a0_db (vtrim=63) | 64.028 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at sf_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 49.026 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 50.087 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 47.829 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 49.457 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 50.547 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 48.198 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at sf_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.44385 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.6 spreads outside |
-| vref_min | 0.8511 | 0.90361 | 0.90695 | 0.90209 | none | yes, 10.5 spreads outside |
-| vref_max | 0.85354 | 0.90665 | 0.90942 | 0.9071 | none | yes, 19.2 spreads outside |
-| tc_ppm | 22.921 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.85114 | 0.90369 | 0.90703 | 0.90243 | none | yes, 11.1 spreads outside |
+| vcore_min | 0.44431 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.6 spreads outside |
+| vref_min | 0.85201 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.6 spreads outside |
+| vref_max | 0.85451 | 0.90753 | 0.91025 | 0.90818 | none | yes, 19.5 spreads outside |
+| tc_ppm | 23.394 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.85205 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.2 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.44385 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.6 spreads outside |
-| vref_min (vtrim=0) | 0.75819 | 0.80493 | 0.80748 | 0.80397 | none | yes, 13.0 spreads outside |
-| vref_max (vtrim=0) | 0.76031 | 0.80772 | 0.80976 | 0.80852 | none | yes, 23.2 spreads outside |
-| tc_ppm (vtrim=0) | 22.348 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.75823 | 0.80501 | 0.80756 | 0.80428 | none | yes, 14.0 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.5738 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | yes, 2.9 spreads outside |
-| vcore_min (vtrim=63) | 0.44385 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.6 spreads outside |
-| vref_min (vtrim=63) | 0.96572 | 1.0254 | 1.0298 | 1.0231 | none | yes, 8.6 spreads outside |
-| vref_max (vtrim=63) | 0.96858 | 1.0288 | 1.0325 | 1.0286 | none | yes, 15.4 spreads outside |
-| tc_ppm (vtrim=63) | 23.648 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 0.96575 | 1.0254 | 1.0299 | 1.0234 | none | yes, 8.9 spreads outside |
-| tc_shift_ppm (vtrim=63) | 0.72627 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.44431 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.6 spreads outside |
+| vref_min (vtrim=0) | 0.75902 | 0.80574 | 0.80829 | 0.8048 | none | yes, 13.1 spreads outside |
+| vref_max (vtrim=0) | 0.76119 | 0.8085 | 0.81052 | 0.80949 | none | yes, 23.4 spreads outside |
+| tc_ppm (vtrim=0) | 22.799 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.75906 | 0.80581 | 0.80836 | 0.80511 | none | yes, 14.2 spreads outside |
+| tc_shift_ppm (vtrim=0) | 0.59451 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.44431 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.6 spreads outside |
+| vref_min (vtrim=63) | 0.96672 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.6 spreads outside |
+| vref_max (vtrim=63) | 0.96964 | 1.0299 | 1.0336 | 1.0298 | none | yes, 15.8 spreads outside |
+| tc_ppm (vtrim=63) | 24.162 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 0.96674 | 1.0264 | 1.0309 | 1.0244 | none | yes, 8.9 spreads outside |
+| tc_shift_ppm (vtrim=63) | 0.76792 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 17.835 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | no |
-| trim_low_mv | 17.835 | 18.502 | 18.989 | 18.571 | none | no |
-| trim_high_mv | 18.38 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.56575 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -17.55 | -18.209 | -18.684 | -18.279 | none | no |
-| offset_code63_mv | 18.092 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 17.807 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=0) | 17.807 | 18.476 | 18.96 | 18.544 | none | no |
-| trim_high_mv (vtrim=0) | 18.424 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.56599 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -17.521 | -18.183 | -18.655 | -18.252 | none | no |
-| offset_code63_mv (vtrim=0) | 18.136 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 17.874 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=63) | 17.874 | 18.537 | 19.028 | 18.606 | none | no |
-| trim_high_mv (vtrim=63) | 18.318 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.56539 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -17.589 | -18.244 | -18.723 | -18.314 | none | no |
-| offset_code63_mv (vtrim=63) | 18.03 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 19.923 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 19.923 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 20.479 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.63111 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -19.603 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 20.156 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 19.888 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 19.888 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 20.537 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.63146 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -19.569 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 20.214 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 19.973 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 19.973 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 20.392 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.63053 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -19.653 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 20.07 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at sf_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 7.4297e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.59437 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.0002455 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.0012561 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -7.9498e-09 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 1.3349 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 1.6898 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.6898 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 7.4298e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.59438 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.00030197 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
+| shift_high | 0.001369 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -7.4921e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 1.6584 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.8911 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.8911 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.44501 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.5 spreads outside |
-| start_us (ramp=1e-05) | 11.287 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.44501 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.5 spreads outside |
+| vcore_v (ramp=0.001) | 0.44549 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
+| start_us (ramp=1e-05) | 16.238 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.44549 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
 
 ### coreloop at sf_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 86.084 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.4012e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.106 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.44501 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.5 spreads outside |
+| pm_deg | 85.804 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.5343e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 43.534 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.44549 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
 
 ### trim at sf_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34249 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43471 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.922 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.477 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34244 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43455 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.921 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.473 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.76031 | 0.805 | 0.80946 | 0.80852 | none | yes, 10.0 spreads outside |
-| vref_code32_v | 0.85354 | 0.90368 | 0.90924 | 0.9071 | none | yes, 9.0 spreads outside |
-| vref_code63_v | 0.96857 | 1.0254 | 1.0325 | 1.0286 | none | yes, 8.0 spreads outside |
+| vref_code0_v | 0.76119 | 0.80581 | 0.81033 | 0.80949 | none | yes, 9.9 spreads outside |
+| vref_code32_v | 0.85451 | 0.90457 | 0.91019 | 0.90818 | none | yes, 8.9 spreads outside |
+| vref_code63_v | 0.96964 | 1.0264 | 1.0336 | 1.0298 | none | yes, 7.9 spreads outside |
+
+### powerdown at sf_m40_1v6_rchigh
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.00016508 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00014023 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.786 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.080658 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.080658 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 26.162 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at sf_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.027 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.311e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 63.517 | 63.872 | 63.18 | 64.101 | none | no |
+| pm_deg | 80.719 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.9933e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 61.565 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 69.164 | 69.519 | 68.827 | 69.748 | none | no |
-| trip_v | 0.77081 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 57.746 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 69.213 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 69.164 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 85.689 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 3.0105e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 62.373 | 63.299 | 63.18 | 62.477 | none | no |
+| a_normal_db | 67.212 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.77082 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 51.829 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 67.576 | 68.294 | 68.728 | 67.191 | none | no |
+| a0_db | 67.212 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vdd=1.6) | 81.816 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 2.7107e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 60.245 | 61.564 | 61.1 | 61.222 | none | no |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 68.021 | 68.947 | 68.827 | 68.124 | none | no |
-| trip_v (vdd=1.6) | 0.59437 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 52.853 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 69.894 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 68.021 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 86.819 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.5619e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 65.233 | 65.469 | 65.05 | 65.495 | none | no |
+| a_normal_db (vdd=1.6) | 65.892 | 67.211 | 66.747 | 66.868 | none | no |
+| trip_v (vdd=1.6) | 0.59438 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 47.505 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 68.044 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 65.892 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 83.512 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.2241e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 63.533 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58601 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 69.875 | 70.111 | 69.688 | 70.142 | none | no |
-| trip_v (vtrim=0) | 0.77081 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 57.73 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 69.201 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 69.201 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 87.044 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.1668e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 61.345 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 68.175 | 68.616 | 67.905 | 68.948 | none | no |
+| trip_v (vtrim=0) | 0.77082 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 51.81 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 67.561 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 67.561 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vtrim=63) | 82.722 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.8313e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 58.969 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45992 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 68.091 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.77081 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 57.77 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 69.227 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 68.091 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| a_normal_db (vtrim=63) | 65.715 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.77082 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 51.857 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 67.593 | 68.293 | 68.733 | 67.192 | none | no |
+| a0_db (vtrim=63) | 65.715 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at sf_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 50.183 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 51.232 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 49.014 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 50.117 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 51.184 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 48.912 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at sf_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.44447 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.3 spreads outside |
-| vref_min | 0.85224 | 0.90361 | 0.90695 | 0.90209 | none | yes, 10.3 spreads outside |
-| vref_max | 0.85484 | 0.90665 | 0.90942 | 0.9071 | none | yes, 18.7 spreads outside |
-| tc_ppm | 24.392 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.85226 | 0.90369 | 0.90703 | 0.90243 | none | yes, 10.9 spreads outside |
+| vcore_min | 0.44492 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.3 spreads outside |
+| vref_min | 0.85316 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.3 spreads outside |
+| vref_max | 0.8558 | 0.90753 | 0.91025 | 0.90818 | none | yes, 19.0 spreads outside |
+| tc_ppm | 24.743 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.85318 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.0 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.44447 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.3 spreads outside |
-| vref_min (vtrim=0) | 0.7592 | 0.80493 | 0.80748 | 0.80397 | none | yes, 12.8 spreads outside |
-| vref_max (vtrim=0) | 0.76146 | 0.80772 | 0.80976 | 0.80852 | none | yes, 22.7 spreads outside |
-| tc_ppm (vtrim=0) | 23.82 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.75923 | 0.80501 | 0.80756 | 0.80428 | none | yes, 13.7 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.57252 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | yes, 2.9 spreads outside |
-| vcore_min (vtrim=63) | 0.44447 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.3 spreads outside |
-| vref_min (vtrim=63) | 0.96703 | 1.0254 | 1.0298 | 1.0231 | none | yes, 8.4 spreads outside |
-| vref_max (vtrim=63) | 0.97006 | 1.0288 | 1.0325 | 1.0286 | none | yes, 15.0 spreads outside |
-| tc_ppm (vtrim=63) | 25.116 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 0.96704 | 1.0254 | 1.0299 | 1.0234 | none | yes, 8.7 spreads outside |
-| tc_shift_ppm (vtrim=63) | 0.72408 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.44492 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.3 spreads outside |
+| vref_min (vtrim=0) | 0.76003 | 0.80574 | 0.80829 | 0.8048 | none | yes, 12.8 spreads outside |
+| vref_max (vtrim=0) | 0.76233 | 0.8085 | 0.81052 | 0.80949 | none | yes, 22.9 spreads outside |
+| tc_ppm (vtrim=0) | 24.15 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.76006 | 0.80581 | 0.80836 | 0.80511 | none | yes, 13.9 spreads outside |
+| tc_shift_ppm (vtrim=0) | 0.59294 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.44492 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.3 spreads outside |
+| vref_min (vtrim=63) | 0.96803 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.4 spreads outside |
+| vref_max (vtrim=63) | 0.97113 | 1.0299 | 1.0336 | 1.0298 | none | yes, 15.4 spreads outside |
+| tc_ppm (vtrim=63) | 25.523 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 0.96805 | 1.0264 | 1.0309 | 1.0244 | none | yes, 8.7 spreads outside |
+| tc_shift_ppm (vtrim=63) | 0.78008 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 16.355 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | yes, 4.4 spreads outside |
-| trim_low_mv | 16.355 | 18.502 | 18.989 | 18.571 | none | yes, 4.4 spreads outside |
-| trim_high_mv | 16.841 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.51859 | 0.58378 | 0.60353 | 0.58208 | none | yes, 3.0 spreads outside |
-| offset_code0_mv | -16.093 | -18.209 | -18.684 | -18.279 | none | yes, 4.5 spreads outside |
-| offset_code63_mv | 16.578 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 16.329 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 4.4 spreads outside |
-| trim_low_mv (vtrim=0) | 16.329 | 18.476 | 18.96 | 18.544 | none | yes, 4.4 spreads outside |
-| trim_high_mv (vtrim=0) | 16.879 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.51879 | 0.58396 | 0.60376 | 0.58223 | none | yes, 2.9 spreads outside |
-| offset_code0_mv (vtrim=0) | -16.067 | -18.183 | -18.655 | -18.252 | none | yes, 4.5 spreads outside |
-| offset_code63_mv (vtrim=0) | 16.616 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 16.39 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 4.4 spreads outside |
-| trim_low_mv (vtrim=63) | 16.39 | 18.537 | 19.028 | 18.606 | none | yes, 4.4 spreads outside |
-| trim_high_mv (vtrim=63) | 16.788 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.51831 | 0.58351 | 0.60318 | 0.58187 | none | yes, 3.0 spreads outside |
-| offset_code0_mv (vtrim=63) | -16.128 | -18.244 | -18.723 | -18.314 | none | yes, 4.4 spreads outside |
-| offset_code63_mv (vtrim=63) | 16.526 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 18.291 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | yes, 2.8 spreads outside |
+| trim_low_mv | 18.291 | 20.48 | 21.184 | 20.419 | none | yes, 2.8 spreads outside |
+| trim_high_mv | 18.787 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.5792 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -17.997 | -20.154 | -20.843 | -20.097 | none | yes, 2.8 spreads outside |
+| offset_code63_mv | 18.492 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 18.26 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.8 spreads outside |
+| trim_low_mv (vtrim=0) | 18.26 | 20.449 | 21.15 | 20.388 | none | yes, 2.8 spreads outside |
+| trim_high_mv (vtrim=0) | 18.836 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.57947 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -17.966 | -20.123 | -20.808 | -20.067 | none | yes, 2.8 spreads outside |
+| offset_code63_mv (vtrim=0) | 18.541 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 18.334 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.7 spreads outside |
+| trim_low_mv (vtrim=63) | 18.334 | 20.522 | 21.233 | 20.459 | none | yes, 2.7 spreads outside |
+| trim_high_mv (vtrim=63) | 18.717 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.57877 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -18.04 | -20.197 | -20.892 | -20.137 | none | yes, 2.8 spreads outside |
+| offset_code63_mv (vtrim=63) | 18.422 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at sf_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 7.7081e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.77081 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00020589 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.0011683 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -6.8817e-09 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 1.0518 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 1.7027 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.7027 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 7.7082e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.77082 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.00025408 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
+| shift_high | 0.0012773 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -6.3324e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 1.2996 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.9319 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.9319 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.44571 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.3 spreads outside |
-| start_us (ramp=1e-05) | 9.0875 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.44571 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.3 spreads outside |
+| vcore_v (ramp=0.001) | 0.44618 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.1 spreads outside |
+| start_us (ramp=1e-05) | 10.738 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.44618 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.1 spreads outside |
 
 ### coreloop at sf_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.999 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.4965e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.577 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.44571 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.3 spreads outside |
+| pm_deg | 85.735 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.6351e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 43.743 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.44618 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.1 spreads outside |
 
 ### trim at sf_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34252 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43478 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.923 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.479 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34247 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43466 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.922 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.476 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.76146 | 0.805 | 0.80946 | 0.80852 | none | yes, 9.8 spreads outside |
-| vref_code32_v | 0.85484 | 0.90368 | 0.90924 | 0.9071 | none | yes, 8.8 spreads outside |
-| vref_code63_v | 0.97006 | 1.0254 | 1.0325 | 1.0286 | none | yes, 7.8 spreads outside |
+| vref_code0_v | 0.76233 | 0.80581 | 0.81033 | 0.80949 | none | yes, 9.6 spreads outside |
+| vref_code32_v | 0.8558 | 0.90457 | 0.91019 | 0.90818 | none | yes, 8.7 spreads outside |
+| vref_code63_v | 0.97113 | 1.0264 | 1.0336 | 1.0298 | none | yes, 7.7 spreads outside |
+
+### powerdown at sf_m40_2v0_rchigh
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.00020899 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00013715 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7853 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.056953 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.056953 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 27.574 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at sf_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 74.341 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.5338e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 60.326 | 63.872 | 63.18 | 64.101 | none | yes, 3.1 spreads outside |
+| pm_deg | 70.27 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.3074e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 58.049 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 65.973 | 69.519 | 68.827 | 69.748 | none | yes, 3.1 spreads outside |
-| trip_v | 0.65944 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 52.662 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 60.281 | 69.844 | 70.183 | 68.467 | none | yes, 4.8 spreads outside |
-| a0_db | 60.281 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 7.8 spreads outside |
-| pm_deg (vdd=1.6) | 74.341 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 2.5338e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 60.326 | 63.299 | 63.18 | 62.477 | none | yes, 2.6 spreads outside |
+| a_normal_db | 63.696 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.65945 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 47.676 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 58.292 | 68.294 | 68.728 | 67.191 | none | yes, 5.8 spreads outside |
+| a0_db | 58.292 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: missed on the schematic | yes, 7.9 spreads outside |
+| pm_deg (vdd=1.6) | 70.27 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 2.3074e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 58.049 | 61.564 | 61.1 | 61.222 | none | yes, 6.6 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 65.973 | 68.947 | 68.827 | 68.124 | none | yes, 2.6 spreads outside |
-| trip_v (vdd=1.6) | 0.65944 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 52.662 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 60.281 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 60.281 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | yes, 2.5 spreads outside |
-| pm_deg (vtrim=0) | 76.517 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.7159e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 62.302 | 65.469 | 65.05 | 65.495 | none | yes, 6.2 spreads outside |
+| a_normal_db (vdd=1.6) | 63.696 | 67.211 | 66.747 | 66.868 | none | yes, 6.6 spreads outside |
+| trip_v (vdd=1.6) | 0.65945 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 47.676 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 58.292 | 68.03 | 68.728 | 65.354 | none | yes, 2.1 spreads outside |
+| a0_db (vdd=1.6) | 58.292 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: missed on the schematic | yes, 3.8 spreads outside |
+| pm_deg (vtrim=0) | 72.867 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.4865e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 60.392 | 63.974 | 63.268 | 64.301 | none | yes, 2.8 spreads outside |
 | beta (vtrim=0) | 0.58593 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 66.945 | 70.111 | 69.688 | 70.142 | none | yes, 6.0 spreads outside |
-| trip_v (vtrim=0) | 0.65944 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 52.64 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 60.276 | 69.846 | 70.17 | 68.459 | none | yes, 4.8 spreads outside |
-| a0_db (vtrim=0) | 60.276 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 5.9 spreads outside |
-| pm_deg (vtrim=63) | 75.641 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.4006e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 57.701 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 65.035 | 68.616 | 67.905 | 68.948 | none | yes, 2.8 spreads outside |
+| trip_v (vtrim=0) | 0.65945 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 47.651 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 58.285 | 68.291 | 68.714 | 67.185 | none | yes, 5.8 spreads outside |
+| a0_db (vtrim=0) | 58.285 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: missed on the schematic | yes, 8.0 spreads outside |
+| pm_deg (vtrim=63) | 69.909 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.1472e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 54.753 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46001 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 64.445 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.65944 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 52.694 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 60.288 | 69.836 | 70.186 | 68.471 | none | yes, 4.8 spreads outside |
-| a0_db (vtrim=63) | 60.288 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 6.3 spreads outside |
+| a_normal_db (vtrim=63) | 61.497 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.65945 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 47.721 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 58.302 | 68.293 | 68.733 | 67.192 | none | yes, 5.8 spreads outside |
+| a0_db (vtrim=63) | 58.302 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: missed on the schematic | yes, 2.8 spreads outside |
 
 ### psrr at sf_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 51.143 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 52.233 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 49.894 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 51.202 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 52.327 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 49.868 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at sf_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.44385 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.6 spreads outside |
-| vref_min | 0.8511 | 0.90361 | 0.90695 | 0.90209 | none | yes, 10.5 spreads outside |
-| vref_max | 0.85354 | 0.90665 | 0.90942 | 0.9071 | none | yes, 19.2 spreads outside |
-| tc_ppm | 22.921 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.85114 | 0.90369 | 0.90703 | 0.90243 | none | yes, 11.1 spreads outside |
+| vcore_min | 0.44431 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.6 spreads outside |
+| vref_min | 0.85201 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.6 spreads outside |
+| vref_max | 0.85451 | 0.90753 | 0.91025 | 0.90818 | none | yes, 19.5 spreads outside |
+| tc_ppm | 23.394 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.85205 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.2 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.44385 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.6 spreads outside |
-| vref_min (vtrim=0) | 0.75819 | 0.80493 | 0.80748 | 0.80397 | none | yes, 13.0 spreads outside |
-| vref_max (vtrim=0) | 0.76031 | 0.80772 | 0.80976 | 0.80852 | none | yes, 23.2 spreads outside |
-| tc_ppm (vtrim=0) | 22.348 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.75823 | 0.80501 | 0.80756 | 0.80428 | none | yes, 14.0 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.5738 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | yes, 2.9 spreads outside |
-| vcore_min (vtrim=63) | 0.44385 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.6 spreads outside |
-| vref_min (vtrim=63) | 0.96572 | 1.0254 | 1.0298 | 1.0231 | none | yes, 8.6 spreads outside |
-| vref_max (vtrim=63) | 0.96858 | 1.0288 | 1.0325 | 1.0286 | none | yes, 15.4 spreads outside |
-| tc_ppm (vtrim=63) | 23.648 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 0.96575 | 1.0254 | 1.0299 | 1.0234 | none | yes, 8.9 spreads outside |
-| tc_shift_ppm (vtrim=63) | 0.72627 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.44431 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.6 spreads outside |
+| vref_min (vtrim=0) | 0.75902 | 0.80574 | 0.80829 | 0.8048 | none | yes, 13.1 spreads outside |
+| vref_max (vtrim=0) | 0.76119 | 0.8085 | 0.81052 | 0.80949 | none | yes, 23.4 spreads outside |
+| tc_ppm (vtrim=0) | 22.799 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.75906 | 0.80581 | 0.80836 | 0.80511 | none | yes, 14.2 spreads outside |
+| tc_shift_ppm (vtrim=0) | 0.59451 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.44431 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.6 spreads outside |
+| vref_min (vtrim=63) | 0.96672 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.6 spreads outside |
+| vref_max (vtrim=63) | 0.96964 | 1.0299 | 1.0336 | 1.0298 | none | yes, 15.8 spreads outside |
+| tc_ppm (vtrim=63) | 24.162 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 0.96674 | 1.0264 | 1.0309 | 1.0244 | none | yes, 8.9 spreads outside |
+| tc_shift_ppm (vtrim=63) | 0.76792 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 17.054 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | yes, 3.0 spreads outside |
-| trim_low_mv | 17.057 | 18.502 | 18.989 | 18.571 | none | yes, 3.0 spreads outside |
-| trim_high_mv | 17.054 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.53295 | 0.58378 | 0.60353 | 0.58208 | none | yes, 2.3 spreads outside |
-| offset_code0_mv | -16.79 | -18.209 | -18.684 | -18.279 | none | yes, 3.0 spreads outside |
-| offset_code63_mv | 16.785 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 17.02 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 3.0 spreads outside |
-| trim_low_mv (vtrim=0) | 17.02 | 18.476 | 18.96 | 18.544 | none | yes, 3.0 spreads outside |
-| trim_high_mv (vtrim=0) | 17.107 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.5332 | 0.58396 | 0.60376 | 0.58223 | none | yes, 2.3 spreads outside |
-| offset_code0_mv (vtrim=0) | -16.753 | -18.183 | -18.655 | -18.252 | none | yes, 3.0 spreads outside |
-| offset_code63_mv (vtrim=0) | 16.838 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 16.977 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 3.2 spreads outside |
-| trim_low_mv (vtrim=63) | 17.109 | 18.537 | 19.028 | 18.606 | none | yes, 2.9 spreads outside |
-| trim_high_mv (vtrim=63) | 16.977 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.53256 | 0.58351 | 0.60318 | 0.58187 | none | yes, 2.3 spreads outside |
-| offset_code0_mv (vtrim=63) | -16.842 | -18.244 | -18.723 | -18.314 | none | yes, 2.9 spreads outside |
-| offset_code63_mv (vtrim=63) | 16.709 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 18.847 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | yes, 2.1 spreads outside |
+| trim_low_mv | 18.875 | 20.48 | 21.184 | 20.419 | none | yes, 2.0 spreads outside |
+| trim_high_mv | 18.847 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.58935 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -18.579 | -20.154 | -20.843 | -20.097 | none | yes, 2.0 spreads outside |
+| offset_code63_mv | 18.55 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 18.83 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.0 spreads outside |
+| trim_low_mv (vtrim=0) | 18.83 | 20.449 | 21.15 | 20.388 | none | yes, 2.0 spreads outside |
+| trim_high_mv (vtrim=0) | 18.917 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.58973 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -18.534 | -20.123 | -20.808 | -20.067 | none | yes, 2.1 spreads outside |
+| offset_code63_mv (vtrim=0) | 18.619 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 18.738 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.2 spreads outside |
+| trim_low_mv (vtrim=63) | 18.942 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 18.738 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.5887 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -18.647 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 18.442 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at sf_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 8.243e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.65944 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00051372 | -0.00022171 | -0.00017499 | -0.00026486 | none | yes, 2.8 spreads outside |
-| shift_high | 0.00099381 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -1.1139e-09 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 1.0374 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 1.2979 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.2979 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 8.2431e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.65945 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.00058042 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 5.4 spreads outside |
+| shift_high | 0.0010852 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -1.1139e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 1.2332 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.5062 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.5062 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.44503 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.5 spreads outside |
-| start_us (ramp=1e-05) | 8.2875 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.44503 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.5 spreads outside |
+| vcore_v (ramp=0.001) | 0.44547 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
+| start_us (ramp=1e-05) | 9.9875 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.44547 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
 
 ### coreloop at sf_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.88 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.0075e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.258 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.44503 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.5 spreads outside |
+| pm_deg | 84.534 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.1689e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 43.55 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.44547 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
 
 ### trim at sf_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34204 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43387 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.908 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.451 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34197 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43365 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.905 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.446 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.76013 | 0.805 | 0.80946 | 0.80852 | none | yes, 10.1 spreads outside |
-| vref_code32_v | 0.85319 | 0.90368 | 0.90924 | 0.9071 | none | yes, 9.1 spreads outside |
-| vref_code63_v | 0.96796 | 1.0254 | 1.0325 | 1.0286 | none | yes, 8.1 spreads outside |
+| vref_code0_v | 0.76092 | 0.80581 | 0.81033 | 0.80949 | none | yes, 9.9 spreads outside |
+| vref_code32_v | 0.85406 | 0.90457 | 0.91019 | 0.90818 | none | yes, 9.0 spreads outside |
+| vref_code63_v | 0.96889 | 1.0264 | 1.0336 | 1.0298 | none | yes, 8.0 spreads outside |
+
+### powerdown at sf_85_1v6_rchigh
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.00099949 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00061974 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7854 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.3257 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.3257 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 28.744 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at sf_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 74.559 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.7171e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 61.346 | 63.872 | 63.18 | 64.101 | none | no |
+| pm_deg | 70.845 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.4814e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 59.207 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 66.994 | 69.519 | 68.827 | 69.748 | none | no |
-| trip_v | 0.8203 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 55.923 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 59.891 | 69.844 | 70.183 | 68.467 | none | yes, 5.0 spreads outside |
-| a0_db | 59.891 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: missed on the schematic | yes, 8.2 spreads outside |
-| pm_deg (vdd=1.6) | 74.341 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 2.5338e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 60.326 | 63.299 | 63.18 | 62.477 | none | yes, 2.6 spreads outside |
+| a_normal_db | 64.854 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.82031 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 50.559 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 57.678 | 68.294 | 68.728 | 67.191 | none | yes, 6.2 spreads outside |
+| a0_db | 57.678 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: missed on the schematic | yes, 8.5 spreads outside |
+| pm_deg (vdd=1.6) | 70.27 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 2.3074e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 58.049 | 61.564 | 61.1 | 61.222 | none | yes, 6.6 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 65.973 | 68.947 | 68.827 | 68.124 | none | yes, 2.6 spreads outside |
-| trip_v (vdd=1.6) | 0.65944 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 52.662 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 60.281 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 60.281 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | yes, 2.5 spreads outside |
-| pm_deg (vtrim=0) | 77.109 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.9103e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 63.201 | 65.469 | 65.05 | 65.495 | none | yes, 4.2 spreads outside |
+| a_normal_db (vdd=1.6) | 63.696 | 67.211 | 66.747 | 66.868 | none | yes, 6.6 spreads outside |
+| trip_v (vdd=1.6) | 0.65945 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 47.676 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 58.292 | 68.03 | 68.728 | 65.354 | none | yes, 2.1 spreads outside |
+| a0_db (vdd=1.6) | 58.292 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: missed on the schematic | yes, 3.8 spreads outside |
+| pm_deg (vtrim=0) | 73.67 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.669e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 61.378 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58593 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 67.844 | 70.111 | 69.688 | 70.142 | none | yes, 4.1 spreads outside |
-| trip_v (vtrim=0) | 0.8203 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 55.904 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 59.979 | 69.846 | 70.17 | 68.459 | none | yes, 5.0 spreads outside |
-| a0_db (vtrim=0) | 59.979 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: missed on the schematic | yes, 6.1 spreads outside |
-| pm_deg (vtrim=63) | 76.65 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.5836e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 58.955 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 66.022 | 68.616 | 67.905 | 68.948 | none | no |
+| trip_v (vtrim=0) | 0.82031 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 50.535 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 57.669 | 68.291 | 68.714 | 67.185 | none | yes, 6.2 spreads outside |
+| a0_db (vtrim=0) | 57.669 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: missed on the schematic | yes, 8.6 spreads outside |
+| pm_deg (vtrim=63) | 71.567 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.3266e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 56.263 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46001 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 65.7 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.8203 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 55.952 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 59.898 | 69.836 | 70.186 | 68.471 | none | yes, 5.0 spreads outside |
-| a0_db (vtrim=63) | 59.898 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: missed on the schematic | yes, 6.6 spreads outside |
+| a_normal_db (vtrim=63) | 63.008 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.82031 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 50.596 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 57.688 | 68.293 | 68.733 | 67.192 | none | yes, 6.2 spreads outside |
+| a0_db (vtrim=63) | 57.688 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: missed on the schematic | yes, 3.1 spreads outside |
 
 ### psrr at sf_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 44.402 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 45.38 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 43.348 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 51.776 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 52.868 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 50.524 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at sf_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.44447 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.3 spreads outside |
-| vref_min | 0.85224 | 0.90361 | 0.90695 | 0.90209 | none | yes, 10.3 spreads outside |
-| vref_max | 0.85484 | 0.90665 | 0.90942 | 0.9071 | none | yes, 18.7 spreads outside |
-| tc_ppm | 24.392 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.85226 | 0.90369 | 0.90703 | 0.90243 | none | yes, 10.9 spreads outside |
+| vcore_min | 0.44492 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.3 spreads outside |
+| vref_min | 0.85316 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.3 spreads outside |
+| vref_max | 0.8558 | 0.90753 | 0.91025 | 0.90818 | none | yes, 19.0 spreads outside |
+| tc_ppm | 24.743 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.85318 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.0 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.44447 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.3 spreads outside |
-| vref_min (vtrim=0) | 0.7592 | 0.80493 | 0.80748 | 0.80397 | none | yes, 12.8 spreads outside |
-| vref_max (vtrim=0) | 0.76146 | 0.80772 | 0.80976 | 0.80852 | none | yes, 22.7 spreads outside |
-| tc_ppm (vtrim=0) | 23.82 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.75923 | 0.80501 | 0.80756 | 0.80428 | none | yes, 13.7 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.57252 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | yes, 2.9 spreads outside |
-| vcore_min (vtrim=63) | 0.44447 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.3 spreads outside |
-| vref_min (vtrim=63) | 0.96703 | 1.0254 | 1.0298 | 1.0231 | none | yes, 8.4 spreads outside |
-| vref_max (vtrim=63) | 0.97006 | 1.0288 | 1.0325 | 1.0286 | none | yes, 15.0 spreads outside |
-| tc_ppm (vtrim=63) | 25.116 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 0.96704 | 1.0254 | 1.0299 | 1.0234 | none | yes, 8.7 spreads outside |
-| tc_shift_ppm (vtrim=63) | 0.72408 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.44492 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.3 spreads outside |
+| vref_min (vtrim=0) | 0.76003 | 0.80574 | 0.80829 | 0.8048 | none | yes, 12.8 spreads outside |
+| vref_max (vtrim=0) | 0.76233 | 0.8085 | 0.81052 | 0.80949 | none | yes, 22.9 spreads outside |
+| tc_ppm (vtrim=0) | 24.15 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.76006 | 0.80581 | 0.80836 | 0.80511 | none | yes, 13.9 spreads outside |
+| tc_shift_ppm (vtrim=0) | 0.59294 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.44492 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.3 spreads outside |
+| vref_min (vtrim=63) | 0.96803 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.4 spreads outside |
+| vref_max (vtrim=63) | 0.97113 | 1.0299 | 1.0336 | 1.0298 | none | yes, 15.4 spreads outside |
+| tc_ppm (vtrim=63) | 25.523 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 0.96805 | 1.0264 | 1.0309 | 1.0244 | none | yes, 8.7 spreads outside |
+| tc_shift_ppm (vtrim=63) | 0.78008 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 16.076 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | yes, 5.0 spreads outside |
-| trim_low_mv | 16.076 | 18.502 | 18.989 | 18.571 | none | yes, 5.0 spreads outside |
-| trim_high_mv | 16.076 | 18.864 | 19.646 | 18.684 | none | yes, 2.7 spreads outside |
-| step_mv | 0.50234 | 0.58378 | 0.60353 | 0.58208 | none | yes, 3.7 spreads outside |
-| offset_code0_mv | -15.824 | -18.209 | -18.684 | -18.279 | none | yes, 5.0 spreads outside |
-| offset_code63_mv | 15.823 | 18.569 | 19.338 | 18.392 | none | yes, 2.7 spreads outside |
-| trim_range_mv (vtrim=0) | 16.043 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 5.0 spreads outside |
-| trim_low_mv (vtrim=0) | 16.043 | 18.476 | 18.96 | 18.544 | none | yes, 5.0 spreads outside |
-| trim_high_mv (vtrim=0) | 16.123 | 18.902 | 19.689 | 18.721 | none | yes, 2.7 spreads outside |
-| step_mv (vtrim=0) | 0.50255 | 0.58396 | 0.60376 | 0.58223 | none | yes, 3.7 spreads outside |
-| offset_code0_mv (vtrim=0) | -15.791 | -18.183 | -18.655 | -18.252 | none | yes, 5.1 spreads outside |
-| offset_code63_mv (vtrim=0) | 15.87 | 18.607 | 19.381 | 18.428 | none | yes, 2.7 spreads outside |
-| trim_range_mv (vtrim=63) | 16.01 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 5.1 spreads outside |
-| trim_low_mv (vtrim=63) | 16.123 | 18.537 | 19.028 | 18.606 | none | yes, 4.9 spreads outside |
-| trim_high_mv (vtrim=63) | 16.01 | 18.812 | 19.585 | 18.637 | none | yes, 2.8 spreads outside |
-| step_mv (vtrim=63) | 0.50203 | 0.58351 | 0.60318 | 0.58187 | none | yes, 3.7 spreads outside |
-| offset_code0_mv (vtrim=63) | -15.871 | -18.244 | -18.723 | -18.314 | none | yes, 5.0 spreads outside |
-| offset_code63_mv (vtrim=63) | 15.757 | 18.517 | 19.277 | 18.344 | none | yes, 2.8 spreads outside |
+| trim_range_mv | 17.802 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | yes, 3.4 spreads outside |
+| trim_low_mv | 17.819 | 20.48 | 21.184 | 20.419 | none | yes, 3.4 spreads outside |
+| trim_high_mv | 17.802 | 20.861 | 21.862 | 20.568 | none | yes, 2.1 spreads outside |
+| step_mv | 0.55651 | 0.64585 | 0.67238 | 0.64036 | none | yes, 2.6 spreads outside |
+| offset_code0_mv | -17.539 | -20.154 | -20.843 | -20.097 | none | yes, 3.4 spreads outside |
+| offset_code63_mv | 17.521 | 20.534 | 21.517 | 20.246 | none | yes, 2.1 spreads outside |
+| trim_range_mv (vtrim=0) | 17.778 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 3.4 spreads outside |
+| trim_low_mv (vtrim=0) | 17.778 | 20.449 | 21.15 | 20.388 | none | yes, 3.4 spreads outside |
+| trim_high_mv (vtrim=0) | 17.862 | 20.908 | 21.918 | 20.612 | none | yes, 2.1 spreads outside |
+| step_mv (vtrim=0) | 0.55682 | 0.64611 | 0.67271 | 0.64056 | none | yes, 2.6 spreads outside |
+| offset_code0_mv (vtrim=0) | -17.498 | -20.123 | -20.808 | -20.067 | none | yes, 3.5 spreads outside |
+| offset_code63_mv (vtrim=0) | 17.582 | 20.581 | 21.573 | 20.289 | none | yes, 2.1 spreads outside |
+| trim_range_mv (vtrim=63) | 17.711 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 3.6 spreads outside |
+| trim_low_mv (vtrim=63) | 17.878 | 20.522 | 21.233 | 20.459 | none | yes, 3.3 spreads outside |
+| trim_high_mv (vtrim=63) | 17.711 | 20.794 | 21.777 | 20.51 | none | yes, 2.2 spreads outside |
+| step_mv (vtrim=63) | 0.55601 | 0.64547 | 0.67183 | 0.64007 | none | yes, 2.6 spreads outside |
+| offset_code0_mv (vtrim=63) | -17.598 | -20.197 | -20.892 | -20.137 | none | yes, 3.4 spreads outside |
+| offset_code63_mv (vtrim=63) | 17.431 | 20.468 | 21.433 | 20.188 | none | yes, 2.2 spreads outside |
 
 ### overdrive at sf_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 8.203e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.8203 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.000474 | -0.00022171 | -0.00017499 | -0.00026486 | none | yes, 2.3 spreads outside |
-| shift_high | 0.00094544 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | 5.6458e-10 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.69415 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 1.5274 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.5274 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 8.2031e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.82031 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.00053306 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.6 spreads outside |
+| shift_high | 0.0010374 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | 7.1716e-10 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 0.79978 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.7975 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.7975 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.44538 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.4 spreads outside |
-| start_us (ramp=1e-05) | 5.9875 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.44538 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.4 spreads outside |
+| vcore_v (ramp=0.001) | 0.44602 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.2 spreads outside |
+| start_us (ramp=1e-05) | 6.8625 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.44602 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.2 spreads outside |
 
 ### coreloop at sf_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.629 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.052e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.456 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.44538 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.4 spreads outside |
+| pm_deg | 84.46 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.2073e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 43.64 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.44602 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.2 spreads outside |
 
 ### trim at sf_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34206 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43395 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.909 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.454 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34201 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43377 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.907 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.449 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.7607 | 0.805 | 0.80946 | 0.80852 | none | yes, 9.9 spreads outside |
-| vref_code32_v | 0.85384 | 0.90368 | 0.90924 | 0.9071 | none | yes, 9.0 spreads outside |
-| vref_code63_v | 0.96871 | 1.0254 | 1.0325 | 1.0286 | none | yes, 8.0 spreads outside |
+| vref_code0_v | 0.76185 | 0.80581 | 0.81033 | 0.80949 | none | yes, 9.7 spreads outside |
+| vref_code32_v | 0.85511 | 0.90457 | 0.91019 | 0.90818 | none | yes, 8.8 spreads outside |
+| vref_code63_v | 0.97012 | 1.0264 | 1.0336 | 1.0298 | none | yes, 7.8 spreads outside |
+
+### powerdown at sf_85_2v0_rchigh
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.001151 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00048075 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7851 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.25558 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | -0.25558 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 29.77 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at fs_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 75.978 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.886e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 66.339 | 63.872 | 63.18 | 64.101 | none | yes, 2.4 spreads outside |
+| pm_deg | 74.298 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.6469e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 65.018 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 71.986 | 69.519 | 68.827 | 69.748 | none | yes, 2.4 spreads outside |
-| trip_v | 0.76964 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 64.729 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 71.626 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 71.626 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 2.0 spreads outside |
-| pm_deg (vdd=1.6) | 75.978 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 3.886e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 66.339 | 63.299 | 63.18 | 62.477 | none | yes, 3.7 spreads outside |
+| a_normal_db | 70.665 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.76966 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 58.868 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 70.497 | 68.294 | 68.728 | 67.191 | none | no |
+| a0_db | 70.497 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 2.5 spreads outside |
+| pm_deg (vdd=1.6) | 74.298 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 3.6469e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 65.018 | 61.564 | 61.1 | 61.222 | none | yes, 7.4 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 71.986 | 68.947 | 68.827 | 68.124 | none | yes, 3.7 spreads outside |
-| trip_v (vdd=1.6) | 0.76964 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 64.729 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 71.626 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 71.626 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 77.281 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 4.1421e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 67.84 | 65.469 | 65.05 | 65.495 | none | yes, 5.3 spreads outside |
+| a_normal_db (vdd=1.6) | 70.665 | 67.211 | 66.747 | 66.868 | none | yes, 7.4 spreads outside |
+| trip_v (vdd=1.6) | 0.76966 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 58.868 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 70.497 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 70.497 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 75.508 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.8896e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 66.664 | 63.974 | 63.268 | 64.301 | none | yes, 2.3 spreads outside |
 | beta (vtrim=0) | 0.58607 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 72.481 | 70.111 | 69.688 | 70.142 | none | yes, 5.2 spreads outside |
-| trip_v (vtrim=0) | 0.76964 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 64.716 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 71.645 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 71.645 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 78.939 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.7234e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 64.337 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 71.305 | 68.616 | 67.905 | 68.948 | none | yes, 2.3 spreads outside |
+| trip_v (vtrim=0) | 0.76966 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 58.854 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 70.515 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 70.515 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.0 spreads outside |
+| pm_deg (vtrim=63) | 76.949 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.4787e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 62.807 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45987 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 71.084 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.76964 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 64.748 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 71.603 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 71.084 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.2 spreads outside |
+| a_normal_db (vtrim=63) | 69.555 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.76966 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 58.888 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 70.477 | 68.293 | 68.733 | 67.192 | none | no |
+| a0_db (vtrim=63) | 69.555 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at fs_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 45.625 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 46.595 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 44.551 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 50.113 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 51.042 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 49.069 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at fs_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.49916 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.5 spreads outside |
-| vref_min | 0.95747 | 0.90361 | 0.90695 | 0.90209 | none | yes, 10.4 spreads outside |
-| vref_max | 0.96491 | 0.90665 | 0.90942 | 0.9071 | none | yes, 20.0 spreads outside |
-| tc_ppm | 62.004 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.95813 | 0.90369 | 0.90703 | 0.90243 | none | yes, 11.1 spreads outside |
+| vcore_min | 0.49962 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.5 spreads outside |
+| vref_min | 0.95844 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.5 spreads outside |
+| vref_max | 0.96581 | 0.90753 | 0.91025 | 0.90818 | none | yes, 20.4 spreads outside |
+| tc_ppm | 61.385 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.95907 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.2 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.49916 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.5 spreads outside |
-| vref_min (vtrim=0) | 0.85283 | 0.80493 | 0.80748 | 0.80397 | none | yes, 12.9 spreads outside |
-| vref_max (vtrim=0) | 0.85958 | 0.80772 | 0.80976 | 0.80852 | none | yes, 24.4 spreads outside |
-| tc_ppm (vtrim=0) | 63.207 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.85345 | 0.80501 | 0.80756 | 0.80428 | none | yes, 14.0 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.2035 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | yes, 3.9 spreads outside |
-| vcore_min (vtrim=63) | 0.49916 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.5 spreads outside |
-| vref_min (vtrim=63) | 1.0866 | 1.0254 | 1.0298 | 1.0231 | none | yes, 8.5 spreads outside |
-| vref_max (vtrim=63) | 1.0948 | 1.0288 | 1.0325 | 1.0286 | none | yes, 16.0 spreads outside |
-| tc_ppm (vtrim=63) | 60.422 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0873 | 1.0254 | 1.0299 | 1.0234 | none | yes, 8.8 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.5817 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.49962 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.5 spreads outside |
+| vref_min (vtrim=0) | 0.8537 | 0.80574 | 0.80829 | 0.8048 | none | yes, 13.0 spreads outside |
+| vref_max (vtrim=0) | 0.86039 | 0.8085 | 0.81052 | 0.80949 | none | yes, 24.7 spreads outside |
+| tc_ppm (vtrim=0) | 62.577 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.85429 | 0.80581 | 0.80836 | 0.80511 | none | yes, 14.1 spreads outside |
+| tc_shift_ppm (vtrim=0) | 1.1921 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.49962 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.5 spreads outside |
+| vref_min (vtrim=63) | 1.0877 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.5 spreads outside |
+| vref_max (vtrim=63) | 1.0958 | 1.0299 | 1.0336 | 1.0298 | none | yes, 16.4 spreads outside |
+| tc_ppm (vtrim=63) | 59.834 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0884 | 1.0264 | 1.0309 | 1.0244 | none | yes, 8.8 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.5514 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 21.637 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | yes, 5.4 spreads outside |
-| trim_low_mv | 21.637 | 18.502 | 18.989 | 18.571 | none | yes, 5.4 spreads outside |
-| trim_high_mv | 22.451 | 18.864 | 19.646 | 18.684 | none | yes, 2.9 spreads outside |
-| step_mv | 0.68872 | 0.58378 | 0.60353 | 0.58208 | none | yes, 4.0 spreads outside |
-| offset_code0_mv | -21.29 | -18.209 | -18.684 | -18.279 | none | yes, 5.5 spreads outside |
-| offset_code63_mv | 22.1 | 18.569 | 19.338 | 18.392 | none | yes, 2.9 spreads outside |
-| trim_range_mv (vtrim=0) | 21.615 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 5.5 spreads outside |
-| trim_low_mv (vtrim=0) | 21.615 | 18.476 | 18.96 | 18.544 | none | yes, 5.5 spreads outside |
-| trim_high_mv (vtrim=0) | 22.482 | 18.902 | 19.689 | 18.721 | none | yes, 2.9 spreads outside |
-| step_mv (vtrim=0) | 0.68886 | 0.58396 | 0.60376 | 0.58223 | none | yes, 4.0 spreads outside |
-| offset_code0_mv (vtrim=0) | -21.267 | -18.183 | -18.655 | -18.252 | none | yes, 5.5 spreads outside |
-| offset_code63_mv (vtrim=0) | 22.131 | 18.607 | 19.381 | 18.428 | none | yes, 2.9 spreads outside |
-| trim_range_mv (vtrim=63) | 21.667 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 5.4 spreads outside |
-| trim_low_mv (vtrim=63) | 21.667 | 18.537 | 19.028 | 18.606 | none | yes, 5.4 spreads outside |
-| trim_high_mv (vtrim=63) | 22.408 | 18.812 | 19.585 | 18.637 | none | yes, 3.0 spreads outside |
-| step_mv (vtrim=63) | 0.68852 | 0.58351 | 0.60318 | 0.58187 | none | yes, 4.0 spreads outside |
-| offset_code0_mv (vtrim=63) | -21.319 | -18.244 | -18.723 | -18.314 | none | yes, 5.4 spreads outside |
-| offset_code63_mv (vtrim=63) | 22.058 | 18.517 | 19.277 | 18.344 | none | yes, 3.0 spreads outside |
+| trim_range_mv | 23.87 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | yes, 3.5 spreads outside |
+| trim_low_mv | 23.87 | 20.48 | 21.184 | 20.419 | none | yes, 3.5 spreads outside |
+| trim_high_mv | 24.735 | 20.861 | 21.862 | 20.568 | none | yes, 2.2 spreads outside |
+| step_mv | 0.75925 | 0.64585 | 0.67238 | 0.64036 | none | yes, 2.7 spreads outside |
+| offset_code0_mv | -23.486 | -20.154 | -20.843 | -20.097 | none | yes, 3.5 spreads outside |
+| offset_code63_mv | 24.347 | 20.534 | 21.517 | 20.246 | none | yes, 2.2 spreads outside |
+| trim_range_mv (vtrim=0) | 23.845 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 3.5 spreads outside |
+| trim_low_mv (vtrim=0) | 23.845 | 20.449 | 21.15 | 20.388 | none | yes, 3.5 spreads outside |
+| trim_high_mv (vtrim=0) | 24.773 | 20.908 | 21.918 | 20.612 | none | yes, 2.2 spreads outside |
+| step_mv (vtrim=0) | 0.75943 | 0.64611 | 0.67271 | 0.64056 | none | yes, 2.7 spreads outside |
+| offset_code0_mv (vtrim=0) | -23.46 | -20.123 | -20.808 | -20.067 | none | yes, 3.6 spreads outside |
+| offset_code63_mv (vtrim=0) | 24.384 | 20.581 | 21.573 | 20.289 | none | yes, 2.2 spreads outside |
+| trim_range_mv (vtrim=63) | 23.903 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 3.4 spreads outside |
+| trim_low_mv (vtrim=63) | 23.903 | 20.522 | 21.233 | 20.459 | none | yes, 3.4 spreads outside |
+| trim_high_mv (vtrim=63) | 24.684 | 20.794 | 21.777 | 20.51 | none | yes, 2.3 spreads outside |
+| step_mv (vtrim=63) | 0.75897 | 0.64547 | 0.67183 | 0.64007 | none | yes, 2.7 spreads outside |
+| offset_code0_mv (vtrim=63) | -23.519 | -20.197 | -20.892 | -20.137 | none | yes, 3.5 spreads outside |
+| offset_code63_mv (vtrim=63) | 24.296 | 20.468 | 21.433 | 20.188 | none | yes, 2.3 spreads outside |
 
 ### overdrive at fs_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 9.6205e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.76964 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | 5.7446e-05 | -0.00022171 | -0.00017499 | -0.00026486 | none | yes, 2.6 spreads outside |
-| shift_high | 0.0012829 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -1.1581e-08 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 1.1855 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 0.47715 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.1855 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 9.6207e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.76966 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | 4.5342e-05 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.9 spreads outside |
+| shift_high | 0.001393 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -1.1124e-08 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 1.3178 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 0.54531 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.3178 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at fs_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.50024 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.5 spreads outside |
-| start_us (ramp=1e-05) | 8.2125 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.50024 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.5 spreads outside |
+| vcore_v (ramp=0.001) | 0.50074 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
+| start_us (ramp=1e-05) | 9.2875 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.50074 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
 
 ### coreloop at fs_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.262 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.2215e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 41.329 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.50024 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.5 spreads outside |
+| pm_deg | 84.808 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.4337e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 43.93 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.50074 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
 
 ### trim at fs_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34284 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43533 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.934 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.496 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34282 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43528 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.933 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.495 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.85474 | 0.805 | 0.80946 | 0.80852 | none | yes, 10.2 spreads outside |
-| vref_code32_v | 0.95966 | 0.90368 | 0.90924 | 0.9071 | none | yes, 9.1 spreads outside |
-| vref_code63_v | 1.0892 | 1.0254 | 1.0325 | 1.0286 | none | yes, 8.0 spreads outside |
+| vref_code0_v | 0.85568 | 0.80581 | 0.81033 | 0.80949 | none | yes, 10.0 spreads outside |
+| vref_code32_v | 0.96072 | 0.90457 | 0.91019 | 0.90818 | none | yes, 9.0 spreads outside |
+| vref_code63_v | 1.0904 | 1.0264 | 1.0336 | 1.0298 | none | yes, 7.9 spreads outside |
+
+### powerdown at fs_m40_1v6_rclow
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.0001904 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00014239 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7868 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.01167 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | -0.01167 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 39.085 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at fs_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 77.064 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 4.3207e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 66.99 | 63.872 | 63.18 | 64.101 | none | yes, 3.1 spreads outside |
+| pm_deg | 75.358 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 4.0472e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 65.701 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 72.637 | 69.519 | 68.827 | 69.748 | none | yes, 3.1 spreads outside |
-| trip_v | 0.9421 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 71.279 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 72.472 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 72.472 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 2.8 spreads outside |
-| pm_deg (vdd=1.6) | 75.978 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 3.886e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 66.339 | 63.299 | 63.18 | 62.477 | none | yes, 3.7 spreads outside |
+| a_normal_db | 71.348 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.94212 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 64.698 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 71.063 | 68.294 | 68.728 | 67.191 | none | no |
+| a0_db | 71.063 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.0 spreads outside |
+| pm_deg (vdd=1.6) | 74.298 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 3.6469e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 65.018 | 61.564 | 61.1 | 61.222 | none | yes, 7.4 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 71.986 | 68.947 | 68.827 | 68.124 | none | yes, 3.7 spreads outside |
-| trip_v (vdd=1.6) | 0.76964 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 64.729 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 71.626 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 71.626 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 78.518 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 4.6077e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 68.339 | 65.469 | 65.05 | 65.495 | none | yes, 6.4 spreads outside |
+| a_normal_db (vdd=1.6) | 70.665 | 67.211 | 66.747 | 66.868 | none | yes, 7.4 spreads outside |
+| trip_v (vdd=1.6) | 0.76966 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 58.868 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 70.497 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 70.497 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 76.704 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 4.3186e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 67.176 | 63.974 | 63.268 | 64.301 | none | yes, 2.8 spreads outside |
 | beta (vtrim=0) | 0.58608 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 72.98 | 70.111 | 69.688 | 70.142 | none | yes, 6.3 spreads outside |
-| trip_v (vtrim=0) | 0.9421 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 71.266 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 72.473 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 72.473 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 80.57 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 4.1368e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 65.365 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 71.817 | 68.616 | 67.905 | 68.948 | none | yes, 2.8 spreads outside |
+| trip_v (vtrim=0) | 0.94212 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 64.685 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 71.06 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 71.06 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.5 spreads outside |
+| pm_deg (vtrim=63) | 78.555 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.8603e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 63.892 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45987 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 72.112 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.94211 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 71.295 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 72.466 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 72.112 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.1 spreads outside |
+| a_normal_db (vtrim=63) | 70.64 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.94212 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 64.716 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 71.063 | 68.293 | 68.733 | 67.192 | none | no |
+| a0_db (vtrim=63) | 70.64 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at fs_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 53.707 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 54.77 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 52.529 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 53.777 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 54.85 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 52.581 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at fs_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.49968 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.7 spreads outside |
-| vref_min | 0.95839 | 0.90361 | 0.90695 | 0.90209 | none | yes, 10.6 spreads outside |
-| vref_max | 0.96574 | 0.90665 | 0.90942 | 0.9071 | none | yes, 20.3 spreads outside |
-| tc_ppm | 61.239 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.95901 | 0.90369 | 0.90703 | 0.90243 | none | yes, 11.3 spreads outside |
+| vcore_min | 0.50009 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.7 spreads outside |
+| vref_min | 0.95928 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.7 spreads outside |
+| vref_max | 0.96665 | 0.90753 | 0.91025 | 0.90818 | none | yes, 20.7 spreads outside |
+| tc_ppm | 61.373 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.95989 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.4 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.49968 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.7 spreads outside |
-| vref_min (vtrim=0) | 0.85365 | 0.80493 | 0.80748 | 0.80397 | none | yes, 13.2 spreads outside |
-| vref_max (vtrim=0) | 0.8603 | 0.80772 | 0.80976 | 0.80852 | none | yes, 24.8 spreads outside |
-| tc_ppm (vtrim=0) | 62.241 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.85423 | 0.80501 | 0.80756 | 0.80428 | none | yes, 14.2 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.0018 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
-| vcore_min (vtrim=63) | 0.49968 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.7 spreads outside |
-| vref_min (vtrim=63) | 1.0877 | 1.0254 | 1.0298 | 1.0231 | none | yes, 8.6 spreads outside |
-| vref_max (vtrim=63) | 1.0958 | 1.0288 | 1.0325 | 1.0286 | none | yes, 16.2 spreads outside |
-| tc_ppm (vtrim=63) | 59.906 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0883 | 1.0254 | 1.0299 | 1.0234 | none | yes, 9.0 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.3333 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.50009 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.7 spreads outside |
+| vref_min (vtrim=0) | 0.85444 | 0.80574 | 0.80829 | 0.8048 | none | yes, 13.2 spreads outside |
+| vref_max (vtrim=0) | 0.86112 | 0.8085 | 0.81052 | 0.80949 | none | yes, 25.0 spreads outside |
+| tc_ppm (vtrim=0) | 62.374 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.85501 | 0.80581 | 0.80836 | 0.80511 | none | yes, 14.4 spreads outside |
+| tc_shift_ppm (vtrim=0) | 1.0016 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.50009 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.7 spreads outside |
+| vref_min (vtrim=63) | 1.0887 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.6 spreads outside |
+| vref_max (vtrim=63) | 1.0968 | 1.0299 | 1.0336 | 1.0298 | none | yes, 16.6 spreads outside |
+| tc_ppm (vtrim=63) | 60.02 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0893 | 1.0264 | 1.0309 | 1.0244 | none | yes, 9.0 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.3525 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 19.709 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | no |
-| trim_low_mv | 19.709 | 18.502 | 18.989 | 18.571 | none | no |
-| trim_high_mv | 20.454 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.62744 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -19.393 | -18.209 | -18.684 | -18.279 | none | no |
-| offset_code63_mv | 20.136 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 19.689 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=0) | 19.689 | 18.476 | 18.96 | 18.544 | none | no |
-| trim_high_mv (vtrim=0) | 20.484 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.62759 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -19.373 | -18.183 | -18.655 | -18.252 | none | no |
-| offset_code63_mv (vtrim=0) | 20.165 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 19.734 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=63) | 19.734 | 18.537 | 19.028 | 18.606 | none | no |
-| trim_high_mv (vtrim=63) | 20.416 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.62723 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -19.418 | -18.244 | -18.723 | -18.314 | none | no |
-| offset_code63_mv (vtrim=63) | 20.098 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 21.774 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 21.774 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 22.568 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.69269 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -21.424 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 22.215 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 21.752 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 21.752 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 22.602 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.69289 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -21.402 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 22.25 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 21.803 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 21.803 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 22.521 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.69242 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -21.453 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 22.169 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at fs_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 9.421e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.9421 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | 8.7117e-05 | -0.00022171 | -0.00017499 | -0.00026486 | none | yes, 2.9 spreads outside |
-| shift_high | 0.0011998 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -1.149e-08 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.73151 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 0.60967 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 0.73151 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 9.4212e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.94212 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | 7.7996e-05 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 5.4 spreads outside |
+| shift_high | 0.001304 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -1.091e-08 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 0.83715 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 0.70684 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 0.83715 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at fs_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.50082 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.8 spreads outside |
-| start_us (ramp=1e-05) | 5.7125 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.50082 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.8 spreads outside |
+| vcore_v (ramp=0.001) | 0.50125 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.6 spreads outside |
+| start_us (ramp=1e-05) | 6.2125 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.50125 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.6 spreads outside |
 
 ### coreloop at fs_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.041 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.3719e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 44.439 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.50082 | 0.47125 | 0.474 | 0.47313 | none | yes, 9.8 spreads outside |
+| pm_deg | 84.719 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.5645e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 44.646 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.50125 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.6 spreads outside |
 
 ### trim at fs_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34285 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43536 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.934 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.497 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34283 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43532 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.933 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.495 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.85568 | 0.805 | 0.80946 | 0.80852 | none | yes, 10.4 spreads outside |
-| vref_code32_v | 0.96072 | 0.90368 | 0.90924 | 0.9071 | none | yes, 9.3 spreads outside |
-| vref_code63_v | 1.0904 | 1.0254 | 1.0325 | 1.0286 | none | yes, 8.2 spreads outside |
+| vref_code0_v | 0.8565 | 0.80581 | 0.81033 | 0.80949 | none | yes, 10.2 spreads outside |
+| vref_code32_v | 0.96163 | 0.90457 | 0.91019 | 0.90818 | none | yes, 9.2 spreads outside |
+| vref_code63_v | 1.0914 | 1.0264 | 1.0336 | 1.0298 | none | yes, 8.0 spreads outside |
+
+### powerdown at fs_m40_2v0_rclow
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.00023404 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.0001414 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7855 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.011751 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | -0.011751 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 40.768 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at fs_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 69.18 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.2938e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 60.549 | 63.872 | 63.18 | 64.101 | none | yes, 2.9 spreads outside |
+| pm_deg | 67.238 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.1008e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 59.685 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 66.196 | 69.519 | 68.827 | 69.748 | none | yes, 2.9 spreads outside |
-| trip_v | 0.82728 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 62.363 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 64.219 | 69.844 | 70.183 | 68.467 | none | yes, 2.5 spreads outside |
-| a0_db | 64.219 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 4.0 spreads outside |
-| pm_deg (vdd=1.6) | 69.18 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 3.2938e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 60.549 | 63.299 | 63.18 | 62.477 | none | yes, 2.3 spreads outside |
+| a_normal_db | 65.332 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.8273 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 56.937 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 63.486 | 68.294 | 68.728 | 67.191 | none | yes, 2.4 spreads outside |
+| a0_db | 63.486 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.1 spreads outside |
+| pm_deg (vdd=1.6) | 67.238 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 3.1008e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 59.685 | 61.564 | 61.1 | 61.222 | none | yes, 3.0 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 66.196 | 68.947 | 68.827 | 68.124 | none | yes, 2.3 spreads outside |
-| trip_v (vdd=1.6) | 0.82728 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 62.363 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 64.219 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 64.219 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 70.031 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.4964e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 61.889 | 65.469 | 65.05 | 65.495 | none | yes, 7.1 spreads outside |
+| a_normal_db (vdd=1.6) | 65.332 | 67.211 | 66.747 | 66.868 | none | yes, 3.0 spreads outside |
+| trip_v (vdd=1.6) | 0.8273 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 56.937 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 63.486 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 63.486 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 68.102 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.298e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 61.18 | 63.974 | 63.268 | 64.301 | none | yes, 2.0 spreads outside |
 | beta (vtrim=0) | 0.58599 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 66.531 | 70.111 | 69.688 | 70.142 | none | yes, 7.0 spreads outside |
-| trip_v (vtrim=0) | 0.82728 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 62.346 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 64.236 | 69.846 | 70.17 | 68.459 | none | yes, 2.5 spreads outside |
-| a0_db (vtrim=0) | 64.236 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.0 spreads outside |
-| pm_deg (vtrim=63) | 71.859 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.1486e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 58.569 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 65.823 | 68.616 | 67.905 | 68.948 | none | no |
+| trip_v (vtrim=0) | 0.8273 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 56.919 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 63.503 | 68.291 | 68.714 | 67.185 | none | yes, 2.4 spreads outside |
+| a0_db (vtrim=0) | 63.503 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.3 spreads outside |
+| pm_deg (vtrim=63) | 69.554 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.9505e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 57.484 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45996 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 65.315 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.82728 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 62.389 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 64.203 | 69.836 | 70.186 | 68.471 | none | yes, 2.5 spreads outside |
-| a0_db (vtrim=63) | 64.203 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.9 spreads outside |
+| a_normal_db (vtrim=63) | 64.23 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.8273 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 56.966 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 63.471 | 68.293 | 68.733 | 67.192 | none | yes, 2.4 spreads outside |
+| a0_db (vtrim=63) | 63.471 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at fs_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 50.965 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 52.316 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 49.332 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 52.26 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 53.661 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 50.532 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at fs_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.49916 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.5 spreads outside |
-| vref_min | 0.95747 | 0.90361 | 0.90695 | 0.90209 | none | yes, 10.4 spreads outside |
-| vref_max | 0.96491 | 0.90665 | 0.90942 | 0.9071 | none | yes, 20.0 spreads outside |
-| tc_ppm | 62.004 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.95813 | 0.90369 | 0.90703 | 0.90243 | none | yes, 11.1 spreads outside |
+| vcore_min | 0.49962 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.5 spreads outside |
+| vref_min | 0.95844 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.5 spreads outside |
+| vref_max | 0.96581 | 0.90753 | 0.91025 | 0.90818 | none | yes, 20.4 spreads outside |
+| tc_ppm | 61.385 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.95907 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.2 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.49916 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.5 spreads outside |
-| vref_min (vtrim=0) | 0.85283 | 0.80493 | 0.80748 | 0.80397 | none | yes, 12.9 spreads outside |
-| vref_max (vtrim=0) | 0.85958 | 0.80772 | 0.80976 | 0.80852 | none | yes, 24.4 spreads outside |
-| tc_ppm (vtrim=0) | 63.207 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.85345 | 0.80501 | 0.80756 | 0.80428 | none | yes, 14.0 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.2035 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | yes, 3.9 spreads outside |
-| vcore_min (vtrim=63) | 0.49916 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.5 spreads outside |
-| vref_min (vtrim=63) | 1.0866 | 1.0254 | 1.0298 | 1.0231 | none | yes, 8.5 spreads outside |
-| vref_max (vtrim=63) | 1.0948 | 1.0288 | 1.0325 | 1.0286 | none | yes, 16.0 spreads outside |
-| tc_ppm (vtrim=63) | 60.422 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0873 | 1.0254 | 1.0299 | 1.0234 | none | yes, 8.8 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.5817 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.49962 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.5 spreads outside |
+| vref_min (vtrim=0) | 0.8537 | 0.80574 | 0.80829 | 0.8048 | none | yes, 13.0 spreads outside |
+| vref_max (vtrim=0) | 0.86039 | 0.8085 | 0.81052 | 0.80949 | none | yes, 24.7 spreads outside |
+| tc_ppm (vtrim=0) | 62.577 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.85429 | 0.80581 | 0.80836 | 0.80511 | none | yes, 14.1 spreads outside |
+| tc_shift_ppm (vtrim=0) | 1.1921 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.49962 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.5 spreads outside |
+| vref_min (vtrim=63) | 1.0877 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.5 spreads outside |
+| vref_max (vtrim=63) | 1.0958 | 1.0299 | 1.0336 | 1.0298 | none | yes, 16.4 spreads outside |
+| tc_ppm (vtrim=63) | 59.834 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0884 | 1.0264 | 1.0309 | 1.0244 | none | yes, 8.8 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.5514 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 21.539 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | yes, 5.2 spreads outside |
-| trim_low_mv | 21.539 | 18.502 | 18.989 | 18.571 | none | yes, 5.2 spreads outside |
-| trim_high_mv | 21.706 | 18.864 | 19.646 | 18.684 | none | yes, 2.1 spreads outside |
-| step_mv | 0.67564 | 0.58378 | 0.60353 | 0.58208 | none | yes, 3.4 spreads outside |
-| offset_code0_mv | -21.2 | -18.209 | -18.684 | -18.279 | none | yes, 5.3 spreads outside |
-| offset_code63_mv | 21.365 | 18.569 | 19.338 | 18.392 | none | yes, 2.1 spreads outside |
-| trim_range_mv (vtrim=0) | 21.494 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 5.2 spreads outside |
-| trim_low_mv (vtrim=0) | 21.494 | 18.476 | 18.96 | 18.544 | none | yes, 5.2 spreads outside |
-| trim_high_mv (vtrim=0) | 21.764 | 18.902 | 19.689 | 18.721 | none | yes, 2.1 spreads outside |
-| step_mv (vtrim=0) | 0.67585 | 0.58396 | 0.60376 | 0.58223 | none | yes, 3.3 spreads outside |
-| offset_code0_mv (vtrim=0) | -21.155 | -18.183 | -18.655 | -18.252 | none | yes, 5.3 spreads outside |
-| offset_code63_mv (vtrim=0) | 21.423 | 18.607 | 19.381 | 18.428 | none | yes, 2.1 spreads outside |
-| trim_range_mv (vtrim=63) | 21.596 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 5.2 spreads outside |
-| trim_low_mv (vtrim=63) | 21.596 | 18.537 | 19.028 | 18.606 | none | yes, 5.2 spreads outside |
-| trim_high_mv (vtrim=63) | 21.628 | 18.812 | 19.585 | 18.637 | none | yes, 2.2 spreads outside |
-| step_mv (vtrim=63) | 0.67531 | 0.58351 | 0.60318 | 0.58187 | none | yes, 3.4 spreads outside |
-| offset_code0_mv (vtrim=63) | -21.258 | -18.244 | -18.723 | -18.314 | none | yes, 5.3 spreads outside |
-| offset_code63_mv (vtrim=63) | 21.287 | 18.517 | 19.277 | 18.344 | none | yes, 2.2 spreads outside |
+| trim_range_mv | 23.599 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | yes, 3.2 spreads outside |
+| trim_low_mv | 23.599 | 20.48 | 21.184 | 20.419 | none | yes, 3.2 spreads outside |
+| trim_high_mv | 23.819 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.74082 | 0.64585 | 0.67238 | 0.64036 | none | yes, 2.1 spreads outside |
+| offset_code0_mv | -23.227 | -20.154 | -20.843 | -20.097 | none | yes, 3.2 spreads outside |
+| offset_code63_mv | 23.445 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 23.551 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 3.2 spreads outside |
+| trim_low_mv (vtrim=0) | 23.551 | 20.449 | 21.15 | 20.388 | none | yes, 3.2 spreads outside |
+| trim_high_mv (vtrim=0) | 23.884 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.74109 | 0.64611 | 0.67271 | 0.64056 | none | yes, 2.1 spreads outside |
+| offset_code0_mv (vtrim=0) | -23.179 | -20.123 | -20.808 | -20.067 | none | yes, 3.2 spreads outside |
+| offset_code63_mv (vtrim=0) | 23.51 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 23.661 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 3.1 spreads outside |
+| trim_low_mv (vtrim=63) | 23.661 | 20.522 | 21.233 | 20.459 | none | yes, 3.1 spreads outside |
+| trim_high_mv (vtrim=63) | 23.728 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.74038 | 0.64547 | 0.67183 | 0.64007 | none | yes, 2.2 spreads outside |
+| offset_code0_mv (vtrim=63) | -23.289 | -20.197 | -20.892 | -20.137 | none | yes, 3.2 spreads outside |
+| offset_code63_mv (vtrim=63) | 23.355 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at fs_85_1v6_rclow
 
-Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the output never falls below 0.827283 V after 1e-06 s; see build/crossings/fs_85_1v6_rclow/spec/overdrive/fs_85_1v6_rclow/post.log`
+Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the output never falls below 0.827299 V after 1e-06 s; see build/crossings/fs_85_1v6_rclow/spec/overdrive/fs_85_1v6_rclow/post.log`
 
 ### corestart at fs_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.50322 | 0.47125 | 0.474 | 0.47313 | none | yes, 10.6 spreads outside |
-| start_us (ramp=1e-05) | 4.7375 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.50322 | 0.47125 | 0.474 | 0.47313 | none | yes, 10.6 spreads outside |
+| vcore_v (ramp=0.001) | 0.50364 | 0.47168 | 0.47447 | 0.47365 | none | yes, 10.5 spreads outside |
+| start_us (ramp=1e-05) | 25.288 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.50364 | 0.47168 | 0.47447 | 0.47365 | none | yes, 10.5 spreads outside |
 
 ### coreloop at fs_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 83.964 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 8.5869e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.61 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.50322 | 0.47125 | 0.474 | 0.47313 | none | yes, 10.6 spreads outside |
+| pm_deg | 83.556 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 8.8257e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 44.348 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.50364 | 0.47168 | 0.47447 | 0.47365 | none | yes, 10.5 spreads outside |
 
 ### trim at fs_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34227 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43435 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.916 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.466 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34225 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43429 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.915 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.464 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.85958 | 0.805 | 0.80946 | 0.80852 | none | yes, 11.2 spreads outside |
-| vref_code32_v | 0.96491 | 0.90368 | 0.90924 | 0.9071 | none | yes, 10.0 spreads outside |
-| vref_code63_v | 1.0948 | 1.0254 | 1.0325 | 1.0286 | none | yes, 8.8 spreads outside |
+| vref_code0_v | 0.86039 | 0.80581 | 0.81033 | 0.80949 | none | yes, 11.1 spreads outside |
+| vref_code32_v | 0.96581 | 0.90457 | 0.91019 | 0.90818 | none | yes, 9.9 spreads outside |
+| vref_code63_v | 1.0958 | 1.0264 | 1.0336 | 1.0298 | none | yes, 8.6 spreads outside |
+
+### powerdown at fs_85_1v6_rclow
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.086714 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | yes, 2.2 spreads outside |
+| vref_pd_mv | 0.14664 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | yes, 3.6 spreads outside |
+| sleep_release_us | 1.786 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 18.025 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: missed on the schematic | yes, 79.7 spreads outside |
+| vos_res_signed_mv | 18.025 | 0.15635 | 0.041367 | 0.26409 | none | yes, 79.7 spreads outside |
+| idd_ua | 42.464 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at fs_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 69.048 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.5354e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 63.392 | 63.872 | 63.18 | 64.101 | none | no |
+| pm_deg | 67.206 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.3295e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 62.269 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 69.039 | 69.519 | 68.827 | 69.748 | none | no |
-| trip_v | 0.98401 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 66.807 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 68.23 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 68.23 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 69.18 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 3.2938e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 60.549 | 63.299 | 63.18 | 62.477 | none | yes, 2.3 spreads outside |
+| a_normal_db | 67.916 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.98403 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 60.883 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 67.095 | 68.294 | 68.728 | 67.191 | none | no |
+| a0_db | 67.095 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vdd=1.6) | 67.238 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 3.1008e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 59.685 | 61.564 | 61.1 | 61.222 | none | yes, 3.0 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 66.196 | 68.947 | 68.827 | 68.124 | none | yes, 2.3 spreads outside |
-| trip_v (vdd=1.6) | 0.82728 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 62.363 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 64.219 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 64.219 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 70.105 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.7558e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 64.701 | 65.469 | 65.05 | 65.495 | none | no |
+| a_normal_db (vdd=1.6) | 65.332 | 67.211 | 66.747 | 66.868 | none | yes, 3.0 spreads outside |
+| trip_v (vdd=1.6) | 0.8273 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 56.937 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 63.486 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 63.486 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 68.193 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.5389e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 63.729 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58599 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 69.343 | 70.111 | 69.688 | 70.142 | none | no |
-| trip_v (vtrim=0) | 0.98401 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 66.792 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 68.233 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 68.233 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 72.212 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.3821e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 61.793 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 68.371 | 68.616 | 67.905 | 68.948 | none | no |
+| trip_v (vtrim=0) | 0.98403 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 60.867 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 67.098 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 67.098 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vtrim=63) | 69.965 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.1696e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 60.448 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45996 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 68.538 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.98401 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 66.827 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 68.224 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 68.224 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| a_normal_db (vtrim=63) | 67.194 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.98403 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 60.904 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 67.088 | 68.293 | 68.733 | 67.192 | none | no |
+| a0_db (vtrim=63) | 67.088 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at fs_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 60.969 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 62.374 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 59.38 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 53.94 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 55.128 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 52.604 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at fs_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.49968 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.7 spreads outside |
-| vref_min | 0.95839 | 0.90361 | 0.90695 | 0.90209 | none | yes, 10.6 spreads outside |
-| vref_max | 0.96574 | 0.90665 | 0.90942 | 0.9071 | none | yes, 20.3 spreads outside |
-| tc_ppm | 61.239 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.95901 | 0.90369 | 0.90703 | 0.90243 | none | yes, 11.3 spreads outside |
+| vcore_min | 0.50009 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.7 spreads outside |
+| vref_min | 0.95928 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.7 spreads outside |
+| vref_max | 0.96665 | 0.90753 | 0.91025 | 0.90818 | none | yes, 20.7 spreads outside |
+| tc_ppm | 61.373 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.95989 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.4 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.49968 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.7 spreads outside |
-| vref_min (vtrim=0) | 0.85365 | 0.80493 | 0.80748 | 0.80397 | none | yes, 13.2 spreads outside |
-| vref_max (vtrim=0) | 0.8603 | 0.80772 | 0.80976 | 0.80852 | none | yes, 24.8 spreads outside |
-| tc_ppm (vtrim=0) | 62.241 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.85423 | 0.80501 | 0.80756 | 0.80428 | none | yes, 14.2 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.0018 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
-| vcore_min (vtrim=63) | 0.49968 | 0.47119 | 0.47291 | 0.4704 | none | yes, 10.7 spreads outside |
-| vref_min (vtrim=63) | 1.0877 | 1.0254 | 1.0298 | 1.0231 | none | yes, 8.6 spreads outside |
-| vref_max (vtrim=63) | 1.0958 | 1.0288 | 1.0325 | 1.0286 | none | yes, 16.2 spreads outside |
-| tc_ppm (vtrim=63) | 59.906 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0883 | 1.0254 | 1.0299 | 1.0234 | none | yes, 9.0 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.3333 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.50009 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.7 spreads outside |
+| vref_min (vtrim=0) | 0.85444 | 0.80574 | 0.80829 | 0.8048 | none | yes, 13.2 spreads outside |
+| vref_max (vtrim=0) | 0.86112 | 0.8085 | 0.81052 | 0.80949 | none | yes, 25.0 spreads outside |
+| tc_ppm (vtrim=0) | 62.374 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.85501 | 0.80581 | 0.80836 | 0.80511 | none | yes, 14.4 spreads outside |
+| tc_shift_ppm (vtrim=0) | 1.0016 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.50009 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.7 spreads outside |
+| vref_min (vtrim=63) | 1.0887 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.6 spreads outside |
+| vref_max (vtrim=63) | 1.0968 | 1.0299 | 1.0336 | 1.0298 | none | yes, 16.6 spreads outside |
+| tc_ppm (vtrim=63) | 60.02 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0893 | 1.0264 | 1.0309 | 1.0244 | none | yes, 9.0 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.3525 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 20.108 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | yes, 2.3 spreads outside |
-| trim_low_mv | 20.108 | 18.502 | 18.989 | 18.571 | none | yes, 2.3 spreads outside |
-| trim_high_mv | 20.318 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.63161 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -19.792 | -18.209 | -18.684 | -18.279 | none | yes, 2.3 spreads outside |
-| offset_code63_mv | 20 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 20.077 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.3 spreads outside |
-| trim_low_mv (vtrim=0) | 20.077 | 18.476 | 18.96 | 18.544 | none | yes, 2.3 spreads outside |
-| trim_high_mv (vtrim=0) | 20.36 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.63178 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -19.76 | -18.183 | -18.655 | -18.252 | none | yes, 2.3 spreads outside |
-| offset_code63_mv (vtrim=0) | 20.042 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 20.149 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.3 spreads outside |
-| trim_low_mv (vtrim=63) | 20.149 | 18.537 | 19.028 | 18.606 | none | yes, 2.3 spreads outside |
-| trim_high_mv (vtrim=63) | 20.263 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.63138 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -19.832 | -18.244 | -18.723 | -18.314 | none | yes, 2.3 spreads outside |
-| offset_code63_mv (vtrim=63) | 19.945 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 22.076 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 22.076 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 22.329 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.69376 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -21.727 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 21.98 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 22.041 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 22.041 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 22.378 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.69398 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -21.692 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 22.028 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 22.121 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 22.121 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 22.264 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.69345 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -21.773 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 21.915 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at fs_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 9.8401e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.98401 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00019979 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.00098774 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -1.7853e-09 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.51649 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 0.70127 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 0.70127 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 9.8403e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.98403 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.00020944 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
+| shift_high | 0.0010938 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -2.0599e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 0.56172 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 0.81177 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 0.81177 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at fs_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.50365 | 0.47125 | 0.474 | 0.47313 | none | yes, 10.8 spreads outside |
-| start_us (ramp=1e-05) | 4.1375 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.50365 | 0.47125 | 0.474 | 0.47313 | none | yes, 10.8 spreads outside |
+| vcore_v (ramp=0.001) | 0.50408 | 0.47168 | 0.47447 | 0.47365 | none | yes, 10.6 spreads outside |
+| start_us (ramp=1e-05) | 22.163 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.50408 | 0.47168 | 0.47447 | 0.47365 | none | yes, 10.6 spreads outside |
 
 ### coreloop at fs_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 83.72 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 8.659e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 44.442 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.50365 | 0.47125 | 0.474 | 0.47313 | none | yes, 10.8 spreads outside |
+| pm_deg | 83.461 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 8.8967e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 44.67 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.50408 | 0.47168 | 0.47447 | 0.47365 | none | yes, 10.6 spreads outside |
 
 ### trim at fs_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34235 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43451 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.918 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.47 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34233 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43445 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.917 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.469 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.8603 | 0.805 | 0.80946 | 0.80852 | none | yes, 11.4 spreads outside |
-| vref_code32_v | 0.96574 | 0.90368 | 0.90924 | 0.9071 | none | yes, 10.2 spreads outside |
-| vref_code63_v | 1.0958 | 1.0254 | 1.0325 | 1.0286 | none | yes, 8.9 spreads outside |
+| vref_code0_v | 0.86112 | 0.80581 | 0.81033 | 0.80949 | none | yes, 11.2 spreads outside |
+| vref_code32_v | 0.96665 | 0.90457 | 0.91019 | 0.90818 | none | yes, 10.0 spreads outside |
+| vref_code63_v | 1.0968 | 1.0264 | 1.0336 | 1.0298 | none | yes, 8.8 spreads outside |
+
+### powerdown at fs_85_2v0_rclow
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.0892 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | yes, 2.3 spreads outside |
+| vref_pd_mv | 0.12043 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | yes, 2.8 spreads outside |
+| sleep_release_us | 1.7859 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.24166 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.24166 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 43.716 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at fs_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 80.357 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.7396e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 63.054 | 63.872 | 63.18 | 64.101 | none | no |
+| pm_deg | 77.644 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.5218e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 61.134 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52196 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 68.702 | 69.519 | 68.827 | 69.748 | none | no |
-| trip_v | 0.76969 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 51.752 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 68.945 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 68.702 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 80.357 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 2.7396e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 63.054 | 63.299 | 63.18 | 62.477 | none | no |
+| a_normal_db | 66.781 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.7697 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 46.844 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 67.39 | 68.294 | 68.728 | 67.191 | none | no |
+| a0_db | 66.781 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vdd=1.6) | 77.644 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 2.5218e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 61.134 | 61.564 | 61.1 | 61.222 | none | no |
 | beta (vdd=1.6) | 0.52196 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 68.702 | 68.947 | 68.827 | 68.124 | none | no |
-| trip_v (vdd=1.6) | 0.76969 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 51.752 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 68.945 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 68.702 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 82.728 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.9371e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 64.875 | 65.469 | 65.05 | 65.495 | none | no |
+| a_normal_db (vdd=1.6) | 66.781 | 67.211 | 66.747 | 66.868 | none | no |
+| trip_v (vdd=1.6) | 0.7697 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 46.844 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 67.39 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 66.781 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 80.091 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.71e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 63.238 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58601 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 69.517 | 70.111 | 69.688 | 70.142 | none | no |
-| trip_v (vtrim=0) | 0.76969 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 51.735 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 68.964 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 68.964 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 82.882 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.6168e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 60.634 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 67.879 | 68.616 | 67.905 | 68.948 | none | no |
+| trip_v (vtrim=0) | 0.7697 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 46.824 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 67.408 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 67.408 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vtrim=63) | 79.244 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.3837e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 58.229 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45992 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 67.38 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.76969 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 51.778 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 68.918 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 67.38 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| a_normal_db (vtrim=63) | 64.976 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.7697 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 46.874 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 67.365 | 68.293 | 68.733 | 67.192 | none | no |
+| a0_db (vtrim=63) | 64.976 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at fs_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 47.428 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 48.402 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 46.336 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 50.222 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 51.187 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 49.101 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at fs_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.48674 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.5 spreads outside |
-| vref_min | 0.93341 | 0.90361 | 0.90695 | 0.90209 | none | yes, 5.4 spreads outside |
-| vref_max | 0.93878 | 0.90665 | 0.90942 | 0.9071 | none | yes, 10.6 spreads outside |
-| tc_ppm | 45.925 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.93344 | 0.90369 | 0.90703 | 0.90243 | none | yes, 5.7 spreads outside |
+| vcore_min | 0.48718 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
+| vref_min | 0.93431 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.5 spreads outside |
+| vref_max | 0.93978 | 0.90753 | 0.91025 | 0.90818 | none | yes, 10.9 spreads outside |
+| tc_ppm | 46.735 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.93434 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.8 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.48674 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.5 spreads outside |
-| vref_min (vtrim=0) | 0.83154 | 0.80493 | 0.80748 | 0.80397 | none | yes, 6.9 spreads outside |
-| vref_max (vtrim=0) | 0.83624 | 0.80772 | 0.80976 | 0.80852 | none | yes, 13.0 spreads outside |
-| tc_ppm (vtrim=0) | 45.123 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.83156 | 0.80501 | 0.80756 | 0.80428 | none | yes, 7.3 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.80139 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
-| vcore_min (vtrim=63) | 0.48674 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.5 spreads outside |
-| vref_min (vtrim=63) | 1.0591 | 1.0254 | 1.0298 | 1.0231 | none | yes, 4.4 spreads outside |
-| vref_max (vtrim=63) | 1.0653 | 1.0288 | 1.0325 | 1.0286 | none | yes, 8.4 spreads outside |
-| tc_ppm (vtrim=63) | 46.94 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0591 | 1.0254 | 1.0299 | 1.0234 | none | yes, 4.5 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.0155 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.48718 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
+| vref_min (vtrim=0) | 0.83236 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.9 spreads outside |
+| vref_max (vtrim=0) | 0.83714 | 0.8085 | 0.81052 | 0.80949 | none | yes, 13.2 spreads outside |
+| tc_ppm (vtrim=0) | 45.903 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.83237 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.4 spreads outside |
+| tc_shift_ppm (vtrim=0) | 0.83203 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.48718 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
+| vref_min (vtrim=63) | 1.0601 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.4 spreads outside |
+| vref_max (vtrim=63) | 1.0664 | 1.0299 | 1.0336 | 1.0298 | none | yes, 8.6 spreads outside |
+| tc_ppm (vtrim=63) | 47.856 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0601 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.5 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.1207 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 19.977 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | yes, 2.0 spreads outside |
-| trim_low_mv | 19.977 | 18.502 | 18.989 | 18.571 | none | yes, 2.0 spreads outside |
-| trim_high_mv | 20.679 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.63511 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -19.656 | -18.209 | -18.684 | -18.279 | none | yes, 2.0 spreads outside |
-| offset_code63_mv | 20.356 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 19.946 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.0 spreads outside |
-| trim_low_mv (vtrim=0) | 19.946 | 18.476 | 18.96 | 18.544 | none | yes, 2.0 spreads outside |
-| trim_high_mv (vtrim=0) | 20.723 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.63533 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -19.625 | -18.183 | -18.655 | -18.252 | none | yes, 2.1 spreads outside |
-| offset_code63_mv (vtrim=0) | 20.4 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 20.018 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | yes, 2.0 spreads outside |
-| trim_low_mv (vtrim=63) | 20.018 | 18.537 | 19.028 | 18.606 | none | yes, 2.0 spreads outside |
-| trim_high_mv (vtrim=63) | 20.616 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.63477 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -19.698 | -18.244 | -18.723 | -18.314 | none | yes, 2.0 spreads outside |
-| offset_code63_mv (vtrim=63) | 20.293 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 22.16 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 22.16 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 22.878 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.70352 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -21.803 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 22.518 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 22.124 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 22.124 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 22.935 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.70384 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -21.767 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 22.575 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 22.21 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 22.21 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 22.793 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.70298 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -21.854 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 22.433 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at fs_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 9.6211e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.76969 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00016013 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.0013736 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -8.6212e-09 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 1.4224 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 0.68098 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.4224 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 9.6213e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.7697 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.0002084 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
+| shift_high | 0.0014864 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -8.0414e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 1.7219 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 0.80046 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.7219 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at fs_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.4894 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.6 spreads outside |
-| start_us (ramp=1e-05) | 10.963 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.4894 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.6 spreads outside |
+| vcore_v (ramp=0.001) | 0.48989 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.5 spreads outside |
+| start_us (ramp=1e-05) | 13.363 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.48989 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.5 spreads outside |
 
 ### coreloop at fs_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 86.23 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.5237e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 42.204 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.4894 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.6 spreads outside |
+| pm_deg | 85.907 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.6599e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 43.779 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.48989 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.5 spreads outside |
 
 ### trim at fs_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34251 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43474 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.923 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.478 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34247 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43461 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.921 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.475 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.83624 | 0.805 | 0.80946 | 0.80852 | none | yes, 6.0 spreads outside |
-| vref_code32_v | 0.93878 | 0.90368 | 0.90924 | 0.9071 | none | yes, 5.3 spreads outside |
-| vref_code63_v | 1.0653 | 1.0254 | 1.0325 | 1.0286 | none | yes, 4.6 spreads outside |
+| vref_code0_v | 0.83714 | 0.80581 | 0.81033 | 0.80949 | none | yes, 5.9 spreads outside |
+| vref_code32_v | 0.93978 | 0.90457 | 0.91019 | 0.90818 | none | yes, 5.3 spreads outside |
+| vref_code63_v | 1.0664 | 1.0264 | 1.0336 | 1.0298 | none | yes, 4.6 spreads outside |
+
+### powerdown at fs_m40_1v6_rchigh
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.00018515 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00018019 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7868 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.026855 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.026855 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 28.897 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at fs_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 81.776 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.0485e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 64.08 | 63.872 | 63.18 | 64.101 | none | no |
+| pm_deg | 79.148 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.8036e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 62.289 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 69.727 | 69.519 | 68.827 | 69.748 | none | no |
-| trip_v | 0.94215 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 56.827 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 69.573 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 69.573 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 80.357 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 2.7396e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 63.054 | 63.299 | 63.18 | 62.477 | none | no |
+| a_normal_db | 67.936 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.94216 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 51.332 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 67.642 | 68.294 | 68.728 | 67.191 | none | no |
+| a0_db | 67.642 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vdd=1.6) | 77.644 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 2.5218e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 61.134 | 61.564 | 61.1 | 61.222 | none | no |
 | beta (vdd=1.6) | 0.52196 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 68.702 | 68.947 | 68.827 | 68.124 | none | no |
-| trip_v (vdd=1.6) | 0.76969 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 51.752 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 68.945 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 68.702 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 84.29 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.2689e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 65.73 | 65.469 | 65.05 | 65.495 | none | no |
+| a_normal_db (vdd=1.6) | 66.781 | 67.211 | 66.747 | 66.868 | none | no |
+| trip_v (vdd=1.6) | 0.7697 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 46.844 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 67.39 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 66.781 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
+| pm_deg (vtrim=0) | 81.653 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.0107e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 64.174 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58601 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 70.372 | 70.111 | 69.688 | 70.142 | none | no |
-| trip_v (vtrim=0) | 0.94215 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 56.811 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 69.566 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 69.566 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 85.079 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.9188e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 62.005 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 68.816 | 68.616 | 67.905 | 68.948 | none | no |
+| trip_v (vtrim=0) | 0.94216 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 51.314 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 67.63 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 67.63 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vtrim=63) | 81.649 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.6614e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 59.827 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45992 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 68.752 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.94215 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 56.85 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 69.571 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 68.752 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| a_normal_db (vtrim=63) | 66.574 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.94216 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 51.359 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 67.648 | 68.293 | 68.733 | 67.192 | none | no |
+| a0_db (vtrim=63) | 66.574 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at fs_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 52.614 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 53.696 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 51.403 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 52.601 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 53.704 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 51.346 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at fs_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.48725 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.7 spreads outside |
-| vref_min | 0.93437 | 0.90361 | 0.90695 | 0.90209 | none | yes, 5.6 spreads outside |
-| vref_max | 0.93987 | 0.90665 | 0.90942 | 0.9071 | none | yes, 11.0 spreads outside |
-| tc_ppm | 47.061 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.93439 | 0.90369 | 0.90703 | 0.90243 | none | yes, 5.9 spreads outside |
+| vcore_min | 0.48768 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.7 spreads outside |
+| vref_min | 0.93524 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.7 spreads outside |
+| vref_max | 0.94078 | 0.90753 | 0.91025 | 0.90818 | none | yes, 11.2 spreads outside |
+| tc_ppm | 47.348 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.93527 | 0.90458 | 0.90791 | 0.90335 | none | yes, 6.0 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.48725 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.7 spreads outside |
-| vref_min (vtrim=0) | 0.83237 | 0.80493 | 0.80748 | 0.80397 | none | yes, 7.1 spreads outside |
-| vref_max (vtrim=0) | 0.8372 | 0.80772 | 0.80976 | 0.80852 | none | yes, 13.5 spreads outside |
-| tc_ppm (vtrim=0) | 46.335 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.83239 | 0.80501 | 0.80756 | 0.80428 | none | yes, 7.6 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.72673 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
-| vcore_min (vtrim=63) | 0.48725 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.7 spreads outside |
-| vref_min (vtrim=63) | 1.0602 | 1.0254 | 1.0298 | 1.0231 | none | yes, 4.5 spreads outside |
-| vref_max (vtrim=63) | 1.0666 | 1.0288 | 1.0325 | 1.0286 | none | yes, 8.7 spreads outside |
-| tc_ppm (vtrim=63) | 48.02 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0602 | 1.0254 | 1.0299 | 1.0234 | none | yes, 4.7 spreads outside |
-| tc_shift_ppm (vtrim=63) | 0.9584 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.48768 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.7 spreads outside |
+| vref_min (vtrim=0) | 0.83317 | 0.80574 | 0.80829 | 0.8048 | none | yes, 7.1 spreads outside |
+| vref_max (vtrim=0) | 0.83803 | 0.8085 | 0.81052 | 0.80949 | none | yes, 13.6 spreads outside |
+| tc_ppm (vtrim=0) | 46.596 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.83319 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.6 spreads outside |
+| tc_shift_ppm (vtrim=0) | 0.75205 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.48768 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.7 spreads outside |
+| vref_min (vtrim=63) | 1.0611 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.5 spreads outside |
+| vref_max (vtrim=63) | 1.0676 | 1.0299 | 1.0336 | 1.0298 | none | yes, 8.9 spreads outside |
+| tc_ppm (vtrim=63) | 48.358 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0612 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.7 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.0099 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 18.227 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | no |
-| trim_low_mv | 18.227 | 18.502 | 18.989 | 18.571 | none | no |
-| trim_high_mv | 18.886 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.57977 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -17.934 | -18.209 | -18.684 | -18.279 | none | no |
-| offset_code63_mv | 18.591 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 18.2 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=0) | 18.2 | 18.476 | 18.96 | 18.544 | none | no |
-| trim_high_mv (vtrim=0) | 18.925 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.57998 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -17.908 | -18.183 | -18.655 | -18.252 | none | no |
-| offset_code63_mv (vtrim=0) | 18.631 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 18.262 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=63) | 18.262 | 18.537 | 19.028 | 18.606 | none | no |
-| trim_high_mv (vtrim=63) | 18.831 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.57947 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -17.97 | -18.244 | -18.723 | -18.314 | none | no |
-| offset_code63_mv (vtrim=63) | 18.537 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 20.252 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 20.252 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 20.929 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.64328 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -19.926 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 20.601 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 20.22 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 20.22 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 20.979 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.64358 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -19.895 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 20.651 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 20.294 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 20.294 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 20.858 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.64285 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -19.969 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 20.53 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at fs_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 9.4215e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.94215 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00011491 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.0012816 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -7.9803e-09 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.9918 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 0.87843 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 0.9918 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 9.4216e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.94216 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.00015627 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
+| shift_high | 0.00139 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -7.2479e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 1.236 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.055 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.236 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at fs_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.48999 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.8 spreads outside |
-| start_us (ramp=1e-05) | 8.6375 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.48999 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.8 spreads outside |
+| vcore_v (ramp=0.001) | 0.49044 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.7 spreads outside |
+| start_us (ramp=1e-05) | 10.512 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.49044 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.7 spreads outside |
 
 ### coreloop at fs_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 86.09 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.6122e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 44.093 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.48999 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.8 spreads outside |
+| pm_deg | 85.839 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.7445e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 44.283 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.49044 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.7 spreads outside |
 
 ### trim at fs_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34253 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.4348 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.924 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.48 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34249 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.4347 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.922 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.477 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.8372 | 0.805 | 0.80946 | 0.80852 | none | yes, 6.2 spreads outside |
-| vref_code32_v | 0.93987 | 0.90368 | 0.90924 | 0.9071 | none | yes, 5.5 spreads outside |
-| vref_code63_v | 1.0666 | 1.0254 | 1.0325 | 1.0286 | none | yes, 4.8 spreads outside |
+| vref_code0_v | 0.83803 | 0.80581 | 0.81033 | 0.80949 | none | yes, 6.1 spreads outside |
+| vref_code32_v | 0.94078 | 0.90457 | 0.91019 | 0.90818 | none | yes, 5.4 spreads outside |
+| vref_code63_v | 1.0676 | 1.0264 | 1.0336 | 1.0298 | none | yes, 4.7 spreads outside |
+
+### powerdown at fs_m40_2v0_rchigh
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.0002329 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00017013 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| sleep_release_us | 1.7855 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.013443 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.013443 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 30.248 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at fs_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 72.635 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.3263e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 57.995 | 63.872 | 63.18 | 64.101 | none | yes, 5.6 spreads outside |
+| pm_deg | 69.465 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.1491e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 56.418 | 62.168 | 61.1 | 62.772 | none | yes, 2.8 spreads outside |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 63.643 | 69.519 | 68.827 | 69.748 | none | yes, 5.6 spreads outside |
-| trip_v | 0.82733 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 50.519 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 62.374 | 69.844 | 70.183 | 68.467 | none | yes, 3.6 spreads outside |
-| a0_db | 62.374 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 5.8 spreads outside |
-| pm_deg (vdd=1.6) | 72.635 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 2.3263e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 57.995 | 63.299 | 63.18 | 62.477 | none | yes, 5.5 spreads outside |
+| a_normal_db | 62.065 | 67.815 | 66.747 | 68.418 | none | yes, 2.8 spreads outside |
+| trip_v | 0.82734 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 45.938 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 61.485 | 68.294 | 68.728 | 67.191 | none | yes, 3.7 spreads outside |
+| a0_db | 61.485 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 4.9 spreads outside |
+| pm_deg (vdd=1.6) | 69.465 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 2.1491e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 56.418 | 61.564 | 61.1 | 61.222 | none | yes, 10.1 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 63.643 | 68.947 | 68.827 | 68.124 | none | yes, 5.4 spreads outside |
-| trip_v (vdd=1.6) | 0.82733 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 50.519 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 62.374 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 62.374 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 74.636 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.4843e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 59.642 | 65.469 | 65.05 | 65.495 | none | yes, 12.2 spreads outside |
+| a_normal_db (vdd=1.6) | 62.065 | 67.211 | 66.747 | 66.868 | none | yes, 10.1 spreads outside |
+| trip_v (vdd=1.6) | 0.82734 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 45.938 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 61.485 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 61.485 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | yes, 2.1 spreads outside |
+| pm_deg (vtrim=0) | 71.754 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.306e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 58.386 | 63.974 | 63.268 | 64.301 | none | yes, 4.7 spreads outside |
 | beta (vtrim=0) | 0.58593 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 64.285 | 70.111 | 69.688 | 70.142 | none | yes, 11.9 spreads outside |
-| trip_v (vtrim=0) | 0.82733 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 50.497 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 62.393 | 69.846 | 70.17 | 68.459 | none | yes, 3.5 spreads outside |
-| a0_db (vtrim=0) | 62.393 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 4.4 spreads outside |
-| pm_deg (vtrim=63) | 74.546 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.2113e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 55.695 | 61.874 | 60.727 | 62.428 | none | yes, 3.0 spreads outside |
+| a_normal_db (vtrim=0) | 63.029 | 68.616 | 67.905 | 68.948 | none | yes, 4.7 spreads outside |
+| trip_v (vtrim=0) | 0.82734 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 45.912 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 61.497 | 68.291 | 68.714 | 67.185 | none | yes, 3.7 spreads outside |
+| a0_db (vtrim=0) | 61.497 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 5.1 spreads outside |
+| pm_deg (vtrim=63) | 70.107 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.0139e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 53.547 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46001 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 62.44 | 68.62 | 67.479 | 69.168 | none | yes, 3.0 spreads outside |
-| trip_v (vtrim=63) | 0.82733 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 50.553 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 62.356 | 69.836 | 70.186 | 68.471 | none | yes, 3.6 spreads outside |
-| a0_db (vtrim=63) | 62.356 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 4.5 spreads outside |
+| a_normal_db (vtrim=63) | 60.292 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.82734 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 45.982 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 61.473 | 68.293 | 68.733 | 67.192 | none | yes, 3.7 spreads outside |
+| a0_db (vtrim=63) | 60.292 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at fs_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 50.868 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 52.25 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 49.229 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 51.454 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 52.89 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 49.694 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at fs_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.48674 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.5 spreads outside |
-| vref_min | 0.93341 | 0.90361 | 0.90695 | 0.90209 | none | yes, 5.4 spreads outside |
-| vref_max | 0.93878 | 0.90665 | 0.90942 | 0.9071 | none | yes, 10.6 spreads outside |
-| tc_ppm | 45.925 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.93344 | 0.90369 | 0.90703 | 0.90243 | none | yes, 5.7 spreads outside |
+| vcore_min | 0.48718 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
+| vref_min | 0.93431 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.5 spreads outside |
+| vref_max | 0.93978 | 0.90753 | 0.91025 | 0.90818 | none | yes, 10.9 spreads outside |
+| tc_ppm | 46.735 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.93434 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.8 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.48674 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.5 spreads outside |
-| vref_min (vtrim=0) | 0.83154 | 0.80493 | 0.80748 | 0.80397 | none | yes, 6.9 spreads outside |
-| vref_max (vtrim=0) | 0.83624 | 0.80772 | 0.80976 | 0.80852 | none | yes, 13.0 spreads outside |
-| tc_ppm (vtrim=0) | 45.123 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.83156 | 0.80501 | 0.80756 | 0.80428 | none | yes, 7.3 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.80139 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
-| vcore_min (vtrim=63) | 0.48674 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.5 spreads outside |
-| vref_min (vtrim=63) | 1.0591 | 1.0254 | 1.0298 | 1.0231 | none | yes, 4.4 spreads outside |
-| vref_max (vtrim=63) | 1.0653 | 1.0288 | 1.0325 | 1.0286 | none | yes, 8.4 spreads outside |
-| tc_ppm (vtrim=63) | 46.94 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0591 | 1.0254 | 1.0299 | 1.0234 | none | yes, 4.5 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.0155 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.48718 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
+| vref_min (vtrim=0) | 0.83236 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.9 spreads outside |
+| vref_max (vtrim=0) | 0.83714 | 0.8085 | 0.81052 | 0.80949 | none | yes, 13.2 spreads outside |
+| tc_ppm (vtrim=0) | 45.903 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.83237 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.4 spreads outside |
+| tc_shift_ppm (vtrim=0) | 0.83203 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.48718 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
+| vref_min (vtrim=63) | 1.0601 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.4 spreads outside |
+| vref_max (vtrim=63) | 1.0664 | 1.0299 | 1.0336 | 1.0298 | none | yes, 8.6 spreads outside |
+| tc_ppm (vtrim=63) | 47.856 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0601 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.5 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.1207 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 19.513 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | no |
-| trim_low_mv | 19.513 | 18.502 | 18.989 | 18.571 | none | no |
-| trim_high_mv | 19.55 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.6103 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -19.206 | -18.209 | -18.684 | -18.279 | none | no |
-| offset_code63_mv | 19.243 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 19.456 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=0) | 19.456 | 18.476 | 18.96 | 18.544 | none | no |
-| trim_high_mv (vtrim=0) | 19.625 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.61059 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -19.15 | -18.183 | -18.655 | -18.252 | none | no |
-| offset_code63_mv (vtrim=0) | 19.317 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 19.445 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=63) | 19.588 | 18.537 | 19.028 | 18.606 | none | no |
-| trim_high_mv (vtrim=63) | 19.445 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.60984 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -19.282 | -18.244 | -18.723 | -18.314 | none | no |
-| offset_code63_mv (vtrim=63) | 19.138 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 21.492 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 21.492 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 21.515 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.67191 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -21.154 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 21.176 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 21.428 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 21.428 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 21.607 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.67233 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -21.09 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 21.267 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 21.379 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 21.581 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 21.379 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.67118 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -21.244 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 21.041 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at fs_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 0.00010342 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | yes, 2.1 spreads outside |
-| trip_v | 0.82733 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00049008 | -0.00022171 | -0.00017499 | -0.00026486 | none | yes, 2.5 spreads outside |
-| shift_high | 0.0010816 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | -1.0529e-09 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 1.2691 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 0.79698 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.2691 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 0.00010342 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | yes, 2.1 spreads outside |
+| trip_v | 0.82734 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.0005494 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.8 spreads outside |
+| shift_high | 0.0011794 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | -9.3079e-10 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 1.4034 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 0.9458 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.4034 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at fs_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.48866 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.3 spreads outside |
-| start_us (ramp=1e-05) | 7.1375 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.48866 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.3 spreads outside |
+| vcore_v (ramp=0.001) | 0.48908 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
+| start_us (ramp=1e-05) | 29.538 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.48908 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
 
 ### coreloop at fs_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.09 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.1264e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.436 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.48866 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.3 spreads outside |
+| pm_deg | 84.766 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.2846e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 43.95 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.48908 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
 
 ### trim at fs_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34194 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43373 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.905 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.447 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34188 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43353 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.903 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.442 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.83471 | 0.805 | 0.80946 | 0.80852 | none | yes, 5.7 spreads outside |
-| vref_code32_v | 0.93688 | 0.90368 | 0.90924 | 0.9071 | none | yes, 5.0 spreads outside |
-| vref_code63_v | 1.0629 | 1.0254 | 1.0325 | 1.0286 | none | yes, 4.3 spreads outside |
+| vref_code0_v | 0.83549 | 0.80581 | 0.81033 | 0.80949 | none | yes, 5.6 spreads outside |
+| vref_code32_v | 0.93773 | 0.90457 | 0.91019 | 0.90818 | none | yes, 4.9 spreads outside |
+| vref_code63_v | 1.0638 | 1.0264 | 1.0336 | 1.0298 | none | yes, 4.2 spreads outside |
+
+### powerdown at fs_85_1v6_rchigh
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.086713 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | yes, 2.2 spreads outside |
+| vref_pd_mv | 0.14761 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | yes, 3.6 spreads outside |
+| sleep_release_us | 1.786 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 82.872 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | yes, 542.5 spreads outside |
+| vos_res_mv | 21.154 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: missed on the schematic | yes, 93.8 spreads outside |
+| vos_res_signed_mv | 21.154 | 0.15635 | 0.041367 | 0.26409 | none | yes, 93.8 spreads outside |
+| idd_ua | 31.316 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at fs_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 72.942 | 75.954 | 83.609 | 69.674 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.5017e+05 | 3.2311e+05 | 2.9745e+05 | 3.6336e+05 | none | no |
-| t0_db | 60.518 | 63.872 | 63.18 | 64.101 | none | yes, 2.9 spreads outside |
+| pm_deg | 69.992 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.3147e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| t0_db | 58.771 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db | 66.165 | 69.519 | 68.827 | 69.748 | none | yes, 2.9 spreads outside |
-| trip_v | 0.98406 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us | 53.96 | 59.747 | 53.455 | 67.235 | none | no |
-| a_cal_db | 65.136 | 69.844 | 70.183 | 68.467 | none | no |
-| a0_db | 65.136 | 69.519 | 68.827 | 68.467 | open_loop_gain, at least 60: met on the schematic | yes, 3.2 spreads outside |
-| pm_deg (vdd=1.6) | 72.635 | 75.824 | 83.609 | 69.62 | none | no |
-| crossover_hz (vdd=1.6) | 2.3263e+05 | 3.0953e+05 | 2.9745e+05 | 3.3869e+05 | none | no |
-| t0_db (vdd=1.6) | 57.995 | 63.299 | 63.18 | 62.477 | none | yes, 5.5 spreads outside |
+| a_normal_db | 64.418 | 67.815 | 66.747 | 68.418 | none | no |
+| trip_v | 0.98407 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us | 48.977 | 54.084 | 48.117 | 61.187 | none | no |
+| a_cal_db | 63.159 | 68.294 | 68.728 | 67.191 | none | yes, 2.6 spreads outside |
+| a0_db | 63.159 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.4 spreads outside |
+| pm_deg (vdd=1.6) | 69.465 | 73.215 | 80.208 | 67.477 | none | no |
+| crossover_hz (vdd=1.6) | 2.1491e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| t0_db (vdd=1.6) | 56.418 | 61.564 | 61.1 | 61.222 | none | yes, 10.1 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
-| a_normal_db (vdd=1.6) | 63.643 | 68.947 | 68.827 | 68.124 | none | yes, 5.4 spreads outside |
-| trip_v (vdd=1.6) | 0.82733 | 0.71306 | 0.66717 | 0.75319 | none | no |
-| gm1_us (vdd=1.6) | 50.519 | 57.408 | 53.455 | 62.903 | none | no |
-| a_cal_db (vdd=1.6) | 62.374 | 69.368 | 70.183 | 66.501 | none | no |
-| a0_db (vdd=1.6) | 62.374 | 68.947 | 68.827 | 66.501 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 75.119 | 77.564 | 89.178 | 70.768 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.6714e+05 | 3.4476e+05 | 3.2408e+05 | 3.8568e+05 | none | no |
-| t0_db (vtrim=0) | 62.176 | 65.469 | 65.05 | 65.495 | none | yes, 6.5 spreads outside |
+| a_normal_db (vdd=1.6) | 62.065 | 67.211 | 66.747 | 66.868 | none | yes, 10.1 spreads outside |
+| trip_v (vdd=1.6) | 0.82734 | 0.71307 | 0.66719 | 0.75321 | none | no |
+| gm1_us (vdd=1.6) | 45.938 | 52.017 | 48.117 | 57.336 | none | no |
+| a_cal_db (vdd=1.6) | 61.485 | 68.03 | 68.728 | 65.354 | none | no |
+| a0_db (vdd=1.6) | 61.485 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | yes, 2.1 spreads outside |
+| pm_deg (vtrim=0) | 72.326 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.479e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| t0_db (vtrim=0) | 60.718 | 63.974 | 63.268 | 64.301 | none | yes, 2.5 spreads outside |
 | beta (vtrim=0) | 0.58593 | 0.58599 | 0.58632 | 0.58568 | none | no |
-| a_normal_db (vtrim=0) | 66.819 | 70.111 | 69.688 | 70.142 | none | yes, 6.3 spreads outside |
-| trip_v (vtrim=0) | 0.98406 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=0) | 53.94 | 59.731 | 53.437 | 67.22 | none | no |
-| a_cal_db (vtrim=0) | 65.13 | 69.846 | 70.17 | 68.459 | none | no |
-| a0_db (vtrim=0) | 65.13 | 69.846 | 69.688 | 68.459 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.4 spreads outside |
-| pm_deg (vtrim=63) | 75.537 | 78.81 | 85.273 | 72.639 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.3846e+05 | 3.0877e+05 | 2.832e+05 | 3.4749e+05 | none | no |
-| t0_db (vtrim=63) | 58.388 | 61.874 | 60.727 | 62.428 | none | no |
+| a_normal_db (vtrim=0) | 65.361 | 68.616 | 67.905 | 68.948 | none | yes, 2.4 spreads outside |
+| trip_v (vtrim=0) | 0.98407 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=0) | 48.954 | 54.067 | 48.097 | 61.171 | none | no |
+| a_cal_db (vtrim=0) | 63.144 | 68.291 | 68.714 | 67.185 | none | yes, 2.6 spreads outside |
+| a0_db (vtrim=0) | 63.144 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.7 spreads outside |
+| pm_deg (vtrim=63) | 71.484 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.1808e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| t0_db (vtrim=63) | 56.15 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46001 | 0.45995 | 0.45958 | 0.46031 | none | no |
-| a_normal_db (vtrim=63) | 65.132 | 68.62 | 67.479 | 69.168 | none | no |
-| trip_v (vtrim=63) | 0.98406 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| gm1_us (vtrim=63) | 53.988 | 59.768 | 53.48 | 67.254 | none | no |
-| a_cal_db (vtrim=63) | 65.135 | 69.836 | 70.186 | 68.471 | none | no |
-| a0_db (vtrim=63) | 65.132 | 68.62 | 67.479 | 68.471 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.1 spreads outside |
+| a_normal_db (vtrim=63) | 62.894 | 66.581 | 64.875 | 67.605 | none | no |
+| trip_v (vtrim=63) | 0.98407 | 0.79788 | 0.66719 | 0.89847 | none | no |
+| gm1_us (vtrim=63) | 49.012 | 54.109 | 48.148 | 61.208 | none | no |
+| a_cal_db (vtrim=63) | 63.168 | 68.293 | 68.733 | 67.192 | none | yes, 2.6 spreads outside |
+| a0_db (vtrim=63) | 62.894 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at fs_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 48.05 | 52.408 | 47.937 | 54.271 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 48.946 | 53.478 | 48.939 | 55.178 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 47.103 | 51.213 | 46.812 | 53.307 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 52.592 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 53.809 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 51.189 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at fs_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| vcore_min | 0.48725 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.7 spreads outside |
-| vref_min | 0.93437 | 0.90361 | 0.90695 | 0.90209 | none | yes, 5.6 spreads outside |
-| vref_max | 0.93987 | 0.90665 | 0.90942 | 0.9071 | none | yes, 11.0 spreads outside |
-| tc_ppm | 47.061 | 26.913 | 21.784 | 44.337 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
-| vref_27c_v | 0.93439 | 0.90369 | 0.90703 | 0.90243 | none | yes, 5.9 spreads outside |
+| vcore_min | 0.48768 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.7 spreads outside |
+| vref_min | 0.93524 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.7 spreads outside |
+| vref_max | 0.94078 | 0.90753 | 0.91025 | 0.90818 | none | yes, 11.2 spreads outside |
+| tc_ppm | 47.348 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| vref_27c_v | 0.93527 | 0.90458 | 0.90791 | 0.90335 | none | yes, 6.0 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
-| vcore_min (vtrim=0) | 0.48725 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.7 spreads outside |
-| vref_min (vtrim=0) | 0.83237 | 0.80493 | 0.80748 | 0.80397 | none | yes, 7.1 spreads outside |
-| vref_max (vtrim=0) | 0.8372 | 0.80772 | 0.80976 | 0.80852 | none | yes, 13.5 spreads outside |
-| tc_ppm (vtrim=0) | 46.335 | 27.72 | 22.59 | 45.224 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=0) | 0.83239 | 0.80501 | 0.80756 | 0.80428 | none | yes, 7.6 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.72673 | 0.80703 | 0.80614 | 0.88738 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
-| vcore_min (vtrim=63) | 0.48725 | 0.47119 | 0.47291 | 0.4704 | none | yes, 5.7 spreads outside |
-| vref_min (vtrim=63) | 1.0602 | 1.0254 | 1.0298 | 1.0231 | none | yes, 4.5 spreads outside |
-| vref_max (vtrim=63) | 1.0666 | 1.0288 | 1.0325 | 1.0286 | none | yes, 8.7 spreads outside |
-| tc_ppm (vtrim=63) | 48.02 | 27.03 | 20.835 | 43.129 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
-| vref_27c_v (vtrim=63) | 1.0602 | 1.0254 | 1.0299 | 1.0234 | none | yes, 4.7 spreads outside |
-| tc_shift_ppm (vtrim=63) | 0.9584 | 0.11694 | 0.94922 | 1.2076 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=0) | 0.48768 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.7 spreads outside |
+| vref_min (vtrim=0) | 0.83317 | 0.80574 | 0.80829 | 0.8048 | none | yes, 7.1 spreads outside |
+| vref_max (vtrim=0) | 0.83803 | 0.8085 | 0.81052 | 0.80949 | none | yes, 13.6 spreads outside |
+| tc_ppm (vtrim=0) | 46.596 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=0) | 0.83319 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.6 spreads outside |
+| tc_shift_ppm (vtrim=0) | 0.75205 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| vcore_min (vtrim=63) | 0.48768 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.7 spreads outside |
+| vref_min (vtrim=63) | 1.0611 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.5 spreads outside |
+| vref_max (vtrim=63) | 1.0676 | 1.0299 | 1.0336 | 1.0298 | none | yes, 8.9 spreads outside |
+| tc_ppm (vtrim=63) | 48.358 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| vref_27c_v (vtrim=63) | 1.0612 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.7 spreads outside |
+| tc_shift_ppm (vtrim=63) | 1.0099 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trim_range_mv | 18.25 | 18.502 | 18.989 | 18.571 | trim_range, at least 16: met on the schematic | no |
-| trim_low_mv | 18.25 | 18.502 | 18.989 | 18.571 | none | no |
-| trim_high_mv | 18.36 | 18.864 | 19.646 | 18.684 | none | no |
-| step_mv | 0.572 | 0.58378 | 0.60353 | 0.58208 | none | no |
-| offset_code0_mv | -17.963 | -18.209 | -18.684 | -18.279 | none | no |
-| offset_code63_mv | 18.072 | 18.569 | 19.338 | 18.392 | none | no |
-| trim_range_mv (vtrim=0) | 18.209 | 18.476 | 18.96 | 18.544 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=0) | 18.209 | 18.476 | 18.96 | 18.544 | none | no |
-| trim_high_mv (vtrim=0) | 18.417 | 18.902 | 19.689 | 18.721 | none | no |
-| step_mv (vtrim=0) | 0.57223 | 0.58396 | 0.60376 | 0.58223 | none | no |
-| offset_code0_mv (vtrim=0) | -17.922 | -18.183 | -18.655 | -18.252 | none | no |
-| offset_code63_mv (vtrim=0) | 18.129 | 18.607 | 19.381 | 18.428 | none | no |
-| trim_range_mv (vtrim=63) | 18.282 | 18.537 | 19.028 | 18.606 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
-| trim_low_mv (vtrim=63) | 18.306 | 18.537 | 19.028 | 18.606 | none | no |
-| trim_high_mv (vtrim=63) | 18.282 | 18.812 | 19.585 | 18.637 | none | no |
-| step_mv (vtrim=63) | 0.57165 | 0.58351 | 0.60318 | 0.58187 | none | no |
-| offset_code0_mv (vtrim=63) | -18.019 | -18.244 | -18.723 | -18.314 | none | no |
-| offset_code63_mv (vtrim=63) | 17.995 | 18.517 | 19.277 | 18.344 | none | no |
+| trim_range_mv | 20.144 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | no |
+| trim_low_mv | 20.144 | 20.48 | 21.184 | 20.419 | none | no |
+| trim_high_mv | 20.247 | 20.861 | 21.862 | 20.568 | none | no |
+| step_mv | 0.63104 | 0.64585 | 0.67238 | 0.64036 | none | no |
+| offset_code0_mv | -19.827 | -20.154 | -20.843 | -20.097 | none | no |
+| offset_code63_mv | 19.929 | 20.534 | 21.517 | 20.246 | none | no |
+| trim_range_mv (vtrim=0) | 20.095 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=0) | 20.095 | 20.449 | 21.15 | 20.388 | none | no |
+| trim_high_mv (vtrim=0) | 20.317 | 20.908 | 21.918 | 20.612 | none | no |
+| step_mv (vtrim=0) | 0.63137 | 0.64611 | 0.67271 | 0.64056 | none | no |
+| offset_code0_mv (vtrim=0) | -19.778 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code63_mv (vtrim=0) | 19.998 | 20.581 | 21.573 | 20.289 | none | no |
+| trim_range_mv (vtrim=63) | 20.145 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
+| trim_low_mv (vtrim=63) | 20.211 | 20.522 | 21.233 | 20.459 | none | no |
+| trim_high_mv (vtrim=63) | 20.145 | 20.794 | 21.777 | 20.51 | none | no |
+| step_mv (vtrim=63) | 0.63051 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| offset_code0_mv (vtrim=63) | -19.895 | -20.197 | -20.892 | -20.137 | none | no |
+| offset_code63_mv (vtrim=63) | 19.827 | 20.468 | 21.433 | 20.188 | none | no |
 
 ### overdrive at fs_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| trip_time | 9.8406e-05 | 8.8652e-05 | 8.3397e-05 | 8.9846e-05 | none | no |
-| trip_v | 0.98406 | 0.79786 | 0.66717 | 0.89846 | none | no |
-| shift_low | -0.00041627 | -0.00022171 | -0.00017499 | -0.00026486 | none | no |
-| shift_high | 0.001055 | 0.0011064 | 0.0013097 | 0.00091508 | none | no |
-| balance_current | 2.8992e-10 | -5.0507e-09 | -8.8348e-09 | -5.6458e-10 | none | no |
-| recovery_fall_us | 0.6772 | 0.87571 | 1.4327 | 0.45822 | none | no |
-| recovery_rise_us | 1.0718 | 0.8594 | 1.162 | 0.73645 | none | no |
-| recovery_us | 1.0718 | 0.87571 | 1.4327 | 0.73645 | comparator_recovery, at most 3: met on the schematic | no |
+| trip_time | 9.8407e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
+| trip_v | 0.98407 | 0.79788 | 0.66718 | 0.89847 | none | no |
+| shift_low | -0.00046875 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 3.4 spreads outside |
+| shift_high | 0.0011526 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
+| balance_current | 6.2561e-10 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
+| recovery_fall_us | 0.77974 | 1.0254 | 1.7752 | 0.49715 | none | no |
+| recovery_rise_us | 1.3028 | 0.99655 | 1.3363 | 0.85359 | none | no |
+| recovery_us | 1.3028 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at fs_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.489 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.5 spreads outside |
-| start_us (ramp=1e-05) | 5.5875 | 6.8375 | 11.654 | 3.6375 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.489 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.5 spreads outside |
+| vcore_v (ramp=0.001) | 0.48956 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.4 spreads outside |
+| start_us (ramp=1e-05) | 26.387 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.48956 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.4 spreads outside |
 
 ### coreloop at fs_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.859 | 85.033 | 86.222 | 83.463 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.1688e+05 | 6.7724e+05 | 5.5218e+05 | 8.4243e+05 | none | no |
-| t0_db | 43.948 | 43.967 | 42.57 | 44.204 | none | no |
-| vcore_v | 0.489 | 0.47125 | 0.474 | 0.47313 | none | yes, 5.5 spreads outside |
+| pm_deg | 84.694 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.3228e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| t0_db | 44.161 | 44.221 | 43.567 | 44.392 | none | no |
+| vcore_v | 0.48956 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.4 spreads outside |
 
 ### trim at fs_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| step_min_pct | 0.34203 | 0.3424 | 0.34409 | 0.34078 | vtrim_step_least, at least 0.3: met on the schematic | no |
-| step_max_pct | 0.43392 | 0.4346 | 0.4373 | 0.43197 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
-| range_down_pct | 10.908 | 10.92 | 10.973 | 10.868 | vtrim_range_down, at least 10.5: met on the schematic | no |
-| range_up_pct | 13.452 | 13.473 | 13.558 | 13.392 | vtrim_range_up, at least 10.5: met on the schematic | no |
+| step_min_pct | 0.34198 | 0.34236 | 0.34405 | 0.34075 | vtrim_step_least, at least 0.3: met on the schematic | no |
+| step_max_pct | 0.43377 | 0.43451 | 0.43716 | 0.43191 | vtrim_step_greatest, at most 0.45: met on the schematic | no |
+| range_down_pct | 10.906 | 10.918 | 10.972 | 10.867 | vtrim_range_down, at least 10.5: met on the schematic | no |
+| range_up_pct | 13.448 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
-| vref_code0_v | 0.8353 | 0.805 | 0.80946 | 0.80852 | none | yes, 5.8 spreads outside |
-| vref_code32_v | 0.93756 | 0.90368 | 0.90924 | 0.9071 | none | yes, 5.1 spreads outside |
-| vref_code63_v | 1.0637 | 1.0254 | 1.0325 | 1.0286 | none | yes, 4.4 spreads outside |
+| vref_code0_v | 0.83632 | 0.80581 | 0.81033 | 0.80949 | none | yes, 5.8 spreads outside |
+| vref_code32_v | 0.93869 | 0.90457 | 0.91019 | 0.90818 | none | yes, 5.1 spreads outside |
+| vref_code63_v | 1.0649 | 1.0264 | 1.0336 | 1.0298 | none | yes, 4.3 spreads outside |
+
+### powerdown at fs_85_2v0_rchigh
+
+| Figure | Value | tt | slow | fast | Rows | Moved far |
+|---|---|---|---|---|---|---|
+| idd_pd_ua | 0.089081 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | yes, 2.3 spreads outside |
+| vref_pd_mv | 0.1181 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | yes, 2.7 spreads outside |
+| sleep_release_us | 1.7859 | 1.7858 | 1.7868 | 1.7854 | none | no |
+| recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
+| recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.34447 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | -0.34447 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 32.3 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
