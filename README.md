@@ -26,7 +26,7 @@ iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, 
 
 ## Results
 
-`signoff run signoff/iglrefcal.toml` (the command that `make test` runs) ends SIGNOFF PASS on 2026-12-26, with every row met and its seven planted faults caught, and `signoff run signoff/core.toml` of the same run ends SIGNOFF PASS too. That run was `.ci/run` on a clean clone with an empty HOME, which took 29 min 37 s on 8 cores (1296 s of rows and 419 s of planted faults). The clone had no folder of locked limits beside it, so its lock check was not applicable there, and `signoff run --only lock` of both configurations passed in the working tree the same day. The table below is the specification table of that run. Corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacitors high) and fast (ff, 2.0 V, 85 C, resistors and capacitors low). Mismatch rows hold 16 fixed-seed samples at each corner. The VREF rows are judged at VTRIM 100000 without mismatch, and rows that name VTRIM 000000 and 111111 run those codes in place of 100000. In every row the reference core is its extracted layout, and the buffer, DAC, divider and standard cells are schematic netlists. The status column is signoff's own, which calls a row "met on the schematic" while any block of it is a schematic. Rows whose about text says "model" come from the behavioural model, fitted at the same corner from block runs of those netlists. Noise figures are estimates from .noise, because transient runs are noiseless. Rows marked "(reported)" have no limit.
+`signoff run signoff/iglrefcal.toml` (the command that `make test` runs) ends SIGNOFF PASS on 2026-12-26, with every row met and its seven planted faults caught, and `signoff run signoff/core.toml` of the same run ends SIGNOFF PASS too. That run was `.ci/run` on a clean clone with an empty HOME, which took 29 min 37 s on 8 cores (1296 s of rows and 419 s of planted faults). A second clean-clone run of the final commit the same day, with the folder of locked limits beside it (lock check passed), also ended SIGNOFF PASS for both configurations but took 34 min 21 s (1543 s of rows and 464 s of planted faults), so CI is not yet reliably within 30 minutes. The clone had no folder of locked limits beside it, so its lock check was not applicable there, and `signoff run --only lock` of both configurations passed in the working tree the same day. The table below is the specification table of that run. Corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacitors high) and fast (ff, 2.0 V, 85 C, resistors and capacitors low). Mismatch rows hold 16 fixed-seed samples at each corner. The VREF rows are judged at VTRIM 100000 without mismatch, and rows that name VTRIM 000000 and 111111 run those codes in place of 100000. In every row the reference core is its extracted layout, and the buffer, DAC, divider and standard cells are schematic netlists. The status column is signoff's own, which calls a row "met on the schematic" while any block of it is a schematic. Rows whose about text says "model" come from the behavioural model, fitted at the same corner from block runs of those netlists. Noise figures are estimates from .noise, because transient runs are noiseless. Rows marked "(reported)" have no limit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
