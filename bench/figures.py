@@ -271,6 +271,11 @@ def trim_change(times, vref, done, select, change, window=10e-6):
     return fall - change, moved - fall, rise - moved, error, final
 
 
+def input_offset(times, vcore, fb, start, stop):
+    """Mean of VCORE minus FB over [start, stop], the buffer's input-referred offset in closed loop."""
+    return window_mean(times, vcore, start, stop) - window_mean(times, fb, start, stop)
+
+
 def read_numbers(path, count):
     """The first count numbers of a one-line file that a deck writes with echo."""
     path = pathlib.Path(path)
@@ -305,14 +310,19 @@ def window_peak(times, values, start, stop):
     return max(inside)
 
 
-def wake_time(times, vref, done, wake, tolerance=0.01, window=10e-6):
-    """Time from PD falling until VREF stays within tolerance of its final mean with CAL_DONE high."""
+def wake_time(times, vref, done, wake, tolerance=0.01, window=10e-6, final=None):
+    """Time from PD falling until VREF stays within tolerance of final with CAL_DONE high.
+
+    Without final the mean of the run's last window is taken. A wake with a held code gives the VREF
+    before PD, so a core that never starts again reads as a wake that never ends.
+    """
     if times[-1] - window <= wake:
         raise MeasureError("the run ends too soon after the wake to know the final value")
     after = [index for index, time in enumerate(times) if time >= wake]
     if done[-1] <= 0.5:
         raise MeasureError("done is not high at the end of the run")
-    final = window_mean(times, vref, times[-1] - window, times[-1])
+    if final is None:
+        final = window_mean(times, vref, times[-1] - window, times[-1])
     rise = max(times[index] for index in after if done[index] <= 0.5) if any(done[index] <= 0.5 for index in after) else wake
     outside = last_outside([times[index] for index in after], [vref[index] for index in after], final, tolerance)
     return max(rise, outside or wake) - wake
@@ -352,10 +362,10 @@ def startup(place):
     report("vref_v", final)
     report("settle_us", settle_time(head(times), head(vref), head(level)) * 1e6)
     report("idd_ua", -window_mean(times, current, change - 10e-6, change) * 1e6)
-    residual = window_mean(times, vcore, change - 10e-6, change) - window_mean(times, fb, change - 10e-6, change)
+    residual = input_offset(times, vcore, fb, change - 10e-6, change)
     report("vos_res_mv", abs(residual) * 1e3)
     report("vos_res_signed_mv", residual * 1e3)
-    untrimmed = window_mean(times, vcore, wait_end - 3e-6, wait_end) - window_mean(times, fb, wait_end - 3e-6, wait_end)
+    untrimmed = input_offset(times, vcore, fb, wait_end - 3e-6, wait_end)
     report("vos_untrimmed_mv", untrimmed * 1e3)
 
     # New VTRIM code after CAL_DONE, up to PD
@@ -374,10 +384,11 @@ def startup(place):
 
     # Wake with the held code
     held = code[max(awake)]
-    report("wake_us", wake_time(times, vref, level, wake) * 1e6)
+    before_sleep = window_mean(times, vref, sleep - 5e-6, sleep)
+    report("wake_us", wake_time(times, vref, level, wake, final=before_sleep) * 1e6)
     report("wake_searches", rising_edges(times, cal_level, sleep))
     report("wake_code_change", abs(code[-1] - held))
-    residual = window_mean(times, vcore, times[-1] - 10e-6, times[-1]) - window_mean(times, fb, times[-1] - 10e-6, times[-1])
+    residual = input_offset(times, vcore, fb, times[-1] - 10e-6, times[-1])
     report("vos_wake_mv", abs(residual) * 1e3)
     report("vos_wake_signed_mv", residual * 1e3)
 
@@ -405,7 +416,7 @@ def powerdown(place):
     report("sleep_release_us", (edge_time(times, level(sleep_flop), wake, rising=False) - wake) * 1e6)
     report("recal_searches", rising_edges(times, level(cal), wake))
     report("recal_us", wake_time(times, vref, level(done), wake) * 1e6)
-    residual = window_mean(times, vcore, times[-1] - 10e-6, times[-1]) - window_mean(times, fb, times[-1] - 10e-6, times[-1])
+    residual = input_offset(times, vcore, fb, times[-1] - 10e-6, times[-1])
     report("vos_res_mv", abs(residual) * 1e3)
     report("vos_res_signed_mv", residual * 1e3)
     report("idd_ua", -window_mean(times, current, times[-1] - 10e-6, times[-1]) * 1e6)

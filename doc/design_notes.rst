@@ -141,6 +141,9 @@ Buffer mirrors with m share one draw
 Benches
 -------
 
+Wake figure blind to a dead core
+   The startup bench first timed the wake against the mean of VREF at the end of its run. A core that stays dead after PD still lets the loop hold FB at VCORE, so VREF settles at a wrong value, CAL_DONE rises after 32 cycles, and the wake would read about 34 us with a small residual, as it would have at fs, 1.6 V, 85 C (design note above). The wake is now timed against VREF over the 5 us before PD, so such a wake lasts to the end of the run and fails its 40 us row. The powerdown bench keeps the end of its run as its reference, because a whole new calibration follows there and its residual row catches a dead core.
+
 DC sweeps of the whole macro
    Under the PDK's HSPICE compatibility mode, every point of a DC sweep of the whole macro needed true gmin stepping, about 0.6 s a point, so the first loop bench did not finish. The loop bench ramps the inverter input and the injected current slowly in transient runs instead, where each step starts from the last solution.
 

@@ -415,6 +415,23 @@ def test_wake_time_sees_vref_still_moving():
     assert figures.wake_time(times, vref, done, 190.22e-6) == pytest.approx(6e-6 * math.log(100), abs=0.3e-6)
 
 
+def test_wake_time_against_the_value_before_pd_sees_a_dead_core():
+    times, vref, done, _ = sleep_run()
+    dead = [value if time < 190.22e-6 else 0.95 * value for time, value in zip(times, vref)]
+    assert figures.wake_time(times, dead, done, 190.22e-6) == pytest.approx(224e-6 - 190.22e-6, abs=0.1e-6)
+    held = figures.wake_time(times, dead, done, 190.22e-6, final=0.9)
+    assert held == pytest.approx(times[-1] - 190.22e-6, abs=0.1e-6)
+    assert figures.wake_time(times, vref, done, 190.22e-6, final=0.9) == pytest.approx(224e-6 - 190.22e-6, abs=0.1e-6)
+
+
+def test_input_offset_is_vcore_minus_fb():
+    times = [index * 1e-6 for index in range(11)]
+    vcore = [0.470] * 11
+    fb = [0.4702 if time < 5e-6 else 0.4695 for time in times]
+    assert figures.input_offset(times, vcore, fb, 6e-6, 10e-6) == pytest.approx(0.5e-3)
+    assert figures.input_offset(times, vcore, fb, 0, 4e-6) == pytest.approx(-0.2e-3)
+
+
 def test_wake_time_refuses_done_low_at_the_end():
     times, vref, done, _ = sleep_run()
     done[-1] = 0.0
