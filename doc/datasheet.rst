@@ -93,9 +93,9 @@ The timing below is that of the startup bench, which ramps the supply in 10 us a
    * - CAL_DONE high, VREF within 1% of final
      - 92 us
 
-During the search VREF swings far from 0.9 V. In the startup runs of the sign-off run it went from 0.04 to 1.16 V at tt, from 0.02 to 1.30 V at slow and from 0.12 to 0.99 V at fast. Keep the LDOs and the ADC disabled, or running from another reference, until CAL_DONE is high.
+During the search VREF swings far from 0.9 V. In the startup runs of the sign-off run it went from 0.04 to 1.13 V at tt, from 0.01 to 1.25 V at slow and from 0.11 to 0.99 V at fast. Keep the LDOs and the ADC disabled, or running from another reference, until CAL_DONE is high.
 
-A reset at any time returns the macro to the wait with the mid-scale code, and a new calibration follows its release. If RST_N rises while VDD is still ramping, the search runs on a supply where the core has no headroom and a wrong code can be held. With a 1 ms supply ramp and RST_N released 2 us after the ramp ends, the residual offset was 0.13 mV at tt, 0.009 mV at slow and 0.25 mV at fast in the sign-off run.
+A reset at any time returns the macro to the wait with the mid-scale code, and a new calibration follows its release. If RST_N rises while VDD is still ramping, the search runs on a supply where the core has no headroom and a wrong code can be held. With a 1 ms supply ramp and RST_N released 2 us after the ramp ends, the residual offset was 0.16 mV at tt, 0.04 mV at slow and 0.26 mV at fast in the sign-off run.
 
 .. figure:: datasheet_startup.png
 
@@ -200,19 +200,19 @@ The calibration cancels the buffer's offset only. The untrimmed VREF still carri
      - fast
      - Unit
    * - VREF at 000000, calibration at mid-scale
-     - 0.8050
+     - 0.8058
+     - 0.8103
      - 0.8095
-     - 0.8085
      - V
    * - VREF at 100000
-     - 0.9037
-     - 0.9092
-     - 0.9071
+     - 0.9046
+     - 0.9102
+     - 0.9082
      - V
    * - VREF at 111111
-     - 1.0254
-     - 1.0325
-     - 1.0286
+     - 1.0264
+     - 1.0336
+     - 1.0298
      - V
    * - Range below 100000
      - -10.92
@@ -230,9 +230,9 @@ The calibration cancels the buffer's offset only. The untrimmed VREF still carri
      - 0.341 to 0.432
      - %
    * - Change of the temperature coefficient at 000000 and 111111 from 100000 (tc bench)
-     - 0.81, 0.12
-     - 0.81, 0.95
-     - 0.89, 1.21
+     - 0.74, 0.73
+     - 0.84, 0.23
+     - 0.90, 1.23
      - ppm/C
 
 Every code is in order at every corner. The trim bench runs the buffer in closed loop with the calibration DAC held at mid-scale, so its VREF differs from the calibrated VREF of the startup runs by the residual offset times the divider's ratio.
@@ -241,7 +241,7 @@ To trim a part, measure VREF at 27 C with CAL_DONE high and VTRIM at 100000, and
 
     c = 293 - 261 x VREF(100000) / 0.9 V
 
-rounded to the nearest integer from 0 to 63. Write the code to VTRIM before or after RST_N is released. The logic samples the pins into a stage register on every rising edge of CLK, and only its own select register drives the divider, so a pin that moves between edges never reaches the tap. Before CAL_DONE has risen, the new code goes to the divider on the next edge and a change in the last 8 cycles restarts them. After CAL_DONE has risen, a new code makes CAL_DONE fall on the second rising edge, the divider takes the code on the third, and CAL_DONE rises 8 cycles after that. There is no new search, because the calibration ties both buffer inputs to VCORE and does not depend on the tap. VREF never moves while CAL_DONE is high. In every startup run of the sign-off run CAL_DONE fell 1.71 us after the pins changed, the tap moved 1.00 us later, and CAL_DONE rose 8.00 us after the tap, with VREF within 0.05% of its new value, for a change from 000000 to 111111 too. CLK must run for a new code to take effect.
+rounded to the nearest integer from 0 to 63. Write the code to VTRIM before or after RST_N is released. The logic samples the pins into a stage register on every rising edge of CLK, and only its own select register drives the divider, so a pin that moves between edges never reaches the tap. Before CAL_DONE has risen, the new code goes to the divider on the next edge and a change in the last 8 cycles restarts them. After CAL_DONE has risen, a new code makes CAL_DONE fall on the second rising edge, the divider takes the code on the third, and CAL_DONE rises 8 cycles after that. There is no new search, because the calibration ties both buffer inputs to VCORE and does not depend on the tap. VREF never moves while CAL_DONE is high. In every startup run of the sign-off run CAL_DONE fell 1.71 us after the pins changed, the tap moved 1.00 us later, and CAL_DONE rose 8.00 us after the tap, with VREF within 0.04% of its new value, for a change from 000000 to 111111 too. CLK must run for a new code to take effect.
 
 A part trimmed once at 27 C lands within half a step of 0.9 V there. The mismatch record searches the trim of 100 parts a corner at 27 C, at the corner's process, supply and passives, and sweeps each trimmed part from -40 to 85 C:
 

@@ -172,13 +172,13 @@ The records in doc/records name the command and the date of the run that wrote t
 | VTRIM[5:0] | input | Absolute trim of VREF, from the microcontroller's trim register. 100000 is the untrimmed value, and each code above it raises VREF by one step. |
 | PD | input | Active-high power-down. It stops every current of the analog macro and pulls VREF to VSS, with or without CLK. The code is kept for the wake. |
 
-VREF is not a reference while CAL_DONE is low. During the wait after reset it sits near its untrimmed value, and during the search (24 us) it is the comparator output and swings far from 0.9 V: from 0.02 to 1.30 V at slow and 0.04 to 1.16 V at tt in the startup runs of the `signoff run` above. The LDOs and the ADC must stay disabled, or run from another reference, until CAL_DONE is high.
+VREF is not a reference while CAL_DONE is low. During the wait after reset it sits near its untrimmed value, and during the search (24 us) it is the comparator output and swings far from 0.9 V: from 0.01 to 1.25 V at slow and 0.04 to 1.13 V at tt in the startup runs of the `signoff run` above. The LDOs and the ADC must stay disabled, or run from another reference, until CAL_DONE is high.
 
 A calibration takes 80 cycles from the release of RST_N: 48 cycles of wait at mid-scale (100000) while the core settles, six bits of four cycles each, and 8 cycles of settling before CAL_DONE rises. With RST_N released at 12 us, CAL_DONE rises at 92 us (settling row of the table above).
 
 ## Absolute trim
 
-VTRIM[5:0] selects one of 64 taps of the divider. Code c puts VREF at 500/(293 - c) times VCORE, so code 100000 is the untrimmed value, 000000 lowers VREF by 10.9% and 111111 raises it by 13.5%, and each step is 0.34% at the low end to 0.44% at the high end (row vtrim_step_least and the rows after it in the table above). The trim is a ratio of identical res_high_po segments, so it moves the temperature coefficient by at most 1.2 ppm/C (row vtrim_ends_tc_shift).
+VTRIM[5:0] selects one of 64 taps of the divider. Code c puts VREF at 500/(293 - c) times VCORE, so code 100000 is the untrimmed value, 000000 lowers VREF by 10.9% and 111111 raises it by 13.5%, and each step is 0.34% at the low end to 0.44% at the high end (row vtrim_step_least and the rows after it in the table above). The trim is a ratio of identical res_high_po segments, so it moves the temperature coefficient by at most 1.23 ppm/C (row vtrim_ends_tc_shift, sign-off run of 2026-12-26).
 
 To trim a part, measure VREF at 27 C with CAL_DONE high and VTRIM at 100000, and write the code nearest to
 
