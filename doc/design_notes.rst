@@ -141,6 +141,9 @@ Buffer mirrors with m share one draw
 Benches
 -------
 
+Record runs lost to the run limit
+   The mismatch and crossing runs of 2026-12-26 were held stopped while CI ran on the same cores. signoff ends any ngspice run that has not finished after 30 minutes, so the runs in flight were lost: two tt samples of the mismatch record and some runs at ff, 2.0 V, -40 C and fs, 1.6 V, 85 C of the crossing record. The two crossings were run again, and the two samples stand as failures of the record. The records are now run on their own and never paused.
+
 Wake figure blind to a dead core
    The startup bench first timed the wake against the mean of VREF at the end of its run. A core that stays dead after PD still lets the loop hold FB at VCORE, so VREF settles at a wrong value, CAL_DONE rises after 32 cycles, and the wake would read about 34 us with a small residual, as it would have at fs, 1.6 V, 85 C (design note above). The wake is now timed against VREF over the 5 us before PD, so such a wake lasts to the end of the run and fails its 40 us row. The powerdown bench keeps the end of its run as its reference, because a whole new calibration follows there and its residual row catches a dead core.
 
