@@ -81,8 +81,8 @@ NFET_ROWS = [
 ]
 
 PFET_ROWS = [
-    [("xmc3", ["xmc3", "xmc4", "xmc5", "xmq"]), ("xmbp", ["xmbp", "xmqd", "xmkn", "xmkc"]),
-     ("xoff_pbias", ["xoff_pbias", "xoff_ctat", "xoff_pcas", "xoff_sense"])],
+    [("xmc3", ["xmc3", "xmc4", "xmc5"]), ("xmbp", ["xmbp", "xmqd", "xmkn", "xmkc", "xmq"]),
+     ("xoff_pbias", ["xoff_pbias", "xoff_ctat", "xoff_pcas", "xoff_sense", "xoff_sgate"])],
     [("xmsc", ["dummy", "xmsc", "xmac", "dummy"])],
     [("xmd", ["dummy", "xmd", "xmdc", "dummy"])],
     [("xm5s", ["dummy", "xmbns", "xm5s", "xmsp", "xmdp", "xmap", "dummy"])],

@@ -103,8 +103,9 @@ xmip IPTAT nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.5
 * Once the VGS branch runs, xmz is cut off and xmq pulls start_sense up to ctat_gate, so the kicks are off.
 * xmq feeds what xmz still leaks into vgs_node from xmd, so the xmd current stays equal to the R3 current although pcas follows VDD.
 * sense_gate falls well below pcas once the pair runs, because a gate at pcas left xmq under threshold at -40 C and 2.0 V, where start_sense then stayed low long after the start, with the kicks on.
+* A w=8 l=1 xmq held start_sense near ctat_gate with sense_gate only 0.6 V below VDD, while the CTAT side ran alone on the sense current (fs, 85 C).
 * Keep sense_gate a single diode node. A latch, a stacked diode or a pull-up to VDD here each sent the DC solver of the psrr sweep to transient operating points at -40 C.
-xmq start_sense sense_gate ctat_gate VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short, holds start_sense at ctat_gate at sf, -40 C against its body bias once sense_gate is low
+xmq start_sense sense_gate ctat_gate VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so that xmz wins while the pair is dead; still holds start_sense within 0.4 mV of ctat_gate once sense_gate is low
 xmqd sense_gate sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weakest regular diode, sits near pcas while the pair is off
 xmqn sense_gate nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/4 copy, 0.26 uA, since a 1/8 copy left sense_gate only 60 mV below pcas at sf, 2.0 V, -40 C
 xmz start_sense pcas sense_source VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ overrides xmq during the ramp at ff, 85 C, leaks 4 nA once running
@@ -123,5 +124,6 @@ xoff_pbias pbias SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0
 xoff_ctat ctat_gate SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ CTAT mirror gates
 xoff_pcas pcas SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ cascode gates, so xmbp carries nothing
 xoff_sense start_sense SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ kicks off
+xoff_sgate sense_gate SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ xmq off at the wake, so xmz can pull start_sense down before the pair runs
 
 .ends iglrefcal_core
