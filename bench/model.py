@@ -2,6 +2,7 @@
 """Behavioural model against the transistors"""
 
 import collections
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -46,6 +47,8 @@ DRAW_SEED = 1
 # Mismatch run of the core and the divider
 MISMATCH_SAMPLES = 100
 MISMATCH_SEED = 1
+# Transistor runs at once: the five independent block runs, then the DAC, divider and two mismatch halves
+RUNS_AT_ONCE = 5
 
 # DR1 sweep of the input offset
 DR1_STEP = 0.05e-3
@@ -413,10 +416,11 @@ def mismatch_header(text):
     return "\n".join(".param MC_MM_SWITCH=1" if line in switch else line for line in kept) + "\n"
 
 
-def mismatch_run(place, levels):
-    """VCORE and the divider ratio over seeded mismatch samples, the core's ports held at their closed-loop levels."""
-    (place.folder / "mismatch_header.spice").write_text(mismatch_header(place.header.read_text()))
-    deck = f"""* iglrefcal core and divider mismatch
+def mismatch_run(place, levels, first, count):
+    """VCORE and the divider ratio over the seeded mismatch samples first to first + count - 1, the core's ports
+    held at their closed-loop levels."""
+    name = f"mismatch_{first}"
+    deck = f"""* iglrefcal core and divider mismatch, samples {first} to {first + count - 1}
 .include mismatch_header.spice
 .include {place.netlist}
 
@@ -433,14 +437,14 @@ xdivider out fb 0 vs5 vs4 vs3 vs2 vs1 vs0 vsb5 vsb4 vsb3 vsb2 vsb1 vsb0 iglrefca
 .control
 set filetype=ascii
 setplot const
-let samples = vector({MISMATCH_SAMPLES})
-let vcores = vector({MISMATCH_SAMPLES})
-let fbs = vector({MISMATCH_SAMPLES})
-let outs = vector({MISMATCH_SAMPLES})
+let samples = vector({count})
+let vcores = vector({count})
+let fbs = vector({count})
+let outs = vector({count})
 let index = 0
 * Each sample parses the deck again under its own seed
-while index < {MISMATCH_SAMPLES}
-  let seed = const.index + {MISMATCH_SEED}
+while index < {count}
+  let seed = const.index + {MISMATCH_SEED + first}
   setseed $&seed
   mc_source
   op
@@ -458,16 +462,30 @@ let vcore = const.vcores
 let fb = const.fbs
 let out = const.outs
 setscale sample
-write mismatch.raw vcore fb out
+write {name}.raw vcore fb out
 .endc
 .end
 """
-    ngspice(place, "mismatch", deck)
-    vectors = raw(place, "mismatch")
-    vcore, fb, out = (modelfit.vector(vectors, name) for name in ("vcore", "fb", "out"))
-    if len(vcore) != MISMATCH_SAMPLES or min(vcore) < 0.3:
-        raise MeasureError("the mismatch run lost samples or a core did not start")
+    ngspice(place, name, deck)
+    vectors = raw(place, name)
+    vcore, fb, out = (modelfit.vector(vectors, vector) for vector in ("vcore", "fb", "out"))
+    if len(vcore) != count or min(vcore) < 0.3:
+        raise MeasureError(f"the mismatch run from sample {first} lost samples or a core did not start")
     return vcore, [a / b for a, b in zip(out, fb)]
+
+
+def mismatch_runs(place, levels, pool):
+    """Every mismatch sample, in halves run side by side."""
+    (place.folder / "mismatch_header.spice").write_text(mismatch_header(place.header.read_text()))
+    half = MISMATCH_SAMPLES // 2
+    parts = [pool.submit(mismatch_run, place, levels, first, count)
+             for first, count in ((0, half), (half, MISMATCH_SAMPLES - half))]
+    vcore, ratio = [], []
+    for part in parts:
+        part_vcore, part_ratio = part.result()
+        vcore += part_vcore
+        ratio += part_ratio
+    return vcore, ratio
 
 
 def transistor_run(place):
@@ -835,14 +853,18 @@ def main():
         progress(f"corner {place.corner}, {place.vdd:g} V, {place.temp:g} C")
         osdi = compile_model(place)
 
-        # Block runs and the fit
-        core = core_run(place)
-        codes = codes_run(place)
-        levels = bias_levels(codes, place.temp)
-        dac = dac_run(place, levels)
-        gain = gain_run(place)
-        divider = divider_run(place, levels["v(xdut.fb)"])
-        mismatch_vcore, mismatch_ratio = mismatch_run(place, levels)
+        # Block runs side by side, each ngspice run on one thread, then the fit
+        with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+            started = {run: pool.submit(run, place) for run in (codes_run, core_run, gain_run, transistor_run, check_run)}
+            codes = started[codes_run].result()
+            levels = bias_levels(codes, place.temp)
+            dac_started = pool.submit(dac_run, place, levels)
+            divider_started = pool.submit(divider_run, place, levels["v(xdut.fb)"])
+            mismatch_vcore, mismatch_ratio = mismatch_runs(place, levels, pool)
+            core, gain, dac, divider = (future.result() for future in
+                                        (started[core_run], started[gain_run], dac_started, divider_started))
+            transistor_temps, transistor_volts = started[transistor_run].result()
+            checked = started[check_run].result()
         parameters, steps, offsets = fit(place, core, codes, dac, gain, divider)
         (place.folder / "model_parameters.txt").write_text(model_card(parameters))
         (place.folder / "model_corner.txt").write_text(f"corner = {place.corner}\nvdd = {place.vdd:g}\ntemp = {place.temp:g}\n")
@@ -850,13 +872,12 @@ def main():
 
         # Model against the transistors over temperature at mid-scale
         model_temps, model_volts = model_vref(place, osdi, parameters)
-        transistor_temps, transistor_volts = transistor_run(place)
         error = modelfit.largest_difference(model_temps, model_volts, transistor_temps, transistor_volts)
         for temp, a, b in zip(model_temps, model_volts, transistor_volts):
             progress(f"VREF at {temp:6.1f} C: model {a:.6f} V, transistors {b:.6f} V, {(a - b) * 1e3:+.3f} mV")
 
         # Model against the transistors at the other DAC and select codes
-        dac_error, select_error = compare_checks(model_check(place, osdi, parameters), check_run(place))
+        dac_error, select_error = compare_checks(model_check(place, osdi, parameters), checked)
 
         # Calibrations on the model
         vos = at(parameters, "vos", place.temp)
