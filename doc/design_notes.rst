@@ -124,7 +124,7 @@ Pull-up in its own well slowed the hot start
    xmq in a well of its own at ctat_gate fixed the cold case, but it won against xmz while the core was half started, and the power-up at fast took 38.9 us against 40 us. The separate sense_gate keeps xmq off until the pair runs.
 
 Core dead after a power-down at fs, 1.6 V, 85 C
-   In the crossing record of 2026-12-26 the powerdown bench left a residual offset of 18.0 mV with low passives and 21.2 mV with high passives at fs, 1.6 V, 85 C. After PD fell, VCORE stayed near 15 mV while the buffer drew about 15 uA, so the new search ran against a dead core and kept every trial bit. The same crossings start the core within 5.4 us from a supply ramp (corestart), so only the start from the power-down state fails. A copy of that powerdown run with the core's inner nodes saved (fs, 1.6 V, 85 C, high passives, not kept) shows why. Once SLEEP falls, the CTAT side settles on its own with vgs_node at 0.63 V and ctat_gate at 1.34 V, while nbias stays near 0 V, so the pair is dead. xmz, whose source follows vgs_node through xmzs, pulls start_sense only to 1.30 V against xmq, whose gate (sense_gate) sits at 1.0 V and leaves it 0.34 V of VSG at this fast-pfet, hot corner. The kicks then have about 0.3 V of VSG and raise nbias by only 0.14 V in 26 us. The sense reads vgs_node, which a running CTAT side lifts without the pair, so it has to read the pair current itself, or xmq has to be held off firmly while the pair is dead. The wake with a held code was not run at these crossings, and it must be taken as failing too, because it raises CAL_DONE after 32 cycles whatever the core does. The case stands in the open items and is not mended yet.
+   In the crossing record of 2026-12-26 the powerdown bench left a residual offset of 18.0 mV with low passives and 21.2 mV with high passives at fs, 1.6 V, 85 C. After PD fell, VCORE stayed near 15 mV while the buffer drew about 15 uA, so the new search ran against a dead core and kept every trial bit. The same crossings start the core within 5.4 us from a supply ramp (corestart), so only the start from the power-down state fails. A copy of that powerdown run with the core's inner nodes saved (fs, 1.6 V, 85 C, high passives, not kept) shows why. Once SLEEP falls, the CTAT side settles on its own with vgs_node at 0.63 V and ctat_gate at 1.34 V, while nbias stays near 0 V, so the pair is dead. xmz, whose source follows vgs_node through xmzs, pulls start_sense only to 1.30 V against xmq, whose gate (sense_gate) sits at 1.0 V and leaves it 0.34 V of VSG at this fast-pfet, hot corner. The kicks then have about 0.3 V of VSG and raise nbias by only 0.14 V in 26 us. The sense reads vgs_node, which a running CTAT side lifts without the pair, so it has to read the pair current itself, or xmq has to be held off firmly while the pair is dead. The same weakness slowed the start from a supply ramp on the extracted core at fs, 85 C, where corestart took 25.3 us with low passives at 1.6 V against 40 us. Two changes mend it. A power-down pull-up, xoff_sgate, now holds sense_gate at VDD while asleep, so xmq is off when SLEEP falls and xmz pulls start_sense down before the CTAT side can settle alone. xmq is cut from w=8 l=1 to w=0.42 l=2, so xmz also wins while the pair is dead after a ramp, and still holds start_sense within 0.4 mV of ctat_gate once the pair runs. Scratch decks of the whole analog macro with the extracted core (PD released after 20 us of sleep, at tt, ss, ff, sf and fs, 1.6 and 2.0 V, -40 and 85 C, both passives, not kept) then bring VCORE within 5% of its final value at most 11.9 us after SLEEP falls, against never within 70 us at fs, 1.6 V, 85 C before, and at most 13.1 us after a 10 us supply ramp, against 28.5 us at fs, 1.6 V, 85 C with high passives. The powerdown bench at fs, 1.6 V, 85 C now leaves a residual of 0.28 mV with low passives and 0.34 mV with high passives, corestart takes 7.8 us at fs, 1.6 V, 85 C with high passives, PSRR at DC stays at least 48.2 dB at the -40 C crossings, and the startup bench at fs, 1.6 V, 85 C gives a wake of 33.79 us with the code held and no search, with a residual of 0.30 mV (low passives) and 0.36 mV (high passives) after it (signoff sim of the crossing configuration, 2026-12-26).
 
 Flop with an asynchronous set and clear refused
    The sleep flops are set by PD and cleared by RST_N while PD is low, both asynchronously. The slang frontend of Yosys refused a process with two asynchronous controls. The flow reads the logic with Yosys's own Verilog frontend, which maps the flops to sky130_fd_sc_hd__dfbbp cells.
