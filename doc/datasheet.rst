@@ -179,7 +179,7 @@ When PD falls, the sleep flop clears on the second rising edge of CLK that finds
      - reported
      - powerdown bench, sign-off run
 
-At fs, 1.6 V, 85 C the crossing record of 2026-12-26 found the core still dead after PD fell, with a residual of 18 to 21 mV after the calibration that followed, so the wake is not yet valid there. Do not rely on the wake of a part that may be hot at a low supply until this is mended.
+The crossing record of 2026-12-26 runs the powerdown bench at all 26 crossings of supply, temperature and the skewed sf and fs corners: the new calibration after a PD during a search leaves a residual of at most 0.347 mV, and the analog macro draws at most 89 nA in power-down (fs, 2.0 V, 85 C, low passives). The startup bench at fs, 1.6 V, 85 C, the crossing where a first version of the core stayed dead after PD, gives a wake of 33.79 us with the code held and a residual of 0.30 mV (low passives) and 0.36 mV (high passives) after it (signoff sim of the crossing configuration, 2026-12-26).
 
 The figures come from the sign-off run without mismatch. Over its 16 mismatch samples a corner, the wake took 33.79 us at every sample and left a residual offset of at most 0.431 mV (slow).
 

@@ -183,8 +183,8 @@ The landed macro with its absolute trim was reviewed again from its crossing and
    * - DR15
      - The start-up sense device xmz had its gate on pcas, which follows VDD, so its leakage from start_sense into vgs_node rose from 0.52 to 1.20 nA over the 40 mV step of the psrr bench and was taken from the CTAT share. PSRR at DC was 34.3 dB at ff, 2.0 V, 85 C with high passives.
      - The worst figure of the datasheet, 8 dB above its row
-     - Once the core runs, the pull-up xmq holds start_sense at ctat_gate, so what xmz still leaks into vgs_node is drawn through xmd and returns to the same branch, and the xmd current stays equal to the R3 current whatever VDD does. xmq takes its gate from a node of its own (sense_gate, the weak diode xmqd against xmqn, a 1/4 copy of the pair current), because with its gate on pcas it passed only about 10 pA at -40 C and 2.0 V and left the kicks feeding 20 nA into the gate lines. xmzs opens the sense path in power-down, where pcas and start_sense sit at VDD.
-     - Row psrr_dc at the three corners: 52.5, 49.5 and 53.6 dB in `signoff run` of 2026-12-26 (48.3 dB at least at codes 000000 and 111111). The crossing record of 2026-12-26 runs psrr at 26 crossings, and ff, 2.0 V, 85 C with high passives gives 52.2 dB there, against 34.3 dB before. Its least PSRR at DC over every crossing and trim code is 48.2 dB (sf, 1.6 V, -40 C, high passives). The same runs showed the kicks still on at -40 C and 2.0 V with the first version of the repair (design notes), and corestart, supplydip and coreloop hold their rows at every corner.
+     - Once the core runs, the pull-up xmq holds start_sense at ctat_gate, so what xmz still leaks into vgs_node is drawn through xmd and returns to the same branch, and the xmd current stays equal to the R3 current whatever VDD does. xmq takes its gate from a node of its own (sense_gate, the weak diode xmqd against xmqn, a 1/4 copy of the pair current), because with its gate on pcas it passed only about 10 pA at -40 C and 2.0 V and left the kicks feeding 20 nA into the gate lines. xmzs opens the sense path in power-down, where pcas and start_sense sit at VDD. xoff_sgate holds sense_gate at VDD in power-down and xmq is a weak 0.42/2 device, so xmz pulls start_sense down whenever the pair is dead, after a wake as after a supply ramp.
+     - Row psrr_dc at the three corners: 52.5, 49.5 and 53.6 dB in `signoff run` of 2026-12-26 (48.3 dB at least at codes 000000 and 111111). The crossing record of 2026-12-26, run again after the start-up change, runs psrr at 26 crossings, and ff, 2.0 V, 85 C with high passives gives 52.1 dB there, against 34.3 dB before. Its least PSRR at DC over every crossing and trim code is 48.2 dB (sf, 1.6 V, -40 C, high passives), and corestart takes at most 15.5 us there (sf, 1.6 V, -40 C, high passives). The same runs showed the kicks still on at -40 C and 2.0 V with the first version of the repair (design notes), and corestart, supplydip and coreloop hold their rows at every corner.
    * - DR16
      - The supply current was 45.3 uA at fast without mismatch, 46.4 uA at fs, 2.0 V, 85 C with low passives and up to 47.7 uA over the mismatch record's samples at fast, against the 45 uA that the macro is stated to draw.
      - The headline figure broken at a corner
@@ -194,4 +194,4 @@ The landed macro with its absolute trim was reviewed again from its crossing and
      - With CLK stopped, with a PD pulse between two clock edges, or with RST_N released while PD is high, a PD that reaches the logic only through a synchroniser leaves CAL_DONE high over a dead core, or runs the search against it and holds code 111111 (+18.6 mV).
      - A valid flag over an invalid reference, and a residual 18 times its row
      - PD sets two sleep flops asynchronously. They clear CAL and CAL_DONE at once, hold the sequencer in its wait with the count at 0 and keep the code, and they clear on the second rising edge that finds PD low. The analog power-down follows the flop through the SLEEP output, not the pin. A calibrated flag is set only when a sequence ends with the flops clear, and a wake with it set raises CAL_DONE after 32 cycles with the held code, while any other wake runs the whole calibration.
-     - The logic bench (row logic_bench) runs 44 power-down cases in five groups: PD with the clock stopped (8), PD pulses shorter than a clock cycle (9), RST_N released with PD high (7), PD during the wait, the search, the wake and after CAL_DONE (14), and VTRIM moved while asleep and in the wake (6). In `signoff run` of 2026-12-26 its 390,590 checks gave no failure, the reset test no unknown output, and the planted fault sar_sleep_unsynchronised, whose flops clear straight from PD, gave 1,314 failed checks. The startup bench raises PD between two clock edges after CAL_DONE and lowers it 20 us later at every corner and sample: CAL_DONE fell 5.6 to 6.7 ns after PD, VREF was within 1% with CAL_DONE high 33.79 us after PD fell, with no search and the code unchanged, and the residual after the wake was at most 0.431 mV over the 48 samples (rows power_down_done_low, wake_settle, wake_settle_mismatch, wake_searches, wake_code_held and wake_residual_offset). The powerdown bench raises PD during the search and holds it 101 us: the analog macro drew 0.30, 0.17 and 27.4 nA 100 us after PD at tt, slow and fast, VREF sat within 33 uV of VSS, and the wake ran one whole new search with a residual of at most 0.264 mV. At fs, 1.6 V, 85 C the crossing record found the core dead after PD fell, with a residual of 18.0 and 21.2 mV, which stands in the open items (design notes). The OpenROAD flow gives no violation, a setup slack of at least 297 ns and a hold slack of at least 0.19 ns at the slow and fast corners.
+     - The logic bench (row logic_bench) runs 44 power-down cases in five groups: PD with the clock stopped (8), PD pulses shorter than a clock cycle (9), RST_N released with PD high (7), PD during the wait, the search, the wake and after CAL_DONE (14), and VTRIM moved while asleep and in the wake (6). In `signoff run` of 2026-12-26 its 390,590 checks gave no failure, the reset test no unknown output, and the planted fault sar_sleep_unsynchronised, whose flops clear straight from PD, gave 1,314 failed checks. The startup bench raises PD between two clock edges after CAL_DONE and lowers it 20 us later at every corner and sample: CAL_DONE fell 5.6 to 6.7 ns after PD, VREF was within 1% with CAL_DONE high 33.79 us after PD fell, with no search and the code unchanged, and the residual after the wake was at most 0.431 mV over the 48 samples (rows power_down_done_low, wake_settle, wake_settle_mismatch, wake_searches, wake_code_held and wake_residual_offset). The powerdown bench raises PD during the search and holds it 101 us: the analog macro drew 0.30, 0.17 and 27.4 nA 100 us after PD at tt, slow and fast, VREF sat within 33 uV of VSS, and the wake ran one whole new search with a residual of at most 0.264 mV. At fs, 1.6 V, 85 C the first crossing record found the core dead after PD fell, with a residual of 18.0 and 21.2 mV. After the start-up change (design notes) the crossing record of 2026-12-26 gives a residual of at most 0.347 mV at every crossing (ff, 1.6 V, 85 C, high passives) and 0.28 and 0.34 mV at fs, 1.6 V, 85 C, and the startup bench at fs, 1.6 V, 85 C gives a wake of 33.79 us with the code held and a residual of 0.30 and 0.36 mV after it (signoff sim of the crossing configuration). The OpenROAD flow gives no violation, a setup slack of at least 297 ns and a hold slack of at least 0.19 ns at the slow and fast corners.

@@ -42,12 +42,10 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 - open_loop_gain at sf_85_1v6_rchigh: missed on the schematic, 58.2918 dB (at least 60) at sf_85_1v6_rchigh
 - open_loop_gain_low_supply at sf_85_1v6_rchigh: missed on the schematic, 58.2918 dB (at least 60) at sf_85_1v6_rchigh vdd=1.6
 - vtrim_ends_open_loop_gain at sf_85_1v6_rchigh: missed on the schematic, 58.2853 dB (at least 60) at sf_85_1v6_rchigh vtrim=0; 2 values from 58.285 to 58.302, 2 outside
-- open_loop_gain at sf_85_2v0_rchigh: missed on the schematic, 57.6776 dB (at least 60) at sf_85_2v0_rchigh
+- open_loop_gain at sf_85_2v0_rchigh: missed on the schematic, 57.6777 dB (at least 60) at sf_85_2v0_rchigh
 - open_loop_gain_low_supply at sf_85_2v0_rchigh: missed on the schematic, 58.2918 dB (at least 60) at sf_85_2v0_rchigh vdd=1.6
-- vtrim_ends_open_loop_gain at sf_85_2v0_rchigh: missed on the schematic, 57.6695 dB (at least 60) at sf_85_2v0_rchigh vtrim=0; 2 values from 57.669 to 57.688, 2 outside
-- power_down_search_residual at fs_85_1v6_rclow: missed on the schematic, 18.025 mV (at most 1) at fs_85_1v6_rclow
+- vtrim_ends_open_loop_gain at sf_85_2v0_rchigh: missed on the schematic, 57.6696 dB (at least 60) at sf_85_2v0_rchigh vtrim=0; 2 values from 57.67 to 57.688, 2 outside
 - comparator_recovery at fs_85_1v6_rclow: not measured, 1 of 1 runs gave no value: at fs_85_1v6_rclow, the post of bench overdrive exited with 1: figures: overdrive: the output never falls below 0.827299 V after 1e-06 s; see build/crossings/fs_85_1v6_rclow/spec/overdrive/fs_85_1v6_rclow/post.log
-- power_down_search_residual at fs_85_1v6_rchigh: missed on the schematic, 21.1535 mV (at most 1) at fs_85_1v6_rchigh
 
 ## Failed runs
 
@@ -77,13 +75,13 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 - loop.t0_db (vdd=1.6) at ff_m40_1v6: 64.417 against 61.564, 61.1, 61.222 at tt, slow and fast
 - loop.a_normal_db (vdd=1.6) at ff_m40_1v6: 70.064 against 67.211, 66.747, 66.868 at tt, slow and fast
 - overdrive.shift_low at ff_m40_1v6: -2.0813e-05 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
-- loop.a0_db at ff_m40_2v0: 71.016 against 67.815, 66.747, 67.191 at tt, slow and fast
+- loop.a0_db at ff_m40_2v0: 71.017 against 67.815, 66.747, 67.191 at tt, slow and fast
 - loop.t0_db (vdd=1.6) at ff_m40_2v0: 64.417 against 61.564, 61.1, 61.222 at tt, slow and fast
 - loop.a_normal_db (vdd=1.6) at ff_m40_2v0: 70.064 against 67.211, 66.747, 66.868 at tt, slow and fast
 - loop.t0_db (vtrim=0) at ff_m40_2v0: 66.984 against 63.974, 63.268, 64.301 at tt, slow and fast
 - loop.a_normal_db (vtrim=0) at ff_m40_2v0: 71.629 against 68.616, 67.905, 68.948 at tt, slow and fast
 - loop.a0_db (vtrim=0) at ff_m40_2v0: 71.013 against 68.291, 67.905, 67.185 at tt, slow and fast
-- overdrive.shift_low at ff_m40_2v0: -9.2102e-07 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- overdrive.shift_low at ff_m40_2v0: -9.2103e-07 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
 - loop.a_cal_db at ss_m40_1v6_rclow: 71.931 against 68.294, 68.728, 67.191 at tt, slow and fast
 - loop.a0_db at ss_m40_1v6_rclow: 70.927 against 67.815, 66.747, 67.191 at tt, slow and fast
 - loop.t0_db (vdd=1.6) at ss_m40_1v6_rclow: 65.28 against 61.564, 61.1, 61.222 at tt, slow and fast
@@ -180,7 +178,7 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 - loop.a_normal_db (vtrim=0) at ff_85_2v0_rchigh: 65.615 against 68.616, 67.905, 68.948 at tt, slow and fast
 - loop.a_cal_db (vtrim=0) at ff_85_2v0_rchigh: 61.497 against 68.291, 68.714, 67.185 at tt, slow and fast
 - loop.a0_db (vtrim=0) at ff_85_2v0_rchigh: 61.497 against 68.291, 67.905, 67.185 at tt, slow and fast
-- loop.a_cal_db (vtrim=63) at ff_85_2v0_rchigh: 61.571 against 68.293, 68.733, 67.192 at tt, slow and fast
+- loop.a_cal_db (vtrim=63) at ff_85_2v0_rchigh: 61.572 against 68.293, 68.733, 67.192 at tt, slow and fast
 - tc.vcore_min at ff_85_2v0_rchigh: 0.45818 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
 - tc.vref_min at ff_85_2v0_rchigh: 0.87848 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
 - tc.vref_max at ff_85_2v0_rchigh: 0.88484 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
@@ -207,7 +205,7 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 - corestart.vcore_v (ramp=1e-05) at ff_85_2v0_rchigh: 0.45898 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
 - coreloop.vcore_v at ff_85_2v0_rchigh: 0.45898 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
 - trim.vref_code0_v at ff_85_2v0_rchigh: 0.78442 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
-- trim.vref_code32_v at ff_85_2v0_rchigh: 0.87994 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
+- trim.vref_code32_v at ff_85_2v0_rchigh: 0.87995 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
 - trim.vref_code63_v at ff_85_2v0_rchigh: 0.99759 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
 - loop.a0_db at sf_m40_1v6_rclow: 70.057 against 67.815, 66.747, 67.191 at tt, slow and fast
 - loop.t0_db (vdd=1.6) at sf_m40_1v6_rclow: 64.409 against 61.564, 61.1, 61.222 at tt, slow and fast
@@ -347,7 +345,7 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 - dac.trim_low_mv (vtrim=63) at sf_m40_2v0_rchigh: 18.334 against 20.522, 21.233, 20.459 at tt, slow and fast
 - dac.offset_code0_mv (vtrim=63) at sf_m40_2v0_rchigh: -18.04 against -20.197, -20.892, -20.137 at tt, slow and fast
 - corestart.vcore_v (ramp=0.001) at sf_m40_2v0_rchigh: 0.44618 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at sf_m40_2v0_rchigh: 0.44618 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at sf_m40_2v0_rchigh: 0.4462 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
 - coreloop.vcore_v at sf_m40_2v0_rchigh: 0.44618 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
 - trim.vref_code0_v at sf_m40_2v0_rchigh: 0.76233 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
 - trim.vref_code32_v at sf_m40_2v0_rchigh: 0.8558 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
@@ -377,7 +375,7 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 - tc.vref_max (vtrim=63) at sf_85_1v6_rchigh: 0.96964 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
 - tc.vref_27c_v (vtrim=63) at sf_85_1v6_rchigh: 0.96674 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
 - dac.trim_range_mv at sf_85_1v6_rchigh: 18.847 against 20.48, 21.184, 20.419 at tt, slow and fast
-- dac.trim_low_mv at sf_85_1v6_rchigh: 18.875 against 20.48, 21.184, 20.419 at tt, slow and fast
+- dac.trim_low_mv at sf_85_1v6_rchigh: 18.876 against 20.48, 21.184, 20.419 at tt, slow and fast
 - dac.offset_code0_mv at sf_85_1v6_rchigh: -18.579 against -20.154, -20.843, -20.097 at tt, slow and fast
 - dac.trim_range_mv (vtrim=0) at sf_85_1v6_rchigh: 18.83 against 20.449, 21.15, 20.388 at tt, slow and fast
 - dac.trim_low_mv (vtrim=0) at sf_85_1v6_rchigh: 18.83 against 20.449, 21.15, 20.388 at tt, slow and fast
@@ -396,8 +394,8 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 - loop.a_normal_db (vdd=1.6) at sf_85_2v0_rchigh: 63.696 against 67.211, 66.747, 66.868 at tt, slow and fast
 - loop.a_cal_db (vdd=1.6) at sf_85_2v0_rchigh: 58.292 against 68.03, 68.728, 65.354 at tt, slow and fast
 - loop.a0_db (vdd=1.6) at sf_85_2v0_rchigh: 58.292 against 67.211, 66.747, 65.354 at tt, slow and fast
-- loop.a_cal_db (vtrim=0) at sf_85_2v0_rchigh: 57.669 against 68.291, 68.714, 67.185 at tt, slow and fast
-- loop.a0_db (vtrim=0) at sf_85_2v0_rchigh: 57.669 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at sf_85_2v0_rchigh: 57.67 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at sf_85_2v0_rchigh: 57.67 against 68.291, 67.905, 67.185 at tt, slow and fast
 - loop.a_cal_db (vtrim=63) at sf_85_2v0_rchigh: 57.688 against 68.293, 68.733, 67.192 at tt, slow and fast
 - loop.a0_db (vtrim=63) at sf_85_2v0_rchigh: 57.688 against 66.581, 64.875, 67.192 at tt, slow and fast
 - tc.vcore_min at sf_85_2v0_rchigh: 0.44492 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
@@ -431,9 +429,9 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 - dac.offset_code0_mv (vtrim=63) at sf_85_2v0_rchigh: -17.598 against -20.197, -20.892, -20.137 at tt, slow and fast
 - dac.offset_code63_mv (vtrim=63) at sf_85_2v0_rchigh: 17.431 against 20.468, 21.433, 20.188 at tt, slow and fast
 - overdrive.shift_low at sf_85_2v0_rchigh: -0.00053306 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at sf_85_2v0_rchigh: 0.44602 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at sf_85_2v0_rchigh: 0.44602 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
-- coreloop.vcore_v at sf_85_2v0_rchigh: 0.44602 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at sf_85_2v0_rchigh: 0.44603 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at sf_85_2v0_rchigh: 0.44603 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at sf_85_2v0_rchigh: 0.44603 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
 - trim.vref_code0_v at sf_85_2v0_rchigh: 0.76185 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
 - trim.vref_code32_v at sf_85_2v0_rchigh: 0.85511 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
 - trim.vref_code63_v at sf_85_2v0_rchigh: 0.97012 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
@@ -485,7 +483,7 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 - loop.a_normal_db (vdd=1.6) at fs_m40_2v0_rclow: 70.665 against 67.211, 66.747, 66.868 at tt, slow and fast
 - loop.t0_db (vtrim=0) at fs_m40_2v0_rclow: 67.176 against 63.974, 63.268, 64.301 at tt, slow and fast
 - loop.a_normal_db (vtrim=0) at fs_m40_2v0_rclow: 71.817 against 68.616, 67.905, 68.948 at tt, slow and fast
-- loop.a0_db (vtrim=0) at fs_m40_2v0_rclow: 71.06 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at fs_m40_2v0_rclow: 71.061 against 68.291, 67.905, 67.185 at tt, slow and fast
 - tc.vcore_min at fs_m40_2v0_rclow: 0.50009 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
 - tc.vref_min at fs_m40_2v0_rclow: 0.95928 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
 - tc.vref_max at fs_m40_2v0_rclow: 0.96665 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
@@ -543,10 +541,8 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 - trim.vref_code0_v at fs_85_1v6_rclow: 0.86039 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
 - trim.vref_code32_v at fs_85_1v6_rclow: 0.96581 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
 - trim.vref_code63_v at fs_85_1v6_rclow: 1.0958 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
-- powerdown.idd_pd_ua at fs_85_1v6_rclow: 0.086714 against 0.00030251, 0.00016904, 0.027447 at tt, slow and fast
-- powerdown.vref_pd_mv at fs_85_1v6_rclow: 0.14664 against 0.00029597, 0.0001613, 0.032228 at tt, slow and fast
-- powerdown.vos_res_mv at fs_85_1v6_rclow: 18.025 against 0.15635, 0.041367, 0.26409 at tt, slow and fast
-- powerdown.vos_res_signed_mv at fs_85_1v6_rclow: 18.025 against 0.15635, 0.041367, 0.26409 at tt, slow and fast
+- powerdown.idd_pd_ua at fs_85_1v6_rclow: 0.086702 against 0.00029809, 0.00015957, 0.027435 at tt, slow and fast
+- powerdown.vref_pd_mv at fs_85_1v6_rclow: 0.14664 against 0.00029596, 0.0001612, 0.032228 at tt, slow and fast
 - loop.t0_db (vdd=1.6) at fs_85_2v0_rclow: 59.685 against 61.564, 61.1, 61.222 at tt, slow and fast
 - loop.a_normal_db (vdd=1.6) at fs_85_2v0_rclow: 65.332 against 67.211, 66.747, 66.868 at tt, slow and fast
 - tc.vcore_min at fs_85_2v0_rclow: 0.50009 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
@@ -567,8 +563,8 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 - trim.vref_code0_v at fs_85_2v0_rclow: 0.86112 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
 - trim.vref_code32_v at fs_85_2v0_rclow: 0.96665 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
 - trim.vref_code63_v at fs_85_2v0_rclow: 1.0968 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
-- powerdown.idd_pd_ua at fs_85_2v0_rclow: 0.0892 against 0.00030251, 0.00016904, 0.027447 at tt, slow and fast
-- powerdown.vref_pd_mv at fs_85_2v0_rclow: 0.12043 against 0.00029597, 0.0001613, 0.032228 at tt, slow and fast
+- powerdown.idd_pd_ua at fs_85_2v0_rclow: 0.089189 against 0.00029809, 0.00015957, 0.027435 at tt, slow and fast
+- powerdown.vref_pd_mv at fs_85_2v0_rclow: 0.12042 against 0.00029596, 0.0001612, 0.032228 at tt, slow and fast
 - tc.vcore_min at fs_m40_1v6_rchigh: 0.48718 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
 - tc.vref_min at fs_m40_1v6_rchigh: 0.93431 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
 - tc.vref_max at fs_m40_1v6_rchigh: 0.93978 against 0.90753, 0.91025, 0.90818 at tt, slow and fast
@@ -631,17 +627,14 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 - tc.vref_27c_v (vtrim=63) at fs_85_1v6_rchigh: 1.0601 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
 - overdrive.trip_time at fs_85_1v6_rchigh: 0.00010342 against 8.8653e-05, 8.3398e-05, 8.9847e-05 at tt, slow and fast
 - overdrive.shift_low at fs_85_1v6_rchigh: -0.0005494 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
-- corestart.vcore_v (ramp=0.001) at fs_85_1v6_rchigh: 0.48908 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
-- corestart.vcore_v (ramp=1e-05) at fs_85_1v6_rchigh: 0.48908 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
-- coreloop.vcore_v at fs_85_1v6_rchigh: 0.48908 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=0.001) at fs_85_1v6_rchigh: 0.48909 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- corestart.vcore_v (ramp=1e-05) at fs_85_1v6_rchigh: 0.48909 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
+- coreloop.vcore_v at fs_85_1v6_rchigh: 0.48909 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
 - trim.vref_code0_v at fs_85_1v6_rchigh: 0.83549 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
 - trim.vref_code32_v at fs_85_1v6_rchigh: 0.93773 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
 - trim.vref_code63_v at fs_85_1v6_rchigh: 1.0638 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
-- powerdown.idd_pd_ua at fs_85_1v6_rchigh: 0.086713 against 0.00030251, 0.00016904, 0.027447 at tt, slow and fast
-- powerdown.vref_pd_mv at fs_85_1v6_rchigh: 0.14761 against 0.00029597, 0.0001613, 0.032228 at tt, slow and fast
-- powerdown.recal_us at fs_85_1v6_rchigh: 82.872 against 81.785, 81.787, 81.785 at tt, slow and fast
-- powerdown.vos_res_mv at fs_85_1v6_rchigh: 21.154 against 0.15635, 0.041367, 0.26409 at tt, slow and fast
-- powerdown.vos_res_signed_mv at fs_85_1v6_rchigh: 21.154 against 0.15635, 0.041367, 0.26409 at tt, slow and fast
+- powerdown.idd_pd_ua at fs_85_1v6_rchigh: 0.086702 against 0.00029809, 0.00015957, 0.027435 at tt, slow and fast
+- powerdown.vref_pd_mv at fs_85_1v6_rchigh: 0.1476 against 0.00029596, 0.0001612, 0.032228 at tt, slow and fast
 - loop.a_cal_db at fs_85_2v0_rchigh: 63.159 against 68.294, 68.728, 67.191 at tt, slow and fast
 - loop.a0_db at fs_85_2v0_rchigh: 63.159 against 67.815, 66.747, 67.191 at tt, slow and fast
 - loop.t0_db (vdd=1.6) at fs_85_2v0_rchigh: 56.418 against 61.564, 61.1, 61.222 at tt, slow and fast
@@ -649,8 +642,8 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 - loop.a0_db (vdd=1.6) at fs_85_2v0_rchigh: 61.485 against 67.211, 66.747, 65.354 at tt, slow and fast
 - loop.t0_db (vtrim=0) at fs_85_2v0_rchigh: 60.718 against 63.974, 63.268, 64.301 at tt, slow and fast
 - loop.a_normal_db (vtrim=0) at fs_85_2v0_rchigh: 65.361 against 68.616, 67.905, 68.948 at tt, slow and fast
-- loop.a_cal_db (vtrim=0) at fs_85_2v0_rchigh: 63.144 against 68.291, 68.714, 67.185 at tt, slow and fast
-- loop.a0_db (vtrim=0) at fs_85_2v0_rchigh: 63.144 against 68.291, 67.905, 67.185 at tt, slow and fast
+- loop.a_cal_db (vtrim=0) at fs_85_2v0_rchigh: 63.145 against 68.291, 68.714, 67.185 at tt, slow and fast
+- loop.a0_db (vtrim=0) at fs_85_2v0_rchigh: 63.145 against 68.291, 67.905, 67.185 at tt, slow and fast
 - loop.a_cal_db (vtrim=63) at fs_85_2v0_rchigh: 63.168 against 68.293, 68.733, 67.192 at tt, slow and fast
 - tc.vcore_min at fs_85_2v0_rchigh: 0.48768 against 0.47162, 0.47335, 0.47084 at tt, slow and fast
 - tc.vref_min at fs_85_2v0_rchigh: 0.93524 against 0.90451, 0.90784, 0.90302 at tt, slow and fast
@@ -664,15 +657,15 @@ Schematic of iglrefcal_amp, iglrefcal_dac, iglrefcal_divider, sky130_fd_sc_hd__i
 - tc.vref_min (vtrim=63) at fs_85_2v0_rchigh: 1.0611 against 1.0264, 1.0308, 1.0241 at tt, slow and fast
 - tc.vref_max (vtrim=63) at fs_85_2v0_rchigh: 1.0676 against 1.0299, 1.0336, 1.0298 at tt, slow and fast
 - tc.vref_27c_v (vtrim=63) at fs_85_2v0_rchigh: 1.0612 against 1.0264, 1.0309, 1.0244 at tt, slow and fast
-- overdrive.shift_low at fs_85_2v0_rchigh: -0.00046875 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
+- overdrive.shift_low at fs_85_2v0_rchigh: -0.00046874 against -0.00025598, -0.00022447, -0.00028003 at tt, slow and fast
 - corestart.vcore_v (ramp=0.001) at fs_85_2v0_rchigh: 0.48956 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
 - corestart.vcore_v (ramp=1e-05) at fs_85_2v0_rchigh: 0.48956 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
 - coreloop.vcore_v at fs_85_2v0_rchigh: 0.48956 against 0.47168, 0.47447, 0.47365 at tt, slow and fast
 - trim.vref_code0_v at fs_85_2v0_rchigh: 0.83632 against 0.80581, 0.81033, 0.80949 at tt, slow and fast
 - trim.vref_code32_v at fs_85_2v0_rchigh: 0.93869 against 0.90457, 0.91019, 0.90818 at tt, slow and fast
 - trim.vref_code63_v at fs_85_2v0_rchigh: 1.0649 against 1.0264, 1.0336, 1.0298 at tt, slow and fast
-- powerdown.idd_pd_ua at fs_85_2v0_rchigh: 0.089081 against 0.00030251, 0.00016904, 0.027447 at tt, slow and fast
-- powerdown.vref_pd_mv at fs_85_2v0_rchigh: 0.1181 against 0.00029597, 0.0001613, 0.032228 at tt, slow and fast
+- powerdown.idd_pd_ua at fs_85_2v0_rchigh: 0.089069 against 0.00029809, 0.00015957, 0.027435 at tt, slow and fast
+- powerdown.vref_pd_mv at fs_85_2v0_rchigh: 0.1181 against 0.00029596, 0.0001612, 0.032228 at tt, slow and fast
 
 ## VREF at 27 C
 
@@ -722,8 +715,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 81.061 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.0035e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 81.061 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.0035e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 62.236 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52194 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 67.883 | 67.815 | 66.747 | 68.418 | none | no |
@@ -731,8 +724,8 @@ None.
 | gm1_us | 52.788 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 67.894 | 68.294 | 68.728 | 67.191 | none | no |
 | a0_db | 67.883 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 80.208 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 2.6974e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 80.207 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 2.6974e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 61.1 | 61.564 | 61.1 | 61.222 | none | no |
 | beta (vdd=1.6) | 0.52194 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 66.747 | 67.211 | 66.747 | 66.868 | none | no |
@@ -740,8 +733,8 @@ None.
 | gm1_us (vdd=1.6) | 48.117 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 68.728 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 66.747 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 83.836 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.2375e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 83.835 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.2375e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 64.182 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58632 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 68.819 | 68.616 | 67.905 | 68.948 | none | no |
@@ -749,8 +742,8 @@ None.
 | gm1_us (vtrim=0) | 52.77 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 67.88 | 68.291 | 68.714 | 67.185 | none | no |
 | a0_db (vtrim=0) | 67.88 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 83.485 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.8471e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 83.484 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.8471e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 59.678 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45958 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 66.431 | 66.581 | 64.875 | 67.605 | none | no |
@@ -774,21 +767,21 @@ None.
 | vcore_min | 0.47393 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min | 0.90892 | 0.90451 | 0.90784 | 0.90302 | none | no |
 | vref_max | 0.9114 | 0.90753 | 0.91025 | 0.90818 | none | no |
-| tc_ppm | 21.806 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 21.806 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.90897 | 0.90458 | 0.90791 | 0.90335 | none | no |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.47393 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min (vtrim=0) | 0.80924 | 0.80574 | 0.80829 | 0.8048 | none | no |
 | vref_max (vtrim=0) | 0.8114 | 0.8085 | 0.81052 | 0.80949 | none | no |
-| tc_ppm (vtrim=0) | 21.312 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 21.321 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.80929 | 0.80581 | 0.80836 | 0.80511 | none | no |
-| tc_shift_ppm (vtrim=0) | 0.49385 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.48511 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.47393 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min (vtrim=63) | 1.032 | 1.0264 | 1.0308 | 1.0241 | none | no |
 | vref_max (vtrim=63) | 1.0349 | 1.0299 | 1.0336 | 1.0298 | none | no |
-| tc_ppm (vtrim=63) | 22.569 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 22.569 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0321 | 1.0264 | 1.0309 | 1.0244 | none | no |
-| tc_shift_ppm (vtrim=63) | 0.76302 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 0.76303 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ss_m40_2v0
 
@@ -822,9 +815,9 @@ None.
 | shift_low | -0.00017405 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
 | shift_high | 0.0013295 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -7.4921e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 1.3766 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.4673 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.4673 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 1.3766 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.4673 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.4673 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ss_m40_2v0
 
@@ -832,15 +825,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.47512 | 0.47168 | 0.47447 | 0.47365 | none | no |
-| start_us (ramp=1e-05) | 10.488 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 10.012 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.47512 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### coreloop at ss_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.845 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.7536e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 85.854 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.7547e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 43.961 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.47512 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
@@ -861,8 +854,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.00020533 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00014332 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00019597 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00014321 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7858 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -874,8 +867,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 67.477 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.1768e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 67.476 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.1767e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 61.222 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 66.868 | 67.815 | 66.747 | 68.418 | none | no |
@@ -883,8 +876,8 @@ None.
 | gm1_us | 57.336 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 65.354 | 68.294 | 68.728 | 67.191 | none | no |
 | a0_db | 65.354 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 67.477 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 3.1768e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 67.476 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 3.1767e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 61.222 | 61.564 | 61.1 | 61.222 | none | no |
 | beta (vdd=1.6) | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 66.868 | 67.211 | 66.747 | 66.868 | none | no |
@@ -892,8 +885,8 @@ None.
 | gm1_us (vdd=1.6) | 57.336 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 65.354 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 65.354 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 68.328 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.3785e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 68.328 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.3784e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 62.812 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58568 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 67.459 | 68.616 | 67.905 | 68.948 | none | no |
@@ -901,8 +894,8 @@ None.
 | gm1_us (vtrim=0) | 57.319 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 65.37 | 68.291 | 68.714 | 67.185 | none | no |
 | a0_db (vtrim=0) | 65.37 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 69.622 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.0223e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 69.622 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.0223e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 59.096 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46031 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 65.835 | 66.581 | 64.875 | 67.605 | none | no |
@@ -926,21 +919,21 @@ None.
 | vcore_min | 0.47035 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min | 0.90214 | 0.90451 | 0.90784 | 0.90302 | none | no |
 | vref_max | 0.90732 | 0.90753 | 0.91025 | 0.90818 | none | no |
-| tc_ppm | 45.855 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 45.862 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.90248 | 0.90458 | 0.90791 | 0.90335 | none | no |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.47035 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min (vtrim=0) | 0.80402 | 0.80574 | 0.80829 | 0.8048 | none | no |
 | vref_max (vtrim=0) | 0.80873 | 0.8085 | 0.81052 | 0.80949 | none | no |
-| tc_ppm (vtrim=0) | 46.825 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 46.832 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.80435 | 0.80581 | 0.80836 | 0.80511 | none | no |
-| tc_shift_ppm (vtrim=0) | 0.97018 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.97018 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.47035 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min (vtrim=63) | 1.0231 | 1.0264 | 1.0308 | 1.0241 | none | no |
 | vref_max (vtrim=63) | 1.0288 | 1.0299 | 1.0336 | 1.0298 | none | no |
-| tc_ppm (vtrim=63) | 44.559 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 44.565 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0234 | 1.0264 | 1.0309 | 1.0244 | none | no |
-| tc_shift_ppm (vtrim=63) | 1.2965 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.2965 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ff_85_1v6
 
@@ -974,9 +967,9 @@ None.
 | shift_low | -0.00031929 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
 | shift_high | 0.0010647 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -2.2125e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 0.78532 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 0.65542 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 0.78532 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 0.78528 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 0.65542 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 0.78528 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ff_85_1v6
 
@@ -984,15 +977,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.4732 | 0.47168 | 0.47447 | 0.47365 | none | no |
-| start_us (ramp=1e-05) | 5.5875 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 5.5125 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.4732 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### coreloop at ff_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 83.31 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 8.6025e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 83.306 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 8.6018e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 44.233 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.4732 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
@@ -1013,8 +1006,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.026444 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.038635 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.026432 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.038635 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7859 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -1026,8 +1019,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 70.827 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.301e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 70.826 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.301e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 58.587 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 64.234 | 67.815 | 66.747 | 68.418 | none | no |
@@ -1035,8 +1028,8 @@ None.
 | gm1_us | 47.908 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 62.277 | 68.294 | 68.728 | 67.191 | none | yes, 3.2 spreads outside |
 | a0_db | 62.277 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 4.2 spreads outside |
-| pm_deg (vdd=1.6) | 70.827 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 2.301e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 70.826 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 2.301e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 58.587 | 61.564 | 61.1 | 61.222 | none | yes, 5.4 spreads outside |
 | beta (vdd=1.6) | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 64.234 | 67.211 | 66.747 | 66.868 | none | yes, 5.4 spreads outside |
@@ -1044,8 +1037,8 @@ None.
 | gm1_us (vdd=1.6) | 47.908 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 62.277 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 62.277 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 73.736 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.4801e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 73.736 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.4801e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 60.892 | 63.974 | 63.268 | 64.301 | none | yes, 2.3 spreads outside |
 | beta (vtrim=0) | 0.58623 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 65.531 | 68.616 | 67.905 | 68.948 | none | yes, 2.3 spreads outside |
@@ -1053,8 +1046,8 @@ None.
 | gm1_us (vtrim=0) | 47.883 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 62.262 | 68.291 | 68.714 | 67.185 | none | yes, 3.2 spreads outside |
 | a0_db (vtrim=0) | 62.262 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 4.5 spreads outside |
-| pm_deg (vtrim=63) | 70.794 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.1495e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 70.794 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.1495e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 55.314 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45967 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 62.065 | 66.581 | 64.875 | 67.605 | none | no |
@@ -1078,21 +1071,21 @@ None.
 | vcore_min | 0.47335 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min | 0.90784 | 0.90451 | 0.90784 | 0.90302 | none | no |
 | vref_max | 0.91025 | 0.90753 | 0.91025 | 0.90818 | none | no |
-| tc_ppm | 21.233 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 21.242 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.90791 | 0.90458 | 0.90791 | 0.90335 | none | no |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.47335 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min (vtrim=0) | 0.80829 | 0.80574 | 0.80829 | 0.8048 | none | no |
 | vref_max (vtrim=0) | 0.81052 | 0.8085 | 0.81052 | 0.80949 | none | no |
-| tc_ppm (vtrim=0) | 22.073 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 22.082 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.80836 | 0.80581 | 0.80836 | 0.80511 | none | no |
-| tc_shift_ppm (vtrim=0) | 0.84003 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.84003 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.47335 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min (vtrim=63) | 1.0308 | 1.0264 | 1.0308 | 1.0241 | none | no |
 | vref_max (vtrim=63) | 1.0336 | 1.0299 | 1.0336 | 1.0298 | none | no |
-| tc_ppm (vtrim=63) | 21.459 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 21.459 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0309 | 1.0264 | 1.0309 | 1.0244 | none | no |
-| tc_shift_ppm (vtrim=63) | 0.22576 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 0.21712 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ss_85_1v6
 
@@ -1106,14 +1099,14 @@ None.
 | offset_code63_mv | 19.982 | 20.534 | 21.517 | 20.246 | none | no |
 | trim_range_mv (vtrim=0) | 20.167 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
 | trim_low_mv (vtrim=0) | 20.167 | 20.449 | 21.15 | 20.388 | none | no |
-| trim_high_mv (vtrim=0) | 20.372 | 20.908 | 21.918 | 20.612 | none | no |
+| trim_high_mv (vtrim=0) | 20.373 | 20.908 | 21.918 | 20.612 | none | no |
 | step_mv (vtrim=0) | 0.63336 | 0.64611 | 0.67271 | 0.64056 | none | no |
 | offset_code0_mv (vtrim=0) | -19.849 | -20.123 | -20.808 | -20.067 | none | no |
 | offset_code63_mv (vtrim=0) | 20.053 | 20.581 | 21.573 | 20.289 | none | no |
 | trim_range_mv (vtrim=63) | 20.192 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
 | trim_low_mv (vtrim=63) | 20.281 | 20.522 | 21.233 | 20.459 | none | no |
 | trim_high_mv (vtrim=63) | 20.192 | 20.794 | 21.777 | 20.51 | none | no |
-| step_mv (vtrim=63) | 0.63231 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| step_mv (vtrim=63) | 0.63232 | 0.64547 | 0.67183 | 0.64007 | none | no |
 | offset_code0_mv (vtrim=63) | -19.963 | -20.197 | -20.892 | -20.137 | none | no |
 | offset_code63_mv (vtrim=63) | 19.873 | 20.468 | 21.433 | 20.188 | none | no |
 
@@ -1126,9 +1119,9 @@ None.
 | shift_low | -0.0005032 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.0 spreads outside |
 | shift_high | 0.0011543 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -2.0905e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 1.3888 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.2366 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.3888 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 1.3888 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.2366 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.3888 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ss_85_1v6
 
@@ -1136,15 +1129,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.47471 | 0.47168 | 0.47447 | 0.47365 | none | no |
-| start_us (ramp=1e-05) | 10.012 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 9.5125 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.47471 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### coreloop at ss_85_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.755 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.2975e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.75 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.2973e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 43.754 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.47471 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
@@ -1165,8 +1158,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.00094172 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.0014833 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00093158 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.0014819 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7858 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -1178,8 +1171,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 71.28 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.4731e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 71.279 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.473e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 59.804 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 65.451 | 67.815 | 66.747 | 68.418 | none | no |
@@ -1187,8 +1180,8 @@ None.
 | gm1_us | 50.911 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 60.879 | 68.294 | 68.728 | 67.191 | none | yes, 4.1 spreads outside |
 | a0_db | 60.879 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 5.5 spreads outside |
-| pm_deg (vdd=1.6) | 70.827 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 2.301e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 70.826 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 2.301e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 58.587 | 61.564 | 61.1 | 61.222 | none | yes, 5.4 spreads outside |
 | beta (vdd=1.6) | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 64.234 | 67.211 | 66.747 | 66.868 | none | yes, 5.4 spreads outside |
@@ -1196,8 +1189,8 @@ None.
 | gm1_us (vdd=1.6) | 47.908 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 62.277 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 62.277 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 74.017 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.6598e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 74.016 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.6597e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 61.936 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58623 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 66.574 | 68.616 | 67.905 | 68.948 | none | no |
@@ -1205,8 +1198,8 @@ None.
 | gm1_us (vtrim=0) | 50.888 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 60.864 | 68.291 | 68.714 | 67.185 | none | yes, 4.1 spreads outside |
 | a0_db (vtrim=0) | 60.864 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 5.7 spreads outside |
-| pm_deg (vtrim=63) | 72.426 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.3246e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 72.424 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.3246e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 56.92 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45967 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 63.671 | 66.581 | 64.875 | 67.605 | none | no |
@@ -1219,9 +1212,9 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 52.363 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 53.47 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 51.091 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 52.362 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 53.469 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 51.09 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at ss_85_2v0
 
@@ -1230,21 +1223,21 @@ None.
 | vcore_min | 0.47393 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min | 0.90892 | 0.90451 | 0.90784 | 0.90302 | none | no |
 | vref_max | 0.9114 | 0.90753 | 0.91025 | 0.90818 | none | no |
-| tc_ppm | 21.806 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 21.806 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.90897 | 0.90458 | 0.90791 | 0.90335 | none | no |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.47393 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min (vtrim=0) | 0.80924 | 0.80574 | 0.80829 | 0.8048 | none | no |
 | vref_max (vtrim=0) | 0.8114 | 0.8085 | 0.81052 | 0.80949 | none | no |
-| tc_ppm (vtrim=0) | 21.312 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 21.321 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.80929 | 0.80581 | 0.80836 | 0.80511 | none | no |
-| tc_shift_ppm (vtrim=0) | 0.49385 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.48511 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.47393 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min (vtrim=63) | 1.032 | 1.0264 | 1.0308 | 1.0241 | none | no |
 | vref_max (vtrim=63) | 1.0349 | 1.0299 | 1.0336 | 1.0298 | none | no |
-| tc_ppm (vtrim=63) | 22.569 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 22.569 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0321 | 1.0264 | 1.0309 | 1.0244 | none | no |
-| tc_shift_ppm (vtrim=63) | 0.76302 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 0.76303 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ss_85_2v0
 
@@ -1255,7 +1248,7 @@ None.
 | trim_high_mv | 19.136 | 20.861 | 21.862 | 20.568 | none | no |
 | step_mv | 0.59646 | 0.64585 | 0.67238 | 0.64036 | none | no |
 | offset_code0_mv | -18.742 | -20.154 | -20.843 | -20.097 | none | no |
-| offset_code63_mv | 18.835 | 20.534 | 21.517 | 20.246 | none | no |
+| offset_code63_mv | 18.836 | 20.534 | 21.517 | 20.246 | none | no |
 | trim_range_mv (vtrim=0) | 19.001 | 20.449 | 21.15 | 20.388 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
 | trim_low_mv (vtrim=0) | 19.001 | 20.449 | 21.15 | 20.388 | none | no |
 | trim_high_mv (vtrim=0) | 19.197 | 20.908 | 21.918 | 20.612 | none | no |
@@ -1278,9 +1271,9 @@ None.
 | shift_low | -0.0004561 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 3.2 spreads outside |
 | shift_high | 0.0011034 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -4.1199e-10 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 0.93433 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.57 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.57 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 0.93432 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.57 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.57 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ss_85_2v0
 
@@ -1288,15 +1281,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.47523 | 0.47168 | 0.47447 | 0.47365 | none | no |
-| start_us (ramp=1e-05) | 6.8375 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 6.8375 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.47523 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### coreloop at ss_85_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.67 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.3479e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.665 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.3477e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 43.938 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.47523 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
@@ -1317,8 +1310,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.0010139 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.001244 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.0010063 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.0012435 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7855 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -1330,8 +1323,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 75.185 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.77e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 75.183 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.77e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 64.417 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 70.064 | 67.815 | 66.747 | 68.418 | none | no |
@@ -1339,8 +1332,8 @@ None.
 | gm1_us | 59.421 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 70.386 | 68.294 | 68.728 | 67.191 | none | no |
 | a0_db | 70.064 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 2.1 spreads outside |
-| pm_deg (vdd=1.6) | 75.185 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 3.77e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 75.183 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 3.77e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 64.417 | 61.564 | 61.1 | 61.222 | none | yes, 6.1 spreads outside |
 | beta (vdd=1.6) | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 70.064 | 67.211 | 66.747 | 66.868 | none | yes, 6.1 spreads outside |
@@ -1348,8 +1341,8 @@ None.
 | gm1_us (vdd=1.6) | 59.421 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 70.386 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 70.064 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 76.509 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 4.0203e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 76.508 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 4.0202e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 66.016 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58577 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 70.661 | 68.616 | 67.905 | 68.948 | none | no |
@@ -1357,8 +1350,8 @@ None.
 | gm1_us (vtrim=0) | 59.406 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 70.397 | 68.291 | 68.714 | 67.185 | none | no |
 | a0_db (vtrim=0) | 70.397 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 77.584 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.59e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 77.583 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.5899e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 62.372 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46021 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 69.113 | 66.581 | 64.875 | 67.605 | none | no |
@@ -1382,21 +1375,21 @@ None.
 | vcore_min | 0.47035 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min | 0.90214 | 0.90451 | 0.90784 | 0.90302 | none | no |
 | vref_max | 0.90732 | 0.90753 | 0.91025 | 0.90818 | none | no |
-| tc_ppm | 45.855 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 45.862 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.90248 | 0.90458 | 0.90791 | 0.90335 | none | no |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.47035 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min (vtrim=0) | 0.80402 | 0.80574 | 0.80829 | 0.8048 | none | no |
 | vref_max (vtrim=0) | 0.80873 | 0.8085 | 0.81052 | 0.80949 | none | no |
-| tc_ppm (vtrim=0) | 46.825 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 46.832 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.80435 | 0.80581 | 0.80836 | 0.80511 | none | no |
-| tc_shift_ppm (vtrim=0) | 0.97018 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.97018 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.47035 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min (vtrim=63) | 1.0231 | 1.0264 | 1.0308 | 1.0241 | none | no |
 | vref_max (vtrim=63) | 1.0288 | 1.0299 | 1.0336 | 1.0298 | none | no |
-| tc_ppm (vtrim=63) | 44.559 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 44.565 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0234 | 1.0264 | 1.0309 | 1.0244 | none | no |
-| tc_shift_ppm (vtrim=63) | 1.2965 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.2965 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ff_m40_1v6
 
@@ -1430,9 +1423,9 @@ None.
 | shift_low | -2.0813e-05 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 3.7 spreads outside |
 | shift_high | 0.0013143 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -1.0208e-08 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 1.0903 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 0.61022 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.0903 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 1.0903 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 0.61023 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.0903 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ff_m40_1v6
 
@@ -1440,15 +1433,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.47163 | 0.47168 | 0.47447 | 0.47365 | none | no |
-| start_us (ramp=1e-05) | 9.6375 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 9.5375 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.47163 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### coreloop at ff_m40_1v6
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.647 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.2452e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.645 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.2445e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 44.129 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.47163 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
@@ -1469,8 +1462,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.00016981 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.000108 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00016439 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00010797 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7856 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -1482,17 +1475,17 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 76.231 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 4.1936e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 76.23 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 4.1935e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 65.495 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 71.142 | 67.815 | 66.747 | 68.418 | none | no |
 | trip_v | 0.85876 | 0.79788 | 0.66719 | 0.89847 | none | no |
 | gm1_us | 65.259 | 54.084 | 48.117 | 61.187 | none | no |
-| a_cal_db | 71.016 | 68.294 | 68.728 | 67.191 | none | no |
-| a0_db | 71.016 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.0 spreads outside |
-| pm_deg (vdd=1.6) | 75.185 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 3.77e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| a_cal_db | 71.017 | 68.294 | 68.728 | 67.191 | none | no |
+| a0_db | 71.017 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.0 spreads outside |
+| pm_deg (vdd=1.6) | 75.183 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 3.77e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 64.417 | 61.564 | 61.1 | 61.222 | none | yes, 6.1 spreads outside |
 | beta (vdd=1.6) | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 70.064 | 67.211 | 66.747 | 66.868 | none | yes, 6.1 spreads outside |
@@ -1500,8 +1493,8 @@ None.
 | gm1_us (vdd=1.6) | 59.421 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 70.386 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 70.064 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 77.641 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 4.4707e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 77.64 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 4.4706e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 66.984 | 63.974 | 63.268 | 64.301 | none | yes, 2.6 spreads outside |
 | beta (vtrim=0) | 0.58577 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 71.629 | 68.616 | 67.905 | 68.948 | none | yes, 2.6 spreads outside |
@@ -1509,8 +1502,8 @@ None.
 | gm1_us (vtrim=0) | 65.245 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 71.013 | 68.291 | 68.714 | 67.185 | none | no |
 | a0_db (vtrim=0) | 71.013 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.5 spreads outside |
-| pm_deg (vtrim=63) | 79.285 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 4.0004e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 79.284 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 4.0003e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 63.668 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46021 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 70.409 | 66.581 | 64.875 | 67.605 | none | no |
@@ -1534,21 +1527,21 @@ None.
 | vcore_min | 0.47084 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min | 0.90302 | 0.90451 | 0.90784 | 0.90302 | none | no |
 | vref_max | 0.90818 | 0.90753 | 0.91025 | 0.90818 | none | no |
-| tc_ppm | 45.632 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 45.639 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.90335 | 0.90458 | 0.90791 | 0.90335 | none | no |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.47084 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min (vtrim=0) | 0.8048 | 0.80574 | 0.80829 | 0.8048 | none | no |
 | vref_max (vtrim=0) | 0.80949 | 0.8085 | 0.81052 | 0.80949 | none | no |
-| tc_ppm (vtrim=0) | 46.531 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 46.538 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.80511 | 0.80581 | 0.80836 | 0.80511 | none | no |
-| tc_shift_ppm (vtrim=0) | 0.89856 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.89856 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.47084 | 0.47162 | 0.47335 | 0.47084 | none | no |
 | vref_min (vtrim=63) | 1.0241 | 1.0264 | 1.0308 | 1.0241 | none | no |
 | vref_max (vtrim=63) | 1.0298 | 1.0299 | 1.0336 | 1.0298 | none | no |
-| tc_ppm (vtrim=63) | 44.402 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 44.409 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0244 | 1.0264 | 1.0309 | 1.0244 | none | no |
-| tc_shift_ppm (vtrim=63) | 1.2299 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.2299 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ff_m40_2v0
 
@@ -1579,12 +1572,12 @@ None.
 |---|---|---|---|---|---|---|
 | trip_time | 8.5876e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
 | trip_v | 0.85876 | 0.79788 | 0.66718 | 0.89847 | none | no |
-| shift_low | -9.2102e-07 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.0 spreads outside |
+| shift_low | -9.2103e-07 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.0 spreads outside |
 | shift_high | 0.0012145 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -9.3842e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 0.79039 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 0.76116 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 0.79039 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 0.79038 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 0.76117 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 0.79038 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ff_m40_2v0
 
@@ -1592,15 +1585,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.47216 | 0.47168 | 0.47447 | 0.47365 | none | no |
-| start_us (ramp=1e-05) | 6.4125 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 5.9375 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.47216 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
 ### coreloop at ff_m40_2v0
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.576 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.3731e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.574 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.3726e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 44.434 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.47216 | 0.47168 | 0.47447 | 0.47365 | none | no |
 
@@ -1621,8 +1614,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.00022245 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00014311 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00021324 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00014307 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7857 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -1634,8 +1627,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 77.775 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 4.006e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 77.774 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 4.006e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 65.28 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 70.927 | 67.815 | 66.747 | 68.418 | none | no |
@@ -1643,8 +1636,8 @@ None.
 | gm1_us | 61.394 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 71.931 | 68.294 | 68.728 | 67.191 | none | yes, 2.1 spreads outside |
 | a0_db | 70.927 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 2.9 spreads outside |
-| pm_deg (vdd=1.6) | 77.775 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 4.006e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 77.774 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 4.006e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 65.28 | 61.564 | 61.1 | 61.222 | none | yes, 8.0 spreads outside |
 | beta (vdd=1.6) | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 70.927 | 67.211 | 66.747 | 66.868 | none | yes, 8.0 spreads outside |
@@ -1652,8 +1645,8 @@ None.
 | gm1_us (vdd=1.6) | 61.394 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 71.931 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 70.927 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | yes, 2.0 spreads outside |
-| pm_deg (vtrim=0) | 81.528 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 4.3184e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 81.527 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 4.3184e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 66.948 | 63.974 | 63.268 | 64.301 | none | yes, 2.6 spreads outside |
 | beta (vtrim=0) | 0.58638 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 71.584 | 68.616 | 67.905 | 68.948 | none | yes, 2.5 spreads outside |
@@ -1661,8 +1654,8 @@ None.
 | gm1_us (vtrim=0) | 61.38 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 71.929 | 68.291 | 68.714 | 67.185 | none | yes, 2.1 spreads outside |
 | a0_db (vtrim=0) | 71.584 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.0 spreads outside |
-| pm_deg (vtrim=63) | 79.796 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.8178e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 79.796 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.8178e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 63.123 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45953 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 69.877 | 66.581 | 64.875 | 67.605 | none | no |
@@ -1675,7 +1668,7 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 49.992 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 49.991 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
 | psrr_db (vtrim=0) | 50.955 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 | psrr_db (vtrim=63) | 48.916 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
@@ -1686,21 +1679,21 @@ None.
 | vcore_min | 0.48591 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.0 spreads outside |
 | vref_min | 0.93219 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.1 spreads outside |
 | vref_max | 0.93997 | 0.90753 | 0.91025 | 0.90818 | none | yes, 10.9 spreads outside |
-| tc_ppm | 66.587 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 66.593 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.93396 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.7 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.48591 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.0 spreads outside |
 | vref_min (vtrim=0) | 0.82982 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.2 spreads outside |
 | vref_max (vtrim=0) | 0.83687 | 0.8085 | 0.81052 | 0.80949 | none | yes, 13.0 spreads outside |
-| tc_ppm (vtrim=0) | 67.778 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 67.784 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.83145 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.1 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.1912 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 1.1912 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.48591 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.0 spreads outside |
 | vref_min (vtrim=63) | 1.0587 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.2 spreads outside |
 | vref_max (vtrim=63) | 1.0673 | 1.0299 | 1.0336 | 1.0298 | none | yes, 8.9 spreads outside |
-| tc_ppm (vtrim=63) | 64.981 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 64.988 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0606 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.6 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.6051 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.6051 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ss_m40_1v6_rclow
 
@@ -1734,9 +1727,9 @@ None.
 | shift_low | 2.7533e-05 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.5 spreads outside |
 | shift_high | 0.0013196 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -1.1398e-08 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 1.2764 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.0779 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.2764 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 1.2764 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.0779 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.2764 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ss_m40_1v6_rclow
 
@@ -1744,15 +1737,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.48614 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.2 spreads outside |
-| start_us (ramp=1e-05) | 10.812 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 10.037 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.48614 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.2 spreads outside |
 
 ### coreloop at ss_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.82 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.4414e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.832 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.4434e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 43.809 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.48614 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.2 spreads outside |
 
@@ -1773,8 +1766,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.00016998 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00012207 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00016307 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00012205 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7868 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -1786,8 +1779,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 78.15 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 4.453e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 78.15 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 4.4529e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 65.916 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 71.563 | 67.815 | 66.747 | 68.418 | none | no |
@@ -1795,8 +1788,8 @@ None.
 | gm1_us | 67.69 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 71.847 | 68.294 | 68.728 | 67.191 | none | yes, 2.0 spreads outside |
 | a0_db | 71.563 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.5 spreads outside |
-| pm_deg (vdd=1.6) | 77.775 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 4.006e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 77.774 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 4.006e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 65.28 | 61.564 | 61.1 | 61.222 | none | yes, 8.0 spreads outside |
 | beta (vdd=1.6) | 0.52195 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 70.927 | 67.211 | 66.747 | 66.868 | none | yes, 8.0 spreads outside |
@@ -1804,8 +1797,8 @@ None.
 | gm1_us (vdd=1.6) | 61.394 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 71.931 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 70.927 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | yes, 2.0 spreads outside |
-| pm_deg (vtrim=0) | 79.724 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 4.768e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 79.724 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 4.7679e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 67.431 | 63.974 | 63.268 | 64.301 | none | yes, 3.0 spreads outside |
 | beta (vtrim=0) | 0.58638 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 72.067 | 68.616 | 67.905 | 68.948 | none | yes, 3.0 spreads outside |
@@ -1813,8 +1806,8 @@ None.
 | gm1_us (vtrim=0) | 67.677 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 71.842 | 68.291 | 68.714 | 67.185 | none | yes, 2.0 spreads outside |
 | a0_db (vtrim=0) | 71.842 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.2 spreads outside |
-| pm_deg (vtrim=63) | 81.537 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 4.2534e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 81.536 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 4.2534e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 64.055 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45953 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 70.809 | 66.581 | 64.875 | 67.605 | none | no |
@@ -1838,21 +1831,21 @@ None.
 | vcore_min | 0.48648 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.2 spreads outside |
 | vref_min | 0.93322 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.3 spreads outside |
 | vref_max | 0.94086 | 0.90753 | 0.91025 | 0.90818 | none | yes, 11.3 spreads outside |
-| tc_ppm | 65.338 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 65.344 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.93491 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.9 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.48648 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.2 spreads outside |
 | vref_min (vtrim=0) | 0.83074 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.4 spreads outside |
 | vref_max (vtrim=0) | 0.83766 | 0.8085 | 0.81052 | 0.80949 | none | yes, 13.4 spreads outside |
-| tc_ppm (vtrim=0) | 66.5 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 66.506 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.83229 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.4 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.1618 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 1.1618 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.48648 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.2 spreads outside |
 | vref_min (vtrim=63) | 1.0599 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.3 spreads outside |
 | vref_max (vtrim=63) | 1.0683 | 1.0299 | 1.0336 | 1.0298 | none | yes, 9.1 spreads outside |
-| tc_ppm (vtrim=63) | 63.832 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 63.838 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0617 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.7 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.5057 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.5057 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ss_m40_2v0_rclow
 
@@ -1886,9 +1879,9 @@ None.
 | shift_low | 5.4254e-05 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 5.0 spreads outside |
 | shift_high | 0.0012259 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -1.1032e-08 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 0.92444 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.1617 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.1617 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 0.92444 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.1617 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.1617 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ss_m40_2v0_rclow
 
@@ -1896,15 +1889,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.48673 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.4 spreads outside |
-| start_us (ramp=1e-05) | 7.0625 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 6.7375 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.48673 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.4 spreads outside |
 
 ### coreloop at ss_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.717 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.5975e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.73 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.5993e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 44.343 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.48673 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.4 spreads outside |
 
@@ -1925,8 +1918,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.00021152 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00011344 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00020184 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00011342 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7858 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -1938,8 +1931,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 69.174 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.1806e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 69.173 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.1806e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 57.322 | 62.168 | 61.1 | 62.772 | none | yes, 2.3 spreads outside |
 | beta | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 62.969 | 67.815 | 66.747 | 68.418 | none | yes, 2.3 spreads outside |
@@ -1947,8 +1940,8 @@ None.
 | gm1_us | 46.076 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 62.275 | 68.294 | 68.728 | 67.191 | none | yes, 3.2 spreads outside |
 | a0_db | 62.275 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 4.2 spreads outside |
-| pm_deg (vdd=1.6) | 69.174 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 2.1806e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 69.173 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 2.1806e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 57.322 | 61.564 | 61.1 | 61.222 | none | yes, 8.1 spreads outside |
 | beta (vdd=1.6) | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 62.969 | 67.211 | 66.747 | 66.868 | none | yes, 8.1 spreads outside |
@@ -1956,8 +1949,8 @@ None.
 | gm1_us (vdd=1.6) | 46.076 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 62.275 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 62.275 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 71.511 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.3413e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 71.51 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.3413e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 59.465 | 63.974 | 63.268 | 64.301 | none | yes, 3.7 spreads outside |
 | beta (vtrim=0) | 0.58562 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 64.112 | 68.616 | 67.905 | 68.948 | none | yes, 3.6 spreads outside |
@@ -1965,8 +1958,8 @@ None.
 | gm1_us (vtrim=0) | 46.05 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 62.282 | 68.291 | 68.714 | 67.185 | none | yes, 3.2 spreads outside |
 | a0_db (vtrim=0) | 62.282 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 4.4 spreads outside |
-| pm_deg (vtrim=63) | 69.466 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.0383e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 69.465 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.0383e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 54.286 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46035 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 61.024 | 66.581 | 64.875 | 67.605 | none | no |
@@ -1990,21 +1983,21 @@ None.
 | vcore_min | 0.45766 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
 | vref_min | 0.87749 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.3 spreads outside |
 | vref_max | 0.88377 | 0.90753 | 0.91025 | 0.90818 | none | yes, 8.7 spreads outside |
-| tc_ppm | 57.082 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 57.082 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.87772 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.6 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.45766 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
 | vref_min (vtrim=0) | 0.7822 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.5 spreads outside |
 | vref_max (vtrim=0) | 0.7877 | 0.8085 | 0.81052 | 0.80949 | none | yes, 10.3 spreads outside |
-| tc_ppm (vtrim=0) | 56.125 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 56.125 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.78238 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.0 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.9572 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.9572 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.45766 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
 | vref_min (vtrim=63) | 0.99488 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.4 spreads outside |
 | vref_max (vtrim=63) | 1.0021 | 1.0299 | 1.0336 | 1.0298 | none | yes, 7.3 spreads outside |
-| tc_ppm (vtrim=63) | 58.324 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 58.324 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 0.99517 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.5 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.2419 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.2419 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ff_85_1v6_rchigh
 
@@ -2038,9 +2031,9 @@ None.
 | shift_low | -0.00060013 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 5.8 spreads outside |
 | shift_high | 0.0011235 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -2.8992e-10 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 1.0974 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.0167 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.0974 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 1.0974 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.0167 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.0974 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ff_85_1v6_rchigh
 
@@ -2048,15 +2041,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.45848 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.7 spreads outside |
-| start_us (ramp=1e-05) | 7.9875 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 7.7094 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.45848 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.7 spreads outside |
 
 ### coreloop at ff_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.559 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.1464e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.555 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.146e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 43.766 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.45848 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.7 spreads outside |
 
@@ -2077,8 +2070,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.026444 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.039114 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.026432 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.039113 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7859 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -2090,8 +2083,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 69.949 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.3502e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 69.948 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.3501e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 58.926 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 64.572 | 67.815 | 66.747 | 68.418 | none | no |
@@ -2099,8 +2092,8 @@ None.
 | gm1_us | 49.039 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 61.537 | 68.294 | 68.728 | 67.191 | none | yes, 3.7 spreads outside |
 | a0_db | 61.537 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 4.9 spreads outside |
-| pm_deg (vdd=1.6) | 69.174 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 2.1806e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 69.173 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 2.1806e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 57.322 | 61.564 | 61.1 | 61.222 | none | yes, 8.1 spreads outside |
 | beta (vdd=1.6) | 0.52199 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 62.969 | 67.211 | 66.747 | 66.868 | none | yes, 8.1 spreads outside |
@@ -2108,8 +2101,8 @@ None.
 | gm1_us (vdd=1.6) | 46.076 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 62.275 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 62.275 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 72.415 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.5177e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 72.414 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.5177e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 60.967 | 63.974 | 63.268 | 64.301 | none | yes, 2.2 spreads outside |
 | beta (vtrim=0) | 0.58562 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 65.615 | 68.616 | 67.905 | 68.948 | none | yes, 2.2 spreads outside |
@@ -2117,15 +2110,15 @@ None.
 | gm1_us (vtrim=0) | 49.016 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 61.497 | 68.291 | 68.714 | 67.185 | none | yes, 3.7 spreads outside |
 | a0_db (vtrim=0) | 61.497 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 5.1 spreads outside |
-| pm_deg (vtrim=63) | 71.051 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.2096e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 71.05 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.2096e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 56.166 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46035 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 62.905 | 66.581 | 64.875 | 67.605 | none | no |
 | trip_v (vtrim=63) | 0.89851 | 0.79788 | 0.66719 | 0.89847 | none | no |
 | gm1_us (vtrim=63) | 49.075 | 54.109 | 48.148 | 61.208 | none | no |
-| a_cal_db (vtrim=63) | 61.571 | 68.293 | 68.733 | 67.192 | none | yes, 3.6 spreads outside |
-| a0_db (vtrim=63) | 61.571 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| a_cal_db (vtrim=63) | 61.572 | 68.293 | 68.733 | 67.192 | none | yes, 3.6 spreads outside |
+| a0_db (vtrim=63) | 61.572 | 66.581 | 64.875 | 67.192 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
 
 ### psrr at ff_85_2v0_rchigh
 
@@ -2133,7 +2126,7 @@ None.
 |---|---|---|---|---|---|---|
 | psrr_db | 52.135 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
 | psrr_db (vtrim=0) | 53.265 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 50.837 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 50.836 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at ff_85_2v0_rchigh
 
@@ -2142,21 +2135,21 @@ None.
 | vcore_min | 0.45818 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.0 spreads outside |
 | vref_min | 0.87848 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.1 spreads outside |
 | vref_max | 0.88484 | 0.90753 | 0.91025 | 0.90818 | none | yes, 8.3 spreads outside |
-| tc_ppm | 57.843 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 57.843 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.87872 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.4 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.45818 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.0 spreads outside |
 | vref_min (vtrim=0) | 0.78307 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.2 spreads outside |
 | vref_max (vtrim=0) | 0.78865 | 0.8085 | 0.81052 | 0.80949 | none | yes, 9.8 spreads outside |
-| tc_ppm (vtrim=0) | 56.92 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 56.92 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.78325 | 0.80581 | 0.80836 | 0.80511 | none | yes, 6.7 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.92292 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.92292 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.45818 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.0 spreads outside |
 | vref_min (vtrim=63) | 0.99602 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.2 spreads outside |
 | vref_max (vtrim=63) | 1.0034 | 1.0299 | 1.0336 | 1.0298 | none | yes, 6.9 spreads outside |
-| tc_ppm (vtrim=63) | 59.032 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 59.032 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 0.99633 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.3 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.1885 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.1885 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at ff_85_2v0_rchigh
 
@@ -2190,9 +2183,9 @@ None.
 | shift_low | -0.00053571 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.6 spreads outside |
 | shift_high | 0.0010835 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | 1.4191e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 0.67645 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.3425 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.3425 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 0.67644 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.3425 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.3425 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at ff_85_2v0_rchigh
 
@@ -2200,15 +2193,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.45898 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.6 spreads outside |
-| start_us (ramp=1e-05) | 6.0625 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 5.3125 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.45898 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.6 spreads outside |
 
 ### coreloop at ff_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.531 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.1556e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.528 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.1552e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 43.83 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.45898 | 0.47168 | 0.47447 | 0.47365 | none | yes, 4.6 spreads outside |
 
@@ -2222,15 +2215,15 @@ None.
 | range_up_pct | 13.369 | 13.471 | 13.554 | 13.39 | vtrim_range_up, at least 10.5: met on the schematic | no |
 | reversals | 0 | 0 | 0 | 0 | vtrim_monotonic, at most 0: met on the schematic | no |
 | vref_code0_v | 0.78442 | 0.80581 | 0.81033 | 0.80949 | none | yes, 4.7 spreads outside |
-| vref_code32_v | 0.87994 | 0.90457 | 0.91019 | 0.90818 | none | yes, 4.4 spreads outside |
+| vref_code32_v | 0.87995 | 0.90457 | 0.91019 | 0.90818 | none | yes, 4.4 spreads outside |
 | vref_code63_v | 0.99759 | 1.0264 | 1.0336 | 1.0298 | none | yes, 4.0 spreads outside |
 
 ### powerdown at ff_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.027444 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.031872 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.027432 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.031872 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7854 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -2242,8 +2235,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 79.743 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 4.0713e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 79.743 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 4.0712e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 64.409 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 70.057 | 67.815 | 66.747 | 68.418 | none | no |
@@ -2251,8 +2244,8 @@ None.
 | gm1_us | 60.847 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 71.361 | 68.294 | 68.728 | 67.191 | none | no |
 | a0_db | 70.057 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 2.1 spreads outside |
-| pm_deg (vdd=1.6) | 79.743 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 4.0713e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 79.743 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 4.0712e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 64.409 | 61.564 | 61.1 | 61.222 | none | yes, 6.1 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 70.057 | 67.211 | 66.747 | 66.868 | none | yes, 6.1 spreads outside |
@@ -2260,8 +2253,8 @@ None.
 | gm1_us (vdd=1.6) | 60.847 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 71.361 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 70.057 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 81.645 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 4.3637e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 81.645 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 4.3636e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 66.042 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58607 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 70.683 | 68.616 | 67.905 | 68.948 | none | no |
@@ -2269,8 +2262,8 @@ None.
 | gm1_us (vtrim=0) | 60.833 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 71.361 | 68.291 | 68.714 | 67.185 | none | no |
 | a0_db (vtrim=0) | 70.683 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.2 spreads outside |
-| pm_deg (vtrim=63) | 80.149 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.8554e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 80.148 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.8554e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 62.343 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45987 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 69.09 | 66.581 | 64.875 | 67.605 | none | no |
@@ -2294,21 +2287,21 @@ None.
 | vcore_min | 0.45692 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
 | vref_min | 0.87648 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.5 spreads outside |
 | vref_max | 0.8837 | 0.90753 | 0.91025 | 0.90818 | none | yes, 8.8 spreads outside |
-| tc_ppm | 65.739 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 65.746 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.87807 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.5 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.45692 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
 | vref_min (vtrim=0) | 0.78068 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.9 spreads outside |
 | vref_max (vtrim=0) | 0.78722 | 0.8085 | 0.81052 | 0.80949 | none | yes, 10.5 spreads outside |
-| tc_ppm (vtrim=0) | 66.864 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 66.871 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.78214 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.1 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.1248 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 1.1248 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.45692 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
 | vref_min (vtrim=63) | 0.99472 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.4 spreads outside |
 | vref_max (vtrim=63) | 1.0027 | 1.0299 | 1.0336 | 1.0298 | none | yes, 7.1 spreads outside |
-| tc_ppm (vtrim=63) | 64.22 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 64.227 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 0.99645 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.3 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.5188 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.5188 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_m40_1v6_rclow
 
@@ -2342,9 +2335,9 @@ None.
 | shift_low | -3.946e-05 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 3.3 spreads outside |
 | shift_high | 0.0012642 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -1.0452e-08 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 1.1539 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.5717 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.5717 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 1.1539 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.5717 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.5717 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_m40_1v6_rclow
 
@@ -2352,15 +2345,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.45717 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
-| start_us (ramp=1e-05) | 11.488 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 10.887 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.45717 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
 
 ### coreloop at sf_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.665 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.2497e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.668 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.2528e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 43.875 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.45717 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
 
@@ -2381,8 +2374,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.00016718 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00010559 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00015804 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00010557 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.786 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -2394,8 +2387,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 78.15 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 4.4807e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 78.15 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 4.4806e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 65.352 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 70.999 | 67.815 | 66.747 | 68.418 | none | no |
@@ -2403,8 +2396,8 @@ None.
 | gm1_us | 66.665 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 71.413 | 68.294 | 68.728 | 67.191 | none | no |
 | a0_db | 70.999 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.0 spreads outside |
-| pm_deg (vdd=1.6) | 79.743 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 4.0713e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 79.743 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 4.0712e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 64.409 | 61.564 | 61.1 | 61.222 | none | yes, 6.1 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 70.057 | 67.211 | 66.747 | 66.868 | none | yes, 6.1 spreads outside |
@@ -2412,8 +2405,8 @@ None.
 | gm1_us (vdd=1.6) | 60.847 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 71.361 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 70.057 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 79.721 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 4.7921e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 79.72 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 4.792e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 66.876 | 63.974 | 63.268 | 64.301 | none | yes, 2.5 spreads outside |
 | beta (vtrim=0) | 0.58608 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 71.517 | 68.616 | 67.905 | 68.948 | none | yes, 2.5 spreads outside |
@@ -2421,8 +2414,8 @@ None.
 | gm1_us (vtrim=0) | 66.652 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 71.409 | 68.291 | 68.714 | 67.185 | none | no |
 | a0_db (vtrim=0) | 71.409 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.8 spreads outside |
-| pm_deg (vtrim=63) | 81.244 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 4.2772e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 81.244 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 4.2772e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 63.475 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45987 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 70.222 | 66.581 | 64.875 | 67.605 | none | no |
@@ -2446,21 +2439,21 @@ None.
 | vcore_min | 0.45752 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
 | vref_min | 0.87754 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.3 spreads outside |
 | vref_max | 0.88463 | 0.90753 | 0.91025 | 0.90818 | none | yes, 8.4 spreads outside |
-| tc_ppm | 64.456 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 64.463 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.87906 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.3 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.45752 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
 | vref_min (vtrim=0) | 0.78162 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.6 spreads outside |
 | vref_max (vtrim=0) | 0.78804 | 0.8085 | 0.81052 | 0.80949 | none | yes, 10.1 spreads outside |
-| tc_ppm (vtrim=0) | 65.568 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 65.575 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.78301 | 0.80581 | 0.80836 | 0.80511 | none | yes, 6.8 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.1121 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 1.1121 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.45752 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
 | vref_min (vtrim=63) | 0.99593 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.2 spreads outside |
 | vref_max (vtrim=63) | 1.0038 | 1.0299 | 1.0336 | 1.0298 | none | yes, 6.8 spreads outside |
-| tc_ppm (vtrim=63) | 62.951 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 62.958 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 0.99758 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.1 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.5046 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.5046 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_m40_2v0_rclow
 
@@ -2494,9 +2487,9 @@ None.
 | shift_low | -2.0661e-05 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 3.7 spreads outside |
 | shift_high | 0.0011691 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -9.4757e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 0.88418 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.5946 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.5946 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 0.88418 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.5946 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.5946 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_m40_2v0_rclow
 
@@ -2504,15 +2497,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.45779 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.0 spreads outside |
-| start_us (ramp=1e-05) | 7.2375 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 6.9625 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.45779 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.0 spreads outside |
 
 ### coreloop at sf_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.569 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.4046e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.576 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.4077e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 44.133 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.45779 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.0 spreads outside |
 
@@ -2533,8 +2526,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.00020998 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00010961 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00020045 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00010959 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7853 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -2546,8 +2539,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 69.535 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.4174e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 69.535 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.4174e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 62.496 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 68.143 | 67.815 | 66.747 | 68.418 | none | no |
@@ -2555,8 +2548,8 @@ None.
 | gm1_us | 59.812 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 63.526 | 68.294 | 68.728 | 67.191 | none | yes, 2.4 spreads outside |
 | a0_db | 63.526 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.0 spreads outside |
-| pm_deg (vdd=1.6) | 69.535 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 3.4174e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 69.535 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 3.4174e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 62.496 | 61.564 | 61.1 | 61.222 | none | yes, 2.0 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 68.143 | 67.211 | 66.747 | 66.868 | none | yes, 2.0 spreads outside |
@@ -2564,8 +2557,8 @@ None.
 | gm1_us (vdd=1.6) | 59.812 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 63.526 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 63.526 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 70.497 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.6407e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 70.498 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.6407e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 64.217 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58599 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 68.859 | 68.616 | 67.905 | 68.948 | none | no |
@@ -2573,8 +2566,8 @@ None.
 | gm1_us (vtrim=0) | 59.795 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 63.522 | 68.291 | 68.714 | 67.185 | none | yes, 2.4 spreads outside |
 | a0_db (vtrim=0) | 63.522 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.3 spreads outside |
-| pm_deg (vtrim=63) | 71.351 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.2486e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 71.352 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.2486e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 60.262 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45996 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 67.008 | 66.581 | 64.875 | 67.605 | none | no |
@@ -2598,21 +2591,21 @@ None.
 | vcore_min | 0.45692 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
 | vref_min | 0.87648 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.5 spreads outside |
 | vref_max | 0.8837 | 0.90753 | 0.91025 | 0.90818 | none | yes, 8.8 spreads outside |
-| tc_ppm | 65.739 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 65.746 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.87807 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.5 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.45692 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
 | vref_min (vtrim=0) | 0.78068 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.9 spreads outside |
 | vref_max (vtrim=0) | 0.78722 | 0.8085 | 0.81052 | 0.80949 | none | yes, 10.5 spreads outside |
-| tc_ppm (vtrim=0) | 66.864 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 66.871 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.78214 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.1 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.1248 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 1.1248 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.45692 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
 | vref_min (vtrim=63) | 0.99472 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.4 spreads outside |
 | vref_max (vtrim=63) | 1.0027 | 1.0299 | 1.0336 | 1.0298 | none | yes, 7.1 spreads outside |
-| tc_ppm (vtrim=63) | 64.22 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 64.227 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 0.99645 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.3 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.5188 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.5188 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_85_1v6_rclow
 
@@ -2646,9 +2639,9 @@ None.
 | shift_low | -0.00030532 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
 | shift_high | 0.0010212 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -2.8534e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 0.85874 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.1189 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.1189 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 0.85874 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.1189 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.1189 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_85_1v6_rclow
 
@@ -2656,15 +2649,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.46086 | 0.47168 | 0.47447 | 0.47365 | none | yes, 3.9 spreads outside |
-| start_us (ramp=1e-05) | 6.9375 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 6.5875 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.46086 | 0.47168 | 0.47447 | 0.47365 | none | yes, 3.9 spreads outside |
 
 ### coreloop at sf_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 83.281 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 8.6527e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 83.277 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 8.6518e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 44.042 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.46086 | 0.47168 | 0.47447 | 0.47365 | none | yes, 3.9 spreads outside |
 
@@ -2685,8 +2678,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.001007 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00051635 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00099753 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00051589 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7854 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -2698,8 +2691,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 69.256 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.6542e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 69.255 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.6541e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 63.395 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 69.043 | 67.815 | 66.747 | 68.418 | none | no |
@@ -2707,8 +2700,8 @@ None.
 | gm1_us | 63.644 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 63.244 | 68.294 | 68.728 | 67.191 | none | yes, 2.6 spreads outside |
 | a0_db | 63.244 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.3 spreads outside |
-| pm_deg (vdd=1.6) | 69.535 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 3.4174e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 69.535 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 3.4174e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 62.496 | 61.564 | 61.1 | 61.222 | none | yes, 2.0 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 68.143 | 67.211 | 66.747 | 66.868 | none | yes, 2.0 spreads outside |
@@ -2716,8 +2709,8 @@ None.
 | gm1_us (vdd=1.6) | 59.812 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 63.526 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 63.526 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 70.534 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.8921e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 70.533 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.892e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 65.016 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58599 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 69.658 | 68.616 | 67.905 | 68.948 | none | no |
@@ -2725,8 +2718,8 @@ None.
 | gm1_us (vtrim=0) | 63.629 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 63.239 | 68.291 | 68.714 | 67.185 | none | yes, 2.6 spreads outside |
 | a0_db (vtrim=0) | 63.239 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.6 spreads outside |
-| pm_deg (vtrim=63) | 71.737 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.4782e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 71.736 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.4781e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 61.375 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45996 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 68.121 | 66.581 | 64.875 | 67.605 | none | no |
@@ -2739,9 +2732,9 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 52.941 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 53.996 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 51.766 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 52.939 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 53.994 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 51.764 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at sf_85_2v0_rclow
 
@@ -2750,21 +2743,21 @@ None.
 | vcore_min | 0.45752 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
 | vref_min | 0.87754 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.3 spreads outside |
 | vref_max | 0.88463 | 0.90753 | 0.91025 | 0.90818 | none | yes, 8.4 spreads outside |
-| tc_ppm | 64.456 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 64.463 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.87906 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.3 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.45752 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
 | vref_min (vtrim=0) | 0.78162 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.6 spreads outside |
 | vref_max (vtrim=0) | 0.78804 | 0.8085 | 0.81052 | 0.80949 | none | yes, 10.1 spreads outside |
-| tc_ppm (vtrim=0) | 65.568 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 65.575 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.78301 | 0.80581 | 0.80836 | 0.80511 | none | yes, 6.8 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.1121 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 1.1121 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.45752 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.3 spreads outside |
 | vref_min (vtrim=63) | 0.99593 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.2 spreads outside |
 | vref_max (vtrim=63) | 1.0038 | 1.0299 | 1.0336 | 1.0298 | none | yes, 6.8 spreads outside |
-| tc_ppm (vtrim=63) | 62.951 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 62.958 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 0.99758 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.1 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.5046 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.5046 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_85_2v0_rclow
 
@@ -2798,9 +2791,9 @@ None.
 | shift_low | -0.0002813 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
 | shift_high | 0.00096526 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -1.297e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 0.57143 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.32 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.32 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 0.57142 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.32 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.32 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_85_2v0_rclow
 
@@ -2808,16 +2801,16 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.46136 | 0.47168 | 0.47447 | 0.47365 | none | yes, 3.7 spreads outside |
-| start_us (ramp=1e-05) | 4.7375 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 4.6125 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.46136 | 0.47168 | 0.47447 | 0.47365 | none | yes, 3.7 spreads outside |
 
 ### coreloop at sf_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 83.177 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 8.73e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
-| t0_db | 44.185 | 44.221 | 43.567 | 44.392 | none | no |
+| pm_deg | 83.175 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 8.7294e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
+| t0_db | 44.184 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.46136 | 0.47168 | 0.47447 | 0.47365 | none | yes, 3.7 spreads outside |
 
 ### trim at sf_85_2v0_rclow
@@ -2837,8 +2830,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.0011608 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00047005 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.0011533 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00047006 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7851 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -2850,8 +2843,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 81.816 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.7107e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 81.816 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.7107e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 60.245 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 65.892 | 67.815 | 66.747 | 68.418 | none | no |
@@ -2859,8 +2852,8 @@ None.
 | gm1_us | 47.505 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 68.044 | 68.294 | 68.728 | 67.191 | none | no |
 | a0_db | 65.892 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 81.816 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 2.7107e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 81.816 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 2.7107e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 60.245 | 61.564 | 61.1 | 61.222 | none | no |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 65.892 | 67.211 | 66.747 | 66.868 | none | no |
@@ -2868,8 +2861,8 @@ None.
 | gm1_us (vdd=1.6) | 47.505 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 68.044 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 65.892 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 83.517 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.9182e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 83.517 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.9182e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 62.411 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58601 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 67.053 | 68.616 | 67.905 | 68.948 | none | no |
@@ -2877,8 +2870,8 @@ None.
 | gm1_us (vtrim=0) | 47.484 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 68.028 | 68.291 | 68.714 | 67.185 | none | no |
 | a0_db (vtrim=0) | 67.053 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 80.569 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.5291e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 80.568 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.5291e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 57.282 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45992 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 64.028 | 66.581 | 64.875 | 67.605 | none | no |
@@ -2902,21 +2895,21 @@ None.
 | vcore_min | 0.44431 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.6 spreads outside |
 | vref_min | 0.85201 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.6 spreads outside |
 | vref_max | 0.85451 | 0.90753 | 0.91025 | 0.90818 | none | yes, 19.5 spreads outside |
-| tc_ppm | 23.394 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 23.393 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.85205 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.2 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.44431 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.6 spreads outside |
 | vref_min (vtrim=0) | 0.75902 | 0.80574 | 0.80829 | 0.8048 | none | yes, 13.1 spreads outside |
 | vref_max (vtrim=0) | 0.76119 | 0.8085 | 0.81052 | 0.80949 | none | yes, 23.4 spreads outside |
-| tc_ppm (vtrim=0) | 22.799 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 22.799 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.75906 | 0.80581 | 0.80836 | 0.80511 | none | yes, 14.2 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.59451 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.59451 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.44431 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.6 spreads outside |
 | vref_min (vtrim=63) | 0.96672 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.6 spreads outside |
 | vref_max (vtrim=63) | 0.96964 | 1.0299 | 1.0336 | 1.0298 | none | yes, 15.8 spreads outside |
-| tc_ppm (vtrim=63) | 24.162 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 24.161 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 0.96674 | 1.0264 | 1.0309 | 1.0244 | none | yes, 8.9 spreads outside |
-| tc_shift_ppm (vtrim=63) | 0.76792 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 0.76792 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_m40_1v6_rchigh
 
@@ -2950,9 +2943,9 @@ None.
 | shift_low | -0.00030197 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
 | shift_high | 0.001369 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -7.4921e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 1.6584 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.8911 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.8911 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 1.6584 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.8911 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.8911 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_m40_1v6_rchigh
 
@@ -2960,15 +2953,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.44549 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
-| start_us (ramp=1e-05) | 16.238 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 15.512 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.44549 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
 
 ### coreloop at sf_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.804 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.5343e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 85.803 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.5357e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 43.534 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.44549 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
 
@@ -2989,21 +2982,21 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.00016508 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00014023 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00015546 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00014012 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.786 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
-| vos_res_mv | 0.080658 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
-| vos_res_signed_mv | 0.080658 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| vos_res_mv | 0.080664 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.080664 | 0.15635 | 0.041367 | 0.26409 | none | no |
 | idd_ua | 26.162 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at sf_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 80.719 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.9933e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 80.719 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.9932e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 61.565 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 67.212 | 67.815 | 66.747 | 68.418 | none | no |
@@ -3011,8 +3004,8 @@ None.
 | gm1_us | 51.829 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 67.576 | 68.294 | 68.728 | 67.191 | none | no |
 | a0_db | 67.212 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 81.816 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 2.7107e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 81.816 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 2.7107e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 60.245 | 61.564 | 61.1 | 61.222 | none | no |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 65.892 | 67.211 | 66.747 | 66.868 | none | no |
@@ -3020,8 +3013,8 @@ None.
 | gm1_us (vdd=1.6) | 47.505 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 68.044 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 65.892 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 83.512 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.2241e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 83.512 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.2241e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 63.533 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58601 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 68.175 | 68.616 | 67.905 | 68.948 | none | no |
@@ -3029,8 +3022,8 @@ None.
 | gm1_us (vtrim=0) | 51.81 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 67.561 | 68.291 | 68.714 | 67.185 | none | no |
 | a0_db (vtrim=0) | 67.561 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 82.722 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.8313e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 82.721 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.8313e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 58.969 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45992 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 65.715 | 66.581 | 64.875 | 67.605 | none | no |
@@ -3054,21 +3047,21 @@ None.
 | vcore_min | 0.44492 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.3 spreads outside |
 | vref_min | 0.85316 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.3 spreads outside |
 | vref_max | 0.8558 | 0.90753 | 0.91025 | 0.90818 | none | yes, 19.0 spreads outside |
-| tc_ppm | 24.743 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 24.742 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.85318 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.0 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.44492 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.3 spreads outside |
 | vref_min (vtrim=0) | 0.76003 | 0.80574 | 0.80829 | 0.8048 | none | yes, 12.8 spreads outside |
 | vref_max (vtrim=0) | 0.76233 | 0.8085 | 0.81052 | 0.80949 | none | yes, 22.9 spreads outside |
-| tc_ppm (vtrim=0) | 24.15 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 24.149 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.76006 | 0.80581 | 0.80836 | 0.80511 | none | yes, 13.9 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.59294 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.59295 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.44492 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.3 spreads outside |
 | vref_min (vtrim=63) | 0.96803 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.4 spreads outside |
 | vref_max (vtrim=63) | 0.97113 | 1.0299 | 1.0336 | 1.0298 | none | yes, 15.4 spreads outside |
-| tc_ppm (vtrim=63) | 25.523 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 25.523 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 0.96805 | 1.0264 | 1.0309 | 1.0244 | none | yes, 8.7 spreads outside |
-| tc_shift_ppm (vtrim=63) | 0.78008 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 0.78007 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_m40_2v0_rchigh
 
@@ -3102,9 +3095,9 @@ None.
 | shift_low | -0.00025408 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
 | shift_high | 0.0012773 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -6.3324e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 1.2996 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.9319 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.9319 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 1.2996 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.9319 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.9319 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_m40_2v0_rchigh
 
@@ -3112,15 +3105,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.44618 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.1 spreads outside |
-| start_us (ramp=1e-05) | 10.738 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.44618 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.1 spreads outside |
+| start_us (ramp=1e-05) | 10.188 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.4462 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.1 spreads outside |
 
 ### coreloop at sf_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.735 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.6351e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 85.736 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.6366e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 43.743 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.44618 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.1 spreads outside |
 
@@ -3141,21 +3134,21 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.00020899 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00013715 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00019968 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00013704 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7853 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
-| vos_res_mv | 0.056953 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
-| vos_res_signed_mv | 0.056953 | 0.15635 | 0.041367 | 0.26409 | none | no |
-| idd_ua | 27.574 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
+| vos_res_mv | 0.056391 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.056391 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 27.58 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at sf_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 70.27 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.3074e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 70.27 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.3074e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 58.049 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 63.696 | 67.815 | 66.747 | 68.418 | none | no |
@@ -3163,8 +3156,8 @@ None.
 | gm1_us | 47.676 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 58.292 | 68.294 | 68.728 | 67.191 | none | yes, 5.8 spreads outside |
 | a0_db | 58.292 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: missed on the schematic | yes, 7.9 spreads outside |
-| pm_deg (vdd=1.6) | 70.27 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 2.3074e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 70.27 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 2.3074e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 58.049 | 61.564 | 61.1 | 61.222 | none | yes, 6.6 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 63.696 | 67.211 | 66.747 | 66.868 | none | yes, 6.6 spreads outside |
@@ -3172,8 +3165,8 @@ None.
 | gm1_us (vdd=1.6) | 47.676 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 58.292 | 68.03 | 68.728 | 65.354 | none | yes, 2.1 spreads outside |
 | a0_db (vdd=1.6) | 58.292 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: missed on the schematic | yes, 3.8 spreads outside |
-| pm_deg (vtrim=0) | 72.867 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.4865e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 72.867 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.4865e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 60.392 | 63.974 | 63.268 | 64.301 | none | yes, 2.8 spreads outside |
 | beta (vtrim=0) | 0.58593 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 65.035 | 68.616 | 67.905 | 68.948 | none | yes, 2.8 spreads outside |
@@ -3181,8 +3174,8 @@ None.
 | gm1_us (vtrim=0) | 47.651 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 58.285 | 68.291 | 68.714 | 67.185 | none | yes, 5.8 spreads outside |
 | a0_db (vtrim=0) | 58.285 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: missed on the schematic | yes, 8.0 spreads outside |
-| pm_deg (vtrim=63) | 69.909 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.1472e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 69.909 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.1472e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 54.753 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46001 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 61.497 | 66.581 | 64.875 | 67.605 | none | no |
@@ -3206,28 +3199,28 @@ None.
 | vcore_min | 0.44431 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.6 spreads outside |
 | vref_min | 0.85201 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.6 spreads outside |
 | vref_max | 0.85451 | 0.90753 | 0.91025 | 0.90818 | none | yes, 19.5 spreads outside |
-| tc_ppm | 23.394 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 23.393 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.85205 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.2 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.44431 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.6 spreads outside |
 | vref_min (vtrim=0) | 0.75902 | 0.80574 | 0.80829 | 0.8048 | none | yes, 13.1 spreads outside |
 | vref_max (vtrim=0) | 0.76119 | 0.8085 | 0.81052 | 0.80949 | none | yes, 23.4 spreads outside |
-| tc_ppm (vtrim=0) | 22.799 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 22.799 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.75906 | 0.80581 | 0.80836 | 0.80511 | none | yes, 14.2 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.59451 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.59451 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.44431 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.6 spreads outside |
 | vref_min (vtrim=63) | 0.96672 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.6 spreads outside |
 | vref_max (vtrim=63) | 0.96964 | 1.0299 | 1.0336 | 1.0298 | none | yes, 15.8 spreads outside |
-| tc_ppm (vtrim=63) | 24.162 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 24.161 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 0.96674 | 1.0264 | 1.0309 | 1.0244 | none | yes, 8.9 spreads outside |
-| tc_shift_ppm (vtrim=63) | 0.76792 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 0.76792 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | trim_range_mv | 18.847 | 20.48 | 21.184 | 20.419 | trim_range, at least 16: met on the schematic | yes, 2.1 spreads outside |
-| trim_low_mv | 18.875 | 20.48 | 21.184 | 20.419 | none | yes, 2.0 spreads outside |
+| trim_low_mv | 18.876 | 20.48 | 21.184 | 20.419 | none | yes, 2.0 spreads outside |
 | trim_high_mv | 18.847 | 20.861 | 21.862 | 20.568 | none | no |
 | step_mv | 0.58935 | 0.64585 | 0.67238 | 0.64036 | none | no |
 | offset_code0_mv | -18.579 | -20.154 | -20.843 | -20.097 | none | yes, 2.0 spreads outside |
@@ -3254,9 +3247,9 @@ None.
 | shift_low | -0.00058042 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 5.4 spreads outside |
 | shift_high | 0.0010852 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -1.1139e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 1.2332 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.5062 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.5062 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 1.2332 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.5062 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.5062 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_85_1v6_rchigh
 
@@ -3264,15 +3257,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.44547 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
-| start_us (ramp=1e-05) | 9.9875 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 9.6875 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.44547 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
 
 ### coreloop at sf_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.534 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.1689e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.529 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.1686e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 43.55 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.44547 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
 
@@ -3293,8 +3286,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.00099949 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00061974 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00099311 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.0006195 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7854 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -3306,8 +3299,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 70.845 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.4814e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 70.844 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.4814e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 59.207 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 64.854 | 67.815 | 66.747 | 68.418 | none | no |
@@ -3315,8 +3308,8 @@ None.
 | gm1_us | 50.559 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 57.678 | 68.294 | 68.728 | 67.191 | none | yes, 6.2 spreads outside |
 | a0_db | 57.678 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: missed on the schematic | yes, 8.5 spreads outside |
-| pm_deg (vdd=1.6) | 70.27 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 2.3074e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 70.27 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 2.3074e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 58.049 | 61.564 | 61.1 | 61.222 | none | yes, 6.6 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 63.696 | 67.211 | 66.747 | 66.868 | none | yes, 6.6 spreads outside |
@@ -3324,17 +3317,17 @@ None.
 | gm1_us (vdd=1.6) | 47.676 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 58.292 | 68.03 | 68.728 | 65.354 | none | yes, 2.1 spreads outside |
 | a0_db (vdd=1.6) | 58.292 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: missed on the schematic | yes, 3.8 spreads outside |
-| pm_deg (vtrim=0) | 73.67 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.669e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 73.669 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.669e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 61.378 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58593 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 66.022 | 68.616 | 67.905 | 68.948 | none | no |
 | trip_v (vtrim=0) | 0.82031 | 0.79788 | 0.66719 | 0.89847 | none | no |
 | gm1_us (vtrim=0) | 50.535 | 54.067 | 48.097 | 61.171 | none | no |
-| a_cal_db (vtrim=0) | 57.669 | 68.291 | 68.714 | 67.185 | none | yes, 6.2 spreads outside |
-| a0_db (vtrim=0) | 57.669 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: missed on the schematic | yes, 8.6 spreads outside |
-| pm_deg (vtrim=63) | 71.567 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.3266e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| a_cal_db (vtrim=0) | 57.67 | 68.291 | 68.714 | 67.185 | none | yes, 6.2 spreads outside |
+| a0_db (vtrim=0) | 57.67 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: missed on the schematic | yes, 8.6 spreads outside |
+| pm_deg (vtrim=63) | 71.566 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.3266e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 56.263 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46001 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 63.008 | 66.581 | 64.875 | 67.605 | none | no |
@@ -3347,9 +3340,9 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| psrr_db | 51.776 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=0) | 52.868 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
-| psrr_db (vtrim=63) | 50.524 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db | 51.769 | 52.483 | 49.483 | 53.572 | psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=0) | 52.861 | 53.569 | 50.499 | 54.67 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
+| psrr_db (vtrim=63) | 50.517 | 51.253 | 48.311 | 52.345 | vtrim_ends_psrr_dc, at least 26: met on the schematic | no |
 
 ### tc at sf_85_2v0_rchigh
 
@@ -3358,21 +3351,21 @@ None.
 | vcore_min | 0.44492 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.3 spreads outside |
 | vref_min | 0.85316 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.3 spreads outside |
 | vref_max | 0.8558 | 0.90753 | 0.91025 | 0.90818 | none | yes, 19.0 spreads outside |
-| tc_ppm | 24.743 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 24.742 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.85318 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.0 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.44492 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.3 spreads outside |
 | vref_min (vtrim=0) | 0.76003 | 0.80574 | 0.80829 | 0.8048 | none | yes, 12.8 spreads outside |
 | vref_max (vtrim=0) | 0.76233 | 0.8085 | 0.81052 | 0.80949 | none | yes, 22.9 spreads outside |
-| tc_ppm (vtrim=0) | 24.15 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 24.149 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.76006 | 0.80581 | 0.80836 | 0.80511 | none | yes, 13.9 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.59294 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.59295 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.44492 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.3 spreads outside |
 | vref_min (vtrim=63) | 0.96803 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.4 spreads outside |
 | vref_max (vtrim=63) | 0.97113 | 1.0299 | 1.0336 | 1.0298 | none | yes, 15.4 spreads outside |
-| tc_ppm (vtrim=63) | 25.523 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 25.523 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 0.96805 | 1.0264 | 1.0309 | 1.0244 | none | yes, 8.7 spreads outside |
-| tc_shift_ppm (vtrim=63) | 0.78008 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 0.78007 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at sf_85_2v0_rchigh
 
@@ -3406,27 +3399,27 @@ None.
 | shift_low | -0.00053306 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.6 spreads outside |
 | shift_high | 0.0010374 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | 7.1716e-10 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 0.79978 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.7975 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.7975 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 0.79977 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.7975 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.7975 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at sf_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.44602 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.2 spreads outside |
-| start_us (ramp=1e-05) | 6.8625 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.44602 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.2 spreads outside |
+| vcore_v (ramp=0.001) | 0.44603 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.2 spreads outside |
+| start_us (ramp=1e-05) | 6.9125 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.44603 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.2 spreads outside |
 
 ### coreloop at sf_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.46 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.2073e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.456 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.207e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 43.64 | 44.221 | 43.567 | 44.392 | none | no |
-| vcore_v | 0.44602 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.2 spreads outside |
+| vcore_v | 0.44603 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.2 spreads outside |
 
 ### trim at sf_85_2v0_rchigh
 
@@ -3445,8 +3438,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.001151 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00048075 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.0011446 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00048092 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7851 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -3458,8 +3451,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 74.298 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.6469e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 74.297 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.6468e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 65.018 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 70.665 | 67.815 | 66.747 | 68.418 | none | no |
@@ -3467,8 +3460,8 @@ None.
 | gm1_us | 58.868 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 70.497 | 68.294 | 68.728 | 67.191 | none | no |
 | a0_db | 70.497 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 2.5 spreads outside |
-| pm_deg (vdd=1.6) | 74.298 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 3.6469e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 74.297 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 3.6468e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 65.018 | 61.564 | 61.1 | 61.222 | none | yes, 7.4 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 70.665 | 67.211 | 66.747 | 66.868 | none | yes, 7.4 spreads outside |
@@ -3476,8 +3469,8 @@ None.
 | gm1_us (vdd=1.6) | 58.868 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 70.497 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 70.497 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 75.508 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.8896e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 75.507 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.8895e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 66.664 | 63.974 | 63.268 | 64.301 | none | yes, 2.3 spreads outside |
 | beta (vtrim=0) | 0.58607 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 71.305 | 68.616 | 67.905 | 68.948 | none | yes, 2.3 spreads outside |
@@ -3485,8 +3478,8 @@ None.
 | gm1_us (vtrim=0) | 58.854 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 70.515 | 68.291 | 68.714 | 67.185 | none | no |
 | a0_db (vtrim=0) | 70.515 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.0 spreads outside |
-| pm_deg (vtrim=63) | 76.949 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.4787e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 76.948 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.4786e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 62.807 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45987 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 69.555 | 66.581 | 64.875 | 67.605 | none | no |
@@ -3510,21 +3503,21 @@ None.
 | vcore_min | 0.49962 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.5 spreads outside |
 | vref_min | 0.95844 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.5 spreads outside |
 | vref_max | 0.96581 | 0.90753 | 0.91025 | 0.90818 | none | yes, 20.4 spreads outside |
-| tc_ppm | 61.385 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 61.392 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.95907 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.2 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.49962 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.5 spreads outside |
 | vref_min (vtrim=0) | 0.8537 | 0.80574 | 0.80829 | 0.8048 | none | yes, 13.0 spreads outside |
 | vref_max (vtrim=0) | 0.86039 | 0.8085 | 0.81052 | 0.80949 | none | yes, 24.7 spreads outside |
-| tc_ppm (vtrim=0) | 62.577 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 62.584 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.85429 | 0.80581 | 0.80836 | 0.80511 | none | yes, 14.1 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.1921 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 1.1921 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.49962 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.5 spreads outside |
 | vref_min (vtrim=63) | 1.0877 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.5 spreads outside |
 | vref_max (vtrim=63) | 1.0958 | 1.0299 | 1.0336 | 1.0298 | none | yes, 16.4 spreads outside |
-| tc_ppm (vtrim=63) | 59.834 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 59.84 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0884 | 1.0264 | 1.0309 | 1.0244 | none | yes, 8.8 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.5514 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.5514 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_m40_1v6_rclow
 
@@ -3558,9 +3551,9 @@ None.
 | shift_low | 4.5342e-05 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.9 spreads outside |
 | shift_high | 0.001393 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -1.1124e-08 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 1.3178 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 0.54531 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.3178 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 1.3178 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 0.54532 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.3178 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at fs_m40_1v6_rclow
 
@@ -3568,15 +3561,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.50074 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
-| start_us (ramp=1e-05) | 9.2875 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 8.9375 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.50074 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
 
 ### coreloop at fs_m40_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.808 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.4337e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.805 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.4333e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 43.93 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.50074 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.4 spreads outside |
 
@@ -3597,8 +3590,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.0001904 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00014239 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00018956 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00014241 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7868 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -3610,8 +3603,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 75.358 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 4.0472e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 75.357 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 4.0471e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 65.701 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 71.348 | 67.815 | 66.747 | 68.418 | none | no |
@@ -3619,8 +3612,8 @@ None.
 | gm1_us | 64.698 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 71.063 | 68.294 | 68.728 | 67.191 | none | no |
 | a0_db | 71.063 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.0 spreads outside |
-| pm_deg (vdd=1.6) | 74.298 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 3.6469e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 74.297 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 3.6468e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 65.018 | 61.564 | 61.1 | 61.222 | none | yes, 7.4 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 70.665 | 67.211 | 66.747 | 66.868 | none | yes, 7.4 spreads outside |
@@ -3628,17 +3621,17 @@ None.
 | gm1_us (vdd=1.6) | 58.868 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 70.497 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 70.497 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 76.704 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 4.3186e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 76.703 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 4.3185e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 67.176 | 63.974 | 63.268 | 64.301 | none | yes, 2.8 spreads outside |
 | beta (vtrim=0) | 0.58608 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 71.817 | 68.616 | 67.905 | 68.948 | none | yes, 2.8 spreads outside |
 | trip_v (vtrim=0) | 0.94212 | 0.79788 | 0.66719 | 0.89847 | none | no |
 | gm1_us (vtrim=0) | 64.685 | 54.067 | 48.097 | 61.171 | none | no |
-| a_cal_db (vtrim=0) | 71.06 | 68.291 | 68.714 | 67.185 | none | no |
-| a0_db (vtrim=0) | 71.06 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.5 spreads outside |
-| pm_deg (vtrim=63) | 78.555 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.8603e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| a_cal_db (vtrim=0) | 71.061 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 71.061 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 2.5 spreads outside |
+| pm_deg (vtrim=63) | 78.554 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.8602e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 63.892 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45987 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 70.64 | 66.581 | 64.875 | 67.605 | none | no |
@@ -3662,21 +3655,21 @@ None.
 | vcore_min | 0.50009 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.7 spreads outside |
 | vref_min | 0.95928 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.7 spreads outside |
 | vref_max | 0.96665 | 0.90753 | 0.91025 | 0.90818 | none | yes, 20.7 spreads outside |
-| tc_ppm | 61.373 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 61.379 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.95989 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.4 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.50009 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.7 spreads outside |
 | vref_min (vtrim=0) | 0.85444 | 0.80574 | 0.80829 | 0.8048 | none | yes, 13.2 spreads outside |
 | vref_max (vtrim=0) | 0.86112 | 0.8085 | 0.81052 | 0.80949 | none | yes, 25.0 spreads outside |
-| tc_ppm (vtrim=0) | 62.374 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 62.381 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.85501 | 0.80581 | 0.80836 | 0.80511 | none | yes, 14.4 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.0016 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 1.0016 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.50009 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.7 spreads outside |
 | vref_min (vtrim=63) | 1.0887 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.6 spreads outside |
 | vref_max (vtrim=63) | 1.0968 | 1.0299 | 1.0336 | 1.0298 | none | yes, 16.6 spreads outside |
-| tc_ppm (vtrim=63) | 60.02 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 60.026 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0893 | 1.0264 | 1.0309 | 1.0244 | none | yes, 9.0 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.3525 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.3525 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_m40_2v0_rclow
 
@@ -3710,9 +3703,9 @@ None.
 | shift_low | 7.7996e-05 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 5.4 spreads outside |
 | shift_high | 0.001304 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -1.091e-08 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 0.83715 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 0.70684 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 0.83715 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 0.83714 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 0.70684 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 0.83714 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at fs_m40_2v0_rclow
 
@@ -3720,15 +3713,15 @@ None.
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.50125 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.6 spreads outside |
-| start_us (ramp=1e-05) | 6.2125 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 5.8625 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.50125 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.6 spreads outside |
 
 ### coreloop at fs_m40_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.719 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 9.5645e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.716 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 9.5641e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 44.646 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.50125 | 0.47168 | 0.47447 | 0.47365 | none | yes, 9.6 spreads outside |
 
@@ -3749,8 +3742,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.00023404 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.0001414 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00022699 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00014137 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7855 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -3762,8 +3755,8 @@ None.
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 67.238 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.1008e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 67.237 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.1008e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 59.685 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 65.332 | 67.815 | 66.747 | 68.418 | none | no |
@@ -3771,8 +3764,8 @@ None.
 | gm1_us | 56.937 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 63.486 | 68.294 | 68.728 | 67.191 | none | yes, 2.4 spreads outside |
 | a0_db | 63.486 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.1 spreads outside |
-| pm_deg (vdd=1.6) | 67.238 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 3.1008e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 67.237 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 3.1008e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 59.685 | 61.564 | 61.1 | 61.222 | none | yes, 3.0 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 65.332 | 67.211 | 66.747 | 66.868 | none | yes, 3.0 spreads outside |
@@ -3780,8 +3773,8 @@ None.
 | gm1_us (vdd=1.6) | 56.937 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 63.486 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 63.486 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 68.102 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.298e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 68.101 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.298e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 61.18 | 63.974 | 63.268 | 64.301 | none | yes, 2.0 spreads outside |
 | beta (vtrim=0) | 0.58599 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 65.823 | 68.616 | 67.905 | 68.948 | none | no |
@@ -3789,8 +3782,8 @@ None.
 | gm1_us (vtrim=0) | 56.919 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 63.503 | 68.291 | 68.714 | 67.185 | none | yes, 2.4 spreads outside |
 | a0_db (vtrim=0) | 63.503 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.3 spreads outside |
-| pm_deg (vtrim=63) | 69.554 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.9505e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 69.553 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.9505e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 57.484 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45996 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 64.23 | 66.581 | 64.875 | 67.605 | none | no |
@@ -3814,21 +3807,21 @@ None.
 | vcore_min | 0.49962 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.5 spreads outside |
 | vref_min | 0.95844 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.5 spreads outside |
 | vref_max | 0.96581 | 0.90753 | 0.91025 | 0.90818 | none | yes, 20.4 spreads outside |
-| tc_ppm | 61.385 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 61.392 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.95907 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.2 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.49962 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.5 spreads outside |
 | vref_min (vtrim=0) | 0.8537 | 0.80574 | 0.80829 | 0.8048 | none | yes, 13.0 spreads outside |
 | vref_max (vtrim=0) | 0.86039 | 0.8085 | 0.81052 | 0.80949 | none | yes, 24.7 spreads outside |
-| tc_ppm (vtrim=0) | 62.577 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 62.584 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.85429 | 0.80581 | 0.80836 | 0.80511 | none | yes, 14.1 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.1921 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 1.1921 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.49962 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.5 spreads outside |
 | vref_min (vtrim=63) | 1.0877 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.5 spreads outside |
 | vref_max (vtrim=63) | 1.0958 | 1.0299 | 1.0336 | 1.0298 | none | yes, 16.4 spreads outside |
-| tc_ppm (vtrim=63) | 59.834 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 59.84 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0884 | 1.0264 | 1.0309 | 1.0244 | none | yes, 8.8 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.5514 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.5514 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_85_1v6_rclow
 
@@ -3863,15 +3856,15 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.50364 | 0.47168 | 0.47447 | 0.47365 | none | yes, 10.5 spreads outside |
-| start_us (ramp=1e-05) | 25.288 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 5.5875 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.50364 | 0.47168 | 0.47447 | 0.47365 | none | yes, 10.5 spreads outside |
 
 ### coreloop at fs_85_1v6_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 83.556 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 8.8257e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 83.552 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 8.8251e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 44.348 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.50364 | 0.47168 | 0.47447 | 0.47365 | none | yes, 10.5 spreads outside |
 
@@ -3892,21 +3885,21 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.086714 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | yes, 2.2 spreads outside |
-| vref_pd_mv | 0.14664 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | yes, 3.6 spreads outside |
+| idd_pd_ua | 0.086702 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | yes, 2.2 spreads outside |
+| vref_pd_mv | 0.14664 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | yes, 3.6 spreads outside |
 | sleep_release_us | 1.786 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
-| vos_res_mv | 18.025 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: missed on the schematic | yes, 79.7 spreads outside |
-| vos_res_signed_mv | 18.025 | 0.15635 | 0.041367 | 0.26409 | none | yes, 79.7 spreads outside |
-| idd_ua | 42.464 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
+| vos_res_mv | 0.28214 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.28214 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 42.437 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at fs_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 67.206 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 3.3295e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 67.204 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 3.3294e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 62.269 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 67.916 | 67.815 | 66.747 | 68.418 | none | no |
@@ -3914,8 +3907,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | gm1_us | 60.883 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 67.095 | 68.294 | 68.728 | 67.191 | none | no |
 | a0_db | 67.095 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 67.238 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 3.1008e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 67.237 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 3.1008e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 59.685 | 61.564 | 61.1 | 61.222 | none | yes, 3.0 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 65.332 | 67.211 | 66.747 | 66.868 | none | yes, 3.0 spreads outside |
@@ -3923,17 +3916,17 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | gm1_us (vdd=1.6) | 56.937 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 63.486 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 63.486 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 68.193 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.5389e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 68.192 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.5388e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 63.729 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58599 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 68.371 | 68.616 | 67.905 | 68.948 | none | no |
 | trip_v (vtrim=0) | 0.98403 | 0.79788 | 0.66719 | 0.89847 | none | no |
 | gm1_us (vtrim=0) | 60.867 | 54.067 | 48.097 | 61.171 | none | no |
-| a_cal_db (vtrim=0) | 67.098 | 68.291 | 68.714 | 67.185 | none | no |
-| a0_db (vtrim=0) | 67.098 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 69.965 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 3.1696e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| a_cal_db (vtrim=0) | 67.099 | 68.291 | 68.714 | 67.185 | none | no |
+| a0_db (vtrim=0) | 67.099 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
+| pm_deg (vtrim=63) | 69.964 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 3.1695e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 60.448 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45996 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 67.194 | 66.581 | 64.875 | 67.605 | none | no |
@@ -3957,21 +3950,21 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | vcore_min | 0.50009 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.7 spreads outside |
 | vref_min | 0.95928 | 0.90451 | 0.90784 | 0.90302 | none | yes, 10.7 spreads outside |
 | vref_max | 0.96665 | 0.90753 | 0.91025 | 0.90818 | none | yes, 20.7 spreads outside |
-| tc_ppm | 61.373 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 61.379 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.95989 | 0.90458 | 0.90791 | 0.90335 | none | yes, 11.4 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.50009 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.7 spreads outside |
 | vref_min (vtrim=0) | 0.85444 | 0.80574 | 0.80829 | 0.8048 | none | yes, 13.2 spreads outside |
 | vref_max (vtrim=0) | 0.86112 | 0.8085 | 0.81052 | 0.80949 | none | yes, 25.0 spreads outside |
-| tc_ppm (vtrim=0) | 62.374 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 62.381 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.85501 | 0.80581 | 0.80836 | 0.80511 | none | yes, 14.4 spreads outside |
-| tc_shift_ppm (vtrim=0) | 1.0016 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 1.0016 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.50009 | 0.47162 | 0.47335 | 0.47084 | none | yes, 10.7 spreads outside |
 | vref_min (vtrim=63) | 1.0887 | 1.0264 | 1.0308 | 1.0241 | none | yes, 8.6 spreads outside |
 | vref_max (vtrim=63) | 1.0968 | 1.0299 | 1.0336 | 1.0298 | none | yes, 16.6 spreads outside |
-| tc_ppm (vtrim=63) | 60.02 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 60.026 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0893 | 1.0264 | 1.0309 | 1.0244 | none | yes, 9.0 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.3525 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.3525 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_85_2v0_rclow
 
@@ -3987,12 +3980,12 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | trim_low_mv (vtrim=0) | 22.041 | 20.449 | 21.15 | 20.388 | none | no |
 | trim_high_mv (vtrim=0) | 22.378 | 20.908 | 21.918 | 20.612 | none | no |
 | step_mv (vtrim=0) | 0.69398 | 0.64611 | 0.67271 | 0.64056 | none | no |
-| offset_code0_mv (vtrim=0) | -21.692 | -20.123 | -20.808 | -20.067 | none | no |
+| offset_code0_mv (vtrim=0) | -21.693 | -20.123 | -20.808 | -20.067 | none | no |
 | offset_code63_mv (vtrim=0) | 22.028 | 20.581 | 21.573 | 20.289 | none | no |
 | trim_range_mv (vtrim=63) | 22.121 | 20.522 | 21.233 | 20.459 | vtrim_ends_trim_range, at least 16: met on the schematic | no |
 | trim_low_mv (vtrim=63) | 22.121 | 20.522 | 21.233 | 20.459 | none | no |
 | trim_high_mv (vtrim=63) | 22.264 | 20.794 | 21.777 | 20.51 | none | no |
-| step_mv (vtrim=63) | 0.69345 | 0.64547 | 0.67183 | 0.64007 | none | no |
+| step_mv (vtrim=63) | 0.69346 | 0.64547 | 0.67183 | 0.64007 | none | no |
 | offset_code0_mv (vtrim=63) | -21.773 | -20.197 | -20.892 | -20.137 | none | no |
 | offset_code63_mv (vtrim=63) | 21.915 | 20.468 | 21.433 | 20.188 | none | no |
 
@@ -4005,9 +3998,9 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | shift_low | -0.00020944 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
 | shift_high | 0.0010938 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -2.0599e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 0.56172 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 0.81177 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 0.81177 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 0.56171 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 0.81178 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 0.81178 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at fs_85_2v0_rclow
 
@@ -4015,15 +4008,15 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.50408 | 0.47168 | 0.47447 | 0.47365 | none | yes, 10.6 spreads outside |
-| start_us (ramp=1e-05) | 22.163 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 3.7125 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.50408 | 0.47168 | 0.47447 | 0.47365 | none | yes, 10.6 spreads outside |
 
 ### coreloop at fs_85_2v0_rclow
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 83.461 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 8.8967e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 83.458 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 8.8962e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 44.67 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.50408 | 0.47168 | 0.47447 | 0.47365 | none | yes, 10.6 spreads outside |
 
@@ -4044,8 +4037,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.0892 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | yes, 2.3 spreads outside |
-| vref_pd_mv | 0.12043 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | yes, 2.8 spreads outside |
+| idd_pd_ua | 0.089189 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | yes, 2.3 spreads outside |
+| vref_pd_mv | 0.12042 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | yes, 2.8 spreads outside |
 | sleep_release_us | 1.7859 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -4057,8 +4050,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 77.644 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.5218e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 77.643 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.5218e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 61.134 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52196 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 66.781 | 67.815 | 66.747 | 68.418 | none | no |
@@ -4066,8 +4059,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | gm1_us | 46.844 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 67.39 | 68.294 | 68.728 | 67.191 | none | no |
 | a0_db | 66.781 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 77.644 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 2.5218e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 77.643 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 2.5218e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 61.134 | 61.564 | 61.1 | 61.222 | none | no |
 | beta (vdd=1.6) | 0.52196 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 66.781 | 67.211 | 66.747 | 66.868 | none | no |
@@ -4075,8 +4068,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | gm1_us (vdd=1.6) | 46.844 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 67.39 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 66.781 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 80.091 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.71e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 80.09 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.71e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 63.238 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58601 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 67.879 | 68.616 | 67.905 | 68.948 | none | no |
@@ -4084,8 +4077,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | gm1_us (vtrim=0) | 46.824 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 67.408 | 68.291 | 68.714 | 67.185 | none | no |
 | a0_db (vtrim=0) | 67.408 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 79.244 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.3837e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 79.243 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.3837e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 58.229 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45992 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 64.976 | 66.581 | 64.875 | 67.605 | none | no |
@@ -4109,21 +4102,21 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | vcore_min | 0.48718 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
 | vref_min | 0.93431 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.5 spreads outside |
 | vref_max | 0.93978 | 0.90753 | 0.91025 | 0.90818 | none | yes, 10.9 spreads outside |
-| tc_ppm | 46.735 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 46.735 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.93434 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.8 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.48718 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
 | vref_min (vtrim=0) | 0.83236 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.9 spreads outside |
 | vref_max (vtrim=0) | 0.83714 | 0.8085 | 0.81052 | 0.80949 | none | yes, 13.2 spreads outside |
-| tc_ppm (vtrim=0) | 45.903 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 45.903 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.83237 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.4 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.83203 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.83203 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.48718 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
 | vref_min (vtrim=63) | 1.0601 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.4 spreads outside |
 | vref_max (vtrim=63) | 1.0664 | 1.0299 | 1.0336 | 1.0298 | none | yes, 8.6 spreads outside |
-| tc_ppm (vtrim=63) | 47.856 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 47.856 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0601 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.5 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.1207 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.1207 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_m40_1v6_rchigh
 
@@ -4157,9 +4150,9 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | shift_low | -0.0002084 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
 | shift_high | 0.0014864 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -8.0414e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 1.7219 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 0.80046 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.7219 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 1.7219 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 0.80046 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.7219 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at fs_m40_1v6_rchigh
 
@@ -4167,15 +4160,15 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.48989 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.5 spreads outside |
-| start_us (ramp=1e-05) | 13.363 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 12.812 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.48989 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.5 spreads outside |
 
 ### coreloop at fs_m40_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.907 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.6599e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 85.903 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.6597e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 43.779 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.48989 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.5 spreads outside |
 
@@ -4196,8 +4189,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.00018515 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00018019 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.0001777 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00018002 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7868 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -4209,8 +4202,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 79.148 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.8036e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 79.147 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.8036e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 62.289 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 67.936 | 67.815 | 66.747 | 68.418 | none | no |
@@ -4218,8 +4211,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | gm1_us | 51.332 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 67.642 | 68.294 | 68.728 | 67.191 | none | no |
 | a0_db | 67.642 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vdd=1.6) | 77.644 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 2.5218e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 77.643 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 2.5218e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 61.134 | 61.564 | 61.1 | 61.222 | none | no |
 | beta (vdd=1.6) | 0.52196 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 66.781 | 67.211 | 66.747 | 66.868 | none | no |
@@ -4227,8 +4220,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | gm1_us (vdd=1.6) | 46.844 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 67.39 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 66.781 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | no |
-| pm_deg (vtrim=0) | 81.653 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 3.0107e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 81.652 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 3.0106e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 64.174 | 63.974 | 63.268 | 64.301 | none | no |
 | beta (vtrim=0) | 0.58601 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 68.816 | 68.616 | 67.905 | 68.948 | none | no |
@@ -4236,8 +4229,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | gm1_us (vtrim=0) | 51.314 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 67.63 | 68.291 | 68.714 | 67.185 | none | no |
 | a0_db (vtrim=0) | 67.63 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | no |
-| pm_deg (vtrim=63) | 81.649 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.6614e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 81.648 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.6614e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 59.827 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.45992 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 66.574 | 66.581 | 64.875 | 67.605 | none | no |
@@ -4261,21 +4254,21 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | vcore_min | 0.48768 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.7 spreads outside |
 | vref_min | 0.93524 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.7 spreads outside |
 | vref_max | 0.94078 | 0.90753 | 0.91025 | 0.90818 | none | yes, 11.2 spreads outside |
-| tc_ppm | 47.348 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 47.348 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.93527 | 0.90458 | 0.90791 | 0.90335 | none | yes, 6.0 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.48768 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.7 spreads outside |
 | vref_min (vtrim=0) | 0.83317 | 0.80574 | 0.80829 | 0.8048 | none | yes, 7.1 spreads outside |
 | vref_max (vtrim=0) | 0.83803 | 0.8085 | 0.81052 | 0.80949 | none | yes, 13.6 spreads outside |
-| tc_ppm (vtrim=0) | 46.596 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 46.596 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.83319 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.6 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.75205 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.75205 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.48768 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.7 spreads outside |
 | vref_min (vtrim=63) | 1.0611 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.5 spreads outside |
 | vref_max (vtrim=63) | 1.0676 | 1.0299 | 1.0336 | 1.0298 | none | yes, 8.9 spreads outside |
-| tc_ppm (vtrim=63) | 48.358 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 48.358 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0612 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.7 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.0099 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.0099 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_m40_2v0_rchigh
 
@@ -4309,9 +4302,9 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | shift_low | -0.00015627 | -0.00025598 | -0.00022447 | -0.00028003 | none | no |
 | shift_high | 0.00139 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -7.2479e-09 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 1.236 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.055 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.236 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 1.236 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.055 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.236 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at fs_m40_2v0_rchigh
 
@@ -4319,15 +4312,15 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.49044 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.7 spreads outside |
-| start_us (ramp=1e-05) | 10.512 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 9.3375 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.49044 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.7 spreads outside |
 
 ### coreloop at fs_m40_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 85.839 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.7445e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 85.834 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.7444e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 44.283 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.49044 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.7 spreads outside |
 
@@ -4348,8 +4341,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.0002329 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
-| vref_pd_mv | 0.00017013 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
+| idd_pd_ua | 0.00022364 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | no |
+| vref_pd_mv | 0.00016999 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | no |
 | sleep_release_us | 1.7855 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
@@ -4361,8 +4354,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 69.465 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.1491e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 69.464 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.1491e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 56.418 | 62.168 | 61.1 | 62.772 | none | yes, 2.8 spreads outside |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 62.065 | 67.815 | 66.747 | 68.418 | none | yes, 2.8 spreads outside |
@@ -4370,8 +4363,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | gm1_us | 45.938 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 61.485 | 68.294 | 68.728 | 67.191 | none | yes, 3.7 spreads outside |
 | a0_db | 61.485 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 4.9 spreads outside |
-| pm_deg (vdd=1.6) | 69.465 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 2.1491e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 69.464 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 2.1491e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 56.418 | 61.564 | 61.1 | 61.222 | none | yes, 10.1 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 62.065 | 67.211 | 66.747 | 66.868 | none | yes, 10.1 spreads outside |
@@ -4379,8 +4372,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | gm1_us (vdd=1.6) | 45.938 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 61.485 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 61.485 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | yes, 2.1 spreads outside |
-| pm_deg (vtrim=0) | 71.754 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.306e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 71.752 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.306e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 58.386 | 63.974 | 63.268 | 64.301 | none | yes, 4.7 spreads outside |
 | beta (vtrim=0) | 0.58593 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 63.029 | 68.616 | 67.905 | 68.948 | none | yes, 4.7 spreads outside |
@@ -4388,8 +4381,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | gm1_us (vtrim=0) | 45.912 | 54.067 | 48.097 | 61.171 | none | no |
 | a_cal_db (vtrim=0) | 61.497 | 68.291 | 68.714 | 67.185 | none | yes, 3.7 spreads outside |
 | a0_db (vtrim=0) | 61.497 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 5.1 spreads outside |
-| pm_deg (vtrim=63) | 70.107 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.0139e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| pm_deg (vtrim=63) | 70.106 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.0138e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 53.547 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46001 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 60.292 | 66.581 | 64.875 | 67.605 | none | no |
@@ -4413,21 +4406,21 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | vcore_min | 0.48718 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
 | vref_min | 0.93431 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.5 spreads outside |
 | vref_max | 0.93978 | 0.90753 | 0.91025 | 0.90818 | none | yes, 10.9 spreads outside |
-| tc_ppm | 46.735 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 46.735 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.93434 | 0.90458 | 0.90791 | 0.90335 | none | yes, 5.8 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.48718 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
 | vref_min (vtrim=0) | 0.83236 | 0.80574 | 0.80829 | 0.8048 | none | yes, 6.9 spreads outside |
 | vref_max (vtrim=0) | 0.83714 | 0.8085 | 0.81052 | 0.80949 | none | yes, 13.2 spreads outside |
-| tc_ppm (vtrim=0) | 45.903 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 45.903 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.83237 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.4 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.83203 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.83203 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.48718 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.5 spreads outside |
 | vref_min (vtrim=63) | 1.0601 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.4 spreads outside |
 | vref_max (vtrim=63) | 1.0664 | 1.0299 | 1.0336 | 1.0298 | none | yes, 8.6 spreads outside |
-| tc_ppm (vtrim=63) | 47.856 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 47.856 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0601 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.5 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.1207 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.1207 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_85_1v6_rchigh
 
@@ -4461,27 +4454,27 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | shift_low | -0.0005494 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 4.8 spreads outside |
 | shift_high | 0.0011794 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | -9.3079e-10 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 1.4034 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 0.9458 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.4034 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 1.4036 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 0.94581 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.4036 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at fs_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=0.001) | 0.48908 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
-| start_us (ramp=1e-05) | 29.538 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
-| vcore_v (ramp=1e-05) | 0.48908 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
+| vcore_v (ramp=0.001) | 0.48909 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
+| start_us (ramp=1e-05) | 7.8375 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
+| vcore_v (ramp=1e-05) | 0.48909 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
 
 ### coreloop at fs_85_1v6_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.766 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.2846e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.761 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.2843e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 43.95 | 44.221 | 43.567 | 44.392 | none | no |
-| vcore_v | 0.48908 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
+| vcore_v | 0.48909 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.2 spreads outside |
 
 ### trim at fs_85_1v6_rchigh
 
@@ -4500,21 +4493,21 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.086713 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | yes, 2.2 spreads outside |
-| vref_pd_mv | 0.14761 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | yes, 3.6 spreads outside |
+| idd_pd_ua | 0.086702 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | yes, 2.2 spreads outside |
+| vref_pd_mv | 0.1476 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | yes, 3.6 spreads outside |
 | sleep_release_us | 1.786 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
-| recal_us | 82.872 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | yes, 542.5 spreads outside |
-| vos_res_mv | 21.154 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: missed on the schematic | yes, 93.8 spreads outside |
-| vos_res_signed_mv | 21.154 | 0.15635 | 0.041367 | 0.26409 | none | yes, 93.8 spreads outside |
-| idd_ua | 31.316 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
+| recal_us | 81.786 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
+| vos_res_mv | 0.33907 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | 0.33907 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| idd_ua | 31.295 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
 
 ### loop at fs_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 69.992 | 73.428 | 80.208 | 67.637 | phase_margin, at least 55: met on the schematic | no |
-| crossover_hz | 2.3147e+05 | 2.9924e+05 | 2.6974e+05 | 3.4099e+05 | none | no |
+| pm_deg | 69.991 | 73.427 | 80.207 | 67.636 | phase_margin, at least 55: met on the schematic | no |
+| crossover_hz | 2.3146e+05 | 2.9923e+05 | 2.6974e+05 | 3.4098e+05 | none | no |
 | t0_db | 58.771 | 62.168 | 61.1 | 62.772 | none | no |
 | beta | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db | 64.418 | 67.815 | 66.747 | 68.418 | none | no |
@@ -4522,8 +4515,8 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | gm1_us | 48.977 | 54.084 | 48.117 | 61.187 | none | no |
 | a_cal_db | 63.159 | 68.294 | 68.728 | 67.191 | none | yes, 2.6 spreads outside |
 | a0_db | 63.159 | 67.815 | 66.747 | 67.191 | open_loop_gain, at least 60: met on the schematic | yes, 3.4 spreads outside |
-| pm_deg (vdd=1.6) | 69.465 | 73.215 | 80.208 | 67.477 | none | no |
-| crossover_hz (vdd=1.6) | 2.1491e+05 | 2.8656e+05 | 2.6974e+05 | 3.1768e+05 | none | no |
+| pm_deg (vdd=1.6) | 69.464 | 73.214 | 80.207 | 67.476 | none | no |
+| crossover_hz (vdd=1.6) | 2.1491e+05 | 2.8656e+05 | 2.6974e+05 | 3.1767e+05 | none | no |
 | t0_db (vdd=1.6) | 56.418 | 61.564 | 61.1 | 61.222 | none | yes, 10.1 spreads outside |
 | beta (vdd=1.6) | 0.52197 | 0.52197 | 0.52194 | 0.52199 | none | no |
 | a_normal_db (vdd=1.6) | 62.065 | 67.211 | 66.747 | 66.868 | none | yes, 10.1 spreads outside |
@@ -4531,17 +4524,17 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | gm1_us (vdd=1.6) | 45.938 | 52.017 | 48.117 | 57.336 | none | no |
 | a_cal_db (vdd=1.6) | 61.485 | 68.03 | 68.728 | 65.354 | none | no |
 | a0_db (vdd=1.6) | 61.485 | 67.211 | 66.747 | 65.354 | open_loop_gain_low_supply, at least 60: met on the schematic | yes, 2.1 spreads outside |
-| pm_deg (vtrim=0) | 72.326 | 75.058 | 85.556 | 68.7 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=0) | 2.479e+05 | 3.1978e+05 | 2.9364e+05 | 3.6239e+05 | none | no |
+| pm_deg (vtrim=0) | 72.325 | 75.057 | 85.555 | 68.699 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=0) | 2.4789e+05 | 3.1977e+05 | 2.9364e+05 | 3.6238e+05 | none | no |
 | t0_db (vtrim=0) | 60.718 | 63.974 | 63.268 | 64.301 | none | yes, 2.5 spreads outside |
 | beta (vtrim=0) | 0.58593 | 0.58599 | 0.58632 | 0.58568 | none | no |
 | a_normal_db (vtrim=0) | 65.361 | 68.616 | 67.905 | 68.948 | none | yes, 2.4 spreads outside |
 | trip_v (vtrim=0) | 0.98407 | 0.79788 | 0.66719 | 0.89847 | none | no |
 | gm1_us (vtrim=0) | 48.954 | 54.067 | 48.097 | 61.171 | none | no |
-| a_cal_db (vtrim=0) | 63.144 | 68.291 | 68.714 | 67.185 | none | yes, 2.6 spreads outside |
-| a0_db (vtrim=0) | 63.144 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.7 spreads outside |
-| pm_deg (vtrim=63) | 71.484 | 75.605 | 80.819 | 70.201 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
-| crossover_hz (vtrim=63) | 2.1808e+05 | 2.8379e+05 | 2.5374e+05 | 3.2463e+05 | none | no |
+| a_cal_db (vtrim=0) | 63.145 | 68.291 | 68.714 | 67.185 | none | yes, 2.6 spreads outside |
+| a0_db (vtrim=0) | 63.145 | 68.291 | 67.905 | 67.185 | vtrim_ends_open_loop_gain, at least 60: met on the schematic | yes, 3.7 spreads outside |
+| pm_deg (vtrim=63) | 71.483 | 75.604 | 80.818 | 70.2 | vtrim_ends_phase_margin, at least 55: met on the schematic | no |
+| crossover_hz (vtrim=63) | 2.1808e+05 | 2.8379e+05 | 2.5374e+05 | 3.2462e+05 | none | no |
 | t0_db (vtrim=63) | 56.15 | 59.836 | 58.123 | 60.866 | none | no |
 | beta (vtrim=63) | 0.46001 | 0.45995 | 0.45958 | 0.46031 | none | no |
 | a_normal_db (vtrim=63) | 62.894 | 66.581 | 64.875 | 67.605 | none | no |
@@ -4565,21 +4558,21 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 | vcore_min | 0.48768 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.7 spreads outside |
 | vref_min | 0.93524 | 0.90451 | 0.90784 | 0.90302 | none | yes, 5.7 spreads outside |
 | vref_max | 0.94078 | 0.90753 | 0.91025 | 0.90818 | none | yes, 11.2 spreads outside |
-| tc_ppm | 47.348 | 26.663 | 21.233 | 45.632 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
+| tc_ppm | 47.348 | 26.663 | 21.242 | 45.639 | temperature_coefficient, at most 220: met on the schematic; temperature_coefficient_goal (stretch), at most 120: met on the schematic | no |
 | vref_27c_v | 0.93527 | 0.90458 | 0.90791 | 0.90335 | none | yes, 6.0 spreads outside |
 | tc_shift_ppm | 0 | 0 | 0 | 0 | none | no |
 | vcore_min (vtrim=0) | 0.48768 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.7 spreads outside |
 | vref_min (vtrim=0) | 0.83317 | 0.80574 | 0.80829 | 0.8048 | none | yes, 7.1 spreads outside |
 | vref_max (vtrim=0) | 0.83803 | 0.8085 | 0.81052 | 0.80949 | none | yes, 13.6 spreads outside |
-| tc_ppm (vtrim=0) | 46.596 | 27.404 | 22.073 | 46.531 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=0) | 46.596 | 27.412 | 22.082 | 46.538 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=0) | 0.83319 | 0.80581 | 0.80836 | 0.80511 | none | yes, 7.6 spreads outside |
-| tc_shift_ppm (vtrim=0) | 0.75205 | 0.74154 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=0) | 0.75205 | 0.74925 | 0.84003 | 0.89856 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 | vcore_min (vtrim=63) | 0.48768 | 0.47162 | 0.47335 | 0.47084 | none | yes, 5.7 spreads outside |
 | vref_min (vtrim=63) | 1.0611 | 1.0264 | 1.0308 | 1.0241 | none | yes, 4.5 spreads outside |
 | vref_max (vtrim=63) | 1.0676 | 1.0299 | 1.0336 | 1.0298 | none | yes, 8.9 spreads outside |
-| tc_ppm (vtrim=63) | 48.358 | 27.394 | 21.459 | 44.402 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
+| tc_ppm (vtrim=63) | 48.358 | 27.394 | 21.459 | 44.409 | vtrim_ends_temperature_coefficient, at most 220: met on the schematic | no |
 | vref_27c_v (vtrim=63) | 1.0612 | 1.0264 | 1.0309 | 1.0244 | none | yes, 4.7 spreads outside |
-| tc_shift_ppm (vtrim=63) | 1.0099 | 0.7314 | 0.22576 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
+| tc_shift_ppm (vtrim=63) | 1.0099 | 0.7314 | 0.21712 | 1.2299 | vtrim_ends_tc_shift, at most 5: met on the schematic | no |
 
 ### dac at fs_85_2v0_rchigh
 
@@ -4610,12 +4603,12 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 |---|---|---|---|---|---|---|
 | trip_time | 9.8407e-05 | 8.8653e-05 | 8.3398e-05 | 8.9847e-05 | none | no |
 | trip_v | 0.98407 | 0.79788 | 0.66718 | 0.89847 | none | no |
-| shift_low | -0.00046875 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 3.4 spreads outside |
+| shift_low | -0.00046874 | -0.00025598 | -0.00022447 | -0.00028003 | none | yes, 3.4 spreads outside |
 | shift_high | 0.0011526 | 0.0012115 | 0.0014253 | 0.0010167 | none | no |
 | balance_current | 6.2561e-10 | -4.837e-09 | -8.3466e-09 | -9.0027e-10 | none | no |
-| recovery_fall_us | 0.77974 | 1.0254 | 1.7752 | 0.49715 | none | no |
-| recovery_rise_us | 1.3028 | 0.99655 | 1.3363 | 0.85359 | none | no |
-| recovery_us | 1.3028 | 1.0254 | 1.7752 | 0.85359 | comparator_recovery, at most 3: met on the schematic | no |
+| recovery_fall_us | 0.77973 | 1.0254 | 1.7752 | 0.49714 | none | no |
+| recovery_rise_us | 1.3028 | 0.99657 | 1.3363 | 0.8536 | none | no |
+| recovery_us | 1.3028 | 1.0254 | 1.7752 | 0.8536 | comparator_recovery, at most 3: met on the schematic | no |
 
 ### corestart at fs_85_2v0_rchigh
 
@@ -4623,15 +4616,15 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 |---|---|---|---|---|---|---|
 | start_us (ramp=0.001) | 0 | 0 | 0 | 0 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=0.001) | 0.48956 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.4 spreads outside |
-| start_us (ramp=1e-05) | 26.387 | 7.5375 | 15.262 | 3.5875 | core_startup, at most 40: met on the schematic | no |
+| start_us (ramp=1e-05) | 5.8625 | 7.5125 | 14.363 | 3.6125 | core_startup, at most 40: met on the schematic | no |
 | vcore_v (ramp=1e-05) | 0.48956 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.4 spreads outside |
 
 ### coreloop at fs_85_2v0_rchigh
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| pm_deg | 84.694 | 84.714 | 85.925 | 83.22 | core_loop_phase_margin, at least 60: met on the schematic | no |
-| crossover_hz | 5.3228e+05 | 6.9524e+05 | 5.6535e+05 | 8.663e+05 | none | no |
+| pm_deg | 84.689 | 84.711 | 85.933 | 83.218 | core_loop_phase_margin, at least 60: met on the schematic | no |
+| crossover_hz | 5.3225e+05 | 6.9519e+05 | 5.6547e+05 | 8.6624e+05 | none | no |
 | t0_db | 44.161 | 44.221 | 43.567 | 44.392 | none | no |
 | vcore_v | 0.48956 | 0.47168 | 0.47447 | 0.47365 | none | yes, 5.4 spreads outside |
 
@@ -4652,11 +4645,11 @@ Failed run: `the post of bench overdrive exited with 1: figures: overdrive: the 
 
 | Figure | Value | tt | slow | fast | Rows | Moved far |
 |---|---|---|---|---|---|---|
-| idd_pd_ua | 0.089081 | 0.00030251 | 0.00016904 | 0.027447 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | yes, 2.3 spreads outside |
-| vref_pd_mv | 0.1181 | 0.00029597 | 0.0001613 | 0.032228 | power_down_vref, at most 10: met on the schematic | yes, 2.7 spreads outside |
+| idd_pd_ua | 0.089069 | 0.00029809 | 0.00015957 | 0.027435 | power_down_current_typical, at most 0.1: met on the schematic; power_down_current, at most 1: met on the schematic | yes, 2.3 spreads outside |
+| vref_pd_mv | 0.1181 | 0.00029596 | 0.0001612 | 0.032228 | power_down_vref, at most 10: met on the schematic | yes, 2.7 spreads outside |
 | sleep_release_us | 1.7859 | 1.7858 | 1.7868 | 1.7854 | none | no |
 | recal_searches | 1 | 1 | 1 | 1 | power_down_search_restart, at least 1, at most 1: met on the schematic | no |
 | recal_us | 81.785 | 81.785 | 81.787 | 81.785 | power_down_search_settle (stretch), no limit: measured on the schematic | no |
-| vos_res_mv | 0.34447 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
-| vos_res_signed_mv | -0.34447 | 0.15635 | 0.041367 | 0.26409 | none | no |
+| vos_res_mv | 0.34448 | 0.15635 | 0.041367 | 0.26409 | power_down_search_residual, at most 1: met on the schematic | no |
+| vos_res_signed_mv | -0.34448 | 0.15635 | 0.041367 | 0.26409 | none | no |
 | idd_ua | 32.3 | 33.771 | 27.795 | 41.454 | supply_current_after_power_down, at most 45: met on the schematic | no |
