@@ -72,7 +72,7 @@ foreach device xm4 xm3 xmc3 xmbns xm5s xmd xmsp xmsc xmc4 xmdp xmdc xmc5 xmap xm
   let id = @{$name}.msky130_fd_pr__pfet_01v8_lvt[id]
   echo $device pfet_lvt $&vgs $&vth $&vds $&vdsat $&id >> headroom_op.txt
 end
-foreach device xmbp xmqd xmkn xmkc xoff_pbias xoff_ctat xoff_pcas xoff_sense
+foreach device xmbp xmqd xmkn xmkc xoff_pbias xoff_ctat xoff_pcas xoff_sense xoff_sgate
   set name = m.xdut.xcore.$device
   let vgs = @{$name}.msky130_fd_pr__pfet_01v8[vgs]
   let vth = @{$name}.msky130_fd_pr__pfet_01v8[vth]

@@ -257,20 +257,20 @@ A part trimmed once at 27 C lands within half a step of 0.9 V there. The mismatc
      - Run
    * - Largest error at 27 C
      - 1.73
-     - 1.70
-     - 1.69
+     - 1.71
+     - 1.66
      - mV
      - Mismatch record
    * - Largest error from -40 to 85 C
-     - 0.93
+     - 0.94
+     - 0.79
      - 0.88
-     - 0.89
      - %
      - Mismatch record
    * - Parts of 100 outside 0.6% from -40 to 85 C
-     - 16
+     - 22
      - 13
-     - 37
+     - 46
      -
      - Mismatch record
    * - Largest error at 27 C, 10,000 draws
@@ -286,9 +286,9 @@ A part trimmed once at 27 C lands within half a step of 0.9 V there. The mismatc
      - %
      - Sign-off run, model
 
-The trim takes out the value of VREF at one temperature, not its temperature coefficient. Mismatch in the core's mirrors moves each part's coefficient as well as its value, so after the trim some parts still drift by up to 0.96% over the whole range (0.93% at tt after the power-down changes). The model holds the coefficient of its draws fixed and reads lower. If your system needs 0.6% over temperature, trim at the temperature where the ADC must be most accurate, or calibrate the ADC against an outside reference.
+The trim takes out the value of VREF at one temperature, not its temperature coefficient. Mismatch in the core's mirrors moves each part's coefficient as well as its value, so after the trim some parts still drift by up to 0.94% over the whole range (mismatch record). The model holds the coefficient of its draws fixed and reads lower. If your system needs 0.6% over temperature, trim at the temperature where the ADC must be most accurate, or calibrate the ADC against an outside reference.
 
-The untrimmed VREF moves furthest at the skewed process corners, because the CTAT share of the core is the VGS of one nfet_01v8 and its mirrors are pfet_01v8_lvt, whose thresholds move apart there. In the crossing record of 2026-12-26 VREF at 27 C, without mismatch, lies from 0.851 V (sf, resistors and capacitors high) to 0.959 V (fs, low), against 0.902 to 0.907 V at the three corners, and codes 000000 and 111111 bracket 0.9 V at every one of its 26 crossings. With three standard deviations of mismatch (a standard deviation of at most 13.0 mV in the mismatch record) the parts span about 0.81 to 1.00 V, which the trim's range covers.
+The untrimmed VREF moves furthest at the skewed process corners, because the CTAT share of the core is the VGS of one nfet_01v8 and its mirrors are pfet_01v8_lvt, whose thresholds move apart there. In the crossing record of 2026-12-26 VREF at 27 C, without mismatch, lies from 0.851 V (sf, resistors and capacitors high) to 0.959 V (fs, low), against 0.902 to 0.907 V at the three corners, and codes 000000 and 111111 bracket 0.9 V at every one of its 26 crossings. With three standard deviations of mismatch (a standard deviation of at most 11.6 mV in the mismatch record) the parts span about 0.81 to 1.00 V, which the trim's range covers.
 
 Electrical characteristics
 --------------------------
@@ -306,7 +306,7 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacito
      - `signoff run signoff/iglrefcal.toml` of 2026-12-26 (`make test` in `.ci/run` on a clean clone)
      - Every bench at the three corners, with 16 mismatch samples a corner for the offset, spread, supply-current and wake rows. Its run folders also give the curves below.
    * - Mismatch record
-     - The steps of `make mismatch` on 2026-12-26 after the power-down changes, at tt only (98 of 100 samples ran). The slow and fast figures come from the record of 2026-12-25 and 26 before those changes (the buffer's tail and second stage, the core's start-up leg and power-down devices), and they are not rerun yet.
+     - The steps of `make mismatch` on 2026-12-26 after the power-down and start-up changes, every sample at tt, slow and fast
      - startup and the trim search, each with 100 mismatch samples a corner under a seed of its own (300), and the model's calibration of every startup sample
    * - Crossing record
      - `make crossings` of 2026-12-26
@@ -334,9 +334,9 @@ The figures marked "model" come from the behavioural model (Verilog-A, compiled 
      - Sign-off run
    * - Standard deviation of calibrated VREF over mismatch
      -
-     - 10.1
-     - 13.0
-     - 9.6
+     - 9.45
+     - 11.60
+     - 8.33
      - mV
      - Mismatch record
    * - Supply current with the rated load
@@ -362,23 +362,23 @@ The figures marked "model" come from the behavioural model (Verilog-A, compiled 
      - Sign-off run
    * - Input-referred residual offset after calibration, largest sample
      - at most 1, and 0.6 as a goal
-     - 0.461
-     - 0.354
-     - 0.324
+     - 0.378
+     - 0.430
+     - 0.334
      - mV
      - Mismatch record
    * - Input-referred offset before calibration, code at mid-scale, standard deviation
      -
-     - 0.60
-     - 0.60
-     - 0.59
+     - 0.56
+     - 0.56
+     - 0.55
      - mV
      - Mismatch record
    * - Input-referred offset before calibration, least and greatest sample
      -
-     - -1.87 to 1.00
-     - -2.01 to 0.90
-     - -1.77 to 1.08
+     - -2.03 to 1.15
+     - -2.17 to 0.99
+     - -1.90 to 1.25
      - mV
      - Mismatch record
    * - Trim range, input-referred, either sign
@@ -510,7 +510,7 @@ The calibration cancels the buffer's offset only. The untrimmed spread of VREF c
 Offset after calibration
 ------------------------
 
-The calibration leaves a residual input offset of at most half a DAC step plus the comparator's decision error. The model bench runs the SAR search of the logic on the compiled model for 10,000 draws of the untrimmed input offset, with a standard deviation of 0.58 mV (0.59 to 0.60 mV in the mismatch record). The residual is then spread evenly between about -0.28 and +0.31 mV at tt, and its largest value at any corner is 0.357 mV (slow). The model leaves out the DAC's nonlinearity and the comparator's dynamics. The 100 transistor samples a corner of the mismatch record give 0.284, 0.354 and 0.324 mV. At the output the residual is multiplied by the divider's ratio of 1.916 at VTRIM 100000, so the largest transistor sample, 0.354 mV at the input, moves VREF by 0.68 mV.
+The calibration leaves a residual input offset of at most half a DAC step plus the comparator's decision error. The model bench runs the SAR search of the logic on the compiled model for 10,000 draws of the untrimmed input offset, with a standard deviation of 0.58 mV (0.55 to 0.56 mV in the mismatch record). The residual is then spread evenly between about -0.28 and +0.31 mV at tt, and its largest value at any corner is 0.357 mV (slow). The model leaves out the DAC's nonlinearity and the comparator's dynamics. The 100 transistor samples a corner of the mismatch record give 0.378, 0.430 and 0.334 mV. At the output the residual is multiplied by the divider's ratio of 1.916 at VTRIM 100000, so the largest transistor sample, 0.430 mV at the input, moves VREF by 0.82 mV.
 
 The same model bench sweeps the input offset in 0.05 mV steps across codes 30 to 34. Every code of the sweep holds residuals of both signs, so the search rounds to the nearest code, and the largest residual of the sweep is 0.345 mV (slow).
 
@@ -520,7 +520,7 @@ The code is found once, at power-up. If the temperature then moves across the wh
 
    Residual offset after calibration over 10,000 draws of the untrimmed offset, behavioural model at tt, from the model bench of the sign-off run of 2026-12-26. The model's parameters were fitted from block runs with the extracted core.
 
-The untrimmed spread of VREF comes from the core and the divider, which the calibration does not trim. The model bench draws 100 seeded mismatch samples of the core and the divider and combines them with the residual offset, which gives a standard deviation of VREF of 10.9 mV at tt, 13.4 mV at slow and 9.6 mV at fast. The 100 transistor samples a corner of the mismatch record give 10.7, 13.0 and 9.6 mV.
+The untrimmed spread of VREF comes from the core and the divider, which the calibration does not trim. The model bench draws 100 seeded mismatch samples of the core and the divider and combines them with the residual offset, which gives a standard deviation of VREF of 10.9 mV at tt, 13.4 mV at slow and 9.6 mV at fast. The 100 transistor samples a corner of the mismatch record give 9.45, 11.60 and 8.33 mV.
 
 The PSRR, the noise and the temperature coefficient were simulated in closed loop with the code held at mid-scale (100000), not at the calibrated code. Without mismatch the calibration found code 31 (011111) at every corner, one step from mid-scale.
 

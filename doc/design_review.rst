@@ -105,7 +105,7 @@ The first whole circuit was then reviewed again from its netlists, benches and w
      - make mismatch repeated CI's 16 samples a corner, so the untrimmed spread that the datasheet must state was known only roughly.
      - Spread of VREF known only roughly
      - make mismatch runs startup with 100 samples at each corner under a seed of its own (300) and writes the mismatch record, failures included.
-     - The mismatch record of 2026-12-26 (100 samples a corner, extracted core) holds every sample. The worst residual is 0.284 mV at tt, 0.354 mV at slow and 0.324 mV at fast, of both signs at every corner. The untrimmed offset lies within -2.01 to +1.08 mV with a standard deviation of 0.59 to 0.60 mV, and the standard deviation of calibrated VREF is 10.7 mV at tt, 13.0 mV at slow and 9.6 mV at fast. Its failures are the supply current at fast (45.3 uA without mismatch, up to 47.7 uA over the samples, design review DR16, not built yet), the trimmed parts that leave 0.6% over temperature (DR22) and the row supply_current, which the specification states at 1.8 V and 27 C only but signoff sim judges at every corner it is given.
+     - The mismatch record of 2026-12-26 before the power-down changes (100 samples a corner, extracted core) held every sample. The worst residual was 0.284 mV at tt, 0.354 mV at slow and 0.324 mV at fast, of both signs at every corner. The untrimmed offset lies within -2.01 to +1.08 mV with a standard deviation of 0.59 to 0.60 mV, and the standard deviation of calibrated VREF is 10.7 mV at tt, 13.0 mV at slow and 9.6 mV at fast. Its failures are the supply current at fast (45.3 uA without mismatch, up to 47.7 uA over the samples, design review DR16, not built yet), the trimmed parts that leave 0.6% over temperature (DR22) and the row supply_current, which the specification states at 1.8 V and 27 C only but signoff sim judges at every corner it is given.
 
 Some runs of that review held without a change, and two of them are now rows. A supply dip of 20 us to 0 V or to 1.0 V is a start-up too, so row supply_dip_recovery holds VCORE back within 1% of final within 40 us of the supply's return at every corner (2.3 to 12.0 us in `signoff run` of 2026-12-25, the longest at slow after the dip to 0 V). During a 1 us fall of the supply to 0 V, VCORE goes 0.38 to 0.59 V below ground. The core alone, loaded by diodes in place of the buffer and the DAC, stays within 1 mV of ground in the same dip, so the charge comes from the buffer, most likely through the large gates of its input pair. It does not delay the recovery. The comparator noise of the calibration state is an estimate from .noise, because transient runs are noiseless. Row comparator_noise holds it to the 50 uV rms of the offset budget (20.8 to 24.4 uV rms in `signoff run` of 2026-12-25).
 
@@ -152,7 +152,7 @@ The absolute trim was reviewed the same way before it was built, with the signed
      - The VREF rows have no samples, so they are judged on the run without mismatch, while the mismatch record has 39 samples at tt and 55 at slow outside 1% of 0.9 V.
      - The results table reads as the part's accuracy
      - The locked rows say that they are judged without mismatch and untrimmed. The absolute trim gives the accuracy, stated as the VREF of a part trimmed once at 27 C.
-     - The mismatch record of 2026-12-26 searches the trim of 100 parts a corner at 27 C and sweeps each trimmed part from -40 to 85 C. Every part lands within 1.70 mV of 0.9 V at 27 C, against the target of 2.5 mV. Over temperature the worst part leaves 0.96% at tt, 0.88% at slow and 0.89% at fast, and 24, 13 and 37 parts of 100 miss the target of 0.6%, because mismatch changes each part's temperature coefficient too. The figure stands in the open items. The model bench reports the same figure over 10,000 draws (rows model_trimmed_27c and model_trimmed_temperature): within 1.75 to 1.79 mV of 0.9 V at 27 C, and within 0.54% at tt, 0.48% at slow and 0.73% at fast over -40 to 85 C. The fast corner misses the 0.6% target, because its untrimmed VREF rises by 0.52% from 27 to 85 C and half a step adds up to 0.22%.
+     - The mismatch record of 2026-12-26 searches the trim of 100 parts a corner at 27 C and sweeps each trimmed part from -40 to 85 C. Before the power-down changes every part landed within 1.70 mV of 0.9 V at 27 C, against the target of 2.5 mV, the worst part left 0.96% at tt, 0.88% at slow and 0.89% at fast over temperature, and 24, 13 and 37 parts of 100 missed the target of 0.6%, because mismatch changes each part's temperature coefficient too. The record run again after the power-down and start-up changes gives 1.73 mV at 27 C, 0.94%, 0.79% and 0.88% over temperature, and 22, 13 and 46 parts that miss. The figure stands in the open items. The model bench reports the same figure over 10,000 draws (rows model_trimmed_27c and model_trimmed_temperature): within 1.75 to 1.79 mV of 0.9 V at 27 C, and within 0.54% at tt, 0.48% at slow and 0.73% at fast over -40 to 85 C. The fast corner misses the 0.6% target, because its untrimmed VREF rises by 0.52% from 27 to 85 C and half a step adds up to 0.22%.
    * - DR23
      - At the skewed process corners, without mismatch, VREF at 27 C is 0.8515 V at sf, -40 C, 1.6 V and 0.959 V at fs, 85 C.
      - Parts up to 7% off before mismatch
@@ -162,7 +162,7 @@ The absolute trim was reviewed the same way before it was built, with the signed
      - The model's agreement row compared the model with the very sweep and mid-scale state that it was fitted on.
      - The agreement row proved nothing
      - The model is fitted at -40, -10, 20, 50 and 85 C, the systematic offset and step from DAC codes 0, 16, 48 and 63, and the divider from select codes 16 and 48. It is compared over -40 to 85 C in 5 C steps at mid-scale (row model_agreement), at DAC codes 8, 24, 40 and 56 (row model_dac_codes) and at VTRIM 000000 and 111111 (row model_trim_codes), and its decision point on the first trial is compared with the transistors' (row model_decision, within 0.1 mV).
-     - In `signoff run` of 2026-12-25 the differences were at most 0.114, 0.128 and 0.254 mV against 1.5 mV, and the decision error -0.015 to -0.032 mV. The mismatch record of 2026-12-26 calibrates the model from each startup sample's untrimmed offset: its code differs from the transistors' in 2, 8 and 5 of 100 samples at tt, slow and fast, each time by one code, and where the codes agree the residuals differ by at most 0.15, 0.19 and 0.13 mV.
+     - In `signoff run` of 2026-12-25 the differences were at most 0.114, 0.128 and 0.254 mV against 1.5 mV, and the decision error -0.015 to -0.032 mV. The mismatch record of 2026-12-26 calibrates the model from each startup sample's untrimmed offset: before the power-down changes its code differed from the transistors' in 2, 8 and 5 of 100 samples at tt, slow and fast, each time by one code, and where the codes agreed the residuals differed by at most 0.15, 0.19 and 0.13 mV. After the power-down and start-up changes the codes differ in 8, 7 and 2 samples, and where they agree the residuals differ by at most 0.26, 0.26 and 0.22 mV (read from the record's sample tables). The model is fitted again at each corner for this comparison; why the agreement is looser than before is not investigated yet.
    * - DR25
      - The overdrive bench took its balance current from a slow ramp that starts about 30 mV overdriven, so at sf, 85 C, 1.6 V the -0.1 mV trial was really +0.08 mV.
      - The recovery row measured a trial of unknown size
@@ -189,7 +189,7 @@ The landed macro with its absolute trim was reviewed again from its crossing and
      - The supply current was 45.3 uA at fast without mismatch, 46.4 uA at fs, 2.0 V, 85 C with low passives and up to 47.7 uA over the mismatch record's samples at fast, against the 45 uA that the macro is stated to draw.
      - The headline figure broken at a corner
      - The buffer's tail has 7 units and its second stage 16, each unit its own instance, so the tail is 7 uA and the second stage 16 uA at typical. The instances also give each unit its own mismatch draw, where a multiplier drew one for the whole mirror. Rows supply_current_every_corner and supply_current_mismatch hold the supply current with the rated load to 45 uA at every corner and every sample.
-     - In `signoff run` of 2026-12-26 row supply_current_every_corner reads 33.77, 27.80 and 41.45 uA at tt, slow and fast, and row supply_current_mismatch at most 35.09, 29.25 and 42.82 uA over 16 samples a corner. The crossing record of 2026-12-26 gives at most 43.7 uA at its 26 crossings (fs, 2.0 V, 85 C, low passives, against 46.4 uA before), from the powerdown bench's reading after its calibration. The mismatch record of 2026-12-26 after these changes holds tt only, with 32.4 to 35.6 uA over 98 samples. Slow and fast are not rerun yet, and the 16 samples a corner of the sign-off run stand for them.
+     - In `signoff run` of 2026-12-26 row supply_current_every_corner reads 33.77, 27.80 and 41.45 uA at tt, slow and fast, and row supply_current_mismatch at most 35.09, 29.25 and 42.82 uA over 16 samples a corner. The crossing record of 2026-12-26 gives at most 43.7 uA at its 26 crossings (fs, 2.0 V, 85 C, low passives, against 46.4 uA before), from the powerdown bench's reading after its calibration. The mismatch record of 2026-12-26 after these changes gives 32.36 to 35.38 uA at tt, 26.41 to 29.52 uA at slow and 39.96 to 43.05 uA at fast over 100 samples a corner.
    * - DR17
      - With CLK stopped, with a PD pulse between two clock edges, or with RST_N released while PD is high, a PD that reaches the logic only through a synchroniser leaves CAL_DONE high over a dead core, or runs the search against it and holds code 111111 (+18.6 mV).
      - A valid flag over an invalid reference, and a residual 18 times its row

@@ -17,8 +17,8 @@ HEADING = "device vgs vth vds vdsat id\n"
 
 def test_core_mosfets_are_read_from_the_schematic():
     names = headroom_record.core_mosfets(ROOT / "netlist" / "iglrefcal_core.spice")
-    assert len(names) == 47
-    assert {"xm5", "xm6", "xm2h", "xmkc", "xmzs", "xmqd", "xmqn", "xoff_sense"} <= set(names)
+    assert len(names) == 48
+    assert {"xm5", "xm6", "xm2h", "xmkc", "xmzs", "xmqd", "xmqn", "xoff_sense", "xoff_sgate"} <= set(names)
     assert not any(name.startswith(("xcy", "xr")) for name in names)
 
 

@@ -114,7 +114,7 @@ iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, 
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives these figures corner by corner for the integrator, with the power-up sequence, the residual offset distribution and drift from the model, and the curves that `make datasheet` draws (VREF over temperature, start-up and calibration, loop gain and phase, PSRR over frequency, output noise density and the model's residual histogram).
 
-The drawn core in `signoff run signoff/core.toml` of the same CI run has no DRC error and matches its schematic, its VCORE temperature coefficient is 23.0 to 47.6 ppm/C on the extraction against the 150 ppm/C of the core's budget, and its planted layout fault is caught. The mismatch record of 2026-12-26 (the steps of `make mismatch`, 100 samples a corner under a seed that CI does not use) was rerun after the power-down changes at tt only, and 98 of its 100 samples ran. They give a worst residual offset of 0.461 mV, an untrimmed offset with a standard deviation of 0.60 mV, a standard deviation of calibrated VREF of 10.1 mV, a supply current of 32.4 to 35.6 uA, and wakes within 33.79 us with a residual of at most 0.473 mV. Its trim search brings every part within 1.73 mV of 0.9 V at 27 C, but 16 of the 100 parts then leave 0.6% of 0.9 V somewhere from -40 to 85 C, the worst by 0.93%, because mismatch moves each part's temperature coefficient too. Slow and fast are not rerun yet. The crossing record of 2026-12-26 (`make crossings`, 26 crossings with the skewed sf and fs corners, now with the powerdown bench) gives PSRR at DC of at least 48.2 dB and a supply current of at most 43.7 uA at every crossing. It misses the calibration-state gain at sf, 85 C with high passives (57.7 dB at 2.0 V and 58.3 dB at 1.6 V, since the second stage was cut to 16 units for the supply current), the comparator recovery at fs, 1.6 V, 85 C with low passives, and, at fs, 1.6 V, 85 C with either passives, the start of the core after a power-down, which leaves a residual of 18 to 21 mV after the calibration that follows. Until that is mended, do not rely on the wake at a hot, low-supply fs part. These misses and the trimmed accuracy over temperature stand in signoff/pending, which `make test` prints.
+The drawn core in `signoff run signoff/core.toml` of the same CI run has no DRC error and matches its schematic, its VCORE temperature coefficient is 23.0 to 47.6 ppm/C on the extraction against the 150 ppm/C of the core's budget, and its planted layout fault is caught. The mismatch record of 2026-12-26 (the steps of `make mismatch`, 100 samples a corner under a seed that CI does not use), run again after the power-down and start-up changes, holds every sample at tt, slow and fast. It gives a worst residual offset of 0.378, 0.430 and 0.334 mV, an untrimmed offset with a standard deviation of 0.56, 0.56 and 0.55 mV, a standard deviation of calibrated VREF of 9.45, 11.60 and 8.33 mV, a supply current of at most 35.38, 29.52 and 43.05 uA, and wakes within 33.79 us with a residual of at most 0.391, 0.445 and 0.345 mV. Its trim search brings every part within 1.73 mV of 0.9 V at 27 C, but 22, 13 and 46 of the 100 parts then leave 0.6% of 0.9 V somewhere from -40 to 85 C, the worst by 0.94%, because mismatch moves each part's temperature coefficient too. The crossing record of 2026-12-26 (`make crossings`, 26 crossings with the skewed sf and fs corners), run again after the same changes, gives PSRR at DC of at least 48.2 dB, a supply current of at most 43.7 uA, a power-down current of at most 89 nA and a residual of at most 0.347 mV after a power-down during a search at every crossing. It misses the calibration-state gain at sf, 85 C with high passives (57.7 dB at 2.0 V and 58.3 dB at 1.6 V, since the second stage was cut to 16 units for the supply current) and the comparator recovery at fs, 1.6 V, 85 C with low passives. These misses and the trimmed accuracy over temperature stand in signoff/pending, which `make test` prints.
 
 The planted faults, each a patch under tests/faults that signoff applies to a copy of the project, are caught in those runs:
 

@@ -14,8 +14,8 @@ with the sign of an nfet. Devices marked off carry less than 1 nA by design (the
 
 | Device | Type | ID (nA) | VGS - VTH (mV) | VDS (mV) | VDSAT (mV) | VDS - VDSAT (mV) | State |
 |---|---|---|---|---|---|---|---|
-| xmzs | nfet | 0.508 | 246 | -0 | 252 | -252 | off |
-| xmq | pfet_lvt | 0.000414 | -175 | 0 | 35 | -35 | off |
+| xmzs | nfet | 0.203 | 246 | 0 | 252 | -252 | off |
+| xmq | pfet_lvt | 0.000357 | -157 | -0 | 35 | -35 | off |
 | xm2a | nfet | 96.6 | -63 | 111 | 35 | 75 | saturated |
 | xm2b | nfet | 96.6 | -63 | 111 | 35 | 75 | saturated |
 | xm2c | nfet | 96.6 | -63 | 111 | 35 | 75 | saturated |
@@ -45,8 +45,8 @@ with the sign of an nfet. Devices marked off carry less than 1 nA by design (the
 | xm4 | pfet_lvt | 773 | 52 | 733 | 73 | 660 | saturated |
 | xmc2 | nfet | 773 | -81 | 698 | 37 | 661 | saturated |
 | xmc4 | pfet_lvt | 784 | -20 | 724 | 56 | 668 | saturated |
-| xoff_ctat | pfet | 8.92e-13 | -1044 | 708 | 35 | 672 | off |
 | xoff_sense | pfet | 8.92e-13 | -1044 | 708 | 35 | 672 | off |
+| xoff_ctat | pfet | 8.92e-13 | -1044 | 708 | 35 | 672 | off |
 | xoff_pbias | pfet | 8.93e-13 | -1044 | 733 | 35 | 698 | off |
 | xmao | nfet | 1.04e+03 | 3 | 761 | 51 | 710 | saturated |
 | xmbns | pfet_lvt | 111 | 63 | 809 | 78 | 731 | saturated |
@@ -61,6 +61,7 @@ with the sign of an nfet. Devices marked off carry less than 1 nA by design (the
 | xoff_follower | nfet | 1.84e-07 | -662 | 1159 | 38 | 1121 | off |
 | xm5 | nfet | 185 | -46 | 1159 | 38 | 1122 | saturated |
 | xoff_pcas | pfet | 9.13e-13 | -1044 | 1177 | 35 | 1141 | off |
+| xoff_sgate | pfet | 9.21e-13 | -1044 | 1387 | 35 | 1352 | off |
 
 The tightest conducting device is xm2a, with 75 mV between VDS and VDSAT.
 
