@@ -181,7 +181,7 @@ When PD falls, the sleep flop clears on the second rising edge of CLK that finds
 
 The crossing record of 2026-12-26 runs the powerdown bench at all 26 crossings of supply, temperature and the skewed sf and fs corners: the new calibration after a PD during a search leaves a residual of at most 0.347 mV, and the analog macro draws at most 89 nA in power-down (fs, 2.0 V, 85 C, low passives). The startup bench at fs, 1.6 V, 85 C, the crossing where a first version of the core stayed dead after PD, gives a wake of 33.79 us with the code held and a residual of 0.30 mV (low passives) and 0.36 mV (high passives) after it (signoff sim of the crossing configuration, 2026-12-26).
 
-The figures come from the sign-off run without mismatch. Over its 16 mismatch samples a corner, the wake took 33.79 us at every sample and left a residual offset of at most 0.431 mV (slow).
+The figures come from the sign-off run without mismatch. Over its 16 mismatch samples a corner, the wake took 33.79 us at every sample and left a residual offset of at most 0.403 mV (slow).
 
 The leakage of the SAR logic is not in these figures. The power report of its OpenROAD flow gives 1.18 nA with the ff library at -40 C and 1564 nA with the ff library at 100 C, both at 1.95 V (sign-off run).
 
@@ -274,15 +274,15 @@ A part trimmed once at 27 C lands within half a step of 0.9 V there. The mismatc
      -
      - Mismatch record
    * - Largest error at 27 C, 10,000 draws
-     - 1.75
-     - 1.80
      - 1.76
+     - 1.76
+     - 1.73
      - mV
      - Sign-off run, model
    * - Largest error from -40 to 85 C, 10,000 draws
-     - 0.53
+     - 0.54
      - 0.47
-     - 0.75
+     - 0.74
      - %
      - Sign-off run, model
 
@@ -397,22 +397,22 @@ The figures marked "model" come from the behavioural model (Verilog-A, compiled 
      - Sign-off run
    * - PSRR at 1 kHz
      -
-     - 48.4
-     - 46.0
-     - 50.1
+     - 48.3
+     - 45.9
+     - 50.0
      - dB
      - Sign-off run
    * - PSRR at 100 kHz
      -
-     - 6.7
-     - 4.6
-     - 9.3
+     - 6.6
+     - 4.7
+     - 9.2
      - dB
      - Sign-off run
    * - Least PSRR from 1 Hz to 10 MHz
      -
      - -0.3 at 282 kHz
-     - -0.1 at 224 kHz
+     - -0.03 at 224 kHz
      - -0.3 at 316 kHz
      - dB
      - Sign-off run
@@ -489,8 +489,8 @@ The figures marked "model" come from the behavioural model (Verilog-A, compiled 
    * - Standard deviation of VREF over mismatch, untrimmed absolute value
      -
      - 10.1
-     - 12.4
-     - 9.0
+     - 12.6
+     - 8.8
      - mV
      - Sign-off run, model
    * - Largest difference in VREF between model and transistors, -40 to 85 C
@@ -501,9 +501,9 @@ The figures marked "model" come from the behavioural model (Verilog-A, compiled 
      - mV
      - Sign-off run, model and transistors
 
-The limits are the specification's, and an empty limit means that the figure is reported only. The specification states the supply current at 1.8 V and 27 C, and the macro holds the same 45 uA at every corner and over mismatch (rows supply_current_every_corner and supply_current_mismatch). In the sign-off run the 16 mismatch samples a corner drew at most 35.09 uA at tt, 29.25 uA at slow and 42.82 uA at fast.
+The limits are the specification's, and an empty limit means that the figure is reported only. The specification states the supply current at 1.8 V and 27 C, and the macro holds the same 45 uA at every corner and over mismatch (rows supply_current_every_corner and supply_current_mismatch). In the sign-off run the 16 mismatch samples a corner drew at most 34.77 uA at tt, 28.84 uA at slow and 42.48 uA at fast.
 
-The 16 mismatch samples a corner of the sign-off run give a largest residual offset of 0.355 mV at tt, 0.416 mV at slow and 0.285 mV at fast, and standard deviations of calibrated VREF of 8.8, 11.0 and 7.7 mV.
+The 16 mismatch samples a corner of the sign-off run give a largest residual offset of 0.332 mV at tt, 0.389 mV at slow and 0.320 mV at fast, and standard deviations of calibrated VREF of 10.3, 12.5 and 8.8 mV.
 
 The calibration cancels the buffer's offset only. The untrimmed spread of VREF comes from the core and the divider, and the absolute trim (section above) takes it out.
 

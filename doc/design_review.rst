@@ -189,9 +189,9 @@ The landed macro with its absolute trim was reviewed again from its crossing and
      - The supply current was 45.3 uA at fast without mismatch, 46.4 uA at fs, 2.0 V, 85 C with low passives and up to 47.7 uA over the mismatch record's samples at fast, against the 45 uA that the macro is stated to draw.
      - The headline figure broken at a corner
      - The buffer's tail has 7 units and its second stage 16, each unit its own instance, so the tail is 7 uA and the second stage 16 uA at typical. The instances also give each unit its own mismatch draw, where a multiplier drew one for the whole mirror. Rows supply_current_every_corner and supply_current_mismatch hold the supply current with the rated load to 45 uA at every corner and every sample.
-     - In `signoff run` of 2026-12-26 row supply_current_every_corner reads 33.77, 27.80 and 41.45 uA at tt, slow and fast, and row supply_current_mismatch at most 35.09, 29.25 and 42.82 uA over 16 samples a corner. The crossing record of 2026-12-26 gives at most 43.7 uA at its 26 crossings (fs, 2.0 V, 85 C, low passives, against 46.4 uA before), from the powerdown bench's reading after its calibration. The mismatch record of 2026-12-26 after these changes gives 32.36 to 35.38 uA at tt, 26.41 to 29.52 uA at slow and 39.96 to 43.05 uA at fast over 100 samples a corner.
+     - In `signoff run` of 2026-12-26 row supply_current_every_corner reads 33.77, 27.80 and 41.45 uA at tt, slow and fast, and row supply_current_mismatch at most 34.77, 28.84 and 42.48 uA over 16 samples a corner. The crossing record of 2026-12-26 gives at most 43.7 uA at its 26 crossings (fs, 2.0 V, 85 C, low passives, against 46.4 uA before), from the powerdown bench's reading after its calibration. The mismatch record of 2026-12-26 after these changes gives 32.36 to 35.38 uA at tt, 26.41 to 29.52 uA at slow and 39.96 to 43.05 uA at fast over 100 samples a corner.
    * - DR17
      - With CLK stopped, with a PD pulse between two clock edges, or with RST_N released while PD is high, a PD that reaches the logic only through a synchroniser leaves CAL_DONE high over a dead core, or runs the search against it and holds code 111111 (+18.6 mV).
      - A valid flag over an invalid reference, and a residual 18 times its row
      - PD sets two sleep flops asynchronously. They clear CAL and CAL_DONE at once, hold the sequencer in its wait with the count at 0 and keep the code, and they clear on the second rising edge that finds PD low. The analog power-down follows the flop through the SLEEP output, not the pin. A calibrated flag is set only when a sequence ends with the flops clear, and a wake with it set raises CAL_DONE after 32 cycles with the held code, while any other wake runs the whole calibration.
-     - The logic bench (row logic_bench) runs 44 power-down cases in five groups: PD with the clock stopped (8), PD pulses shorter than a clock cycle (9), RST_N released with PD high (7), PD during the wait, the search, the wake and after CAL_DONE (14), and VTRIM moved while asleep and in the wake (6). In `signoff run` of 2026-12-26 its 390,590 checks gave no failure, the reset test no unknown output, and the planted fault sar_sleep_unsynchronised, whose flops clear straight from PD, gave 1,314 failed checks. The startup bench raises PD between two clock edges after CAL_DONE and lowers it 20 us later at every corner and sample: CAL_DONE fell 5.6 to 6.7 ns after PD, VREF was within 1% with CAL_DONE high 33.79 us after PD fell, with no search and the code unchanged, and the residual after the wake was at most 0.431 mV over the 48 samples (rows power_down_done_low, wake_settle, wake_settle_mismatch, wake_searches, wake_code_held and wake_residual_offset). The powerdown bench raises PD during the search and holds it 101 us: the analog macro drew 0.30, 0.17 and 27.4 nA 100 us after PD at tt, slow and fast, VREF sat within 33 uV of VSS, and the wake ran one whole new search with a residual of at most 0.264 mV. At fs, 1.6 V, 85 C the first crossing record found the core dead after PD fell, with a residual of 18.0 and 21.2 mV. After the start-up change (design notes) the crossing record of 2026-12-26 gives a residual of at most 0.347 mV at every crossing (ff, 1.6 V, 85 C, high passives) and 0.28 and 0.34 mV at fs, 1.6 V, 85 C, and the startup bench at fs, 1.6 V, 85 C gives a wake of 33.79 us with the code held and a residual of 0.30 and 0.36 mV after it (signoff sim of the crossing configuration). The OpenROAD flow gives no violation, a setup slack of at least 297 ns and a hold slack of at least 0.19 ns at the slow and fast corners.
+     - The logic bench (row logic_bench) runs 44 power-down cases in five groups: PD with the clock stopped (8), PD pulses shorter than a clock cycle (9), RST_N released with PD high (7), PD during the wait, the search, the wake and after CAL_DONE (14), and VTRIM moved while asleep and in the wake (6). In `signoff run` of 2026-12-26 its 390,590 checks gave no failure, the reset test no unknown output, and the planted fault sar_sleep_unsynchronised, whose flops clear straight from PD, gave 1,314 failed checks. The startup bench raises PD between two clock edges after CAL_DONE and lowers it 20 us later at every corner and sample: CAL_DONE fell 5.6 to 6.7 ns after PD, VREF was within 1% with CAL_DONE high 33.79 us after PD fell, with no search and the code unchanged, and the residual after the wake was at most 0.403 mV over the 48 samples (rows power_down_done_low, wake_settle, wake_settle_mismatch, wake_searches, wake_code_held and wake_residual_offset). The powerdown bench raises PD during the search and holds it 101 us: the analog macro drew 0.30, 0.17 and 27.4 nA 100 us after PD at tt, slow and fast, VREF sat within 33 uV of VSS, and the wake ran one whole new search with a residual of at most 0.264 mV. At fs, 1.6 V, 85 C the first crossing record found the core dead after PD fell, with a residual of 18.0 and 21.2 mV. After the start-up change (design notes) the crossing record of 2026-12-26 gives a residual of at most 0.347 mV at every crossing (ff, 1.6 V, 85 C, high passives) and 0.28 and 0.34 mV at fs, 1.6 V, 85 C, and the startup bench at fs, 1.6 V, 85 C gives a wake of 33.79 us with the code held and a residual of 0.30 and 0.36 mV after it (signoff sim of the crossing configuration). The OpenROAD flow gives no violation, a setup slack of at least 297 ns and a hold slack of at least 0.19 ns at the slow and fast corners.

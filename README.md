@@ -26,7 +26,7 @@ iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, 
 
 ## Results
 
-`signoff run signoff/iglrefcal.toml` (the command that `make test` runs) ends SIGNOFF PASS on 2026-12-26, with every row met and its seven planted faults caught, and `signoff run signoff/core.toml` of the same run ends SIGNOFF PASS too. That run was `.ci/run` on a clean clone with an empty HOME, which took 29 min 37 s on 8 cores (1296 s of rows and 419 s of planted faults). A second clean-clone run of the final commit the same day, with the folder of locked limits beside it (lock check passed), also ended SIGNOFF PASS for both configurations but took 34 min 21 s (1543 s of rows and 464 s of planted faults), so CI is not yet reliably within 30 minutes. The clone had no folder of locked limits beside it, so its lock check was not applicable there, and `signoff run --only lock` of both configurations passed in the working tree the same day. The table below is the specification table of that run. Corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacitors high) and fast (ff, 2.0 V, 85 C, resistors and capacitors low). Mismatch rows hold 16 fixed-seed samples at each corner. The VREF rows are judged at VTRIM 100000 without mismatch, and rows that name VTRIM 000000 and 111111 run those codes in place of 100000. In every row the reference core is its extracted layout, and the buffer, DAC, divider and standard cells are schematic netlists. The status column is signoff's own, which calls a row "met on the schematic" while any block of it is a schematic. Rows whose about text says "model" come from the behavioural model, fitted at the same corner from block runs of those netlists. Noise figures are estimates from .noise, because transient runs are noiseless. Rows marked "(reported)" have no limit.
+`signoff run signoff/iglrefcal.toml` (the command that `make test` runs) ends SIGNOFF PASS on 2026-12-26, with every row met and its seven planted faults caught, and `signoff run signoff/core.toml` of the same run ends SIGNOFF PASS too. That run was `.ci/run` on a clean clone of commit 1754f68 (the later commits change documents only) with an empty HOME and the folder of locked limits beside it (lock check passed), which took 29 min 17 s on 8 cores (1757 s: 1481 s of rows and 208 s of planted faults). This is within 30 minutes by 43 s only: the rows took 1296 to 1543 s in three clean-clone runs of the same day, so a slower machine can go over. The table below is the specification table of that run. Corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacitors high) and fast (ff, 2.0 V, 85 C, resistors and capacitors low). Mismatch rows hold 16 fixed-seed samples at each corner. The VREF rows are judged at VTRIM 100000 without mismatch, and rows that name VTRIM 000000 and 111111 run those codes in place of 100000. In every row the reference core is its extracted layout, and the buffer, DAC, divider and standard cells are schematic netlists. The status column is signoff's own, which calls a row "met on the schematic" while any block of it is a schematic. Rows whose about text says "model" come from the behavioural model, fitted at the same corner from block runs of those netlists. Noise figures are estimates from .noise, because transient runs are noiseless. Rows marked "(reported)" have no limit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,39 +34,39 @@ iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, 
 | VREF after calibration, untrimmed absolute value (VTRIM 100000 once the trim exists), every corner, without mismatch | at least 0.855, at most 0.945 | 0.90896 | V | slow | 0.90335 | 0.90896 | met on the schematic |
 | VREF within 1% of final with calibration done, from the start of a 10 us supply ramp | at most 150 | 92.006 | us | slow | 92.005 | 92.006 | met on the schematic |
 | Supply current with the rated load, 1.8 V and 27 C | at most 45 | 33.771 | uA | tt | 33.771 | 33.771 | met on the schematic |
-| Input-referred buffer offset after calibration, every mismatch sample | at most 1 | 0.41564 | mV | slow sample 15 | 0.010998 | 0.41564 | met on the schematic |
-| Input-referred buffer offset after calibration (stretch) | at most 0.6 | 0.41564 | mV | slow sample 15 | 0.010998 | 0.41564 | met on the schematic (stretch) |
-| Input-referred buffer offset before calibration, trim at mid-scale (reported) | no limit | 0.1831 | mV | tt sample 1 | -1.5982 | 0.86526 | measured on the schematic (stretch) |
-| Standard deviation of calibrated VREF over mismatch, untrimmed absolute value (reported) | no limit | 0.0088008 | V | tt, sigma of 16 samples | 0.0076995 | 0.011042 | measured on the schematic (stretch) |
-| VREF temperature coefficient, box method, -40 to 85 C, untrimmed, extracted core | at most 220 | 45.632 | ppm/C | fast | 21.233 | 45.632 | met on the schematic |
+| Input-referred buffer offset after calibration, every mismatch sample | at most 1 | 0.38854 | mV | slow sample 7 | 0.010696 | 0.38854 | met on the schematic |
+| Input-referred buffer offset after calibration (stretch) | at most 0.6 | 0.38854 | mV | slow sample 7 | 0.010696 | 0.38854 | met on the schematic (stretch) |
+| Input-referred buffer offset before calibration, trim at mid-scale (reported) | no limit | -0.73595 | mV | tt sample 1 | -1.3719 | 1.0954 | measured on the schematic (stretch) |
+| Standard deviation of calibrated VREF over mismatch, untrimmed absolute value (reported) | no limit | 0.010349 | V | tt, sigma of 16 samples | 0.0088042 | 0.012513 | measured on the schematic (stretch) |
+| VREF temperature coefficient, box method, -40 to 85 C, untrimmed, extracted core | at most 220 | 45.639 | ppm/C | fast | 21.242 | 45.639 | met on the schematic |
 | VREF temperature coefficient at the typical corner (stretch) | at most 120 | 26.663 | ppm/C | tt | 26.663 | 26.663 | met on the schematic (stretch) |
 | PSRR at DC | at least 26 | 49.483 | dB | slow | 49.483 | 53.572 | met on the schematic |
-| Buffer phase margin, 10 pF in parallel with 100 kOhm | at least 55 | 67.637 | deg | fast | 67.637 | 80.208 | met on the schematic |
+| Buffer phase margin, 10 pF in parallel with 100 kOhm | at least 55 | 67.636 | deg | fast | 67.636 | 80.207 | met on the schematic |
 | Buffer open-loop DC gain with the rated load | at least 60 | 66.747 | dB | slow | 66.747 | 67.815 | met on the schematic |
 | Largest input offset, either sign, that the trim nulls to within half a step | at least 16 | 20.419 | mV | fast | 20.419 | 21.184 | met on the schematic |
-| Core output within 1% of final after the supply settles, 10 us and 1 ms ramps | at most 40 | 15.262 | us | slow ramp=1e-05 | 0 | 15.262 | met on the schematic |
-| Largest difference between model and transistors in VREF over -40 to 85 C | at most 1.5 | 0.1242 | mV | fast | 0.11244 | 0.1242 | met on the schematic |
+| Core output within 1% of final after the supply settles, 10 us and 1 ms ramps | at most 40 | 14.363 | us | slow ramp=1e-05 | 0 | 14.363 | met on the schematic |
+| Largest difference between model and transistors in VREF over -40 to 85 C | at most 1.5 | 0.12437 | mV | fast | 0.11263 | 0.12437 | met on the schematic |
 | Failed checks in the self-checking bench of the SAR logic | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Routing and DRC violations of the SAR logic after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack of the SAR logic, slow and fast corners, 5% derate | at least 0 | 297.66 | ns | tt | 297.66 | 297.66 | met |
 | Worst hold slack of the SAR logic, slow and fast corners, 5% derate | at least 0 | 0.1888 | ns | tt | 0.1888 | 0.1888 | met |
-| OUT across the inverter's trip point after a 0.1 mV trial that follows a 4 mV overdrive, either sign | at most 3 | 1.7752 | us | slow | 0.85359 | 1.7752 | met on the schematic |
+| OUT across the inverter's trip point after a 0.1 mV trial that follows a 4 mV overdrive, either sign | at most 3 | 1.7752 | us | slow | 0.8536 | 1.7752 | met on the schematic |
 | Input-referred buffer offset after calibration, 1 ms supply ramp, RST_N released 2 us after the ramp | at most 1 | 0.26408 | mV | fast ramp=0.001 release=0.00100201 | 0.04136 | 0.26408 | met on the schematic |
 | Buffer open-loop DC gain with the rated load, 1.6 V supply | at least 60 | 65.354 | dB | fast vdd=1.6 | 65.354 | 67.211 | met on the schematic |
-| Phase margin of the core's VGS loop with the macro's loads | at least 60 | 83.22 | deg | fast | 83.22 | 85.925 | met on the schematic |
-| VCORE within 1% of final after the supply returns from 20 us at 0 V or 1.0 V | at most 40 | 16.299 | us | slow dip=0 | 2.2131 | 16.299 | met on the schematic |
-| Input-referred comparator noise in calibration, 1 Hz to 1 GHz, estimate from .noise | at most 50 | 24.95 | uV | fast | 20.606 | 24.95 | met on the schematic |
-| PSRR at 1 kHz, rated load (reported) | no limit | 48.371 | dB | tt | 45.996 | 50.065 | measured on the schematic (stretch) |
-| PSRR at 100 kHz, rated load (reported) | no limit | 6.6684 | dB | tt | 4.6478 | 9.2644 | measured on the schematic (stretch) |
-| Least PSRR from 1 Hz to 10 MHz, rated load (reported) | no limit | -0.26489 | dB | tt | -0.28303 | -0.12186 | measured on the schematic (stretch) |
+| Phase margin of the core's VGS loop with the macro's loads | at least 60 | 83.218 | deg | fast | 83.218 | 85.933 | met on the schematic |
+| VCORE within 1% of final after the supply returns from 20 us at 0 V or 1.0 V | at most 40 | 15.634 | us | slow dip=0 | 2.2136 | 15.634 | met on the schematic |
+| Input-referred comparator noise in calibration, 1 Hz to 1 GHz, estimate from .noise | at most 50 | 24.951 | uV | fast | 20.607 | 24.951 | met on the schematic |
+| PSRR at 1 kHz, rated load (reported) | no limit | 48.306 | dB | tt | 45.929 | 49.998 | measured on the schematic (stretch) |
+| PSRR at 100 kHz, rated load (reported) | no limit | 6.6216 | dB | tt | 4.7399 | 9.2121 | measured on the schematic (stretch) |
+| Least PSRR from 1 Hz to 10 MHz, rated load (reported) | no limit | -0.25979 | dB | tt | -0.26011 | -0.026708 | measured on the schematic (stretch) |
 | VREF noise, 0.1 to 10 Hz, rms, estimate from .noise (reported) | no limit | 31.881 | uV | tt | 31.868 | 32.479 | measured on the schematic (stretch) |
-| VREF noise, 10 Hz to 100 kHz, rms, estimate from .noise (reported) | no limit | 239.25 | uV | tt | 230.7 | 240.87 | measured on the schematic (stretch) |
+| VREF noise, 10 Hz to 100 kHz, rms, estimate from .noise (reported) | no limit | 238.81 | uV | tt | 230.73 | 240.34 | measured on the schematic (stretch) |
 | VREF noise density at 1 kHz, estimate from .noise (reported) | no limit | 1047.4 | nV/rtHz | tt | 1027.3 | 1065.3 | measured on the schematic (stretch) |
 | Input-referred DAC step, fitted from the closed-loop code runs of the model bench | at least 0.51 | 0.64006 | mV | fast | 0.64006 | 0.67133 | met on the schematic |
 | Residual offset after calibration, model, worst of 10,000 offset draws (reported) | no limit | 0.3414 | mV | tt | 0.338 | 0.40288 | measured on the schematic (stretch) |
 | Standard deviation of the residual offset after calibration, model, 10,000 offset draws (reported) | no limit | 0.18534 | mV | tt | 0.18534 | 0.19284 | measured on the schematic (stretch) |
-| Standard deviation of VREF over mismatch, untrimmed absolute value, model (reported) | no limit | 10.113 | mV | tt | 8.9576 | 12.364 | measured on the schematic (stretch) |
+| Standard deviation of VREF over mismatch, untrimmed absolute value, model (reported) | no limit | 10.14 | mV | tt | 8.8205 | 12.646 | measured on the schematic (stretch) |
 | Residual offset over -40 to 85 C after a calibration at 27 C, model, worst of 10,000 draws (reported) | no limit | 0.48561 | mV | tt | 0.48487 | 0.56404 | measured on the schematic (stretch) |
 | Worst residual offset of the model's sweep of the input offset in 0.05 mV steps across codes 30 to 34 (reported) | no limit | 0.31463 | mV | tt | 0.31463 | 0.39358 | measured on the schematic (stretch) |
 | Codes 30 to 34 whose residuals keep one sign in the model's sweep of the input offset in 0.05 mV steps | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -75,36 +75,36 @@ iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, 
 | VREF range of the absolute trim below code 100000, at code 000000 | at least 10.5 | 10.867 | % | fast | 10.867 | 10.972 | met on the schematic |
 | VREF range of the absolute trim above code 100000, at code 111111 | at least 10.5 | 13.39 | % | fast | 13.39 | 13.554 | met on the schematic |
 | VTRIM codes whose VREF does not rise above the code below | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Change of the VREF temperature coefficient from code 100000, VTRIM 000000 and 111111 | at most 5 | 1.2299 | ppm/C | fast vtrim=63 | 0.22576 | 1.2299 | met on the schematic |
-| VREF temperature coefficient, box method, -40 to 85 C, VTRIM 000000 and 111111 | at most 220 | 46.531 | ppm/C | fast vtrim=0 | 21.459 | 46.531 | met on the schematic |
-| Buffer phase margin, 10 pF in parallel with 100 kOhm, VTRIM 000000 and 111111 | at least 55 | 68.7 | deg | fast vtrim=0 | 68.7 | 85.556 | met on the schematic |
+| Change of the VREF temperature coefficient from code 100000, VTRIM 000000 and 111111 | at most 5 | 1.2299 | ppm/C | fast vtrim=63 | 0.21712 | 1.2299 | met on the schematic |
+| VREF temperature coefficient, box method, -40 to 85 C, VTRIM 000000 and 111111 | at most 220 | 46.538 | ppm/C | fast vtrim=0 | 21.459 | 46.538 | met on the schematic |
+| Buffer phase margin, 10 pF in parallel with 100 kOhm, VTRIM 000000 and 111111 | at least 55 | 68.699 | deg | fast vtrim=0 | 68.699 | 85.555 | met on the schematic |
 | Buffer open-loop DC gain with the rated load, VTRIM 000000 and 111111 | at least 60 | 64.875 | dB | slow vtrim=63 | 64.875 | 68.291 | met on the schematic |
 | PSRR at DC, VTRIM 000000 and 111111 | at least 26 | 48.311 | dB | slow vtrim=63 | 48.311 | 54.67 | met on the schematic |
 | Largest input offset, either sign, that the offset trim nulls to within half a step, VTRIM 000000 and 111111 | at least 16 | 20.388 | mV | fast vtrim=0 | 20.388 | 21.233 | met on the schematic |
 | CAL_DONE low after a change of the VTRIM pins, from the change, 1 MHz clock | at most 2 | 1.7067 | us | slow | 1.7053 | 1.7067 | met on the schematic |
 | Time from CAL_DONE falling to the divider's new select after a change of VTRIM, so that VREF never moves under a high CAL_DONE | at least 0 | 0.99989 | us | fast | 0.99989 | 1.0001 | met on the schematic |
 | CAL_DONE high again after a change of VTRIM, from the divider's new select: eight cycles of the 1 MHz clock and the buffers' delays | at most 8.1 | 8 | us | fast | 7.9998 | 8 | met on the schematic |
-| Largest error of VREF from its new value while CAL_DONE is high again after a change of VTRIM | at most 1 | 0.0034459 | % | slow | 0.00011198 | 0.0034459 | met on the schematic |
+| Largest error of VREF from its new value while CAL_DONE is high again after a change of VTRIM | at most 1 | 0.0034459 | % | slow | 0.00011203 | 0.0034459 | met on the schematic |
 | VREF within 1% of final with calibration done, from the start of a 10 us supply ramp, VTRIM 000000 | at most 150 | 92.006 | us | slow vtrim=0 vtrim_new=63 | 92.005 | 92.006 | met on the schematic |
 | Input-referred buffer offset after calibration, VTRIM 000000, without mismatch | at most 1 | 0.22811 | mV | fast vtrim=0 vtrim_new=63 | 0.0020865 | 0.22811 | met on the schematic |
 | CAL_DONE high again after VTRIM changes from 000000 to 111111, from the divider's new select | at most 8.1 | 8.0002 | us | slow vtrim=0 vtrim_new=63 | 7.9999 | 8.0002 | met on the schematic |
-| Largest error of VREF from its new value while CAL_DONE is high again after VTRIM changes from 000000 to 111111 | at most 1 | 0.034696 | % | slow vtrim=0 vtrim_new=63 | 0.00086848 | 0.034696 | met on the schematic |
-| Largest difference between model and transistors in VREF at DAC codes 8, 24, 40 and 56, closed loop, -40 to 85 C | at most 1.5 | 0.16265 | mV | slow | 0.13478 | 0.16265 | met on the schematic |
-| Largest difference between model and transistors in VREF at VTRIM 000000 and 111111, closed loop, -40 to 85 C | at most 1.5 | 0.30332 | mV | slow | 0.2247 | 0.30332 | met on the schematic |
+| Largest error of VREF from its new value while CAL_DONE is high again after VTRIM changes from 000000 to 111111 | at most 1 | 0.034696 | % | slow vtrim=0 vtrim_new=63 | 0.00086841 | 0.034696 | met on the schematic |
+| Largest difference between model and transistors in VREF at DAC codes 8, 24, 40 and 56, closed loop, -40 to 85 C | at most 1.5 | 0.16265 | mV | slow | 0.1349 | 0.16265 | met on the schematic |
+| Largest difference between model and transistors in VREF at VTRIM 000000 and 111111, closed loop, -40 to 85 C | at most 1.5 | 0.30346 | mV | slow | 0.22482 | 0.30346 | met on the schematic |
 | Model's decision point on the first SAR trial at mid-scale less the transistors', referred to FB minus VCORE | at least -0.1, at most 0.1 | -0.034037 | mV | slow | -0.034037 | -0.018074 | met on the schematic |
-| Largest VREF minus 0.9 V at 27 C after a one-point trim at 27 C, model, worst of 10,000 draws (reported) | no limit | 1.7515 | mV | tt | 1.7515 | 1.801 | measured on the schematic (stretch) |
-| Largest VREF minus 0.9 V over -40 to 85 C after a one-point trim at 27 C, model, worst of 10,000 draws, percent of 0.9 V (reported) | no limit | 0.53475 | % | tt | 0.47002 | 0.74859 | measured on the schematic (stretch) |
+| Largest VREF minus 0.9 V at 27 C after a one-point trim at 27 C, model, worst of 10,000 draws (reported) | no limit | 1.76 | mV | tt | 1.7349 | 1.76 | measured on the schematic (stretch) |
+| Largest VREF minus 0.9 V over -40 to 85 C after a one-point trim at 27 C, model, worst of 10,000 draws, percent of 0.9 V (reported) | no limit | 0.53991 | % | tt | 0.47499 | 0.74317 | measured on the schematic (stretch) |
 | Supply current with the rated load, every corner, without mismatch | at most 45 | 41.454 | uA | fast | 27.795 | 41.454 | met on the schematic |
-| Supply current with the rated load, every mismatch sample | at most 45 | 42.819 | uA | fast sample 13 | 26.269 | 42.819 | met on the schematic |
+| Supply current with the rated load, every mismatch sample | at most 45 | 42.477 | uA | fast sample 11 | 26.306 | 42.477 | met on the schematic |
 | CAL_DONE low after PD rises between two clock edges | at most 0.1 | 0.0067298 | us | slow | 0.0056016 | 0.0067298 | met on the schematic |
 | VREF within 1% of final with CAL_DONE high, from PD falling, held code | at most 40 | 33.787 | us | slow | 33.785 | 33.787 | met on the schematic |
 | VREF within 1% of final with CAL_DONE high, from PD falling, held code, every mismatch sample | at most 40 | 33.787 | us | slow sample 1 | 33.785 | 33.787 | met on the schematic |
-| Input-referred buffer offset after a wake with the held code, every mismatch sample | at most 1 | 0.4305 | mV | slow sample 15 | 0.00023284 | 0.4305 | met on the schematic |
+| Input-referred buffer offset after a wake with the held code, every mismatch sample | at most 1 | 0.4034 | mV | slow sample 7 | 0.0028648 | 0.4034 | met on the schematic |
 | Searches that a wake with a calibrated code starts | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Change of the offset code across a power-down and wake | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Supply current of the analog macro 100 us after PD rises, typical corner | at most 0.1 | 0.00030251 | uA | tt | 0.00030251 | 0.00030251 | met on the schematic |
-| Supply current of the analog macro 100 us after PD rises | at most 1 | 0.027447 | uA | fast | 0.00016904 | 0.027447 | met on the schematic |
-| VREF 90 to 100 us after PD rises, pulled to VSS | at most 10 | 0.032228 | mV | fast | 0.0001613 | 0.032228 | met on the schematic |
+| Supply current of the analog macro 100 us after PD rises, typical corner | at most 0.1 | 0.00029809 | uA | tt | 0.00029809 | 0.00029809 | met on the schematic |
+| Supply current of the analog macro 100 us after PD rises | at most 1 | 0.027435 | uA | fast | 0.00015957 | 0.027435 | met on the schematic |
+| VREF 90 to 100 us after PD rises, pulled to VSS | at most 10 | 0.032228 | mV | fast | 0.0001612 | 0.032228 | met on the schematic |
 | Searches after a wake from a power-down during a search | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Input-referred buffer offset after the calibration that follows a power-down during a search | at most 1 | 0.26409 | mV | fast | 0.041367 | 0.26409 | met on the schematic |
 | Supply current with the rated load after the calibration that follows a power-down during a search | at most 45 | 41.454 | uA | fast | 27.795 | 41.454 | met on the schematic |
@@ -205,7 +205,7 @@ The sleep flop clears on the second rising edge of CLK that finds PD low, so CLK
 | Residual offset of the calibration after a PD during a search (mV) | 0.156 | 0.041 | 0.264 | 1 | powerdown bench |
 | CAL_DONE high after a PD during a search, from PD falling (us) | 81.8 | 81.8 | 81.8 | reported | powerdown bench |
 
-At fs, 1.6 V, 85 C, where a first version of the core stayed dead after PD, the startup bench gives a wake of 33.79 us with the code held and a residual of at most 0.36 mV after it (signoff sim of the crossing configuration, 2026-12-26). The figures come from the sign-off run of 2026-12-26, without mismatch. Over its 16 mismatch samples a corner, the wake took 33.79 us at every sample and left a residual offset of at most 0.431 mV (slow), and the supply current with the rated load was at most 42.82 uA (fast).
+At fs, 1.6 V, 85 C, where a first version of the core stayed dead after PD, the startup bench gives a wake of 33.79 us with the code held and a residual of at most 0.36 mV after it (signoff sim of the crossing configuration, 2026-12-26). The figures come from the sign-off run of 2026-12-26, without mismatch. Over its 16 mismatch samples a corner, the wake took 33.79 us at every sample and left a residual offset of at most 0.403 mV (slow), and the supply current with the rated load was at most 42.48 uA (fast).
 
 The leakage of the SAR logic is not part of these figures. The OpenROAD flow's power report gives 1.18 nA with the ff library at -40 C and 1564 nA with the ff library at 100 C (both 1.95 V).
 
