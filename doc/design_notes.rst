@@ -145,7 +145,7 @@ Record runs lost to the run limit
    The mismatch and crossing runs of 2026-12-26 were held stopped while CI ran on the same cores. signoff ends any ngspice run that has not finished after 30 minutes, so the runs in flight were lost: two tt samples of the mismatch record and some runs at ff, 2.0 V, -40 C and fs, 1.6 V, 85 C of the crossing record. The two crossings were run again, and the two samples stand as failures of the record. The records are now run on their own and never paused.
 
 CI over 30 minutes
-   Two clean-clone runs of .ci/run took 29 min 37 s and 34 min 21 s, against 30 minutes on 8 cores. Of the 419 to 464 s of planted faults, most went to the model bench, which the DAC fault reruns at the three corners, and which ran its ten transistor decks one after another at each corner. The independent decks (core, codes, gain, transistors, check) now run side by side, then the DAC, divider and the mismatch samples in two halves of 50, each ngspice run on one thread, with the same seeds and figures: the model bench at tt gave the same printed figures and took 1 min 36 s against 3 min 48 s, both beside the record runs (signoff sim of the model bench at tt, 2026-12-26). The next clean-clone run took 29 min 17 s, with 208 s of planted faults. The rows, 1296 to 1543 s in three runs, are mostly the startup bench with its mismatch samples, and they leave a margin of less than a minute.
+   Two clean-clone runs of .ci/run took 29 min 37 s and 34 min 21 s, against 30 minutes on 8 cores. Of the 419 to 464 s of planted faults, most went to the model bench, which the DAC fault reruns at the three corners, and which ran its ten transistor decks one after another at each corner. The independent decks (core, codes, gain, transistors, check) now run side by side, then the DAC, divider and the mismatch samples in two halves of 50, each ngspice run on one thread, with the same seeds and figures: the model bench at tt gave the same printed figures and took 1 min 36 s against 3 min 48 s, both beside the record runs (signoff sim of the model bench at tt, 2026-12-26). The next two clean-clone runs took 29 min 17 s and 27 min 3 s, with 208 and 254 s of planted faults. The rows, 1290 to 1543 s in four runs, are mostly the startup bench with its mismatch samples, and they leave a margin of only a few minutes.
 
 Wake figure blind to a dead core
    The startup bench first timed the wake against the mean of VREF at the end of its run. A core that stays dead after PD still lets the loop hold FB at VCORE, so VREF settles at a wrong value, CAL_DONE rises after 32 cycles, and the wake would read about 34 us with a small residual, as it would have at fs, 1.6 V, 85 C (design note above). The wake is now timed against VREF over the 5 us before PD, so such a wake lasts to the end of the run and fails its 40 us row. The powerdown bench keeps the end of its run as its reference, because a whole new calibration follows there and its residual row catches a dead core.

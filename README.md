@@ -26,7 +26,7 @@ iglrefcal is a 0.9 V voltage reference hard macro for a SKY130 microcontroller, 
 
 ## Results
 
-`signoff run signoff/iglrefcal.toml` (the command that `make test` runs) ends SIGNOFF PASS on 2026-12-26, with every row met and its seven planted faults caught, and `signoff run signoff/core.toml` of the same run ends SIGNOFF PASS too. That run was `.ci/run` on a clean clone of commit 1754f68 (the later commits change documents only) with an empty HOME and the folder of locked limits beside it (lock check passed), which took 29 min 17 s on 8 cores (1757 s: 1481 s of rows and 208 s of planted faults). This is within 30 minutes by 43 s only: the rows took 1296 to 1543 s in three clean-clone runs of the same day, so a slower machine can go over. The table below is the specification table of that run. Corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacitors high) and fast (ff, 2.0 V, 85 C, resistors and capacitors low). Mismatch rows hold 16 fixed-seed samples at each corner. The VREF rows are judged at VTRIM 100000 without mismatch, and rows that name VTRIM 000000 and 111111 run those codes in place of 100000. In every row the reference core is its extracted layout, and the buffer, DAC, divider and standard cells are schematic netlists. The status column is signoff's own, which calls a row "met on the schematic" while any block of it is a schematic. Rows whose about text says "model" come from the behavioural model, fitted at the same corner from block runs of those netlists. Noise figures are estimates from .noise, because transient runs are noiseless. Rows marked "(reported)" have no limit.
+`signoff run signoff/iglrefcal.toml` (the command that `make test` runs) ends SIGNOFF PASS on 2026-12-26, with every row met and its seven planted faults caught, and `signoff run signoff/core.toml` of the same run ends SIGNOFF PASS too. That run was `.ci/run` on a clean clone of commit 1754f68 (the later commits change documents only) with an empty HOME and the folder of locked limits beside it (lock check passed), which took 29 min 17 s on 8 cores (1757 s: 1481 s of rows and 208 s of planted faults). A second clean-clone run, of commit 29dca57, took 27 min 3 s (1290 s of rows and 254 s of planted faults), and both configurations again ended SIGNOFF PASS. The margin is thin: the rows took 1290 to 1543 s in four clean-clone runs of the same day, so a slower machine can go over 30 minutes. The table below is the specification table of that run. Corners are tt (1.8 V, 27 C), slow (ss, 1.6 V, -40 C, resistors and capacitors high) and fast (ff, 2.0 V, 85 C, resistors and capacitors low). Mismatch rows hold 16 fixed-seed samples at each corner. The VREF rows are judged at VTRIM 100000 without mismatch, and rows that name VTRIM 000000 and 111111 run those codes in place of 100000. In every row the reference core is its extracted layout, and the buffer, DAC, divider and standard cells are schematic netlists. The status column is signoff's own, which calls a row "met on the schematic" while any block of it is a schematic. Rows whose about text says "model" come from the behavioural model, fitted at the same corner from block runs of those netlists. Noise figures are estimates from .noise, because transient runs are noiseless. Rows marked "(reported)" have no limit.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
