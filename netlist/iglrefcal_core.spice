@@ -104,7 +104,7 @@ xmip IPTAT nbias VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.5
 * xmq feeds what xmz still leaks into vgs_node from xmd, so the xmd current stays equal to the R3 current although pcas follows VDD.
 * sense_gate falls well below pcas once the pair runs, because a gate at pcas left xmq under threshold at -40 C and 2.0 V, where start_sense then stayed low long after the start, with the kicks on.
 * A w=8 l=1 xmq held start_sense near ctat_gate with sense_gate only 0.6 V below VDD, while the CTAT side ran alone on the sense current (fs, 85 C).
-* Keep sense_gate a single diode node. A latch, a stacked diode or a pull-up to VDD here each sent the DC solver of the psrr sweep to transient operating points at -40 C.
+* Keep sense_gate a single diode node while running (xoff_sgate is off then). A latch, a stacked diode or a pull-up to VDD that stays on here each sent the DC solver of the psrr sweep to transient operating points at -40 C.
 xmq start_sense sense_gate ctat_gate VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so that xmz wins while the pair is dead; still holds start_sense within 0.4 mV of ctat_gate once sense_gate is low
 xmqd sense_gate sense_gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weakest regular diode, sits near pcas while the pair is off
 xmqn sense_gate nbias VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/4 copy, 0.26 uA, since a 1/8 copy left sense_gate only 60 mV below pcas at sf, 2.0 V, -40 C
